@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------
+# corners.tcl    Kit corners, model sections and cell lists
+# ----------------------------------------------------------------------
+
+typ_1p20V_25C {
+    section  mos_tt
+    liberty  sg13g2_stdcell_typ_1p20V_25C.lib
+    cells    {sg13g2_dlhq_1 sg13g2_dllrq_1}
+    sample   {sg13g2_dlhq_1}
+}

@@ -1,0 +1,231 @@
+# ----------------------------------------------------------------------
+# constraint.tcl    Setup and hold by the pass/fail definition
+# ----------------------------------------------------------------------
+
+namespace eval ixora::char {
+    variable allotted_factor 1.10
+    variable band_share      0.10
+    variable resolution      0.0005
+    variable trial_cap       24
+    variable bracket_first   0.100
+    variable bracket_next    0.020
+    variable bracket_ladder  {0.1 0.5 1.0 2.0}
+    variable constraint_bound_ns 0.0025
+    variable constraint_load 0.001
+}
+
+# Reference time of a transfer: from the 50 % point of the data edge to
+# the entry of the output into the band of its final rail, with the data
+# edge well inside the open phase.
+proc ixora::char::reference_time {context constraint data_edge data_slew related_slew} {
+    variable band_share
+    variable constraint_load
+    set header [dict get $context header]
+    set vdd [dict get $header vdd]
+    set layout [constraint_stimulus $header [dict get $context recipe] \
+        [dict replace $constraint kind reference] $data_edge $data_slew $related_slew 0.0]
+    set captured [dict get $layout captured]
+    set band [expr {$captured ? (1.0 - $band_share) * $vdd : $band_share * $vdd}]
+    set values [dict create output [string tolower [dict get $context output]] \
+        t_check [dict get $layout t_check] stop [dict get $layout stop] \
+        v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]
+    set result [simulate $context [dict get $layout stimulus] $constraint_load \
+        reference.cmd $values {v_start t_enter v_end}]
+    assert_rail $context "[dict get $context output] at the start of the reference run" \
+        [dict get $result v_start] [dict get $layout initial]
+    assert_rail $context "[dict get $context output] at the end of the reference run" \
+        [dict get $result v_end] $captured
+    set reference [expr {[dict get $result t_enter] * 1e9 - [dict get $layout transfer_mid]}]
+    if {$reference <= 0.0} {
+        error "reference time [format %.4f $reference] ns is not positive"
+    }
+    return $reference
+}
+
+# One trial: passes when the output lies in the band of the correct final
+# state from the allotted time after the transfer to the end of the
+# window (Shoji, Theory of CMOS Digital Circuits and Circuit Failures,
+# section 2.2).
+proc ixora::char::constraint_trial {context constraint data_edge data_slew related_slew offset reference} {
+    variable allotted_factor
+    variable band_share
+    variable constraint_load
+    set header [dict get $context header]
+    set vdd [dict get $header vdd]
+    set layout [constraint_stimulus $header [dict get $context recipe] $constraint \
+        $data_edge $data_slew $related_slew $offset]
+    set judge [expr {[dict get $layout transfer_mid] + $allotted_factor * $reference}]
+    set stop [expr {max([dict get $layout stop], $judge + 0.2)}]
+    set values [dict create output [string tolower [dict get $context output]] \
+        t_check [dict get $layout t_check] t_judge $judge stop $stop]
+    set result [simulate $context [dict get $layout stimulus] $constraint_load \
+        trial.cmd $values {v_start v_low v_high}]
+    assert_rail $context "[dict get $context output] at the start of a trial" \
+        [dict get $result v_start] [dict get $layout initial]
+    return [judge_band $vdd [dict get $layout captured] \
+        [dict get $result v_low] [dict get $result v_high]]
+}
+
+proc ixora::char::judge_band {vdd captured low high} {
+    variable band_share
+    if {$captured} {
+        return [expr {$low >= (1.0 - $band_share) * $vdd}]
+    }
+    return [expr {$high <= $band_share * $vdd}]
+}
+
+# Least passing offset by bisection. TRY is a command taking an offset
+# and returning 1 for a pass. Both ends of the first bracket are run;
+# the bracket widens along the ladder while it does not bracket.
+proc ixora::char::bisect {try centre first_half} {
+    variable resolution
+    variable trial_cap
+    variable bracket_ladder
+    set count 0
+    set halves [list $first_half]
+    foreach half $bracket_ladder {
+        if {$half > $first_half} { lappend halves $half }
+    }
+    if {[llength $halves] > 5} {
+        set halves [lrange $halves 0 4]
+    }
+    set pass {}
+    set fail {}
+    foreach half $halves {
+        set low [expr {$centre - $half}]
+        set high [expr {$centre + $half}]
+        if {$pass eq "" || $high < $pass} {
+            incr count
+            if {[{*}$try $high]} {
+                set pass $high
+            } else {
+                set fail [expr {$fail eq "" ? $high : max($fail, $high)}]
+            }
+        }
+        if {$fail eq "" || $low > $fail} {
+            if {$pass eq "" || $low < $pass} {
+                incr count
+                if {[{*}$try $low]} {
+                    set pass $low
+                } else {
+                    set fail [expr {$fail eq "" ? $low : max($fail, $low)}]
+                }
+            }
+        }
+        if {$pass ne "" && $fail ne "" && $fail < $pass} break
+    }
+    if {$pass eq "" || $fail eq "" || $fail >= $pass} {
+        error "the bracket never brackets: pass [Show $pass], fail [Show $fail]\
+            around [format %.4f $centre] ns"
+    }
+    while {$pass - $fail > $resolution} {
+        if {$count >= $trial_cap} {
+            error "no result after $trial_cap trials: [format %.4f $fail] to [format %.4f $pass] ns"
+        }
+        set middle [expr {($pass + $fail) / 2.0}]
+        incr count
+        if {[{*}$try $middle]} {
+            set pass $middle
+        } else {
+            set fail $middle
+        }
+    }
+    return [list $pass $count]
+}
+
+proc ixora::char::Show {value} {
+    if {$value eq ""} { return none }
+    return [format %.4f $value]
+}
+
+proc ixora::char::constraint_bound {quantity value} {
+    variable constraint_bound_ns
+    return $constraint_bound_ns
+}
+
+# Starting guess: linear extrapolation from the two nearest finished
+# points of the table, else the nearest one.
+proc ixora::char::extrapolate {done x y} {
+    if {![llength $done]} {
+        return {}
+    }
+    set sorted [lsort -real -index 0 [lmap entry $done {
+        lassign $entry dx dy value
+        list [expr {hypot(log($dx / $x), log($dy / $y))}] $dx $dy $value
+    }]]
+    lassign [lindex $sorted 0] d1 x1 y1 v1
+    if {[llength $sorted] < 2} {
+        return $v1
+    }
+    lassign [lindex $sorted 1] d2 x2 y2 v2
+    set span [expr {hypot($x2 - $x1, $y2 - $y1)}]
+    if {$span == 0.0} {
+        return $v1
+    }
+    set along [expr {(($x - $x1) * ($x1 - $x2) + ($y - $y1) * ($y1 - $y2)) / ($span * $span)}]
+    return [expr {$v1 + $along * ($v1 - $v2)}]
+}
+
+# One constraint point for one data edge.
+proc ixora::char::constraint_point {context constraint data_edge data_slew related_slew guess first} {
+    variable bracket_first
+    variable bracket_next
+    set kind [dict get $constraint kind]
+    if {$kind eq "setup"} {
+        set reference_edge $data_edge
+    } else {
+        set reference_edge [expr {$data_edge eq "rise" ? "fall" : "rise"}]
+    }
+    set before $::ixora::char::trials
+    set reference [reference_time $context $constraint $reference_edge $data_slew $related_slew]
+    set command [list ::ixora::char::Try $context $constraint $data_edge $data_slew $related_slew $reference]
+    set half [expr {$first ? $bracket_first : $bracket_next}]
+    lassign [bisect $command $guess $half] value count
+    return [dict create value $value trials [expr {$::ixora::char::trials - $before}] \
+        reference $reference]
+}
+
+proc ixora::char::Try {context constraint data_edge data_slew related_slew reference offset} {
+    return [constraint_trial $context $constraint $data_edge $data_slew $related_slew $offset $reference]
+}
+
+# Builds the rise and fall constraint tables of one pin against its
+# related pin. Index 1 is the constrained pin's slew, index 2 the
+# related pin's.
+proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode} {
+    set result [dict create constraint $constraint]
+    foreach edge {rise fall} {
+        set state [dict create done {} log {}]
+        set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge \
+            [namespace current]::constraint_state_$edge]
+        set [namespace current]::constraint_state_$edge $state
+        lassign [ixora::grid::refine $evaluate ::ixora::char::constraint_bound \
+            $slews_1 $slews_2 [expr {$mode eq "full"}]] index_1 index_2 tables misses
+        set state [set [namespace current]::constraint_state_$edge]
+        dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \
+            value [dict get $tables value] misses $misses points [dict get $state log]]
+    }
+    return $result
+}
+
+proc ixora::char::Constraint_eval {context constraint edge stateVar x y} {
+    upvar #0 $stateVar state
+    set done [dict get $state done]
+    set guess [extrapolate $done $x $y]
+    set first [expr {$guess eq ""}]
+    if {$first} {
+        set guess [Initial_guess $constraint]
+    }
+    set point [constraint_point $context $constraint $edge $x $y $guess $first]
+    set value [dict get $point value]
+    dict lappend state done [list $x $y $value]
+    dict lappend state log [list $x $y $value [dict get $point trials] [dict get $point reference]]
+    return [dict create value $value]
+}
+
+proc ixora::char::Initial_guess {constraint} {
+    if {[dict get $constraint kind] eq "setup"} {
+        return 0.1
+    }
+    return -0.1
+}

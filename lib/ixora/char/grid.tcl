@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------
+# grid.tcl    Table lookup and midpoint refinement
+# ----------------------------------------------------------------------
+
+namespace eval ixora::grid {
+    variable axis_cap 12
+}
+
+# Bilinear lookup as OpenSTA does it inside the grid; a point outside
+# the index is an error here, because no written value is extrapolated.
+proc ixora::grid::interval {index value} {
+    set count [llength $index]
+    if {$count < 2} {
+        error "an index needs two points"
+    }
+    if {$value < [lindex $index 0] - 1e-12 || $value > [lindex $index end] + 1e-12} {
+        error "value $value is outside the index [lindex $index 0] to [lindex $index end]"
+    }
+    for {set i 0} {$i < $count - 2} {incr i} {
+        if {$value <= [lindex $index [expr {$i + 1}]]} break
+    }
+    return $i
+}
+
+proc ixora::grid::lookup {index_1 index_2 rows x y} {
+    set i [interval $index_1 $x]
+    set j [interval $index_2 $y]
+    set x0 [lindex $index_1 $i]
+    set x1 [lindex $index_1 $i+1]
+    set y0 [lindex $index_2 $j]
+    set y1 [lindex $index_2 $j+1]
+    set u [expr {($x - $x0) / ($x1 - $x0)}]
+    set v [expr {($y - $y0) / ($y1 - $y0)}]
+    set v00 [lindex $rows $i $j]
+    set v01 [lindex $rows $i $j+1]
+    set v10 [lindex $rows $i+1 $j]
+    set v11 [lindex $rows $i+1 $j+1]
+    return [expr {(1 - $u) * (1 - $v) * $v00 + (1 - $u) * $v * $v01
+                  + $u * (1 - $v) * $v10 + $u * $v * $v11}]
+}
+
+proc ixora::grid::key {x y} {
+    return [list [format %.6g $x] [format %.6g $y]]
+}
+
+proc ixora::grid::midpoint {a b} {
+    return [expr {($a + $b) / 2.0}]
+}
+
+proc ixora::grid::insert {index value} {
+    return [lsort -real -unique [concat $index [list $value]]]
+}
+
+# Runs EVALUATE on every point of the grid and of the midpoints of every
+# cell, the last included. A cell whose centre misses its bilinear value
+# by more than BOUND gains index points: the axis whose edge midpoints
+# also miss, or both where only the centre does. Returns the index, the
+# values and the misses left at the axis cap.
+#   evaluate: command taking x y, returning a dict of quantity -> number
+#   bound:    command taking a quantity and the simulated value, returning
+#             the allowed miss
+proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
+    variable axis_cap
+    set cache {}
+    set checked {}
+    while 1 {
+        # grid points
+        foreach x $index_1 {
+            foreach y $index_2 {
+                Value cache $evaluate $x $y
+            }
+        }
+        if {!$refine} {
+            return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
+        }
+
+        # cell centres
+        set add_1 {}
+        set add_2 {}
+        set misses {}
+        for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
+            for {set j 0} {$j < [llength $index_2] - 1} {incr j} {
+                set x0 [lindex $index_1 $i]
+                set x1 [lindex $index_1 $i+1]
+                set y0 [lindex $index_2 $j]
+                set y1 [lindex $index_2 $j+1]
+                set xm [midpoint $x0 $x1]
+                set ym [midpoint $y0 $y1]
+                set centre [Value cache $evaluate $xm $ym]
+                set corners [list [Value cache $evaluate $x0 $y0] [Value cache $evaluate $x0 $y1] \
+                    [Value cache $evaluate $x1 $y0] [Value cache $evaluate $x1 $y1]]
+                set worst [Miss $bound $centre $corners]
+                if {$worst eq ""} continue
+
+                # edge midpoints tell which axis bends
+                set along_1 [expr {
+                    [Miss $bound [Value cache $evaluate $xm $y0] [list [lindex $corners 0] [lindex $corners 2]]] ne "" ||
+                    [Miss $bound [Value cache $evaluate $xm $y1] [list [lindex $corners 1] [lindex $corners 3]]] ne ""}]
+                set along_2 [expr {
+                    [Miss $bound [Value cache $evaluate $x0 $ym] [list [lindex $corners 0] [lindex $corners 1]]] ne "" ||
+                    [Miss $bound [Value cache $evaluate $x1 $ym] [list [lindex $corners 2] [lindex $corners 3]]] ne ""}]
+                if {!$along_1 && !$along_2} {
+                    set along_1 1
+                    set along_2 1
+                }
+                lappend misses [dict create x $xm y $ym {*}$worst]
+                if {$along_1} { lappend add_1 $xm }
+                if {$along_2} { lappend add_2 $ym }
+            }
+        }
+        if {![llength $misses]} {
+            return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
+        }
+        set grown 0
+        foreach value [lsort -real -unique $add_1] {
+            if {[llength $index_1] < $axis_cap} {
+                set index_1 [insert $index_1 $value]
+                set grown 1
+            }
+        }
+        foreach value [lsort -real -unique $add_2] {
+            if {[llength $index_2] < $axis_cap} {
+                set index_2 [insert $index_2 $value]
+                set grown 1
+            }
+        }
+        if {!$grown} {
+            return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
+        }
+    }
+}
+
+proc ixora::grid::Value {cacheVar evaluate x y} {
+    upvar 1 $cacheVar cache
+    set key [key $x $y]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [{*}$evaluate $x $y]
+    }
+    return [dict get $cache $key]
+}
+
+# Largest miss of the linear (two corners) or bilinear (four corners)
+# value against the simulated one, or "" when every quantity is within
+# its bound.
+proc ixora::grid::Miss {bound simulated corners} {
+    set worst ""
+    set worst_ratio 1.0
+    dict for {quantity value} $simulated {
+        set sum 0.0
+        foreach corner $corners {
+            set sum [expr {$sum + [dict get $corner $quantity]}]
+        }
+        set predicted [expr {$sum / [llength $corners]}]
+        set allowed [{*}$bound $quantity $value]
+        set error [expr {abs($predicted - $value)}]
+        if {$error > $allowed && $error / $allowed > $worst_ratio} {
+            set worst_ratio [expr {$error / $allowed}]
+            set worst [dict create quantity $quantity simulated $value \
+                predicted $predicted allowed $allowed]
+        }
+    }
+    return $worst
+}
+
+proc ixora::grid::Table {cache index_1 index_2} {
+    set table {}
+    foreach x $index_1 {
+        foreach y $index_2 {
+            dict for {quantity value} [dict get $cache [key $x $y]] {
+                dict lappend table $quantity $value
+            }
+        }
+    }
+    set result {}
+    set width [llength $index_2]
+    dict for {quantity flat} $table {
+        set rows {}
+        for {set i 0} {$i < [llength $flat]} {incr i $width} {
+            lappend rows [lrange $flat $i [expr {$i + $width - 1}]]
+        }
+        dict set result $quantity $rows
+    }
+    return $result
+}

@@ -1,0 +1,335 @@
+# ----------------------------------------------------------------------
+# logic.tcl    Latch state function and side-state derivation
+# ----------------------------------------------------------------------
+
+namespace eval ixora::logic {}
+
+# ----------------------------------------------------------------------
+# Boolean expressions in Liberty syntax
+# ----------------------------------------------------------------------
+
+proc ixora::logic::tokens {text} {
+    set result {}
+    set text [string trim $text "\" "]
+    while {$text ne ""} {
+        if {[regexp {^\s+(.*)$} $text -> rest]} {
+            set text $rest
+            continue
+        }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_\[\]\.]*)(.*)$} $text -> word rest]} {
+            lappend result [list name $word]
+        } elseif {[regexp {^([01])(.*)$} $text -> word rest]} {
+            lappend result [list const $word]
+        } elseif {[regexp {^([!'*&+|^()])(.*)$} $text -> word rest]} {
+            lappend result [list op $word]
+        } else {
+            error "cannot read boolean expression near '$text'"
+        }
+        set text $rest
+    }
+    return $result
+}
+
+# Grammar: or := xor {(+|'|') xor}; xor := and {^ and};
+# and := unary {(*|&|juxtaposition) unary}; unary := ! unary | atom {'}
+proc ixora::logic::evaluate {expression values} {
+    variable stream [tokens $expression]
+    variable position 0
+    variable bindings $values
+    set result [Or]
+    if {$position < [llength $stream]} {
+        error "unexpected '[lindex $stream $position 1]' in '$expression'"
+    }
+    return $result
+}
+
+proc ixora::logic::Peek {} {
+    variable stream
+    variable position
+    return [lindex $stream $position]
+}
+
+proc ixora::logic::Next {} {
+    variable stream
+    variable position
+    set token [lindex $stream $position]
+    incr position
+    return $token
+}
+
+proc ixora::logic::Or {} {
+    set value [Xor]
+    while {[Peek] in {{op +} {op |}}} {
+        Next
+        set value [expr {[Xor] | $value}]
+    }
+    return $value
+}
+
+proc ixora::logic::Xor {} {
+    set value [And]
+    while {[Peek] eq {op ^}} {
+        Next
+        set value [expr {[And] ^ $value}]
+    }
+    return $value
+}
+
+proc ixora::logic::And {} {
+    set value [Unary]
+    while 1 {
+        set token [Peek]
+        if {$token in {{op *} {op &}}} {
+            Next
+        } elseif {[lindex $token 0] in {name const} || $token in {{op !} {op (}}} {
+            # juxtaposition is an AND in Liberty
+        } else {
+            break
+        }
+        set value [expr {[Unary] & $value}]
+    }
+    return $value
+}
+
+proc ixora::logic::Unary {} {
+    variable bindings
+    set token [Next]
+    switch -- [lindex $token 0] {
+        op {
+            switch -- [lindex $token 1] {
+                ! { return [expr {![Unary]}] }
+                ( {
+                    set value [Or]
+                    if {[Next] ne {op )}} {
+                        error "missing ')' in boolean expression"
+                    }
+                }
+                default { error "unexpected '[lindex $token 1]' in boolean expression" }
+            }
+        }
+        const { set value [lindex $token 1] }
+        name {
+            set name [lindex $token 1]
+            if {![dict exists $bindings $name]} {
+                error "boolean expression names '$name', which has no value"
+            }
+            set value [dict get $bindings $name]
+        }
+        default { error "boolean expression ends early" }
+    }
+    while {[Peek] eq {op '}} {
+        Next
+        set value [expr {!$value}]
+    }
+    return $value
+}
+
+proc ixora::logic::names {expression} {
+    set result {}
+    foreach token [tokens $expression] {
+        if {[lindex $token 0] eq "name" && [lindex $token 1] ni $result} {
+            lappend result [lindex $token 1]
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Latch state function
+# ----------------------------------------------------------------------
+
+# Returns the next stored value for the input values, or "hold" where the
+# latch keeps its state. The latch dict holds data_in, enable and the
+# optional clear, preset and clear_preset_var1.
+proc ixora::logic::latch_next {latch values} {
+    set clear 0
+    set preset 0
+    if {[dict exists $latch clear]} {
+        set clear [evaluate [dict get $latch clear] $values]
+    }
+    if {[dict exists $latch preset]} {
+        set preset [evaluate [dict get $latch preset] $values]
+    }
+    if {$clear && $preset} {
+        set var [expr {[dict exists $latch clear_preset_var1] ? [dict get $latch clear_preset_var1] : "X"}]
+        switch -- [string trim $var \"] {
+            L { return 0 }
+            H { return 1 }
+            N { return hold }
+            default { error "clear and preset both active with clear_preset_var1 '$var'" }
+        }
+    }
+    if {$clear} { return 0 }
+    if {$preset} { return 1 }
+    if {[evaluate [dict get $latch enable] $values]} {
+        return [evaluate [dict get $latch data_in] $values]
+    }
+    return hold
+}
+
+proc ixora::logic::step {latch values state} {
+    set next [latch_next $latch $values]
+    if {$next eq "hold"} {
+        return $state
+    }
+    return $next
+}
+
+proc ixora::logic::output {recipe pin state} {
+    set function [dict get $recipe function $pin]
+    set names [dict get $recipe latch names]
+    set bindings [dict create [lindex $names 0] $state]
+    if {[llength $names] > 1} {
+        dict set bindings [lindex $names 1] [expr {!$state}]
+    }
+    return [evaluate $function $bindings]
+}
+
+# The latch is open where the enable is asserted; the closing edge of the
+# enable pin is the edge that de-asserts it.
+proc ixora::logic::closing_edge {latch pin} {
+    set enable [dict get $latch enable]
+    if {$pin ni [names $enable]} {
+        error "pin $pin is not in the enable '$enable'"
+    }
+    set high [evaluate $enable [dict create $pin 1]]
+    set low [evaluate $enable [dict create $pin 0]]
+    if {$high && !$low} { return fall }
+    if {$low && !$high} { return rise }
+    error "enable '$enable' does not depend on $pin alone"
+}
+
+proc ixora::logic::inputs {recipe} {
+    set result {}
+    dict for {pin direction} [dict get $recipe pins] {
+        if {$direction eq "input"} {
+            lappend result $pin
+        }
+    }
+    return $result
+}
+
+proc ixora::logic::vectors {pins} {
+    set result [list {}]
+    foreach pin $pins {
+        set grown {}
+        foreach vector $result {
+            lappend grown [dict merge $vector [dict create $pin 0]]
+            lappend grown [dict merge $vector [dict create $pin 1]]
+        }
+        set result $grown
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Side states of a delay arc
+# ----------------------------------------------------------------------
+
+# Lists every side state in which an edge on the related pin switches the
+# output as the timing type says. Each entry holds the side values, the
+# related edge, the stored value before the edge and the output edge.
+# States in which the output cannot switch are returned as excluded.
+proc ixora::logic::side_states {recipe related output type sense} {
+    set latch [dict get $recipe latch]
+    set others [lsearch -all -inline -not -exact [inputs $recipe] $related]
+    set states {}
+    set excluded {}
+    foreach side [vectors $others] {
+        foreach edge {rise fall} {
+            if {$type eq "rising_edge" && $edge ne "rise"} continue
+            if {$type eq "falling_edge" && $edge ne "fall"} continue
+            set before [dict merge $side [dict create $related [expr {$edge eq "fall"}]]]
+            set after [dict merge $side [dict create $related [expr {$edge eq "rise"}]]]
+            set forced [latch_next $latch $before]
+            set starts [expr {$forced eq "hold" ? {0 1} : [list $forced]}]
+            set found 0
+            foreach start $starts {
+                set final [step $latch $after $start]
+                set out_before [output $recipe $output $start]
+                set out_after [output $recipe $output $final]
+                if {$out_before == $out_after} continue
+                set out_edge [expr {$out_after ? "rise" : "fall"}]
+                if {![Type_allows $type $sense $edge $out_edge]} continue
+                lappend states [dict create side $side edge $edge start $start \
+                    output_edge $out_edge]
+                set found 1
+            }
+            if {!$found && [Type_allows_input $type $sense $edge]} {
+                lappend excluded [dict create side $side edge $edge]
+            }
+        }
+    }
+    return [list $states $excluded]
+}
+
+proc ixora::logic::Type_allows_input {type sense edge} {
+    switch -- $type {
+        rising_edge  { return [expr {$edge eq "rise"}] }
+        falling_edge { return [expr {$edge eq "fall"}] }
+        clear {
+            return [expr {($sense eq "positive_unate") == ($edge eq "fall")}]
+        }
+        preset {
+            return [expr {($sense eq "positive_unate") == ($edge eq "rise")}]
+        }
+        default { return 1 }
+    }
+}
+
+proc ixora::logic::Type_allows {type sense edge out_edge} {
+    if {![Type_allows_input $type $sense $edge]} {
+        return 0
+    }
+    switch -- $type {
+        clear  { return [expr {$out_edge eq "fall"}] }
+        preset { return [expr {$out_edge eq "rise"}] }
+    }
+    switch -- $sense {
+        positive_unate { return [expr {$edge eq $out_edge}] }
+        negative_unate { return [expr {$edge ne $out_edge}] }
+    }
+    return 1
+}
+
+# ----------------------------------------------------------------------
+# Start-up sequence
+# ----------------------------------------------------------------------
+
+# Finds the shortest list of single-pin moves that starts at the target
+# vector with an unknown state and returns to it holding the wanted
+# state. A forcing vector on the way writes the state, so every stimulus
+# writes its old state with an enable, clear or preset pulse.
+proc ixora::logic::write_sequence {recipe target state} {
+    set latch [dict get $recipe latch]
+    set pins [dict keys $target]
+    set first [latch_next $latch $target]
+    set known [expr {$first eq "hold" ? "unknown" : $first}]
+    set start [list $target $known]
+    set goal [list $target $state]
+    set queue [list [list $start {}]]
+    set seen [dict create $start 1]
+    while {[llength $queue]} {
+        set queue [lassign $queue entry]
+        lassign $entry node moves
+        if {$node eq $goal} {
+            return $moves
+        }
+        lassign $node vector held
+        foreach pin $pins {
+            set value [expr {![dict get $vector $pin]}]
+            set next_vector [dict replace $vector $pin $value]
+            set next [latch_next $latch $next_vector]
+            if {$next ne "hold"} {
+                set next_held $next
+            } else {
+                set next_held $held
+            }
+            set node_next [list $next_vector $next_held]
+            if {[dict exists $seen $node_next]} continue
+            dict set seen $node_next 1
+            lappend queue [list $node_next [concat $moves [list [list $pin $value]]]]
+        }
+    }
+    error "no input sequence writes state $state at [list $target]"
+}

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------
+# ngspice.tcl    Pipe-mode ngspice session driven from Tcl
+# ----------------------------------------------------------------------
+
+namespace eval ixora::ngspice {
+    variable program ngspice
+    variable line_limit 200000
+    variable sessions 0
+}
+
+# Lines that void a trial. A failed measure or a missing vector is an
+# error of the whole run, so no default ever stands in for a number.
+namespace eval ixora::ngspice {
+    variable error_patterns {
+        {^\s*Error}
+        {failed!}
+        {^Warning from checkvalid}
+        {[Tt]imestep too small}
+        {doAnalyses:}
+        {[Ss]ingular matrix}
+        {^\s*Fatal}
+        {no such vector}
+    }
+}
+
+proc ixora::ngspice::open {folder} {
+    variable program
+    variable sessions
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        set channel [::open "|[list $program -p] 2>@1" r+]
+    } message]
+    cd $here
+    if {$status} {
+        error "cannot start $program: $message"
+    }
+    fconfigure $channel -buffering line -blocking 1 -translation lf
+    set session [namespace current]::session[incr sessions]
+    upvar #0 $session state
+    array set state [list channel $channel marker 0 folder $folder log {}]
+    return $session
+}
+
+proc ixora::ngspice::close {session} {
+    upvar #0 $session state
+    if {![info exists state(channel)]} return
+    catch {puts $state(channel) quit; flush $state(channel)}
+    catch {::close $state(channel)}
+    unset state
+}
+
+# Sends the lines, then an echo of a fresh marker, and reads to the
+# marker. Returns the text in between. An error line, an exit of the
+# process before the marker, or more output than the line limit stops
+# the run with the text that was seen.
+proc ixora::ngspice::run {session lines} {
+    variable line_limit
+    variable error_patterns
+    upvar #0 $session state
+    set marker "@@ixora-[incr state(marker)]@@"
+    set channel $state(channel)
+    if {[catch {
+        foreach line $lines {
+            puts $channel $line
+        }
+        puts $channel "echo $marker"
+        flush $channel
+    } message]} {
+        error "ngspice is gone: $message"
+    }
+    set output {}
+    set count 0
+    while 1 {
+        if {[gets $channel line] < 0} {
+            if {[eof $channel]} {
+                error "ngspice exited before the marker; last lines:\n[Tail $output]"
+            }
+            continue
+        }
+        if {$line eq $marker} break
+        lappend output $line
+        if {[incr count] > $line_limit} {
+            error "ngspice wrote more than $line_limit lines without the marker"
+        }
+    }
+    foreach line $output {
+        foreach pattern $error_patterns {
+            if {[regexp -- $pattern $line]} {
+                error "ngspice: $line\n[Tail $output]"
+            }
+        }
+    }
+    return $output
+}
+
+proc ixora::ngspice::Tail {lines} {
+    return [join [lrange $lines end-15 end] \n]
+}
+
+# Reads "name = value" lines of meas and print. Every name asked for
+# must be there exactly once.
+proc ixora::ngspice::values {output names} {
+    set found {}
+    foreach line $output {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names} {
+                if {![string is double -strict $value]} {
+                    error "ngspice: $name is not a number: $line"
+                }
+                if {[dict exists $found $name]} {
+                    error "ngspice: $name printed twice"
+                }
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "ngspice: measurement $name is missing\n[Tail $output]"
+        }
+    }
+    return $found
+}

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------
+# run.tcl    Characterisation of one cell at one corner
+# ----------------------------------------------------------------------
+
+namespace eval ixora::char {
+    # The sample profile runs a fixed subset of the start grid, so CI can
+    # rebuild it in minutes; it is never refined.
+    variable profiles {
+        full   {delay_slews template delay_loads template constraint_slews seeded refine 1}
+        sample {delay_slews {0.0186 0.6408} delay_loads {0.001 0.0648}
+                constraint_slews {0.0186 0.51636} refine 0}
+    }
+    variable constraint_seed 0.174
+}
+
+proc ixora::char::load_data_file {path} {
+    set data {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*#} $line]} continue
+        append data $line \n
+    }
+    if {[catch {dict size $data}]} {
+        error "$path: not a list of keys and values"
+    }
+    return $data
+}
+
+proc ixora::char::recipe {cell} {
+    set path [file join $::ixora::root cells $cell.tcl]
+    if {![file exists $path]} {
+        error "no recipe for $cell"
+    }
+    set recipe [load_data_file $path]
+    foreach key {cell pins function latch arcs constraints capacitance} {
+        if {![dict exists $recipe $key]} {
+            error "$path: recipe has no $key"
+        }
+    }
+    if {[dict get $recipe cell] ne $cell} {
+        error "$path: recipe names [dict get $recipe cell]"
+    }
+    return $recipe
+}
+
+proc ixora::char::corner {name} {
+    set corners [load_data_file [file join $::ixora::root cells corners.tcl]]
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name"
+    }
+    return [dict merge [dict get $corners $name] [dict create name $name]]
+}
+
+# Header numbers are cached a corner in the build folder, so each cell
+# run does not parse the whole kit library again.
+proc ixora::char::corner_header {corner} {
+    set path [file join $::ixora::root build run [dict get $corner name] header.tcl]
+    if {[file exists $path]} {
+        return [load_dict $path]
+    }
+    set header [read_header [kit_file liberty [dict get $corner liberty]]]
+    save_dict $path $header
+    return $header
+}
+
+proc ixora::char::grids {header profile_name} {
+    variable profiles
+    variable constraint_seed
+    set profile [dict get $profiles $profile_name]
+    set delay_template [dict get $header delay_template]
+    set constraint_template [dict get $header constraint_template]
+    set grids [dict create refine [dict get $profile refine]]
+    foreach {key template axis} [list delay_slews $delay_template 1 delay_loads $delay_template 2] {
+        set value [dict get $profile $key]
+        if {$value eq "template"} {
+            set value [template_index $header $template $axis]
+        }
+        dict set grids $key $value
+    }
+    set value [dict get $profile constraint_slews]
+    if {$value eq "seeded"} {
+        set value [ixora::grid::insert [template_index $header $constraint_template 1] $constraint_seed]
+    }
+    dict set grids constraint_slews $value
+    return $grids
+}
+
+proc ixora::char::groups {recipe} {
+    set result {}
+    foreach arc [dict get $recipe arcs] {
+        lappend result [list delay_[dict get $arc related]_[dict get $arc pin]_[dict get $arc type] delay $arc]
+    }
+    foreach constraint [dict get $recipe constraints] {
+        lappend result [list [dict get $constraint kind]_[dict get $constraint pin]_[dict get $constraint related] \
+            constraint $constraint]
+    }
+    lappend result [list capacitance capacitance [dict get $recipe capacitance]]
+    return $result
+}
+
+proc ixora::char::run_folder {profile corner_name cell} {
+    set name [expr {$profile eq "full" ? $corner_name : "${profile}_$corner_name"}]
+    return [file join $::ixora::root build run $name $cell]
+}
+
+# Runs every group of the cell that has no saved result yet, in one
+# ngspice process, so the models are loaded once a cell. ONLY limits the
+# run to the named groups.
+proc ixora::char::run_cell {cell corner_name profile {only {}}} {
+    variable trials
+    set recipe [recipe $cell]
+    set corner [corner $corner_name]
+    set header [corner_header $corner]
+    set grids [grids $header $profile]
+    set folder [run_folder $profile $corner_name $cell]
+    set mode [expr {[dict get $grids refine] ? "full" : "fixed"}]
+    set context {}
+    foreach group [groups $recipe] {
+        lassign $group name kind spec
+        if {[llength $only] && $name ni $only} continue
+        set path [file join $folder $name.result]
+        if {[file exists $path]} {
+            puts "$cell $name: saved, skipped"
+            continue
+        }
+        if {$context eq ""} {
+            set context [open_cell $header $recipe $corner $folder]
+        }
+        set start_trials $trials
+        set start_time [clock milliseconds]
+        set start_cpu [Analysis_time $context]
+        switch -- $kind {
+            delay {
+                set result [delay_group $context $spec \
+                    [dict get $grids delay_slews] [dict get $grids delay_loads] $mode]
+            }
+            constraint {
+                set slews [dict get $grids constraint_slews]
+                set result [constraint_group $context $spec $slews $slews $mode]
+            }
+            capacitance {
+                set result [capacitance_group $context $spec]
+            }
+        }
+        dict set result kind $kind
+        dict set result trials [expr {$trials - $start_trials}]
+        dict set result seconds [expr {([clock milliseconds] - $start_time) / 1000.0}]
+        dict set result analysis_seconds [expr {[Analysis_time $context] - $start_cpu}]
+        save_dict $path $result
+        puts [format "%s %s: %d runs, %.1f s" $cell $name [dict get $result trials] \
+            [dict get $result seconds]]
+    }
+    if {$context ne ""} {
+        close_cell $context
+    }
+}
+
+proc ixora::char::Analysis_time {context} {
+    set output [ixora::ngspice::run [dict get $context session] [list "rusage time"]]
+    foreach line $output {
+        if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $line -> seconds]} {
+            return $seconds
+        }
+    }
+    error "ngspice printed no analysis time"
+}

@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------
+# stimulus.tcl    Ramps, start-up moves and trial timing
+# ----------------------------------------------------------------------
+
+namespace eval ixora::char {
+    # times in ns at the typical corner
+    variable move_slew  0.0186
+    variable first_move 0.5
+    variable move_gap   2.5
+    variable delay_tail 4.0
+    variable window     2.0
+    variable edge_gap   1.0
+}
+
+# A ramp with a slew between the lower and upper thresholds runs rail
+# to rail in slew / (upper - lower).
+proc ixora::char::ramp {header slew} {
+    set share [expr {([dict get $header slew_upper] - [dict get $header slew_lower]) / 100.0}]
+    return [expr {$slew / $share}]
+}
+
+# Edges are {start duration value}; they must not overlap on one pin.
+proc ixora::char::pwl {vdd initial edges} {
+    set level [expr {$initial ? $vdd : 0.0}]
+    set points [list 0 $level]
+    set last 0.0
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge start duration value
+        if {$start < $last - 1e-9} {
+            error "ramps overlap at [format %.4f $start] ns"
+        }
+        if {$start <= 0.0} {
+            error "ramp starts at [format %.4f $start] ns, before the settled state"
+        }
+        set level [expr {$value ? $vdd : 0.0}]
+        lappend points [spice_number [expr {$start * 1e-9}]] [lindex $points end]
+        lappend points [spice_number [expr {($start + $duration) * 1e-9}]] $level
+        set last [expr {$start + $duration}]
+    }
+    lappend points 1e-3 $level
+    return "\[ [join $points { }] \]"
+}
+
+proc ixora::char::empty_stimulus {values} {
+    set stimulus {}
+    dict for {pin value} $values {
+        dict set stimulus $pin [list $value {}]
+    }
+    return $stimulus
+}
+
+proc ixora::char::add_edge {stimulusVar pin start duration value} {
+    upvar 1 $stimulusVar stimulus
+    lassign [dict get $stimulus $pin] initial edges
+    lappend edges [list $start $duration $value]
+    dict set stimulus $pin [list $initial $edges]
+}
+
+# ----------------------------------------------------------------------
+# Delay arc stimulus
+# ----------------------------------------------------------------------
+
+# Starts at the vector before the measured edge, plays the start-up
+# moves that write the old state, then the measured edge.
+proc ixora::char::delay_stimulus {header recipe related state slew} {
+    variable move_slew
+    variable first_move
+    variable move_gap
+    variable delay_tail
+    set edge [dict get $state edge]
+    set before [dict merge [dict get $state side] \
+        [dict create $related [expr {$edge eq "fall"}]]]
+    set moves [ixora::logic::write_sequence $recipe $before [dict get $state start]]
+    set stimulus [empty_stimulus $before]
+    set time $first_move
+    set move_ramp [ramp $header $move_slew]
+    foreach move $moves {
+        lassign $move pin value
+        add_edge stimulus $pin $time $move_ramp $value
+        set time [expr {$time + $move_ramp + $move_gap}]
+    }
+    set duration [ramp $header $slew]
+    add_edge stimulus $related $time $duration [expr {$edge eq "rise"}]
+    return [dict create stimulus $stimulus t_edge $time \
+        stop [expr {$time + $duration + $delay_tail}] moves [llength $moves]]
+}
+
+# ----------------------------------------------------------------------
+# Latch constraint trial
+# ----------------------------------------------------------------------
+
+# Lays out one setup or hold trial of a latch. All times are first taken
+# relative to the 50 % point of the closing edge, then shifted so that the
+# earliest ramp starts after the settled start.
+#   setup: the data moves from old to new `offset` before closing
+#   hold:  the data moves to the captured value in the open phase, then
+#          away from it `offset` after closing
+#   reference: the setup edge ends a fixed gap before closing begins
+proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
+        data_slew related_slew offset} {
+    variable first_move
+    variable edge_gap
+    variable window
+    set latch [dict get $recipe latch]
+    set pin [dict get $constraint pin]
+    set related [dict get $constraint related]
+    set kind [dict get $constraint kind]
+    set closing [ixora::logic::closing_edge $latch $related]
+    set data_ramp [ramp $header $data_slew]
+    set clock_ramp [ramp $header $related_slew]
+    set new [expr {$data_edge eq "rise"}]
+
+    # edges relative to closing
+    set edges {}
+    lappend edges [list $related [expr {-$clock_ramp / 2.0}] $clock_ramp [expr {$closing eq "rise"}]]
+    switch -- $kind {
+        setup {
+            set initial [expr {!$new}]
+            set captured $new
+            set data_start [expr {-$offset - $data_ramp / 2.0}]
+            lappend edges [list $pin $data_start $data_ramp $new]
+            set transfer_mid [expr {-$offset}]
+        }
+        reference {
+            set initial [expr {!$new}]
+            set captured $new
+            set data_start [expr {-$clock_ramp / 2.0 - $edge_gap - 1.0 - $data_ramp}]
+            lappend edges [list $pin $data_start $data_ramp $new]
+            set transfer_mid [expr {$data_start + $data_ramp / 2.0}]
+        }
+        hold {
+            # the late edge leaves the captured value
+            set captured [expr {!$new}]
+            set initial $new
+            set late_start [expr {$offset - $data_ramp / 2.0}]
+            set early_end [expr {min(-$clock_ramp / 2.0 - $edge_gap - 1.0, $late_start - $edge_gap - 1.0)}]
+            set early_start [expr {$early_end - $data_ramp}]
+            lappend edges [list $pin $early_start $data_ramp $captured]
+            lappend edges [list $pin $late_start $data_ramp $new]
+            set transfer_mid [expr {$early_start + $data_ramp / 2.0}]
+        }
+        default { error "unknown constraint kind $kind" }
+    }
+
+    # shift to absolute time
+    set earliest 0.0
+    set latest [expr {$clock_ramp / 2.0}]
+    foreach edge $edges {
+        set earliest [expr {min($earliest, [lindex $edge 1])}]
+        set latest [expr {max($latest, [lindex $edge 1] + [lindex $edge 2])}]
+    }
+    set shift [expr {$first_move + 2.0 - $earliest}]
+
+    # side pins hold the latch under enable control
+    set values [Constraint_side $recipe $pin $related $closing $initial]
+    set stimulus [empty_stimulus $values]
+    foreach edge $edges {
+        lassign $edge edge_pin start duration value
+        add_edge stimulus $edge_pin [expr {$start + $shift}] $duration $value
+    }
+    set close_mid $shift
+    set stop [expr {max($close_mid + $window, $latest + $shift + $edge_gap)}]
+    return [dict create stimulus $stimulus close_mid $close_mid \
+        transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
+        captured $captured initial $initial t_check [expr {$first_move + 1.0}]]
+}
+
+# The other inputs take the values at which the latch follows its data
+# while enabled and holds while not: no clear or preset active.
+proc ixora::char::Constraint_side {recipe pin related closing initial} {
+    set latch [dict get $recipe latch]
+    set others [lsearch -all -inline -not -exact [ixora::logic::inputs $recipe] $related]
+    set others [lsearch -all -inline -not -exact $others $pin]
+    set open [expr {$closing eq "fall"}]
+    foreach side [ixora::logic::vectors $others] {
+        set good 1
+        foreach data {0 1} {
+            set values [dict merge $side [dict create $pin $data $related $open]]
+            if {[ixora::logic::latch_next $latch $values] ne $data} { set good 0 }
+            dict set values $related [expr {!$open}]
+            if {[ixora::logic::latch_next $latch $values] ne "hold"} { set good 0 }
+        }
+        if {$good} {
+            return [dict merge $side [dict create $pin $initial $related $open]]
+        }
+    }
+    error "no side state lets $pin control the latch through $related"
+}
+
+# ----------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------
+
+proc ixora::char::capacitance_stimulus {header recipe pin side} {
+    variable first_move
+    variable move_gap
+    variable move_slew
+    set duration [ramp $header $move_slew]
+    set values [dict merge $side [dict create $pin 0]]
+    set stimulus [empty_stimulus $values]
+    set rise $first_move
+    set fall [expr {$rise + $duration + $move_gap}]
+    add_edge stimulus $pin $rise $duration 1
+    add_edge stimulus $pin $fall $duration 0
+    return [dict create stimulus $stimulus t_rise $rise \
+        t_rise_end [expr {$rise + $duration + $move_gap * 0.8}] \
+        t_fall $fall t_fall_end [expr {$fall + $duration + $move_gap * 0.8}] \
+        stop [expr {$fall + $duration + $move_gap}]]
+}

@@ -1,0 +1,406 @@
+# ----------------------------------------------------------------------
+# tabulate.tcl    Cell models from results, and Liberty from models
+# ----------------------------------------------------------------------
+
+namespace eval ixora::char {}
+
+# ----------------------------------------------------------------------
+# Results to cell model
+# ----------------------------------------------------------------------
+
+# A timing group whose table still misses at the axis cap is left out
+# whole and listed, because OpenSTA either warns about a lone table or
+# stops checking the other data edge.
+proc ixora::char::cell_model {cell folder} {
+    set recipe [recipe $cell]
+    set model [dict create cell $cell \
+        area [lef_area [kit_file lef] $cell] \
+        latch [dict get $recipe latch] function [dict get $recipe function] \
+        clock_pins [dict get $recipe clock_pins] timing {} omitted {}]
+    set pins {}
+    dict for {pin direction} [dict get $recipe pins] {
+        dict set pins $pin [dict create direction $direction]
+    }
+    foreach group [groups $recipe] {
+        lassign $group name kind spec
+        set path [file join $folder $name.result]
+        if {![file exists $path]} {
+            error "$cell: result $name is missing in $folder"
+        }
+        set result [load_dict $path]
+        switch -- $kind {
+            capacitance {
+                dict for {pin values} [dict get $result pins] {
+                    dict set pins $pin capacitance $values
+                }
+                continue
+            }
+            delay {
+                set entry [dict create pin [dict get $spec pin] related [dict get $spec related] \
+                    type [dict get $spec type] sense [dict get $spec sense] tables {}]
+                dict for {edge tables} [dict get $result edges] {
+                    set index [list [dict get $tables index_1] [dict get $tables index_2]]
+                    dict set entry tables cell_$edge [list {*}$index [dict get $tables delay]]
+                    dict set entry tables ${edge}_transition [list {*}$index [dict get $tables slew]]
+                }
+            }
+            constraint {
+                set entry [dict create pin [dict get $spec pin] related [dict get $spec related] \
+                    kind [dict get $spec kind] tables {}]
+                dict for {edge tables} [dict get $result edges] {
+                    dict set entry tables ${edge}_constraint [list [dict get $tables index_1] \
+                        [dict get $tables index_2] [dict get $tables value]]
+                }
+            }
+        }
+        set misses {}
+        dict for {edge tables} [dict get $result edges] {
+            foreach miss [dict get $tables misses] {
+                lappend misses [dict merge $miss [dict create edge $edge]]
+            }
+        }
+        if {[llength $misses]} {
+            dict lappend model omitted [dict create group $name misses $misses]
+            continue
+        }
+        dict lappend model timing $entry
+    }
+    dict set model pins $pins
+    return $model
+}
+
+# ----------------------------------------------------------------------
+# Naming
+# ----------------------------------------------------------------------
+
+# A latch's setup and hold refer to its closing edge: the fall of a
+# high enable, the rise of a low one.
+proc ixora::char::constraint_type {model entry} {
+    set edge [ixora::logic::closing_edge [dict get $model latch] [dict get $entry related]]
+    return "[dict get $entry kind]_[expr {$edge eq "rise" ? "rising" : "falling"}]"
+}
+
+# ----------------------------------------------------------------------
+# Cell model to Liberty
+# ----------------------------------------------------------------------
+
+proc ixora::char::Number {value} {
+    return [ixora::liberty::format_number $value]
+}
+
+proc ixora::char::Table_node {name template index_1 index_2 rows} {
+    set children [list \
+        [ixora::liberty::complex index_1 [list [ixora::liberty::quote [join [lmap x $index_1 {Number $x}] ", "]]]] \
+        [ixora::liberty::complex index_2 [list [ixora::liberty::quote [join [lmap x $index_2 {Number $x}] ", "]]]]]
+    set lines {}
+    foreach row $rows {
+        lappend lines [ixora::liberty::quote [join [lmap x $row {Number $x}] ", "]]
+    }
+    lappend children [ixora::liberty::complex values $lines]
+    return [ixora::liberty::group $name [list $template] $children]
+}
+
+proc ixora::char::cell_node {model header_templates} {
+    lassign $header_templates delay_template constraint_template
+    set q ixora::liberty::quote
+    set children [list [ixora::liberty::attr area [Number [dict get $model area]]]]
+    lappend children [ixora::liberty::group pg_pin VDD [list \
+        [ixora::liberty::attr pg_type primary_power] \
+        [ixora::liberty::attr voltage_name [$q VDD]]]]
+    lappend children [ixora::liberty::group pg_pin VSS [list \
+        [ixora::liberty::attr pg_type primary_ground] \
+        [ixora::liberty::attr voltage_name [$q VSS]]]]
+
+    # latch group in full
+    set latch [dict get $model latch]
+    set latch_children {}
+    foreach key {clear preset clear_preset_var1 clear_preset_var2 data_in enable} {
+        if {[dict exists $latch $key]} {
+            lappend latch_children [ixora::liberty::attr $key [$q [dict get $latch $key]]]
+        }
+    }
+    lappend children [ixora::liberty::group latch [dict get $latch names] $latch_children]
+
+    # pins
+    set max_load 0.0
+    set max_slew 0.0
+    foreach entry [dict get $model timing] {
+        dict for {table spec} [dict get $entry tables] {
+            lassign $spec index_1 index_2
+            if {[dict exists $entry type]} {
+                set max_slew [expr {max($max_slew, [lindex $index_1 end])}]
+                set max_load [expr {max($max_load, [lindex $index_2 end])}]
+            } else {
+                set max_slew [expr {max($max_slew, [lindex $index_1 end], [lindex $index_2 end])}]
+            }
+        }
+    }
+    dict for {pin data} [dict get $model pins] {
+        set pin_children [list [ixora::liberty::attr direction [dict get $data direction]]]
+        if {$pin in [dict get $model clock_pins]} {
+            lappend pin_children [ixora::liberty::attr clock true]
+        }
+        lappend pin_children [ixora::liberty::attr related_power_pin [$q VDD]]
+        lappend pin_children [ixora::liberty::attr related_ground_pin [$q VSS]]
+        if {[dict get $data direction] eq "output"} {
+            lappend pin_children [ixora::liberty::attr function [$q [dict get $model function $pin]]]
+            if {$max_load > 0.0} {
+                lappend pin_children [ixora::liberty::attr max_capacitance [Number $max_load]]
+            }
+        } else {
+            set caps [dict get $data capacitance]
+            set rise [dict get $caps rise]
+            set fall [dict get $caps fall]
+            lappend pin_children [ixora::liberty::attr capacitance [Number [max_list [concat $rise $fall]]]]
+            lappend pin_children [ixora::liberty::attr rise_capacitance [Number [max_list $rise]]]
+            lappend pin_children [ixora::liberty::complex rise_capacitance_range \
+                [list [Number [min_list $rise]] [Number [max_list $rise]]]]
+            lappend pin_children [ixora::liberty::attr fall_capacitance [Number [max_list $fall]]]
+            lappend pin_children [ixora::liberty::complex fall_capacitance_range \
+                [list [Number [min_list $fall]] [Number [max_list $fall]]]]
+            if {$max_slew > 0.0} {
+                lappend pin_children [ixora::liberty::attr max_transition [Number $max_slew]]
+            }
+        }
+        foreach entry [dict get $model timing] {
+            if {[dict get $entry pin] ne $pin} continue
+            set timing [list [ixora::liberty::attr related_pin [$q [dict get $entry related]]]]
+            if {[dict exists $entry type]} {
+                lappend timing [ixora::liberty::attr timing_sense [dict get $entry sense]]
+                lappend timing [ixora::liberty::attr timing_type [dict get $entry type]]
+                set template $delay_template
+                set order {cell_rise rise_transition cell_fall fall_transition}
+            } else {
+                lappend timing [ixora::liberty::attr timing_type [constraint_type $model $entry]]
+                set template $constraint_template
+                set order {rise_constraint fall_constraint}
+            }
+            foreach table $order {
+                if {[dict exists $entry tables $table]} {
+                    lappend timing [Table_node $table $template {*}[dict get $entry tables $table]]
+                }
+            }
+            lappend pin_children [ixora::liberty::group timing {} $timing]
+        }
+        lappend children [ixora::liberty::group pin [list $pin] $pin_children]
+    }
+    return [ixora::liberty::group cell [list [dict get $model cell]] $children]
+}
+
+# ----------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------
+
+# Header nodes first, then the supplies, the operating conditions and
+# the templates of the kit, then one cell a model.
+proc ixora::char::library_node {name header models} {
+    set children {}
+    set default {}
+    foreach node [dict get $header nodes] {
+        if {[ixora::liberty::name $node] eq "default_operating_conditions"} {
+            set default $node
+        } elseif {[ixora::liberty::kind $node] ne "group"} {
+            lappend children $node
+        }
+    }
+    lappend children [ixora::liberty::complex voltage_map [list VDD [Number [dict get $header vdd]]]]
+    lappend children [ixora::liberty::complex voltage_map [list VSS 0]]
+    foreach node [dict get $header nodes] {
+        if {[ixora::liberty::kind $node] eq "group"} {
+            lappend children $node
+        }
+    }
+    if {$default ne ""} {
+        lappend children $default
+    }
+    set templates [list [dict get $header delay_template] [dict get $header constraint_template]]
+    foreach template $templates {
+        lappend children [dict get $header templates $template node]
+    }
+    foreach model $models {
+        lappend children [cell_node $model $templates]
+    }
+    return [ixora::liberty::group library [list $name] $children]
+}
+
+proc ixora::char::write_library {path name header models comment} {
+    ixora::liberty::write_file [library_node $name $header $models] $path $comment
+}
+
+# ----------------------------------------------------------------------
+# Liberty back to cell models
+# ----------------------------------------------------------------------
+
+# Reads a library written here back into its header and cell models, so
+# a library can be written again without new simulation.
+proc ixora::char::read_models {path} {
+    set library [ixora::liberty::read_file $path]
+    set header_nodes {}
+    set models {}
+    set delay_template {}
+    set constraint_template {}
+    foreach child [ixora::liberty::children $library] {
+        if {[ixora::liberty::kind $child] eq "group" && [ixora::liberty::name $child] eq "cell"} {
+            lappend models [Model_from_cell $child]
+        } else {
+            lappend header_nodes $child
+        }
+    }
+    return [list [ixora::liberty::args $library] $header_nodes $models]
+}
+
+proc ixora::char::Model_from_cell {cell} {
+    set name [lindex [ixora::liberty::args $cell] 0]
+    set latch_node [ixora::liberty::find_first $cell latch]
+    if {$latch_node eq ""} {
+        error "cell $name has no latch group"
+    }
+    set latch [dict create names [ixora::liberty::args $latch_node]]
+    foreach child [ixora::liberty::children $latch_node] {
+        dict set latch [ixora::liberty::name $child] [ixora::liberty::unquote [lindex $child 2]]
+    }
+    set model [dict create cell $name area [ixora::liberty::attr_value $cell area] \
+        latch $latch function {} clock_pins {} timing {} omitted {}]
+    set pins {}
+    foreach pin [ixora::liberty::find $cell pin] {
+        set pin_name [ixora::liberty::unquote [lindex [ixora::liberty::args $pin] 0]]
+        set direction [ixora::liberty::attr_value $pin direction]
+        set data [dict create direction $direction]
+        if {[ixora::liberty::attr_get $pin clock false] eq "true"} {
+            dict lappend model clock_pins $pin_name
+        }
+        if {$direction eq "output"} {
+            dict set model function $pin_name [ixora::liberty::attr_value $pin function]
+        } else {
+            foreach edge {rise fall} {
+                dict set data capacitance $edge \
+                    [ixora::liberty::complex_args $pin ${edge}_capacitance_range]
+            }
+        }
+        dict set pins $pin_name $data
+        foreach timing [ixora::liberty::find $pin timing] {
+            set type [ixora::liberty::attr_value $timing timing_type]
+            set entry [dict create pin $pin_name related [ixora::liberty::attr_value $timing related_pin]]
+            if {[regexp {^(setup|hold)_(rising|falling)$} $type -> kind]} {
+                dict set entry kind $kind
+            } else {
+                dict set entry type $type
+                dict set entry sense [ixora::liberty::attr_value $timing timing_sense]
+            }
+            dict set entry tables {}
+            foreach table [ixora::liberty::children $timing] {
+                if {[ixora::liberty::kind $table] ne "group"} continue
+                dict set entry tables [ixora::liberty::name $table] [list \
+                    [ixora::liberty::index $table 1] [ixora::liberty::index $table 2] \
+                    [ixora::liberty::table_values $table]]
+            }
+            dict lappend model timing $entry
+        }
+    }
+    dict set model pins $pins
+    return $model
+}
+
+proc ixora::char::rewrite_library {path output comment} {
+    lassign [read_models $path] arguments header_nodes models
+    set library [ixora::liberty::group library $arguments {}]
+    set templates {}
+    foreach {variable_1 variable_2} {input_net_transition total_output_net_capacitance
+                                     constrained_pin_transition related_pin_transition} {
+        set found {}
+        foreach node $header_nodes {
+            if {[ixora::liberty::kind $node] eq "group" && [ixora::liberty::name $node] eq "lu_table_template"
+                    && [ixora::liberty::attr_get $node variable_1 {}] eq $variable_1
+                    && [ixora::liberty::attr_get $node variable_2 {}] eq $variable_2} {
+                set found [lindex [ixora::liberty::args $node] 0]
+            }
+        }
+        if {$found eq ""} {
+            error "$path: no template on $variable_1 and $variable_2"
+        }
+        lappend templates $found
+    }
+    set children $header_nodes
+    foreach model $models {
+        lappend children [cell_node $model $templates]
+    }
+    ixora::liberty::write_file [ixora::liberty::set_children $library $children] $output $comment
+}
+
+# ----------------------------------------------------------------------
+# Corner library and its report
+# ----------------------------------------------------------------------
+
+proc ixora::char::write_corner {corner_name profile name output comment} {
+    set corner [corner $corner_name]
+    set header [corner_header $corner]
+    set cells [dict get $corner [expr {$profile eq "full" ? "cells" : "sample"}]]
+    set models {}
+    set report {}
+    foreach cell $cells {
+        set folder [run_folder $profile $corner_name $cell]
+        set model [cell_model $cell $folder]
+        lappend models $model
+        lappend report {*}[Cell_report $cell $folder]
+        foreach omitted [dict get $model omitted] {
+            foreach miss [dict get $omitted misses] {
+                lappend report [format "omitted  %s %s %s at %.5g ns, %.5g: %.4f ns simulated,\
+                    %.4f ns interpolated, %.4f ns allowed" $cell [dict get $omitted group] \
+                    [dict get $miss edge] [dict get $miss x] [dict get $miss y] \
+                    [dict get $miss simulated] [dict get $miss predicted] [dict get $miss allowed]]
+            }
+        }
+    }
+    file mkdir [file dirname $output]
+    write_library $output $name $header $models $comment
+    write_atomic [file rootname $output].report "[join $report \n]\n"
+    puts "wrote $output"
+}
+
+proc ixora::char::Cell_report {cell folder} {
+    set lines {}
+    set recipe [recipe $cell]
+    foreach group [groups $recipe] {
+        set name [lindex $group 0]
+        set result [load_dict [file join $folder $name.result]]
+        set line [format "%-16s %-28s runs %5d  wall %7.1f s  analysis %7.1f s" $cell $name \
+            [dict get $result trials] [dict get $result seconds] [dict get $result analysis_seconds]]
+        if {[dict exists $result edges]} {
+            dict for {edge tables} [dict get $result edges] {
+                append line [format "  %s %dx%d" $edge [llength [dict get $tables index_1]] \
+                    [llength [dict get $tables index_2]]]
+                if {[dict exists $tables points]} {
+                    set counts [lmap point [dict get $tables points] {lindex $point 3}]
+                    set total 0
+                    foreach count $counts { incr total $count }
+                    append line [format " (%d searches, %.1f runs each)" [llength $counts] \
+                        [expr {double($total) / max(1, [llength $counts])}]]
+                }
+            }
+        }
+        lappend lines $line
+        if {[dict exists $result edges]} {
+            dict for {edge tables} [dict get $result edges] {
+                if {[dict exists $tables step_check]} {
+                    foreach check [dict get $tables step_check] {
+                        lassign $check slew load coarse fine moved
+                        lappend lines [format "    time step %s: slew %.4g ns load %.4g pF\
+                            delay %.5f ns, %.5f ns at half step (%.3f %%)" \
+                            $edge $slew $load $coarse $fine $moved]
+                    }
+                }
+                if {[dict exists $tables states] && [llength [dict get $tables states]] > 1} {
+                    lappend lines "    $edge states: [llength [dict get $tables states]] screened,\
+                        [llength [dict get $tables kept]] run on the full grid"
+                }
+            }
+            if {[dict exists $result excluded] && [llength [dict get $result excluded]]} {
+                foreach excluded [dict get $result excluded] {
+                    lappend lines "    excluded: [dict get $excluded side] with\
+                        [dict get $excluded edge] edge, the output cannot switch"
+                }
+            }
+        }
+    }
+    return $lines
+}

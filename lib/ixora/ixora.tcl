@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------
+# ixora.tcl    Loads every part of the ixora package
+# ----------------------------------------------------------------------
+
+namespace eval ixora {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+foreach part {
+    liberty/parse.tcl
+    liberty/write.tcl
+    liberty/tree.tcl
+    liberty/checks.tcl
+    char/util.tcl
+    char/header.tcl
+    char/logic.tcl
+    char/ngspice.tcl
+    char/stimulus.tcl
+    char/measure.tcl
+    char/grid.tcl
+    char/delay.tcl
+    char/constraint.tcl
+    char/capacitance.tcl
+    char/run.tcl
+    char/tabulate.tcl
+    sta/lookup.tcl
+} {
+    set path [file join [file dirname [info script]] $part]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+
+package provide ixora 0.1

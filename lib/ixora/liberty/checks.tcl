@@ -1,0 +1,370 @@
+# ----------------------------------------------------------------------
+# checks.tcl    Library checks on edge conventions and tables
+# ----------------------------------------------------------------------
+
+namespace eval ixora::check {
+    namespace path ::ixora::liberty
+    variable pin_re {[A-Za-z_][A-Za-z0-9_\[\]]*}
+}
+
+# shared helpers
+
+proc ixora::check::cells {library} {
+    if {[kind $library] ne "group" || [name $library] ne "library"} {
+        error "not a library group: [lindex $library 1]"
+    }
+    return [find $library cell]
+}
+
+proc ixora::check::pins {cell} {
+    set found [find $cell pin]
+    foreach type {bus bundle} {
+        foreach holder [find $cell $type] {
+            lappend found {*}[find $holder pin]
+        }
+    }
+    return $found
+}
+
+proc ixora::check::storage {cell} {
+    set found {}
+    foreach type {latch ff latch_bank ff_bank} {
+        lappend found {*}[find $cell $type]
+    }
+    return $found
+}
+
+proc ixora::check::cell_name {cell} {
+    return [unquote [lindex [args $cell] 0]]
+}
+
+proc ixora::check::where {cell pin timing type} {
+    set related [attr_get $timing related_pin -]
+    return "cell [cell_name $cell], pin [unquote [lindex [args $pin] 0]],\
+        related_pin $related, $type"
+}
+
+# one pin, maybe inverted
+proc ixora::check::literal {expression} {
+    variable pin_re
+    set text [string trim $expression]
+    while {[regexp {^\((.*)\)$} $text -> inner]} {
+        set text [string trim $inner]
+    }
+    if {[regexp "^($pin_re)\$" $text -> pin]} {
+        return [list $pin high]
+    }
+    if {[regexp "^!\\s*($pin_re)\$" $text -> pin]
+            || [regexp "^($pin_re)\\s*'\$" $text -> pin]} {
+        return [list $pin low]
+    }
+    return {}
+}
+
+# closing edge per clock
+proc ixora::check::clock_edges {cell} {
+    set edges [dict create]
+    foreach store [storage $cell] {
+        if {[string match latch* [name $store]]} {
+            set attribute enable
+            set closing {high falling low rising}
+        } else {
+            set attribute clocked_on
+            set closing {high rising low falling}
+        }
+        set expression [attr_get $store $attribute ""]
+        set parsed [literal $expression]
+        if {![llength $parsed]} {
+            error "cell [cell_name $cell]: cannot judge [name $store]\
+                $attribute \"$expression\""
+        }
+        lassign $parsed pin level
+        set edge [dict get $closing $level]
+        if {[dict exists $edges $pin] && [lindex [dict get $edges $pin] 0] ne $edge} {
+            error "cell [cell_name $cell]: pin $pin closes on both edges"
+        }
+        dict set edges $pin [list $edge "$attribute \"$expression\""]
+    }
+    return $edges
+}
+
+# asynchronous pin levels
+proc ixora::check::async_levels {cell} {
+    set levels [dict create]
+    foreach store [storage $cell] {
+        foreach attribute {clear preset} {
+            set expression [attr_get $store $attribute ""]
+            if {$expression eq ""} {
+                continue
+            }
+            set parsed [literal $expression]
+            if {![llength $parsed]} {
+                error "cell [cell_name $cell]: cannot judge [name $store]\
+                    $attribute \"$expression\""
+            }
+            dict set levels {*}$parsed
+        }
+    }
+    return $levels
+}
+
+proc ixora::check::is_constraint {type} {
+    return [regexp {^(non_seq_)?(setup|hold)_|^(recovery|removal|nochange)_} $type]
+}
+
+# check 1: closing edges
+
+proc ixora::check::conventions {library} {
+    set problems {}
+    foreach cell [cells $library] {
+        set edges [clock_edges $cell]
+        set stored [llength [storage $cell]]
+        foreach pin [pins $cell] {
+            foreach timing [find $pin timing] {
+                set type [attr_get $timing timing_type combinational]
+                if {![is_constraint $type]} {
+                    continue
+                }
+                if {!$stored} {
+                    error "cell [cell_name $cell]: cannot judge $type on pin\
+                        [unquote [lindex [args $pin] 0]], no latch or ff group"
+                }
+                if {![regexp {^(setup|hold)_(rising|falling)$} $type -> check]} {
+                    continue
+                }
+                foreach related [attr_get $timing related_pin ""] {
+                    if {![dict exists $edges $related]} {
+                        continue
+                    }
+                    lassign [dict get $edges $related] edge source
+                    set expected ${check}_$edge
+                    if {$type ne $expected} {
+                        set verb [dict get {rising rise falling fall} $edge]
+                        lappend problems "[where $cell $pin $timing\
+                            "timing_type $type"]: expected $expected\
+                            ($source closes on the $verb)"
+                    }
+                }
+            }
+        }
+    }
+    return $problems
+}
+
+# check 2: complete groups
+
+proc ixora::check::complete_groups {library} {
+    set templates [dict create]
+    foreach child [children $library] {
+        if {[kind $child] eq "group" && [string match *template [name $child]]} {
+            dict set templates [name $child] [unquote [lindex [args $child] 0]] $child
+        }
+    }
+    set problems {}
+    foreach cell [cells $library] {
+        set levels ""
+        foreach pin [pins $cell] {
+            set pin_name [unquote [lindex [args $pin] 0]]
+            foreach timing [find $pin timing] {
+                set type [attr_get $timing timing_type combinational]
+                set here [where $cell $pin $timing "timing_type $type"]
+                if {$levels eq "" && [regexp {^(recovery|removal)_} $type]} {
+                    set levels [async_levels $cell]
+                }
+                if {[catch {missing_tables $timing $type $pin_name $levels} found]} {
+                    error "cell [cell_name $cell]: $found"
+                }
+                foreach missing $found {
+                    lappend problems "$here: missing $missing"
+                }
+                foreach problem [table_sizes $timing $templates lu_table_template] {
+                    lappend problems "$here: $problem"
+                }
+            }
+            foreach power [find $pin internal_power] {
+                set here [where $cell $pin $power internal_power]
+                foreach problem [table_sizes $power $templates power_lut_template] {
+                    lappend problems "$here: $problem"
+                }
+            }
+        }
+    }
+    return $problems
+}
+
+# tables a timing type needs
+proc ixora::check::missing_tables {timing type pin levels} {
+    set have {}
+    foreach child [children $timing] {
+        if {[kind $child] eq "group"} {
+            lappend have [name $child]
+        }
+    }
+    switch -regexp -matchvar match -- $type {
+        {^combinational$} - {^(rising|falling)_edge$} {
+            return [missing_pairs $have {rise fall}]
+        }
+        {^combinational_(rise|fall)$} - {^three_state_(enable|disable)_(rise|fall)$} {
+            return [missing_pairs $have [lindex $match end]]
+        }
+        {^three_state_(enable|disable)$} {
+            return [missing_pairs $have {}]
+        }
+        {^clear$} {
+            return [missing_pairs $have fall]
+        }
+        {^preset$} {
+            return [missing_pairs $have rise]
+        }
+        {^(setup|hold)_(rising|falling)$} {
+            return [missing_names $have {rise_constraint fall_constraint}]
+        }
+        {^(recovery|removal)_(rising|falling)$} {
+            if {![dict exists $levels $pin]} {
+                error "[lindex [split $type _] 0] on pin $pin: cannot judge,\
+                    the pin is no clear or preset of a latch or ff group"
+            }
+            set edge [dict get {low rise high fall} [dict get $levels $pin]]
+            return [missing_names $have ${edge}_constraint]
+        }
+        {^(non_seq_(setup|hold)|nochange_(high|low))_(rising|falling)$}
+        - {^min_pulse_width$} - {^minimum_period$} {
+            if {"rise_constraint" ni $have && "fall_constraint" ni $have} {
+                return [list "rise_constraint or fall_constraint"]
+            }
+            return {}
+        }
+        {^skew_(rising|falling)$} {
+            if {"cell_rise" ni $have && "cell_fall" ni $have} {
+                return [list "cell_rise or cell_fall"]
+            }
+            return {}
+        }
+        default {
+            return [list "a known timing_type"]
+        }
+    }
+}
+
+# delay and transition pairs
+proc ixora::check::missing_pairs {have needed} {
+    set missing {}
+    set pairs 0
+    foreach edge {rise fall} {
+        set delay cell_$edge
+        set slew ${edge}_transition
+        set has_delay [expr {$delay in $have}]
+        set has_slew [expr {$slew in $have}]
+        if {$has_delay && $has_slew} {
+            incr pairs
+        } elseif {$has_delay} {
+            lappend missing $slew
+        } elseif {$has_slew} {
+            lappend missing $delay
+        } elseif {$edge in $needed} {
+            lappend missing $delay $slew
+        }
+    }
+    if {!$pairs && ![llength $missing]} {
+        lappend missing "cell_rise and rise_transition or cell_fall and fall_transition"
+    }
+    return $missing
+}
+
+proc ixora::check::missing_names {have needed} {
+    set missing {}
+    foreach table $needed {
+        if {$table ni $have} {
+            lappend missing $table
+        }
+    }
+    return $missing
+}
+
+# values count against the indices
+proc ixora::check::table_sizes {holder templates kind} {
+    set problems {}
+    foreach table [children $holder] {
+        if {[kind $table] ne "group"} {
+            continue
+        }
+        set values {}
+        set found 0
+        foreach child [children $table] {
+            if {[kind $child] eq "complex" && [name $child] eq "values"} {
+                set values [lindex $child 2]
+                set found 1
+            }
+        }
+        if {!$found} {
+            continue
+        }
+        set table_name [name $table]
+        if {[catch {
+            set count 0
+            foreach row $values {
+                incr count [llength [numbers $row]]
+            }
+        } message]} {
+            lappend problems "$table_name: $message"
+            continue
+        }
+        if {[catch {index_lengths $table $templates $kind} lengths]
+                || [string match "no *" $lengths]} {
+            lappend problems "$table_name: $lengths"
+            continue
+        }
+        set expected 1
+        foreach length $lengths {
+            set expected [expr {$expected * $length}]
+        }
+        if {$count != $expected} {
+            set shape [expr {[llength $lengths] ? [join $lengths " x "] : "scalar"}]
+            lappend problems "$table_name has $count values, expected $expected ($shape)"
+        }
+    }
+    return $problems
+}
+
+# index lengths, own or the template's
+proc ixora::check::index_lengths {table templates kind} {
+    set own [dict create]
+    foreach child [children $table] {
+        if {[kind $child] eq "complex"
+                && [regexp {^index_([123])$} [name $child] -> n]} {
+            dict set own $n [llength [numbers [lindex $child 2 0]]]
+        }
+    }
+    set template_name [unquote [lindex [args $table] 0]]
+    set template ""
+    if {[dict exists $templates $kind $template_name]} {
+        set template [dict get $templates $kind $template_name]
+    } else {
+        dict for {other named} $templates {
+            if {[dict exists $named $template_name]} {
+                set template [dict get $named $template_name]
+                break
+            }
+        }
+    }
+    if {$template eq ""} {
+        if {$template_name eq "scalar"} {
+            return {}
+        }
+        return "no template '$template_name' in the library"
+    }
+    set lengths {}
+    foreach n {1 2 3} {
+        if {[attr_get $template variable_$n ""] eq ""} {
+            continue
+        }
+        if {[dict exists $own $n]} {
+            lappend lengths [dict get $own $n]
+        } elseif {![catch {index $template $n} points]} {
+            lappend lengths [llength $points]
+        } else {
+            return "no index_$n in the table or its template '$template_name'"
+        }
+    }
+    return $lengths
+}

@@ -1,0 +1,3 @@
+tran {step} {t_stop_run} 0 {max_step}
+meas tran q_rise integ i(v{input}) from={t_rise} to={t_rise_end}
+meas tran q_fall integ i(v{input}) from={t_fall} to={t_fall_end}

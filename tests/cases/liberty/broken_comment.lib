@@ -1,0 +1,7 @@
+library (x) {
+  /* fine */
+  cell (a) {
+    /* never closed
+    area : 1;
+  }
+}

@@ -1,0 +1,4 @@
+library (x) {
+  cell (a) {
+    area : 1;
+  }

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------
+# liberty.test    Tests of the Liberty reader, writer and tree
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+namespace path ::ixora::liberty
+
+set dir [file join $::cases liberty]
+set out [scratch_dir liberty]
+
+proc slurp {file} {
+    set chan [open $file]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+proc cell_of {tree name} {
+    return [find_first $tree cell $name]
+}
+
+# kit library, timed once
+set parse_us [lindex [time {set kit [read_file $::kit_typ_lib]}] 0]
+set first [file join $out kit_1.lib]
+set second [file join $out kit_2.lib]
+set write_us [lindex [time {write_file $kit $first}] 0]
+write_file [read_file $first] $second
+puts [format "kit typ library: parse %.2f s, write %.2f s" \
+    [expr {$parse_us / 1e6}] [expr {$write_us / 1e6}]]
+
+test liberty-1.1 {kit library survives write and read} -body {
+    expr {[read_file $first] eq $kit}
+} -result 1
+
+test liberty-1.2 {second write is byte-identical} -body {
+    expr {[slurp $first] eq [slurp $second]}
+} -result 1
+
+test liberty-1.3 {kit spot values} -body {
+    set cell [cell_of $kit sg13g2_dlhq_1]
+    set d [find_first $cell pin D]
+    foreach timing [find $d timing] {
+        if {[attr_value $timing timing_type] eq "setup_falling"} {
+            set table [find_first $timing rise_constraint]
+        }
+    }
+    list [lsearch -inline -index 1 [children $cell] area] \
+        [lindex [table_values $table] 0] [lindex [complex_args $table values] 0]
+} -result {{attr area 30.8448} {0.102698 0.0876004 0.101872 0.138445}\
+    {"0.102698, 0.0876004, 0.101872, 0.138445"}}
+
+test liberty-1.4 {every quoted string of the kit written back} -body {
+    regsub {^/\*.*?\*/} [slurp $::kit_typ_lib] {} body
+    set pattern {"(?:[^"\\]|\\.)*"}
+    expr {[regexp -all -inline $pattern $body]
+        eq [regexp -all -inline $pattern [slurp $first]]}
+} -result 1
+
+test liberty-2.1 {node shapes} -body {
+    read_string {library (x) {
+      capacitive_load_unit (1,pf);
+      cell (sg13g2_dlhq_1) {
+        area : 30.8448;
+        pin (Q) { function : "IQ"; }
+        t (s) { index_1 ("0.0186, 0.51636"); }
+      }
+    }}
+} -result {group library x {{complex capacitive_load_unit {1 pf}} {group cell\
+    sg13g2_dlhq_1 {{attr area 30.8448} {group pin Q {{attr function {"IQ"}}}}\
+    {group t s {{complex index_1 {{"0.0186, 0.51636"}}}}}}}}}
+
+test liberty-2.2 {loose but legal input} -body {
+    set tree [read_file [file join $dir loose.lib]]
+    set cell [cell_of $tree loose_buf]
+    list [attr_value $tree nom_voltage] [attr_value $cell area] \
+        [attr_value [find_first $cell pin A] capacitance] \
+        [expr {[read_string [to_string $tree]] eq $tree}]
+} -result {1.2 1.0 0.002 1}
+
+test liberty-3.1 {broken inputs fail at the right line} -body {
+    set lines {args 2 binary 1 comment 4 empty 1 extra_brace 6 missing_brace 4
+        no_library 1 semicolon 3 string 3 truncated 2}
+    set wrong {}
+    foreach file [lsort [glob -directory $dir broken_*.lib]] {
+        regexp {broken_(.*)\.lib} [file tail $file] -> key
+        set status [catch {read_file $file} message]
+        if {!$status || ![string match "$file:[dict get $lines $key]: * near '*'" $message]} {
+            lappend wrong $key $message
+        }
+    }
+    list [llength [glob -directory $dir broken_*.lib]] $wrong
+} -result {10 {}}
+
+test liberty-3.2 {missing file} -body {
+    set file [file join $dir no_such.lib]
+    list [catch {read_file $file} message] [string match "$file:1: *" $message]
+} -result {1 1}
+
+test liberty-4.1 {failed writes leave no file} -body {
+    set tree [read_file [file join $dir loose.lib]]
+    set missing [file join $out no_such_dir kit.lib]
+    set bad [append_child $tree [attr note "two words"]]
+    set good [catch {write_file $tree $missing}]
+    set status [catch {write_file $bad [file join $out bad.lib]} message]
+    list $good [file exists $missing] $status \
+        [string match "cannot write *: cannot write value 'two words' *" $message] \
+        [glob -nocomplain -directory $out *bad* .*bad*]
+} -result {1 0 1 1 {}}
+
+test liberty-4.2 {comment block first, dropped on reading} -body {
+    set tree [read_file [file join $dir loose.lib]]
+    set file [write_file $tree [file join $out commented.lib] "made by ixora\nsecond line"]
+    if {[read_file $file] ne $tree} {
+        error "tree changed"
+    }
+    join [lrange [split [slurp $file] \n] 0 4] |
+} -result "/*|  made by ixora|  second line|*/|library (loose) \{"
+
+test liberty-5.1 {constructors and edits} -body {
+    set node [group cell [list {"a"}] [list [attr area 2]]]
+    set node [append_child $node [complex values {{"1, 2"} {"3, 4"}}]]
+    list [kind $node] [name $node] [args $node] [llength [children $node]] \
+        [table_values $node] [children [set_children $node {}]]
+} -result {group cell {{"a"}} 2 {{1 2} {3 4}} {}}
+
+test liberty-5.2 {fixed layout} -body {
+    set node [group cell [list {"a"}] [list [attr area 2] \
+        [complex values {{"1, 2"} {"3, 4"}}] [complex values {{"5"}}]]]
+    to_string [group library x [list $node]]
+} -result [join {
+    "library (x) \{"
+    "  cell (\"a\") \{"
+    "    area : 2;"
+    "    values ( \\"
+    "      \"1, 2\", \\"
+    "      \"3, 4\" \\"
+    "    );"
+    "    values (\"5\");"
+    "  \}"
+    "\}"
+    ""
+} \n]
+
+test liberty-5.3 {find and attributes} -body {
+    set tree [read_file [file join $dir latches.lib]]
+    set cell [find_first $tree cell {"lat_low"}]
+    list [llength [find $tree cell]] [attr_value $cell area] \
+        [attr_get $cell missing none] [catch {attr_value $cell missing} message] \
+        $message [find_first $tree cell nothing] \
+        [index [find_first $tree lu_table_template delay_2x2] 2]
+} -result {2 29.0304 none 1 {no attribute 'missing' in cell (lat_low)} {} {0.001 0.1}}
+
+test liberty-5.4 {quoting and numbers} -body {
+    list [unquote {"IQ"}] [unquote 0.5] [quote {a "b"}] [unquote [quote {a "b" \c}]] \
+        [numbers {"0.0186, 0.51636,1e-3"}] [catch {numbers {"1, x"}}] \
+        [table_values [group t {} [list [complex values {{"1, 2, 3"}}]]]]
+} -result {IQ 0.5 {"a \"b\""} {a "b" \c} {0.0186 0.51636 1e-3} 1 {{1 2 3}}}
+
+test liberty-5.5 {format_number} -body {
+    lmap x {0.0 1 -0.00001234567 0.00025 30.84480 1234567.8 2.5074 1e-20 -0} {
+        format_number $x
+    }
+} -result {0 1 -0.0000123457 0.00025 30.8448 1234570 2.5074 1e-20 0}
+
+cleanupTests

@@ -7,5 +7,5 @@ xdut {ports} {cell}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {sources}
-cload {output} 0 1e-15
+{loads}
 .end

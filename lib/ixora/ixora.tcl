@@ -23,12 +23,11 @@ foreach part {
     char/capacitance.tcl
     char/run.tcl
     char/tabulate.tcl
+    char/proof.tcl
+    char/pending.tcl
     sta/lookup.tcl
 } {
-    set path [file join [file dirname [info script]] $part]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join [file dirname [info script]] $part]
 }
 
 package provide ixora 0.1

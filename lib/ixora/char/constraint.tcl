@@ -220,6 +220,8 @@ proc ixora::char::Constraint_eval {context constraint edge stateVar x y} {
     set value [dict get $point value]
     dict lappend state done [list $x $y $value]
     dict lappend state log [list $x $y $value [dict get $point trials] [dict get $point reference]]
+    puts [format "  %s %s %s at %.5g, %.5g ns: %.4f ns after %d runs" [dict get $constraint kind] \
+        [dict get $constraint pin] $edge $x $y $value [dict get $point trials]]
     return [dict create value $value]
 }
 

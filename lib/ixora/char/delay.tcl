@@ -64,8 +64,6 @@ proc ixora::char::slowest {results} {
 # grid centre; keeps every state within 1 % or 0.5 ps of the slowest at
 # any of them.
 proc ixora::char::screen_states {context arc states slews loads reportVar} {
-    variable screen_pct
-    variable screen_ns
     upvar 1 $reportVar report
     if {[llength $states] < 2} {
         return $states
@@ -81,13 +79,25 @@ proc ixora::char::screen_states {context arc states slews loads reportVar} {
         foreach state $states {
             lappend delays [dict get [delay_point $context $arc $state $slew $load] delay]
         }
-        set top [max_list $delays]
-        foreach state $states delay $delays {
-            if {$top - $delay <= max($top * $screen_pct / 100.0, $screen_ns) && $state ni $keep} {
+        foreach state [within_slowest $states $delays] {
+            if {$state ni $keep} {
                 lappend keep $state
             }
         }
         lappend report [list screen $slew $load $delays]
+    }
+    return $keep
+}
+
+proc ixora::char::within_slowest {states delays} {
+    variable screen_pct
+    variable screen_ns
+    set top [max_list $delays]
+    set keep {}
+    foreach state $states delay $delays {
+        if {$top - $delay <= max(abs($top) * $screen_pct / 100.0, $screen_ns)} {
+            lappend keep $state
+        }
     }
     return $keep
 }
@@ -132,6 +142,13 @@ proc ixora::char::Delay_state_max {context arc states slew load} {
     return [slowest $results]
 }
 
+proc ixora::char::step_moved {coarse fine} {
+    if {$fine == 0.0} {
+        error "zero delay at half step"
+    }
+    return [expr {abs($fine - $coarse) / abs($fine) * 100.0}]
+}
+
 # Halving the largest time step must move no delay by more than 0.2 %
 # at the smallest and the largest grid point.
 proc ixora::char::step_check {context arc states index_1 index_2} {
@@ -144,7 +161,7 @@ proc ixora::char::step_check {context arc states index_1 index_2} {
         foreach state $states {
             set coarse [dict get [delay_point $context $arc $state $slew $load] delay]
             set fine [dict get [delay_point $context $arc $state $slew $load [expr {$max_step / 2.0}]] delay]
-            set moved [expr {abs($fine - $coarse) / abs($fine) * 100.0}]
+            set moved [step_moved $coarse $fine]
             lappend report [list $slew $load $coarse $fine $moved]
             if {$moved > $step_check_pct} {
                 error "[dict get $context recipe cell] [dict get $arc related] to [dict get $arc pin]:\

@@ -52,17 +52,18 @@ proc ixora::grid::insert {index value} {
 }
 
 # Runs EVALUATE on every point of the grid and of the midpoints of every
-# cell, the last included. A cell whose centre misses its bilinear value
-# by more than BOUND gains index points: the axis whose edge midpoints
-# also miss, or both where only the centre does. Returns the index, the
-# values and the misses left at the axis cap.
+# cell, the last included. Where a cell centre misses its bilinear value
+# by more than BOUND, the edge midpoints of that cell tell which axis
+# bends (both where only the centre misses). Each round adds, on each
+# axis, the midpoint of the one interval with the worst miss, so points
+# go only where the table bends. Returns the index, the values and the
+# misses left at the axis cap.
 #   evaluate: command taking x y, returning a dict of quantity -> number
 #   bound:    command taking a quantity and the simulated value, returning
 #             the allowed miss
 proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
     variable axis_cap
     set cache {}
-    set checked {}
     while 1 {
         # grid points
         foreach x $index_1 {
@@ -75,8 +76,8 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
         }
 
         # cell centres
-        set add_1 {}
-        set add_2 {}
+        set score_1 {}
+        set score_2 {}
         set misses {}
         for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
             for {set j 0} {$j < [llength $index_2] - 1} {incr j} {
@@ -86,11 +87,13 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
                 set y1 [lindex $index_2 $j+1]
                 set xm [midpoint $x0 $x1]
                 set ym [midpoint $y0 $y1]
-                set centre [Value cache $evaluate $xm $ym]
                 set corners [list [Value cache $evaluate $x0 $y0] [Value cache $evaluate $x0 $y1] \
                     [Value cache $evaluate $x1 $y0] [Value cache $evaluate $x1 $y1]]
-                set worst [Miss $bound $centre $corners]
+                set worst [Miss $bound [Value cache $evaluate $xm $ym] $corners]
                 if {$worst eq ""} continue
+                lappend misses [dict create x $xm y $ym {*}$worst]
+                set ratio [expr {abs([dict get $worst simulated] - [dict get $worst predicted])
+                                 / [dict get $worst allowed]}]
 
                 # edge midpoints tell which axis bends
                 set along_1 [expr {
@@ -103,31 +106,45 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
                     set along_1 1
                     set along_2 1
                 }
-                lappend misses [dict create x $xm y $ym {*}$worst]
-                if {$along_1} { lappend add_1 $xm }
-                if {$along_2} { lappend add_2 $ym }
+                if {$along_1} { Score score_1 $xm $ratio }
+                if {$along_2} { Score score_2 $ym $ratio }
             }
         }
         if {![llength $misses]} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
         }
         set grown 0
-        foreach value [lsort -real -unique $add_1] {
-            if {[llength $index_1] < $axis_cap} {
-                set index_1 [insert $index_1 $value]
-                set grown 1
-            }
+        if {[llength $score_1] && [llength $index_1] < $axis_cap} {
+            set index_1 [insert $index_1 [Best $score_1]]
+            set grown 1
         }
-        foreach value [lsort -real -unique $add_2] {
-            if {[llength $index_2] < $axis_cap} {
-                set index_2 [insert $index_2 $value]
-                set grown 1
-            }
+        if {[llength $score_2] && [llength $index_2] < $axis_cap} {
+            set index_2 [insert $index_2 [Best $score_2]]
+            set grown 1
         }
         if {!$grown} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
         }
     }
+}
+
+proc ixora::grid::Score {scoreVar value ratio} {
+    upvar 1 $scoreVar score
+    if {![dict exists $score $value] || [dict get $score $value] < $ratio} {
+        dict set score $value $ratio
+    }
+}
+
+# The midpoint with the largest miss ratio; the smaller value wins a tie.
+proc ixora::grid::Best {score} {
+    set best {}
+    dict for {value ratio} $score {
+        if {$best eq "" || $ratio > [dict get $score $best]
+                || ($ratio == [dict get $score $best] && $value < $best)} {
+            set best $value
+        }
+    }
+    return $best
 }
 
 proc ixora::grid::Value {cacheVar evaluate x y} {

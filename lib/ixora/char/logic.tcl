@@ -135,23 +135,34 @@ proc ixora::logic::names {expression} {
 }
 
 # ----------------------------------------------------------------------
-# Latch state function
+# State functions
 # ----------------------------------------------------------------------
 
-# Returns the next stored value for the input values, or "hold" where the
-# latch keeps its state. The latch dict holds data_in, enable and the
-# optional clear, preset and clear_preset_var1.
+# Returns the next stored value of a latch for the input values, or
+# "hold" where the latch keeps its state. The latch dict holds data_in,
+# enable and the optional clear, preset and clear_preset_var1.
 proc ixora::logic::latch_next {latch values} {
+    set forced [Clear_preset $latch $values]
+    if {$forced ne "hold"} {
+        return $forced
+    }
+    if {[evaluate [dict get $latch enable] $values]} {
+        return [evaluate [dict get $latch data_in] $values]
+    }
+    return hold
+}
+
+proc ixora::logic::Clear_preset {storage values} {
     set clear 0
     set preset 0
-    if {[dict exists $latch clear]} {
-        set clear [evaluate [dict get $latch clear] $values]
+    if {[dict exists $storage clear]} {
+        set clear [evaluate [dict get $storage clear] $values]
     }
-    if {[dict exists $latch preset]} {
-        set preset [evaluate [dict get $latch preset] $values]
+    if {[dict exists $storage preset]} {
+        set preset [evaluate [dict get $storage preset] $values]
     }
     if {$clear && $preset} {
-        set var [expr {[dict exists $latch clear_preset_var1] ? [dict get $latch clear_preset_var1] : "X"}]
+        set var [expr {[dict exists $storage clear_preset_var1] ? [dict get $storage clear_preset_var1] : "X"}]
         switch -- [string trim $var \"] {
             L { return 0 }
             H { return 1 }
@@ -161,26 +172,57 @@ proc ixora::logic::latch_next {latch values} {
     }
     if {$clear} { return 0 }
     if {$preset} { return 1 }
-    if {[evaluate [dict get $latch enable] $values]} {
-        return [evaluate [dict get $latch data_in] $values]
-    }
     return hold
 }
 
-proc ixora::logic::step {latch values state} {
-    set next [latch_next $latch $values]
-    if {$next eq "hold"} {
-        return $state
+proc ixora::logic::storage {recipe} {
+    foreach kind {latch ff} {
+        if {[dict exists $recipe $kind]} {
+            return [list $kind [dict get $recipe $kind]]
+        }
     }
-    return $next
+    return {}
 }
 
-proc ixora::logic::output {recipe pin state} {
+# The state that the input values force whatever was stored: a
+# transparent latch, an active clear or preset. "hold" otherwise, and
+# "none" for a cell without storage.
+proc ixora::logic::forced {recipe values} {
+    lassign [storage $recipe] kind storage
+    switch -- $kind {
+        latch   { return [latch_next $storage $values] }
+        ff      { return [Clear_preset $storage $values] }
+        default { return none }
+    }
+}
+
+# State after one move of the inputs from BEFORE to AFTER. A flip-flop
+# takes its next_state as it was just before the rise of clocked_on.
+proc ixora::logic::next_state {recipe before after state} {
+    lassign [storage $recipe] kind storage
+    set force [forced $recipe $after]
+    if {$force ni {hold none}} {
+        return $force
+    }
+    if {$kind eq "ff"} {
+        set clock [dict get $storage clocked_on]
+        if {![evaluate $clock $before] && [evaluate $clock $after]} {
+            return [evaluate [dict get $storage next_state] $before]
+        }
+    }
+    return $state
+}
+
+proc ixora::logic::output {recipe pin values state} {
     set function [dict get $recipe function $pin]
-    set names [dict get $recipe latch names]
-    set bindings [dict create [lindex $names 0] $state]
-    if {[llength $names] > 1} {
-        dict set bindings [lindex $names 1] [expr {!$state}]
+    set bindings $values
+    lassign [storage $recipe] kind storage
+    if {$kind ne ""} {
+        set names [dict get $storage names]
+        dict set bindings [lindex $names 0] $state
+        if {[llength $names] > 1} {
+            dict set bindings [lindex $names 1] [expr {!$state}]
+        }
     }
     return [evaluate $function $bindings]
 }
@@ -197,6 +239,17 @@ proc ixora::logic::closing_edge {latch pin} {
     if {$high && !$low} { return fall }
     if {$low && !$high} { return rise }
     error "enable '$enable' does not depend on $pin alone"
+}
+
+proc ixora::logic::active_edge {clocked_on pin} {
+    if {$pin ni [names $clocked_on]} {
+        error "pin $pin is not in clocked_on '$clocked_on'"
+    }
+    set high [evaluate $clocked_on [dict create $pin 1]]
+    set low [evaluate $clocked_on [dict create $pin 0]]
+    if {$high && !$low} { return rise }
+    if {$low && !$high} { return fall }
+    error "clocked_on '$clocked_on' does not depend on $pin alone"
 }
 
 proc ixora::logic::inputs {recipe} {
@@ -231,7 +284,6 @@ proc ixora::logic::vectors {pins} {
 # related edge, the stored value before the edge and the output edge.
 # States in which the output cannot switch are returned as excluded.
 proc ixora::logic::side_states {recipe related output type sense} {
-    set latch [dict get $recipe latch]
     set others [lsearch -all -inline -not -exact [inputs $recipe] $related]
     set states {}
     set excluded {}
@@ -241,13 +293,17 @@ proc ixora::logic::side_states {recipe related output type sense} {
             if {$type eq "falling_edge" && $edge ne "fall"} continue
             set before [dict merge $side [dict create $related [expr {$edge eq "fall"}]]]
             set after [dict merge $side [dict create $related [expr {$edge eq "rise"}]]]
-            set forced [latch_next $latch $before]
-            set starts [expr {$forced eq "hold" ? {0 1} : [list $forced]}]
+            set force [forced $recipe $before]
+            switch -- $force {
+                hold    { set starts {0 1} }
+                none    { set starts {0} }
+                default { set starts [list $force] }
+            }
             set found 0
             foreach start $starts {
-                set final [step $latch $after $start]
-                set out_before [output $recipe $output $start]
-                set out_after [output $recipe $output $final]
+                set final [next_state $recipe $before $after $start]
+                set out_before [output $recipe $output $before $start]
+                set out_after [output $recipe $output $after $final]
                 if {$out_before == $out_after} continue
                 set out_edge [expr {$out_after ? "rise" : "fall"}]
                 if {![Type_allows $type $sense $edge $out_edge]} continue
@@ -301,9 +357,11 @@ proc ixora::logic::Type_allows {type sense edge out_edge} {
 # state. A forcing vector on the way writes the state, so every stimulus
 # writes its old state with an enable, clear or preset pulse.
 proc ixora::logic::write_sequence {recipe target state} {
-    set latch [dict get $recipe latch]
+    set first [forced $recipe $target]
+    if {$first eq "none"} {
+        return {}
+    }
     set pins [dict keys $target]
-    set first [latch_next $latch $target]
     set known [expr {$first eq "hold" ? "unknown" : $first}]
     set start [list $target $known]
     set goal [list $target $state]
@@ -317,18 +375,11 @@ proc ixora::logic::write_sequence {recipe target state} {
         }
         lassign $node vector held
         foreach pin $pins {
-            set value [expr {![dict get $vector $pin]}]
-            set next_vector [dict replace $vector $pin $value]
-            set next [latch_next $latch $next_vector]
-            if {$next ne "hold"} {
-                set next_held $next
-            } else {
-                set next_held $held
-            }
-            set node_next [list $next_vector $next_held]
+            set next_vector [dict replace $vector $pin [expr {![dict get $vector $pin]}]]
+            set node_next [list $next_vector [next_state $recipe $vector $next_vector $held]]
             if {[dict exists $seen $node_next]} continue
             dict set seen $node_next 1
-            lappend queue [list $node_next [concat $moves [list [list $pin $value]]]]
+            lappend queue [list $node_next [concat $moves [list [list $pin [dict get $next_vector $pin]]]]]
         }
     }
     error "no input sequence writes state $state at [list $target]"

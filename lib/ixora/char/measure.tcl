@@ -58,8 +58,12 @@ proc ixora::char::open_cell {header recipe corner folder} {
         lappend sources "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1e-3 0)"
     }
     set outputs {}
+    set loads {}
     dict for {pin direction} [dict get $recipe pins] {
-        if {$direction eq "output"} { lappend outputs $pin }
+        if {$direction eq "output"} {
+            lappend outputs $pin
+            lappend loads "cload_[string tolower $pin] [string tolower $pin] 0 1e-15"
+        }
     }
     set deck [render [template cell.sp] [dict create \
         cell $cell corner [dict get $corner name] \
@@ -68,21 +72,22 @@ proc ixora::char::open_cell {header recipe corner folder} {
         vdd [dict get $header vdd] \
         ports [string tolower $ports] \
         sources [join $sources \n] \
-        output [string tolower [lindex $outputs 0]]]]
+        loads [join $loads \n]]]
     write_atomic [file join $folder cell.sp] $deck
     set session [ixora::ngspice::open $folder]
     ixora::ngspice::run $session [list "source cell.sp"]
     return [dict create session $session header $header recipe $recipe \
-        corner $corner folder $folder output [lindex $outputs 0]]
+        corner $corner folder $folder output [lindex $outputs 0] outputs $outputs]
 }
 
 proc ixora::char::close_cell {context} {
     ixora::ngspice::close [dict get $context session]
 }
 
-# One transient run: every input source and the load are set, the
-# template's analysis and measurements are played, and the named values
-# come back. A run counts as one trial.
+# One transient run: every input source and every output load are set,
+# the template's analysis and measurements are played, and the named
+# values come back. The measured output carries LOAD, every other output
+# the smallest load of the kit's template. A run counts as one trial.
 proc ixora::char::simulate {context stimulus load command values names {max_step {}}} {
     variable step
     variable trials
@@ -95,7 +100,12 @@ proc ixora::char::simulate {context stimulus load command values names {max_step
         lassign $entry initial edges
         lappend lines "alter @v[string tolower $pin]\[pwl\] = [pwl $vdd $initial $edges]"
     }
-    lappend lines "alter cload = [spice_number [expr {$load * [dict get $context header cap_unit]}]]"
+    set measured [expr {[dict exists $values output] ? [dict get $values output] : ""}]
+    foreach pin [dict get $context outputs] {
+        set name [string tolower $pin]
+        set value [expr {$name eq $measured ? $load : 0.001}]
+        lappend lines "alter cload_$name = [spice_number [expr {$value * [dict get $context header cap_unit]}]]"
+    }
     dict set values t_stop_run [expr {[dict get $values stop] + 0.02}]
     dict set values step [spice_number $step]
     dict set values max_step [spice_number $max_step]

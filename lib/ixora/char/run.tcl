@@ -31,7 +31,7 @@ proc ixora::char::recipe {cell} {
         error "no recipe for $cell"
     }
     set recipe [load_data_file $path]
-    foreach key {cell pins function latch arcs constraints capacitance} {
+    foreach key {cell pins function arcs constraints capacitance} {
         if {![dict exists $recipe $key]} {
             error "$path: recipe has no $key"
         }

@@ -89,31 +89,42 @@ proc ixora::char::delay_stimulus {header recipe related state slew} {
 # Latch constraint trial
 # ----------------------------------------------------------------------
 
-# Lays out one setup or hold trial of a latch. All times are first taken
-# relative to the 50 % point of the closing edge, then shifted so that the
-# earliest ramp starts after the settled start.
-#   setup: the data moves from old to new `offset` before closing
-#   hold:  the data moves to the captured value in the open phase, then
-#          away from it `offset` after closing
-#   reference: the setup edge ends a fixed gap before closing begins
+# Lays out one setup or hold trial. All times are first taken relative
+# to the 50 % point of the related edge (a latch's closing edge, a
+# flip-flop's clock edge), then shifted so that the earliest ramp starts
+# after the settled start.
+#   setup: the data moves from old to new `offset` before the edge
+#   hold:  the data moves to the captured value well before the edge,
+#          then away from it `offset` after the edge
+#   reference: the setup edge ends a fixed gap before the edge begins
+# A latch is open from the start, so its old state is written through
+# the open latch. A flip-flop's old state is written by a clock pulse
+# first, and its transfer is timed from the clock edge.
 proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         data_slew related_slew offset} {
     variable first_move
+    variable move_slew
+    variable move_gap
     variable edge_gap
     variable window
-    set latch [dict get $recipe latch]
+    lassign [ixora::logic::storage $recipe] kind storage
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
-    set kind [dict get $constraint kind]
-    set closing [ixora::logic::closing_edge $latch $related]
+    set mode [dict get $constraint kind]
+    switch -- $kind {
+        latch { set edge [ixora::logic::closing_edge $storage $related] }
+        ff    { set edge [ixora::logic::active_edge [dict get $storage clocked_on] $related] }
+        default { error "[dict get $recipe cell] has no latch or ff group" }
+    }
     set data_ramp [ramp $header $data_slew]
     set clock_ramp [ramp $header $related_slew]
     set new [expr {$data_edge eq "rise"}]
 
-    # edges relative to closing
+    # edges relative to the related edge
     set edges {}
-    lappend edges [list $related [expr {-$clock_ramp / 2.0}] $clock_ramp [expr {$closing eq "rise"}]]
-    switch -- $kind {
+    lappend edges [list $related [expr {-$clock_ramp / 2.0}] $clock_ramp [expr {$edge eq "rise"}]]
+    set early_end [expr {-$clock_ramp / 2.0 - $edge_gap - 1.0}]
+    switch -- $mode {
         setup {
             set initial [expr {!$new}]
             set captured $new
@@ -124,7 +135,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         reference {
             set initial [expr {!$new}]
             set captured $new
-            set data_start [expr {-$clock_ramp / 2.0 - $edge_gap - 1.0 - $data_ramp}]
+            set data_start [expr {$early_end - $data_ramp}]
             lappend edges [list $pin $data_start $data_ramp $new]
             set transfer_mid [expr {$data_start + $data_ramp / 2.0}]
         }
@@ -133,58 +144,82 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
             set captured [expr {!$new}]
             set initial $new
             set late_start [expr {$offset - $data_ramp / 2.0}]
-            set early_end [expr {min(-$clock_ramp / 2.0 - $edge_gap - 1.0, $late_start - $edge_gap - 1.0)}]
+            set early_end [expr {min($early_end, $late_start - $edge_gap - 1.0)}]
             set early_start [expr {$early_end - $data_ramp}]
             lappend edges [list $pin $early_start $data_ramp $captured]
             lappend edges [list $pin $late_start $data_ramp $new]
             set transfer_mid [expr {$early_start + $data_ramp / 2.0}]
         }
-        default { error "unknown constraint kind $kind" }
+        default { error "unknown constraint kind $mode" }
+    }
+    if {$kind eq "ff"} {
+        set transfer_mid 0.0
     }
 
     # shift to absolute time
     set earliest 0.0
     set latest [expr {$clock_ramp / 2.0}]
-    foreach edge $edges {
-        set earliest [expr {min($earliest, [lindex $edge 1])}]
-        set latest [expr {max($latest, [lindex $edge 1] + [lindex $edge 2])}]
+    foreach item $edges {
+        set earliest [expr {min($earliest, [lindex $item 1])}]
+        set latest [expr {max($latest, [lindex $item 1] + [lindex $item 2])}]
     }
-    set shift [expr {$first_move + 2.0 - $earliest}]
+    set settled [expr {$first_move + 2.0}]
+    set t_check [expr {$first_move + 1.0}]
+    set write {}
+    if {$kind eq "ff"} {
+        set move_ramp [ramp $header $move_slew]
+        set write_rise $first_move
+        set write_fall [expr {$write_rise + $move_ramp + $move_gap}]
+        set write [list [list $related $write_rise $move_ramp [expr {$edge eq "rise"}]] \
+                        [list $related $write_fall $move_ramp [expr {$edge ne "rise"}]]]
+        set t_check [expr {$write_fall + $move_ramp + $move_gap}]
+        set settled [expr {$t_check + 1.0}]
+    }
+    set shift [expr {$settled - $earliest}]
 
-    # side pins hold the latch under enable control
-    set values [Constraint_side $recipe $pin $related $closing $initial]
+    # side pins hold the storage under control of the related pin
+    set values [Constraint_side $recipe $pin $related $edge $initial]
     set stimulus [empty_stimulus $values]
-    foreach edge $edges {
-        lassign $edge edge_pin start duration value
+    foreach item $write {
+        add_edge stimulus {*}$item
+    }
+    foreach item $edges {
+        lassign $item edge_pin start duration value
         add_edge stimulus $edge_pin [expr {$start + $shift}] $duration $value
     }
-    set close_mid $shift
-    set stop [expr {max($close_mid + $window, $latest + $shift + $edge_gap)}]
-    return [dict create stimulus $stimulus close_mid $close_mid \
+    set edge_mid $shift
+    set stop [expr {max($edge_mid + $window, $latest + $shift + $edge_gap)}]
+    return [dict create stimulus $stimulus close_mid $edge_mid \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
-        captured $captured initial $initial t_check [expr {$first_move + 1.0}]]
+        captured $captured initial $initial t_check $t_check]
 }
 
-# The other inputs take the values at which the latch follows its data
-# while enabled and holds while not: no clear or preset active.
-proc ixora::char::Constraint_side {recipe pin related closing initial} {
-    set latch [dict get $recipe latch]
+# The other inputs take values at which no clear or preset is active, so
+# the related pin alone controls the storage. The related pin starts where
+# a latch is open, or before a flip-flop's active edge.
+proc ixora::char::Constraint_side {recipe pin related edge initial} {
+    lassign [ixora::logic::storage $recipe] kind storage
     set others [lsearch -all -inline -not -exact [ixora::logic::inputs $recipe] $related]
     set others [lsearch -all -inline -not -exact $others $pin]
-    set open [expr {$closing eq "fall"}]
+    set start [expr {$edge eq "fall"}]
     foreach side [ixora::logic::vectors $others] {
         set good 1
         foreach data {0 1} {
-            set values [dict merge $side [dict create $pin $data $related $open]]
-            if {[ixora::logic::latch_next $latch $values] ne $data} { set good 0 }
-            dict set values $related [expr {!$open}]
-            if {[ixora::logic::latch_next $latch $values] ne "hold"} { set good 0 }
+            set values [dict merge $side [dict create $pin $data $related $start]]
+            set moved [dict replace $values $related [expr {!$start}]]
+            if {$kind eq "latch"} {
+                if {[ixora::logic::latch_next $storage $values] ne $data} { set good 0 }
+                if {[ixora::logic::latch_next $storage $moved] ne "hold"} { set good 0 }
+            } else {
+                if {[ixora::logic::forced $recipe $values] ne "hold"} { set good 0 }
+                if {[ixora::logic::next_state $recipe $values $moved x] ne $data} { set good 0 }
+            }
         }
         if {$good} {
-            return [dict merge $side [dict create $pin $initial $related $open]]
+            return [dict merge $side [dict create $pin $initial $related $start]]
         }
     }
-    error "no side state lets $pin control the latch through $related"
+    error "no side state lets $pin reach the storage through $related"
 }
 
 # ----------------------------------------------------------------------

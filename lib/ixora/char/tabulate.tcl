@@ -15,8 +15,9 @@ proc ixora::char::cell_model {cell folder} {
     set recipe [recipe $cell]
     set model [dict create cell $cell \
         area [lef_area [kit_file lef] $cell] \
-        latch [dict get $recipe latch] function [dict get $recipe function] \
-        clock_pins [dict get $recipe clock_pins] timing {} omitted {}]
+        storage [ixora::logic::storage $recipe] function [dict get $recipe function] \
+        clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
+        timing {} omitted {}]
     set pins {}
     dict for {pin direction} [dict get $recipe pins] {
         dict set pins $pin [dict create direction $direction]
@@ -74,9 +75,21 @@ proc ixora::char::cell_model {cell folder} {
 # ----------------------------------------------------------------------
 
 # A latch's setup and hold refer to its closing edge: the fall of a
-# high enable, the rise of a low one.
+# high enable, the rise of a low one. A flip-flop's refer to the edge
+# on which it is clocked.
 proc ixora::char::constraint_type {model entry} {
-    set edge [ixora::logic::closing_edge [dict get $model latch] [dict get $entry related]]
+    lassign [dict get $model storage] kind storage
+    switch -- $kind {
+        latch {
+            set edge [ixora::logic::closing_edge $storage [dict get $entry related]]
+        }
+        ff {
+            set edge [ixora::logic::active_edge [dict get $storage clocked_on] [dict get $entry related]]
+        }
+        default {
+            error "[dict get $model cell] has a constraint but no latch or ff group"
+        }
+    }
     return "[dict get $entry kind]_[expr {$edge eq "rise" ? "rising" : "falling"}]"
 }
 
@@ -111,15 +124,22 @@ proc ixora::char::cell_node {model header_templates} {
         [ixora::liberty::attr pg_type primary_ground] \
         [ixora::liberty::attr voltage_name [$q VSS]]]]
 
-    # latch group in full
-    set latch [dict get $model latch]
-    set latch_children {}
-    foreach key {clear preset clear_preset_var1 clear_preset_var2 data_in enable} {
-        if {[dict exists $latch $key]} {
-            lappend latch_children [ixora::liberty::attr $key [$q [dict get $latch $key]]]
+    # latch or ff group in full
+    lassign [dict get $model storage] kind storage
+    if {$kind ne ""} {
+        set storage_children {}
+        foreach key {clear preset clear_preset_var1 clear_preset_var2 clocked_on next_state
+                     data_in enable} {
+            if {[dict exists $storage $key]} {
+                set value [dict get $storage $key]
+                if {$key ni {clear_preset_var1 clear_preset_var2}} {
+                    set value [$q $value]
+                }
+                lappend storage_children [ixora::liberty::attr $key $value]
+            }
         }
+        lappend children [ixora::liberty::group $kind [dict get $storage names] $storage_children]
     }
-    lappend children [ixora::liberty::group latch [dict get $latch names] $latch_children]
 
     # pins
     set max_load 0.0
@@ -251,16 +271,18 @@ proc ixora::char::read_models {path} {
 
 proc ixora::char::Model_from_cell {cell} {
     set name [lindex [ixora::liberty::args $cell] 0]
-    set latch_node [ixora::liberty::find_first $cell latch]
-    if {$latch_node eq ""} {
-        error "cell $name has no latch group"
-    }
-    set latch [dict create names [ixora::liberty::args $latch_node]]
-    foreach child [ixora::liberty::children $latch_node] {
-        dict set latch [ixora::liberty::name $child] [ixora::liberty::unquote [lindex $child 2]]
+    set storage {}
+    foreach kind {latch ff} {
+        set node [ixora::liberty::find_first $cell $kind]
+        if {$node eq ""} continue
+        set values [dict create names [ixora::liberty::args $node]]
+        foreach child [ixora::liberty::children $node] {
+            dict set values [ixora::liberty::name $child] [ixora::liberty::unquote [lindex $child 2]]
+        }
+        set storage [list $kind $values]
     }
     set model [dict create cell $name area [ixora::liberty::attr_value $cell area] \
-        latch $latch function {} clock_pins {} timing {} omitted {}]
+        storage $storage function {} clock_pins {} timing {} omitted {}]
     set pins {}
     foreach pin [ixora::liberty::find $cell pin] {
         set pin_name [ixora::liberty::unquote [lindex [ixora::liberty::args $pin] 0]]

@@ -1,0 +1,85 @@
+=====================================
+ixora-latch characterisation method
+=====================================
+
+1. Simulation set-up
+====================
+
+Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK=ihp-sg13g2`` set. One ngspice 45 process serves one cell at one corner. It runs in pipe mode, and Tcl sends it the source waveforms, the output load and the measurements of each run, so the models are loaded once a cell.
+
+The simulator options follow the sign-off runs, as listed in the table below.
+
+=====================  =========================================
+option                 value
+=====================  =========================================
+integration            ``method=gear``
+tolerances             ``reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9``
+solver                 KLU
+largest time step      50 ps
+=====================  =========================================
+
+Every input edge is a straight ramp. A slew ``s`` between the 20 % and 80 % thresholds of the kit header gives a rail-to-rail ramp of ``s / 0.6``. Delays are taken between the 50 % points, and slews between 20 % and 80 %, as the header states. Each output carries a capacitor, and outputs that are not measured carry 1 fF.
+
+A run whose ngspice output holds an error line, or lacks a measurement, stops the whole cell run, and no value is written for it. Halving the largest time step at the smallest and the largest point of each delay table must move no delay by more than 0.2 %, else the run stops.
+
+2. Start state and side states
+==============================
+
+The stored state of a latch or flip-flop at time zero depends on the corner. Every stimulus therefore writes the old state before the measured edge. The write sequence is the shortest list of single-pin moves that starts at the vector before the edge and returns to it holding the old state, passing through a vector that forces it (an open latch, a clock edge or an active clear). Moves are 18.6 ps ramps 2.5 ns apart. Just before the measured edge, the output must lie within 10 % of the rail of its old value, and at the end of the run within 10 % of its new value, else the run stops.
+
+The side states of a delay arc are derived from the cell's function, its ``latch`` or ``ff`` group and ``clear_preset_var1``. A state in which the output cannot switch is excluded and named in the characterisation report (for sg13g2_dllrq_1, RESET_B to Q ``clear`` with D low and GATE_N low). Where several states switch the output, each is screened at the four grid corners and the grid centre. Every state within 1 % or 0.5 ps of the slowest at any screened point is run on the full grid, and the table holds the slowest at each point. The transition table takes the slew of the state that gave that delay.
+
+3. Grids
+========
+
+Delay tables start on the kit template's index of seven slews by seven loads. Constraint tables start on the kit's four-point index with 0.174 ns added on both axes, because constraints bend strongly at small slews.
+
+After a grid is simulated, the centre of every cell of the table is simulated too, the last interval included. Where bilinear interpolation misses a centre by more than half of the sign-off bound, the edge midpoints of that cell are simulated to find the bending axis, and that axis gains the midpoint. The bounds are listed in the table below.
+
+=====================  =================================
+table                  allowed miss at a centre
+=====================  =================================
+delay and slew         2.5 % or 1 ps, whichever is larger
+constraint             2.5 ps
+=====================  =================================
+
+Each round adds at most one point an axis, at the interval with the worst miss, and an axis holds at most 12 points. A table that still misses at the cap is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge.
+
+4. Constraints
+==============
+
+4.1 Definition
+--------------
+
+A constraint is the least separation at which the cell passes. The pass/fail definition is that of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2: a transfer passes only if the correct final state is reached within the allotted time. Here the output reaches a state when it enters the band within 10 % of that rail and stays there to the end of the window, which lasts 2 ns after the related edge, or 1 ns after the last data edge where that is later.
+
+The allotted time is 1.10 times the reference time of the same transfer. For a latch, the reference time runs from the 50 % point of the data edge to the entry of the output into its final band, with the data edge ending 1 ns plus a 1 ns gap before the closing edge begins. For a flip-flop it runs from the 50 % point of the clock edge. The output carries 1 fF.
+
+The trials are listed in the table below. Rise and fall name the direction of the constrained data edge.
+
+=========================  ==================================================  =============================
+constraint                 trial                                               correct final state
+=========================  ==================================================  =============================
+setup, latch               D moves ``s`` before the closing edge               new D, from its D edge
+hold, latch                D moves to the captured value in the open phase,    captured value, to the end
+                           then away from it ``h`` after the closing edge
+setup, flip-flop           D moves ``s`` before the clock edge                 new D, from the clock edge
+hold, flip-flop            D moves ``h`` after the clock edge                  value before the move
+=========================  ==================================================  =============================
+
+A latch is open from the start of a trial, so its old state is written through the open latch. A flip-flop's old state is written by a clock pulse. Other inputs take values at which no clear or preset is active (RESET_B high).
+
+4.2 Search
+----------
+
+The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials. The passing end is written.
+
+5. Input capacitance
+====================
+
+The capacitance of an input is the charge that its source delivers over a full swing divided by the swing, for a rising and a falling 18.6 ps ramp in every state of the other inputs. The rise and fall ranges go into ``rise_capacitance_range`` and ``fall_capacitance_range``, their largest values into ``rise_capacitance`` and ``fall_capacitance``, and the largest of all into ``capacitance``. A charge of the wrong sign stops the run.
+
+6. Liberty
+==========
+
+The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries ``pg_pin`` groups, its area from the kit LEF, its ``latch`` or ``ff`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.

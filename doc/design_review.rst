@@ -1,0 +1,158 @@
+=============================
+ixora-latch design review
+=============================
+
+1. Scope
+========
+
+The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
+
+2. Ordinary operation
+=====================
+
+The cases of ordinary operation are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - high
+     - ``write_path_spice`` through the borrowing latch kills OpenSTA 3.1 (SIGSEGV) on every path that starts at a latch, and the kit netlist fails its subcircuit reader.
+     - The pipeline is launched by sg13g2_dfrbp_2. The path that ends at the borrowing latch's D is exported with a ports-only subcircuit file. The continuation through D to Q is proved by the project's own deck of the whole pipeline. The crash stands in the pending list as a ``tool:`` row.
+     - ``tests/paths.test``; CI step ``paths``
+   * - O2
+     - high
+     - Yosys maps every latch of a five-cell library to sg13g2_dlhq_1 with inverters, and ``abc`` stops because the library has no combinational cell.
+     - The support cells sg13g2_inv_1, sg13g2_buf_1 and sg13g2_nand2_1 are characterised and written. A latch map sends ``$_DLATCH_N_`` to sg13g2_dllrq_1. Every instance is checked to link to the written library before timing.
+     - CI step ``paths`` (mapping and link check)
+   * - O3
+     - medium
+     - CI cannot characterise the whole working set within its time.
+     - CI characterises a fixed sample only (section 5, case S3). The full library of a corner is a development run, committed with its generator.
+     - CI step ``sample`` and its wall time in the CI log
+   * - O4
+     - medium
+     - A second library of the same name in one OpenSTA interpreter gives Warning 1140 and relinks the design to it.
+     - Every lookup and proof runs one ``sta`` process a library.
+     - ``tests/sta_lookup.test``; the round-trip test is *open* (``open:toolkit/round_trip``)
+   * - O5
+     - medium
+     - A fault planted in a recipe makes both bracket ends pass, so the search stops and the fault build crashes instead of being caught.
+     - The latch-edge faults are planted in the writer's naming step, and the fault build writes the committed library again without simulation.
+     - ``[[fault]]`` entries ``latch_edge_low`` and ``latch_edge_high``
+
+3. Limits, errors and mode changes
+==================================
+
+The cases at limits, errors and mode changes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - The stored state of a flip-flop or latch at time zero depends on the corner, so a trial can start at its new value and pass however late the transfer is.
+     - Every stimulus writes its old state through an open latch, a clock pulse or a reset pulse. The output must lie within 10 % of the expected rail before the measured edge, else the run stops.
+     - ``tests/logic.test`` (write sequences replayed), ``tests/session.test`` (wrong start state stops the run); the runs at the slow and fast corners are *open* (``open:corner/...``)
+   * - L2
+     - high
+     - With the allotted time taken from the 50 % delay, the clock gate's own reference run fails its band and every search stops.
+     - The reference time runs to the entry of the output into its final band, at 1 fF, and trials are judged by the same band. Trials with no output edge take the setup reference of the same transfer.
+     - ``tests/search.test`` (band judge), ``tests/second.test`` (independent deck)
+   * - L3
+     - high
+     - sg13g2_sdfbbp_1 alone needs about an hour of CI.
+     - As O3.
+     - As O3
+   * - L4
+     - medium
+     - A delay in a side state where the output cannot switch has no measurement and stops the whole run.
+     - Side states are derived from the function, the ``latch`` or ``ff`` group and ``clear_preset_var1``. States in which the output cannot switch are excluded and listed in the characterisation report.
+     - ``tests/logic.test`` (sg13g2_dllrq_1 clear and preset states)
+   * - L5
+     - medium
+     - A table dropped at the grid cap leaves a lone ``cell_rise`` (Warning 1210) or a lone ``rise_constraint``, with which OpenSTA stops checking falling data.
+     - The whole timing group is left out and listed with its measured error. A check proves that no written timing group lacks a table.
+     - ``tests/tabulate.test``, ``tests/checks.test``; CI step ``conventions``
+
+4. Budgets
+==========
+
+The budget cases are listed in the table below. The measured costs are in ``doc/characterisation.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - Six corners of the working set in CI pass the CI time limit.
+     - As O3.
+     - As O3
+   * - B2
+     - high
+     - Constraint tables on the kit's 4 x 4 index miss bilinear interpolation by 4 to 22.5 ps between points.
+     - The constraint axes are seeded with 0.174 ns, midpoints are refined at 2.5 ps, and the bisection ends at 0.5 ps with a bracket from the neighbouring points.
+     - CI step ``constraint-proof`` at unseen points; trial counts in the characterisation report
+   * - B3
+     - medium
+     - Arcs without ``when`` have many side states, each a full grid.
+     - States are screened at the grid corners and centre, and only those within 1 % or 0.5 ps of the slowest run on the full grid.
+     - ``tests/search.test`` (screening limit); screening lines in the characterisation report
+   * - B4
+     - medium
+     - Long windows at the largest slew and load make a run many times the cost of the budgeted one, and the time step is untested there.
+     - The time step is checked at the smallest and the largest grid point of each table: halving it must move no delay by more than 0.2 %.
+     - ``tests/search.test`` (limit); time-step lines in the characterisation report
+   * - B5
+     - medium
+     - With six corners the proofs and fault builds exceed an issue's time, and an interrupted run loses its work.
+     - Proof points are a fixed list, fault builds write again without simulation, and table groups are saved whole and resumed.
+     - ``tests/run.test`` (resume); ``cells/proof_points.tcl``
+
+5. Second review
+================
+
+The cases of the second review of the plan are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - A fresh CI checkout holds no raw results of sg13g2_dllrq_1, so a fault build that re-tabulates raw results stops, and a failed build could pass for a caught fault.
+     - A fault build reads the committed library back into cell models and writes it again through the patched writer. It needs no raw result, and it must write the library before a failing item counts.
+     - ``[[fault]]`` entries; ``tests/tabulate.test`` (a library written again is byte-identical)
+   * - S2
+     - high
+     - Merging two libraries whose templates share a name but not their axes looks up one library's tables on the other's index.
+     - Not built yet. The rule is written into the open row: merge compares same-named templates in full and stops or renames on a difference.
+     - *open* (``open:toolkit/operations``)
+   * - S3
+     - high
+     - The CI sample as planned (sg13g2_dlhq_1 whole, two more constraint tables) needs about 95 minutes.
+     - CI simulates a fixed subset of grid points (2 x 2 for each table of sg13g2_dlhq_1), writes the sample library from them and compares it with the committed copy. The budgets were recomputed from measured runs.
+     - CI step ``sample``; ``[[rebuilt]]``

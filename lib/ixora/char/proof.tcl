@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------
+# proof.tcl    Constraints at unseen points against OpenSTA
+# ----------------------------------------------------------------------
+
+namespace eval ixora::char {}
+
+# Repeats the bisection at points that no table holds and compares the
+# result with the value that OpenSTA interpolates from the written
+# library. Returns the report lines and the number of misses.
+proc ixora::char::constraint_proof_points {corner_name library folder} {
+    set settings [load_data_file [file join $::ixora::root cells proof_points.tcl]]
+    set bound [dict get $settings bound_ns]
+    set corner [corner $corner_name]
+    set header [corner_header $corner]
+    lassign [read_models $library] arguments header_nodes models
+    set lines {}
+    set misses 0
+    foreach model $models {
+        set cell [dict get $model cell]
+        set entries [lmap entry [dict get $model timing] {
+            if {![dict exists $entry kind]} continue
+            set entry
+        }]
+        if {![llength $entries]} continue
+        set context [open_cell $header [recipe $cell] $corner [file join $folder $cell]]
+        foreach entry $entries {
+            set constraint [dict create pin [dict get $entry pin] related [dict get $entry related] \
+                kind [dict get $entry kind]]
+            foreach edge {rise fall} {
+                lassign [dict get $entry tables ${edge}_constraint] index_1 index_2 rows
+                foreach point [dict get $settings points] {
+                    lassign $point x y
+                    Assert_unseen $cell $x $index_1
+                    Assert_unseen $cell $y $index_2
+                    set table [ixora::grid::lookup $index_1 $index_2 $rows $x $y]
+                    set sta [ixora::sta::constraint $library $cell [dict get $entry pin] \
+                        [dict get $entry related] [dict get $entry kind] $edge $x $y]
+                    if {abs($sta - $table) > 1e-5} {
+                        error "$cell [dict get $entry kind] $edge at $x, $y: OpenSTA gives $sta ns,\
+                            the table interpolates to $table ns"
+                    }
+                    set direct [dict get [constraint_point $context $constraint $edge $x $y $sta 0] value]
+                    set error [expr {$sta - $direct}]
+                    set verdict [expr {abs($error) <= $bound ? "pass" : "MISS"}]
+                    if {$verdict ne "pass"} { incr misses }
+                    lappend lines [format "%-4s %-15s %-5s %-4s %-7s %-4s  %6.4f %6.4f  sta %8.2f ps  direct %8.2f ps  error %+6.2f ps" \
+                        $verdict $cell [dict get $entry kind] [dict get $entry pin] \
+                        [dict get $entry related] $edge $x $y [expr {$sta * 1e3}] \
+                        [expr {$direct * 1e3}] [expr {$error * 1e3}]]
+                }
+            }
+        }
+        close_cell $context
+    }
+    if {![llength $lines]} {
+        error "$library holds no constraint table to prove"
+    }
+    return [list $lines $misses]
+}
+
+proc ixora::char::Assert_unseen {cell value index} {
+    foreach point $index {
+        if {abs($point - $value) < 1e-6} {
+            error "$cell: proof point $value is an index point of the table"
+        }
+    }
+}
+
+proc ixora::char::constraint_proof {corner_name library} {
+    set folder [file join $::ixora::root build proof $corner_name]
+    file mkdir $folder
+    lassign [constraint_proof_points $corner_name $library $folder] lines misses
+    set settings [load_data_file [file join $::ixora::root cells proof_points.tcl]]
+    set text "Constraint proof of [file tail $library] at unseen points, bound\
+        [expr {[dict get $settings bound_ns] * 1e3}] ps\n[join $lines \n]\n$misses misses\n"
+    write_atomic [file join $folder constraints.report] $text
+    puts -nonewline $text
+    return [expr {$misses > 0}]
+}

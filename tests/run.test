@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------
+# run.test    Header, recipes, grids and resumed runs
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set header_cases [file join $::cases header]
+
+# ---- header ----------------------------------------------------------
+
+test header-1.1 {hand-written header gives units, thresholds and templates} -body {
+    set header [ixora::char::read_header [file join $header_cases good.lib]]
+    list [dict get $header vdd] [dict get $header temperature] [dict get $header cap_unit] \
+        [dict get $header slew_lower] [dict get $header slew_upper] \
+        [dict get $header delay_template] [dict get $header constraint_template] \
+        [ixora::char::template_index $header constraint_3x3 2]
+} -result {1.2 25 1e-12 20 80 delay_3x3 constraint_3x3 {0.02 0.2 2}}
+
+test header-1.2 {kit header of the typical corner} -body {
+    set header [ixora::char::read_header $::kit_typ_lib]
+    list [dict get $header vdd] [dict get $header delay_template] \
+        [llength [ixora::char::template_index $header [dict get $header delay_template] 1]]
+} -result {1.2 TIMING_DELAY_7x7ds1 7}
+
+foreach {name case pattern} {
+    1.3 no_time_unit.lib            {*has no time_unit*}
+    1.4 threshold_split.lib         {*slew_lower_threshold_pct_rise and slew_lower_threshold_pct_fall differ*}
+    1.5 ps_unit.lib                 {*time_unit is not 1ns*}
+    1.6 no_constraint_template.lib  {*no lu_table_template on constrained_pin_transition*}
+    1.7 truncated.lib               {*truncated.lib:*}
+    1.8 voltage_mismatch.lib        {*operating voltage and nom_voltage differ*}
+} {
+    test header-$name "header $case fails" -body {
+        ixora::char::read_header [file join $header_cases $case]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test header-1.9 {missing header file fails} -body {
+    ixora::char::read_header [file join $header_cases missing.lib]
+} -returnCodes error -match glob -result {*missing.lib*}
+
+test header-2.1 {LEF area of both latches} -body {
+    set lef [ixora::char::kit_file lef]
+    list [ixora::char::lef_area $lef sg13g2_dlhq_1] [ixora::char::lef_area $lef sg13g2_dllrq_1]
+} -result {30.8448 29.0304}
+
+test header-2.2 {LEF area of a cell that is not there} -body {
+    ixora::char::lef_area [ixora::char::kit_file lef] nokit_dlhq_1
+} -returnCodes error -match glob -result {*no SIZE for MACRO nokit_dlhq_1*}
+
+# ---- recipes and grids -------------------------------------------------
+
+test recipe-1.1 {every corner cell has a recipe that loads} -body {
+    set corner [ixora::char::corner typ_1p20V_25C]
+    foreach cell [dict get $corner cells] {
+        ixora::char::recipe $cell
+    }
+    llength [dict get $corner cells]
+} -result 6
+
+test recipe-1.2 {unknown cell and corner fail} -body {
+    list [catch {ixora::char::recipe nokit_cell} first] $first \
+         [catch {ixora::char::corner nokit_corner} second] $second
+} -result {1 {no recipe for nokit_cell} 1 {unknown corner nokit_corner}}
+
+test recipe-1.3 {recipe without arcs fails} -setup {
+    set saved $::ixora::root
+    set root [scratch_dir recipe]
+    file mkdir [file join $root cells]
+    set channel [open [file join $root cells nokit_latch.tcl] w]
+    puts $channel "cell nokit_latch\npins {Q output D input}\nfunction {Q IQ}\nconstraints {}\ncapacitance {D}"
+    close $channel
+    set ::ixora::root $root
+} -body {
+    ixora::char::recipe nokit_latch
+} -cleanup {
+    set ::ixora::root $saved
+} -returnCodes error -match glob -result {*recipe has no arcs*}
+
+test grid-1.1 {full profile seeds the constraint axis with 0.174 ns} -body {
+    set header [ixora::char::read_header [file join $header_cases good.lib]]
+    set grids [ixora::char::grids $header full]
+    list [dict get $grids constraint_slews] [dict get $grids delay_loads] [dict get $grids refine]
+} -result {{0.02 0.174 0.2 2} {0.001 0.01 0.1} 1}
+
+test grid-1.2 {sample profile is fixed and never refined} -body {
+    set header [ixora::char::read_header [file join $header_cases good.lib]]
+    set grids [ixora::char::grids $header sample]
+    list [dict get $grids delay_slews] [dict get $grids constraint_slews] [dict get $grids refine]
+} -result {{0.0186 0.6408} {0.0186 0.51636} 0}
+
+test groups-1.1 {table groups of the low-enable latch} -body {
+    lmap group [ixora::char::groups [ixora::char::recipe sg13g2_dllrq_1]] {lindex $group 0}
+} -result {delay_D_Q_combinational delay_GATE_N_Q_falling_edge delay_RESET_B_Q_clear delay_RESET_B_Q_preset setup_D_GATE_N hold_D_GATE_N capacitance}
+
+# ---- resume ----------------------------------------------------------
+
+# A run whose groups are all saved must not start ngspice at all; the
+# program is pointed at a name that cannot start, so a start would fail.
+test resume-1.1 {saved groups are skipped without a simulator} -setup {
+    set saved_root $::ixora::root
+    set saved_program $::ixora::ngspice::program
+    set root [scratch_dir resume]
+    file copy [file join $::project cells] [file join $root cells]
+    set ::ixora::root $root
+    set folder [ixora::char::run_folder sample typ_1p20V_25C sg13g2_inv_1]
+    file mkdir $folder
+    foreach group [ixora::char::groups [ixora::char::recipe sg13g2_inv_1]] {
+        ixora::char::save_dict [file join $folder [lindex $group 0].result] {kind saved}
+    }
+    set ::ixora::ngspice::program nokit-ngspice-absent
+} -body {
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample
+} -cleanup {
+    set ::ixora::root $saved_root
+    set ::ixora::ngspice::program $saved_program
+} -output "sg13g2_inv_1 delay_A_Y_combinational: saved, skipped\nsg13g2_inv_1 capacitance: saved, skipped\n"
+
+test resume-1.2 {a missing group starts the simulator, which fails here} -setup {
+    set saved_root $::ixora::root
+    set saved_program $::ixora::ngspice::program
+    set root [scratch_dir resume2]
+    file copy [file join $::project cells] [file join $root cells]
+    file copy [file join $::project templates] [file join $root templates]
+    set ::ixora::root $root
+    set ::ixora::ngspice::program nokit-ngspice-absent
+} -body {
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample
+} -cleanup {
+    set ::ixora::root $saved_root
+    set ::ixora::ngspice::program $saved_program
+} -returnCodes error -match glob -result {*cannot start nokit-ngspice-absent*}
+
+# ---- proof points ------------------------------------------------------
+
+test proof-1.1 {a proof point on an index point is refused} -body {
+    ixora::char::Assert_unseen sg13g2_dlhq_1 0.174 {0.0186 0.174 0.51636}
+} -returnCodes error -match glob -result {*proof point 0.174 is an index point*}
+
+test proof-1.2 {proof points lie off the written grid} -body {
+    ixora::char::Assert_unseen sg13g2_dlhq_1 0.0913 {0.0186 0.174 0.51636}
+} -result {}
+
+cleanupTests

@@ -1,0 +1,47 @@
+# ixora-latch
+
+ixora-latch characterises SG13G2 sequential cells in ngspice and writes Liberty that OpenSTA and Yosys read. It is also a Liberty toolkit in Tcl that parses and writes libraries from tclsh or from OpenSTA's Tcl interpreter.
+
+## 1. Design
+
+Each cell has a recipe in `cells/` that gives its pins, function, `latch` or `ff` group and the arcs to be measured. For one cell at one corner, a single ngspice process is started in pipe mode and driven from Tcl, so the kit's device models are loaded once. The units, thresholds, operating conditions and template indices are read from the kit's Liberty header of the same corner. No table of a shipped library is copied.
+
+The steps and their outputs are listed in the table below.
+
+| step | command | output |
+|---|---|---|
+| header | read by the first cell run of a corner | `build/run/CORNER/header.tcl` |
+| simulate and tabulate | `bin/ixora char CELL CORNER` | one `build/run/CORNER/CELL/GROUP.result` a table group |
+| write | `bin/ixora write CORNER` | `lib/ixora_CORNER.lib` and its `.report` |
+| prove | `bin/ixora check`, `bin/ixora proof`, `bin/ixora paths`, `signoff run` | reports under `build/` |
+
+Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The midpoint of every cell of a table is simulated, and an axis gains the midpoint of an interval where bilinear interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses is left out of the library and listed in `signoff/pending` with its measured error.
+
+Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. The method and its figures are given in `doc/characterisation.rst`.
+
+## 2. Commands
+
+The two commands below need no set-up beyond the tools of section 3.
+
+| purpose | command |
+|---|---|
+| make the library of the default corner (`typ_1p20V_25C`) | `make lib` |
+| run the tests | `make test` |
+
+`make lib` runs one ngspice process a cell and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. `make sample` writes the small CI sample library, and `make build/run/CORNER/CELL/GROUP.result` runs one table group.
+
+## 3. Tools
+
+The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcltest | all project code and tests |
+| ngspice 45 | every simulation |
+| OpenSTA (`sta`) | table lookup, timed paths |
+| Yosys | mapping of the timed-path pipeline |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/ixora.toml` is the sign-off. It reads every written library in OpenSTA and Yosys, simulates delays, slews and constraints again, and compares them with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. Until every open item is built, the verdict is `SIGNOFF OPEN`, and the open items are listed in `signoff/pending`.
+
+`.ci/run` runs the tests, rebuilds the CI sample, runs the project's own proofs and the whole sign-off, and prints `signoff/pending`.

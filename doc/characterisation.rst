@@ -53,6 +53,8 @@ Each round adds at most one point an axis, at the interval with the worst miss, 
 
 A constraint is the least separation at which the cell passes. The pass/fail definition is that of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2: a transfer passes only if the correct final state is reached within the allotted time. Here the output reaches a state when it enters the band within 10 % of that rail and stays there to the end of the window, which lasts 2 ns after the related edge, or 1 ns after the last data edge where that is later.
 
+A trial is judged by two readings of one simulation. The output must lie in the band at the end of the window, and its last entry into the band, read as an interpolated crossing time, must come no later than the allotted time. A minimum of the output taken over the window from the allotted time gives the same verdict in principle, but it depends on where the simulator's time points fall. Near a slow closing edge, where the output approaches the band edge slowly, that reading moved the setup of sg13g2_dlhq_1 by up to 9 ps between neighbouring grid points, while the crossing time gives a smooth table.
+
 The allotted time is 1.10 times the reference time of the same transfer. For a latch, the reference time runs from the 50 % point of the data edge to the entry of the output into its final band, with the data edge ending 1 ns plus a 1 ns gap before the closing edge begins. For a flip-flop it runs from the 50 % point of the clock edge. The output carries 1 fF.
 
 The trials are listed in the table below. Rise and fall name the direction of the constrained data edge.
@@ -72,7 +74,7 @@ A latch is open from the start of a trial, so its old state is written through t
 4.2 Search
 ----------
 
-The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials. The passing end is written.
+The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A failing probe means that a pass lay below a fail, so the bisection is run again between that probe and the highest pass, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
 
 5. Input capacitance
 ====================

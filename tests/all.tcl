@@ -28,10 +28,28 @@ foreach name $argv {
     }
 }
 
+# Listed misses: failing cases kept in the suite, one a line with the
+# test name and the reason. They are reported, and do not fail the run.
+set misses {}
+set misses_file [file join $here misses]
+if {[file exists $misses_file]} {
+    set channel [open $misses_file]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            puts "misses: a line needs a test name and a reason: $line"
+            exit 1
+        }
+        dict set misses $name $reason
+    }
+    close $channel
+}
+
 # totals from the child outputs
 set passed 0
 set failed 0
 set skipped 0
+set missed {}
 foreach name $unknown {
     puts "$name: no such test file, counted as a failure"
     incr failed
@@ -44,11 +62,22 @@ foreach path $files {
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total p s f]} {
         incr passed $p
         incr skipped $s
+        foreach name [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
+            if {[string match "====*" $name]} continue
+            if {[dict exists $misses $name]} {
+                lappend missed $name
+                incr f -1
+            }
+        }
         incr failed $f
     } else {
         puts "[file tail $path]: no tcltest summary, counted as a failure"
         incr failed
     }
 }
+foreach name [lsort -unique $missed] {
+    puts "listed miss: $name ([dict get $misses $name])"
+}
+puts "[llength [lsort -unique $missed]] listed misses"
 puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed > 0}]

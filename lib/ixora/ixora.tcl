@@ -26,6 +26,7 @@ foreach part {
     char/proof.tcl
     char/pending.tcl
     sta/lookup.tcl
+    sta/paths.tcl
 } {
     source [file join [file dirname [info script]] $part]
 }

@@ -10,8 +10,11 @@ namespace eval ixora::char {
     variable bracket_first   0.100
     variable bracket_next    0.020
     variable bracket_ladder  {0.1 0.5 1.0 2.0}
+    variable confirm_ladder  {0.001 0.002 0.004 0.008}
+    variable confirm_rounds  3
     variable constraint_bound_ns 0.0025
     variable constraint_load 0.001
+    variable constraint_max_step 50e-12
 }
 
 # Reference time of a transfer: from the 50 % point of the data edge to
@@ -20,6 +23,7 @@ namespace eval ixora::char {
 proc ixora::char::reference_time {context constraint data_edge data_slew related_slew} {
     variable band_share
     variable constraint_load
+    variable constraint_max_step
     set header [dict get $context header]
     set vdd [dict get $header vdd]
     set layout [constraint_stimulus $header [dict get $context recipe] \
@@ -30,7 +34,7 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
         t_check [dict get $layout t_check] stop [dict get $layout stop] \
         v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]
     set result [simulate $context [dict get $layout stimulus] $constraint_load \
-        reference.cmd $values {v_start t_enter v_end}]
+        reference.cmd $values {v_start t_enter v_end} $constraint_max_step]
     assert_rail $context "[dict get $context output] at the start of the reference run" \
         [dict get $result v_start] [dict get $layout initial]
     assert_rail $context "[dict get $context output] at the end of the reference run" \
@@ -42,45 +46,78 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
     return $reference
 }
 
-# One trial: passes when the output lies in the band of the correct final
-# state from the allotted time after the transfer to the end of the
-# window (Shoji, Theory of CMOS Digital Circuits and Circuit Failures,
-# section 2.2).
+# One trial: passes when the output enters the band of the correct final
+# state for the last time no later than the allotted time after the
+# transfer, and lies in it at the end of the window (Shoji, Theory of
+# CMOS Digital Circuits and Circuit Failures, section 2.2). The entry is
+# read as an interpolated crossing time; a minimum taken over the window
+# from the allotted time would depend on where the time points fall.
 proc ixora::char::constraint_trial {context constraint data_edge data_slew related_slew offset reference} {
     variable allotted_factor
     variable band_share
     variable constraint_load
+    variable constraint_max_step
     set header [dict get $context header]
     set vdd [dict get $header vdd]
     set layout [constraint_stimulus $header [dict get $context recipe] $constraint \
         $data_edge $data_slew $related_slew $offset]
     set judge [expr {[dict get $layout transfer_mid] + $allotted_factor * $reference}]
     set stop [expr {max([dict get $layout stop], $judge + 0.2)}]
-    set values [dict create output [string tolower [dict get $context output]] \
-        t_check [dict get $layout t_check] t_judge $judge stop $stop]
+    set output [string tolower [dict get $context output]]
+    set values [dict create output $output t_check [dict get $layout t_check] stop $stop]
     set result [simulate $context [dict get $layout stimulus] $constraint_load \
-        trial.cmd $values {v_start v_low v_high}]
+        trial.cmd $values {v_start v_end} $constraint_max_step]
     assert_rail $context "[dict get $context output] at the start of a trial" \
         [dict get $result v_start] [dict get $layout initial]
-    return [judge_band $vdd [dict get $layout captured] \
-        [dict get $result v_low] [dict get $result v_high]]
+    set captured [dict get $layout captured]
+    if {![in_band $vdd $captured [dict get $result v_end]]} {
+        return 0
+    }
+
+    # last entry into the band, from the waveform just simulated
+    set band [expr {$captured ? (1.0 - $band_share) * $vdd : $band_share * $vdd}]
+    set command [render [template entry.cmd] [dict create output $output \
+        v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]]
+    set entry [ixora::ngspice::values \
+        [ixora::ngspice::run [dict get $context session] [list [string trim $command]]] t_enter]
+    return [judge_entry [expr {[dict get $entry t_enter] * 1e9}] $judge]
 }
 
-proc ixora::char::judge_band {vdd captured low high} {
+proc ixora::char::in_band {vdd captured voltage} {
     variable band_share
-    if {$captured} {
-        return [expr {$low >= (1.0 - $band_share) * $vdd}]
+    foreach {name value} [list vdd $vdd voltage $voltage] {
+        if {![string is double -strict $value]} {
+            error "output $name '$value' is not a number"
+        }
     }
-    return [expr {$high <= $band_share * $vdd}]
+    if {$captured} {
+        return [expr {$voltage >= (1.0 - $band_share) * $vdd}]
+    }
+    return [expr {$voltage <= $band_share * $vdd}]
+}
+
+proc ixora::char::judge_entry {entry judge} {
+    foreach {name value} [list entry $entry judge $judge] {
+        if {![string is double -strict $value]} {
+            error "$name time '$value' is not a number"
+        }
+    }
+    return [expr {$entry <= $judge}]
 }
 
 # Least passing offset by bisection. TRY is a command taking an offset
 # and returning 1 for a pass. Both ends of the first bracket are run;
 # the bracket widens along the ladder while it does not bracket.
+#
+# Near a slow closing edge the output can dip out of its band when the
+# latch closes, so a pass can lie a few ps below a fail. The passing end
+# is therefore confirmed by probes up to 8 ps above it, and a failing
+# probe starts the bisection again above that probe. The value returned
+# passes with no failing probe above it.
 proc ixora::char::bisect {try centre first_half} {
-    variable resolution
-    variable trial_cap
     variable bracket_ladder
+    variable confirm_ladder
+    variable confirm_rounds
     set count 0
     set halves [list $first_half]
     foreach half $bracket_ladder {
@@ -118,6 +155,36 @@ proc ixora::char::bisect {try centre first_half} {
         error "the bracket never brackets: pass [Show $pass], fail [Show $fail]\
             around [format %.4f $centre] ns"
     }
+    set top $pass
+    for {set round 0} {1} {incr round} {
+        lassign [Narrow $try $pass $fail] pass steps
+        incr count $steps
+        set failed {}
+        foreach step $confirm_ladder {
+            set probe [expr {$pass + $step}]
+            if {$probe >= $top} break
+            incr count
+            if {![{*}$try $probe]} {
+                set failed $probe
+            }
+        }
+        if {$failed eq ""} {
+            return [list $pass $count]
+        }
+        if {$round + 1 >= $confirm_rounds} {
+            error "pass and fail still alternate after $confirm_rounds rounds:\
+                fail at [format %.4f $failed] ns above a pass at [format %.4f $pass] ns"
+        }
+        set fail $failed
+        set pass $top
+    }
+}
+
+# Bisection of one bracket down to the resolution, within the trial cap.
+proc ixora::char::Narrow {try pass fail} {
+    variable resolution
+    variable trial_cap
+    set count 0
     while {$pass - $fail > $resolution} {
         if {$count >= $trial_cap} {
             error "no result after $trial_cap trials: [format %.4f $fail] to [format %.4f $pass] ns"

@@ -30,8 +30,8 @@ proc ixora::logic::tokens {text} {
     return $result
 }
 
-# Grammar: or := xor {(+|'|') xor}; xor := and {^ and};
-# and := unary {(*|&|juxtaposition) unary}; unary := ! unary | atom {'}
+# Liberty precedence, highest first: ' and !, then ^, then AND (*, &
+# or juxtaposition), then OR (+ or |).
 proc ixora::logic::evaluate {expression values} {
     variable stream [tokens $expression]
     variable position 0
@@ -58,25 +58,16 @@ proc ixora::logic::Next {} {
 }
 
 proc ixora::logic::Or {} {
-    set value [Xor]
+    set value [And]
     while {[Peek] in {{op +} {op |}}} {
         Next
-        set value [expr {[Xor] | $value}]
-    }
-    return $value
-}
-
-proc ixora::logic::Xor {} {
-    set value [And]
-    while {[Peek] eq {op ^}} {
-        Next
-        set value [expr {[And] ^ $value}]
+        set value [expr {[And] | $value}]
     }
     return $value
 }
 
 proc ixora::logic::And {} {
-    set value [Unary]
+    set value [Xor]
     while 1 {
         set token [Peek]
         if {$token in {{op *} {op &}}} {
@@ -86,7 +77,16 @@ proc ixora::logic::And {} {
         } else {
             break
         }
-        set value [expr {[Unary] & $value}]
+        set value [expr {[Xor] & $value}]
+    }
+    return $value
+}
+
+proc ixora::logic::Xor {} {
+    set value [Unary]
+    while {[Peek] eq {op ^}} {
+        Next
+        set value [expr {[Unary] ^ $value}]
     }
     return $value
 }

@@ -103,7 +103,7 @@ proc ixora::ngspice::Tail {lines} {
 proc ixora::ngspice::values {output names} {
     set found {}
     foreach line $output {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s|$)} $line -> name value]} {
             set name [string tolower $name]
             if {$name in $names} {
                 if {![string is double -strict $value]} {

@@ -41,11 +41,7 @@ proc ixora::char::load_dict {path} {
     if {[catch {dict size $text}]} {
         error "$path: not a result file"
     }
-    set data {}
-    foreach line [split [string trim $text] \n] {
-        dict set data [lindex $line 0] [lindex $line 1]
-    }
-    return $data
+    return [dict create {*}$text]
 }
 
 proc ixora::char::kit_root {} {

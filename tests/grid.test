@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------
+# grid.test    Tests of table lookup and midpoint refinement
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+proc near {expected actual} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= 1e-12}
+}
+customMatch near near
+
+# 3x3 table, no two values equal and no cell planar
+set index_1 {0.1 0.4 1.0}
+set index_2 {0.01 0.03 0.07}
+set rows {
+    {1.0 1.3 2.1}
+    {1.6 2.2 3.4}
+    {2.9 3.8 5.9}
+}
+
+proc lookup {x y} {
+    ixora::grid::lookup $::index_1 $::index_2 $::rows $x $y
+}
+
+# synthetic tables, each bending along one axis only
+proc bend_1 {x y} {
+    dict create value [expr {sqrt($x) + 2.0 * $y}]
+}
+
+proc bend_2 {x y} {
+    dict create value [expr {2.0 * $x + sqrt($y)}]
+}
+
+proc cube_rising {x y} {
+    dict create value [expr {$x ** 3 + $y}]
+}
+
+proc cube_falling {x y} {
+    dict create value [expr {(2.0 - $x) ** 3 + $y}]
+}
+
+proc flat {bound quantity value} {
+    return $bound
+}
+
+# largest miss of a cell centre against its four corners
+proc worst_centre {function index_1 index_2} {
+    set worst 0.0
+    foreach x0 [lrange $index_1 0 end-1] x1 [lrange $index_1 1 end] {
+        foreach y0 [lrange $index_2 0 end-1] y1 [lrange $index_2 1 end] {
+            set sum 0.0
+            foreach x [list $x0 $x1] {
+                foreach y [list $y0 $y1] {
+                    set sum [expr {$sum + [dict get [$function $x $y] value]}]
+                }
+            }
+            set centre [dict get [$function [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]] value]
+            set worst [expr {max($worst, abs($centre - $sum / 4.0))}]
+        }
+    }
+    return $worst
+}
+
+proc table_matches {function index_1 index_2 table} {
+    foreach x $index_1 row [dict get $table value] {
+        foreach y $index_2 value $row {
+            if {abs($value - [dict get [$function $x $y] value]) > 1e-12} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# ----------------------------------------------------------------------
+# Bilinear lookup
+# ----------------------------------------------------------------------
+
+test grid-1.1 {the test table has no planar cell} -body {
+    set planar 0
+    foreach i {0 1} {
+        foreach j {0 1} {
+            set twist [expr {[lindex $rows $i $j] + [lindex $rows $i+1 $j+1]
+                             - [lindex $rows $i $j+1] - [lindex $rows $i+1 $j]}]
+            if {abs($twist) < 0.05} { incr planar }
+        }
+    }
+    list $planar [llength [lsort -unique -real [concat {*}$rows]]]
+} -result {0 9}
+
+test grid-1.2 {first interval of both axes} -body {
+    lookup 0.175 0.015
+} -match near -result [expr {0.75*0.75*1.0 + 0.75*0.25*1.3 + 0.25*0.75*1.6 + 0.25*0.25*2.2}]
+
+test grid-1.3 {last interval of both axes} -body {
+    lookup 0.85 0.06
+} -match near -result [expr {0.25*0.25*2.2 + 0.25*0.75*3.4 + 0.75*0.25*3.8 + 0.75*0.75*5.9}]
+
+test grid-1.4 {first interval of index 1, last of index 2} -body {
+    lookup 0.31 0.04
+} -match near -result [expr {0.3*0.75*1.3 + 0.3*0.25*2.1 + 0.7*0.75*2.2 + 0.7*0.25*3.4}]
+
+test grid-1.5 {last interval of index 1, first of index 2} -body {
+    lookup 0.55 0.025
+} -match near -result [expr {0.75*0.25*1.6 + 0.75*0.75*2.2 + 0.25*0.25*2.9 + 0.25*0.75*3.8}]
+
+test grid-1.6 {grid corners and the middle point} -body {
+    list [lookup 0.1 0.01] [lookup 0.1 0.07] [lookup 1.0 0.01] [lookup 1.0 0.07] [lookup 0.4 0.03]
+} -result {1.0 2.1 2.9 5.9 2.2}
+
+test grid-1.7 {on an index point of index 1 only} -body {
+    lookup 0.4 0.05
+} -match near -result [expr {0.5*2.2 + 0.5*3.4}]
+
+test grid-1.8 {past the end of index 1} -body {
+    lookup 1.0001 0.03
+} -returnCodes error -result {value 1.0001 is outside the index 0.1 to 1.0}
+
+test grid-1.9 {before the start of index 1} -body {
+    lookup 0.0999 0.03
+} -returnCodes error -result {value 0.0999 is outside the index 0.1 to 1.0}
+
+test grid-1.10 {past the end of index 2} -body {
+    lookup 0.4 0.0701
+} -returnCodes error -result {value 0.0701 is outside the index 0.01 to 0.07}
+
+test grid-1.11 {before the start of index 2} -body {
+    lookup 0.4 0.0099
+} -returnCodes error -result {value 0.0099 is outside the index 0.01 to 0.07}
+
+# ----------------------------------------------------------------------
+# Intervals
+# ----------------------------------------------------------------------
+
+test grid-2.1 {interval of each point of a three-point index} -body {
+    lmap value {0.1 0.25 0.4 0.41 1.0} {ixora::grid::interval {0.1 0.4 1.0} $value}
+} -result {0 0 0 1 1}
+
+test grid-2.2 {last interval of a four-point index} -body {
+    lmap value {2.0 2.5 3.0} {ixora::grid::interval {0 1 2 3} $value}
+} -result {1 2 2}
+
+test grid-2.3 {two-point index} -body {
+    lmap value {0 0.5 1} {ixora::grid::interval {0 1} $value}
+} -result {0 0 0}
+
+test grid-2.4 {rounding allowance at the ends} -body {
+    list [ixora::grid::interval {0.1 0.4 1.0} [expr {1.0 + 5e-13}]] \
+        [ixora::grid::interval {0.1 0.4 1.0} [expr {0.1 - 5e-13}]]
+} -result {1 0}
+
+test grid-2.5 {just past the rounding allowance} -body {
+    ixora::grid::interval {0.1 0.4 1.0} 1.00000000001
+} -returnCodes error -match glob -result {value 1.00000000001 is outside the index*}
+
+test grid-2.6 {one-point index} -body {
+    ixora::grid::interval {0.1} 0.1
+} -returnCodes error -result {an index needs two points}
+
+# ----------------------------------------------------------------------
+# Refinement
+# ----------------------------------------------------------------------
+
+test grid-3.1 {bend along index 1 adds points to index 1 only} -body {
+    lassign [ixora::grid::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0}] first second table misses
+    list [expr {[llength $first] > 2}] $second $misses \
+        [expr {[worst_centre bend_1 $first $second] <= 0.01}] \
+        [table_matches bend_1 $first $second $table]
+} -result {1 {0.0 1.0} {} 1 1}
+
+test grid-3.2 {bend along index 2 adds points to index 2 only} -body {
+    lassign [ixora::grid::refine bend_2 {flat 0.01} {0.0 1.0} {0.04 1.0}] first second table misses
+    list $first [expr {[llength $second] > 2}] $misses \
+        [expr {[worst_centre bend_2 $first $second] <= 0.01}] \
+        [table_matches bend_2 $first $second $table]
+} -result {{0.0 1.0} 1 {} 1 1}
+
+# The centre of the single cell misses by sqrt(0.52) - 0.6. Once 0.52 is
+# added, both halves are within that bound.
+test grid-3.3 {bound just under the miss adds the midpoint} -body {
+    set miss [expr {sqrt(0.52) - 0.6}]
+    lrange [ixora::grid::refine bend_1 [list flat [expr {$miss * (1 - 1e-6)}]] \
+        {0.04 1.0} {0.0 1.0}] 0 1
+} -result {{0.04 0.52 1.0} {0.0 1.0}}
+
+test grid-3.4 {bound just over the miss adds nothing} -body {
+    set miss [expr {sqrt(0.52) - 0.6}]
+    set result [ixora::grid::refine bend_1 [list flat [expr {$miss * (1 + 1e-6)}]] \
+        {0.04 1.0} {0.0 1.0}]
+    list [lrange $result 0 1] [lindex $result 3]
+} -result {{{0.04 1.0} {0.0 1.0}} {}}
+
+test grid-3.5 {axis cap stops the growth and returns the misses} -setup {
+    set saved $ixora::grid::axis_cap
+    set ixora::grid::axis_cap 4
+} -body {
+    lassign [ixora::grid::refine bend_1 {flat 0.001} {0.04 1.0} {0.0 1.0}] first second table misses
+    set beyond 1
+    foreach miss $misses {
+        set excess [expr {abs([dict get $miss simulated] - [dict get $miss predicted])
+                          - [dict get $miss allowed]}]
+        if {$excess <= 0.0 || [dict get $miss quantity] ne "value"} { set beyond 0 }
+    }
+    list [llength $first] $second [expr {[llength $misses] > 0}] $beyond
+} -cleanup {
+    set ixora::grid::axis_cap $saved
+} -result {4 {0.0 1.0} 1 1}
+
+test grid-3.6 {one point allowed goes to the worse interval, upper} -setup {
+    set saved $ixora::grid::axis_cap
+    set ixora::grid::axis_cap 4
+} -body {
+    lrange [ixora::grid::refine cube_rising {flat 0.01} {0.0 1.0 2.0} {0.0 1.0}] 0 1
+} -cleanup {
+    set ixora::grid::axis_cap $saved
+} -result {{0.0 1.0 1.5 2.0} {0.0 1.0}}
+
+test grid-3.7 {one point allowed goes to the worse interval, lower} -setup {
+    set saved $ixora::grid::axis_cap
+    set ixora::grid::axis_cap 4
+} -body {
+    lrange [ixora::grid::refine cube_falling {flat 0.01} {0.0 1.0 2.0} {0.0 1.0}] 0 1
+} -cleanup {
+    set ixora::grid::axis_cap $saved
+} -result {{0.0 0.5 1.0 2.0} {0.0 1.0}}
+
+test grid-3.8 {fixed grid runs the grid points only} -body {
+    set calls {}
+    proc counted {x y} {
+        lappend ::calls [list $x $y]
+        bend_1 $x $y
+    }
+    set result [ixora::grid::refine counted {flat 0.001} {0.04 1.0} {0.0 1.0} 0]
+    list [lrange $result 0 1] [lindex $result 3] [lsort $calls]
+} -result {{{0.04 1.0} {0.0 1.0}} {} {{0.04 0.0} {0.04 1.0} {1.0 0.0} {1.0 1.0}}}
+
+# ----------------------------------------------------------------------
+# Worst miss chooser
+# ----------------------------------------------------------------------
+
+test grid-4.1 {larger ratio wins, larger value last} -body {
+    ixora::grid::Best {0.25 1.5 0.75 3.0}
+} -result 0.75
+
+test grid-4.2 {larger ratio wins, larger value first} -body {
+    ixora::grid::Best {0.75 3.0 0.25 1.5}
+} -result 0.75
+
+test grid-4.3 {larger ratio on the smaller value, in both orders} -body {
+    list [ixora::grid::Best {0.25 3.0 0.75 1.5}] [ixora::grid::Best {0.75 1.5 0.25 3.0}]
+} -result {0.25 0.25}
+
+test grid-4.4 {a tie goes to the smaller value in both orders} -body {
+    list [ixora::grid::Best {0.75 2.0 0.25 2.0}] [ixora::grid::Best {0.25 2.0 0.75 2.0}]
+} -result {0.25 0.25}
+
+cleanupTests

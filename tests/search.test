@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------
+# search.test    Tests of bisection, screening and pass limits
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set context {header {vdd 1.2} recipe {cell x}}
+
+# a trial that passes from THRESHOLD up
+proc threshold_try {threshold offset} {
+    lappend ::tried $offset
+    expr {$offset >= $threshold}
+}
+
+# Runs the bisection and returns whether the result passes, whether it
+# lies within 0.5 ps above the threshold, and the trial count.
+proc search {threshold centre half} {
+    set ::tried {}
+    lassign [ixora::char::bisect [list threshold_try $threshold] $centre $half] value count
+    list [expr {$value >= $threshold}] [expr {$value - $threshold <= 0.0005}] \
+        $count [expr {$count == [llength $::tried]}]
+}
+
+proc broken_try {offset} {
+    error "ngspice: Error: measure v_low failed"
+}
+
+# delay run stand-in for the step check
+proc stand_in {context arc state slew load {max_step {}}} {
+    if {$max_step eq ""} {
+        return {delay 1.0 slew 0.05}
+    }
+    lappend ::half_steps $max_step
+    return [dict create delay $::fine_delay slew 0.05]
+}
+
+proc step_check {fine} {
+    set ::fine_delay $fine
+    set ::half_steps {}
+    rename ::ixora::char::delay_point ::ixora::char::Saved_delay_point
+    proc ::ixora::char::delay_point {args} {
+        ::stand_in {*}$args
+    }
+    set status [catch {
+        ixora::char::step_check $::context {related GATE pin Q} {state} \
+            {0.0186 0.6408} {0.001 0.0648}
+    } result]
+    rename ::ixora::char::delay_point {}
+    rename ::ixora::char::Saved_delay_point ::ixora::char::delay_point
+    return -code $status $result
+}
+
+# ----------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------
+
+# From a centre of 0.1 ns and a half width of 0.1 ns, the bracket takes
+# two runs, nine halvings bring its 0.2 ns within 0.5 ps, and four probes
+# above the result confirm it.
+test search-1.1 {threshold above the centre, inside the first bracket} -body {
+    search 0.137 0.1 0.1
+} -result {1 1 15 1}
+
+test search-1.2 {threshold below the centre, inside the first bracket} -body {
+    search 0.063 0.1 0.1
+} -result {1 1 15 1}
+
+test search-1.3 {threshold above the first bracket} -body {
+    search 0.45 0.1 0.1
+} -result {1 1 16 1}
+
+test search-1.4 {threshold below the first bracket} -body {
+    search -0.3 0.1 0.1
+} -result {1 1 17 1}
+
+test search-1.5 {result is a tried offset} -body {
+    set ::tried {}
+    lassign [ixora::char::bisect {threshold_try 0.137} 0.1 0.1] value
+    expr {$value in $::tried}
+} -result 1
+
+test search-1.6 {a trial that always passes never brackets} -body {
+    ixora::char::bisect {threshold_try -100.0} 0.1 0.1
+} -returnCodes error -match glob -result {the bracket never brackets: pass -1.9000, fail none*}
+
+test search-1.7 {a trial that always fails never brackets} -body {
+    ixora::char::bisect {threshold_try 100.0} 0.1 0.1
+} -returnCodes error -match glob -result {the bracket never brackets: pass none, fail 2.1000*}
+
+test search-1.8 {a bisection needing exactly the trial cap} -setup {
+    set saved $ixora::char::trial_cap
+    set ixora::char::trial_cap 9
+} -body {
+    search 0.137 0.1 0.1
+} -cleanup {
+    set ixora::char::trial_cap $saved
+} -result {1 1 15 1}
+
+test search-1.9 {a bisection needing one trial past the cap} -setup {
+    set saved $ixora::char::trial_cap
+    set ixora::char::trial_cap 8
+} -body {
+    search 0.137 0.1 0.1
+} -cleanup {
+    set ixora::char::trial_cap $saved
+} -returnCodes error -match glob -result {no result after 8 trials:*}
+
+test search-1.10 {a trial that fails to run stops the search} -body {
+    ixora::char::bisect broken_try 0.1 0.1
+} -returnCodes error -result {ngspice: Error: measure v_low failed}
+
+# passes from 0.130 ns, except in a fail window from 0.133 to 0.136 ns
+proc window_try {offset} {
+    expr {$offset >= 0.130 && !($offset >= 0.133 && $offset < 0.136)}
+}
+
+test search-1.11 {a fail window above a pass is climbed over} -body {
+    lassign [ixora::char::bisect window_try 0.1 0.1] value
+    list [expr {$value >= 0.136}] [expr {$value - 0.136 <= 0.0005}]
+} -result {1 1}
+
+# passes and fails alternate every 3 ps above 0.130 ns
+proc alternating_try {offset} {
+    expr {$offset >= 0.130 && int(floor(($offset - 0.130) / 0.003)) % 2 == 0}
+}
+
+test search-1.12 {persistent alternation stops the search} -body {
+    ixora::char::bisect alternating_try 0.1 0.1
+} -returnCodes error -match glob -result {pass and fail still alternate after 3 rounds*}
+
+# ----------------------------------------------------------------------
+# Starting guess
+# ----------------------------------------------------------------------
+
+test search-2.1 {no finished point, no guess} -body {
+    ixora::char::extrapolate {} 0.2 0.2
+} -result {}
+
+test search-2.2 {one finished point is the guess} -body {
+    ixora::char::extrapolate {{0.1 0.1 0.25}} 0.4 0.2
+} -result 0.25
+
+test search-2.3 {two points along index 1, in both orders} -body {
+    set forward [ixora::char::extrapolate {{0.1 0.1 0.2} {0.2 0.1 0.3}} 0.4 0.1]
+    set backward [ixora::char::extrapolate {{0.2 0.1 0.3} {0.1 0.1 0.2}} 0.4 0.1]
+    list [expr {abs($forward - 0.5) < 1e-12}] [expr {abs($backward - 0.5) < 1e-12}]
+} -result {1 1}
+
+test search-2.4 {two points along index 2, in both orders} -body {
+    set forward [ixora::char::extrapolate {{0.1 0.1 0.2} {0.1 0.2 0.25}} 0.1 0.4]
+    set backward [ixora::char::extrapolate {{0.1 0.2 0.25} {0.1 0.1 0.2}} 0.1 0.4]
+    list [expr {abs($forward - 0.35) < 1e-12}] [expr {abs($backward - 0.35) < 1e-12}]
+} -result {1 1}
+
+test search-2.5 {a far point is left out} -body {
+    set near_first [ixora::char::extrapolate {{0.1 0.1 0.2} {0.2 0.1 0.3} {2.0 2.0 9.0}} 0.4 0.1]
+    set far_first [ixora::char::extrapolate {{2.0 2.0 9.0} {0.2 0.1 0.3} {0.1 0.1 0.2}} 0.4 0.1]
+    list [expr {abs($near_first - 0.5) < 1e-12}] [expr {abs($far_first - 0.5) < 1e-12}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------
+# Band judgement, 10 % of 1.2 V, and the allotted time
+# ----------------------------------------------------------------------
+
+test search-3.1 {captured high, just inside and just past} -body {
+    list [ixora::char::in_band 1.2 1 1.0801] [ixora::char::in_band 1.2 1 1.0799]
+} -result {1 0}
+
+test search-3.2 {captured low, just inside and just past} -body {
+    list [ixora::char::in_band 1.2 0 0.1199] [ixora::char::in_band 1.2 0 0.1201]
+} -result {1 0}
+
+test search-3.3 {the other rail fails} -body {
+    list [ixora::char::in_band 1.2 1 0.0] [ixora::char::in_band 1.2 0 1.2]
+} -result {0 0}
+
+test search-3.4 {a missing voltage is an error} -body {
+    ixora::char::in_band 1.2 1 {}
+} -returnCodes error -match glob -result {*voltage '' is not a number}
+
+test search-3.5 {a garbled voltage is an error} -body {
+    ixora::char::in_band 1.2 0 1.2.3
+} -returnCodes error -match glob -result {*voltage '1.2.3' is not a number}
+
+test search-3.6 {entry just before and just after the allotted time} -body {
+    list [ixora::char::judge_entry 2.2499 2.25] [ixora::char::judge_entry 2.2501 2.25] \
+         [ixora::char::judge_entry 2.25 2.2499]
+} -result {1 0 0}
+
+test search-3.7 {a missing entry time is an error} -body {
+    ixora::char::judge_entry {} 2.25
+} -returnCodes error -match glob -result {entry time '' is not a number}
+
+# ----------------------------------------------------------------------
+# Rail assertion
+# ----------------------------------------------------------------------
+
+test search-4.1 {high rail, just inside} -body {
+    list [ixora::char::assert_rail $context Q 1.0801 1] [ixora::char::assert_rail $context Q 1.3199 1]
+} -result {{} {}}
+
+test search-4.2 {high rail, just past below} -body {
+    ixora::char::assert_rail $context Q 1.0799 1
+} -returnCodes error -result {x: Q is 1.080 V, not within 10 % of 1.20 V}
+
+test search-4.3 {high rail, just past above} -body {
+    ixora::char::assert_rail $context Q 1.3201 1
+} -returnCodes error -result {x: Q is 1.320 V, not within 10 % of 1.20 V}
+
+test search-4.4 {low rail, just inside} -body {
+    list [ixora::char::assert_rail $context Q 0.1199 0] [ixora::char::assert_rail $context Q -0.1199 0]
+} -result {{} {}}
+
+test search-4.5 {low rail, just past} -body {
+    ixora::char::assert_rail $context Q 0.1201 0
+} -returnCodes error -result {x: Q is 0.120 V, not within 10 % of 0.00 V}
+
+test search-4.6 {a missing voltage is an error} -body {
+    ixora::char::assert_rail $context Q {} 0
+} -returnCodes error -match glob -result {*empty string*}
+
+# ----------------------------------------------------------------------
+# Slowest state and screening
+# ----------------------------------------------------------------------
+
+test search-5.1 {slowest, the slew goes with the delay, in both orders} -body {
+    list [ixora::char::slowest {{delay 0.2 slew 0.05} {delay 0.3 slew 0.04}}] \
+        [ixora::char::slowest {{delay 0.3 slew 0.04} {delay 0.2 slew 0.05}}]
+} -result {{delay 0.3 slew 0.04} {delay 0.3 slew 0.04}}
+
+test search-5.2 {slowest of a negative and a positive delay} -body {
+    list [ixora::char::slowest {{delay -0.01 slew 0.05} {delay 0.01 slew 0.04}}] \
+        [ixora::char::slowest {{delay 0.01 slew 0.04} {delay -0.01 slew 0.05}}]
+} -result {{delay 0.01 slew 0.04} {delay 0.01 slew 0.04}}
+
+test search-5.3 {within 1 % of the slowest, in both orders} -body {
+    list [ixora::char::within_slowest {a b} {0.2 0.1981}] \
+        [ixora::char::within_slowest {b a} {0.1981 0.2}]
+} -result {{a b} {b a}}
+
+test search-5.4 {just past 1 % of the slowest, in both orders} -body {
+    list [ixora::char::within_slowest {a b} {0.2 0.1979}] \
+        [ixora::char::within_slowest {b a} {0.1979 0.2}]
+} -result {a a}
+
+test search-5.5 {0.5 ps floor on short delays} -body {
+    list [ixora::char::within_slowest {a b} {0.02 0.0196}] \
+        [ixora::char::within_slowest {a b} {0.02 0.0194}] \
+        [ixora::char::within_slowest {b a} {0.0194 0.02}]
+} -result {{a b} a a}
+
+test search-5.6 {three states, the middle one kept} -body {
+    ixora::char::within_slowest {a b c} {0.15 0.3 0.299}
+} -result {b c}
+
+test search-5.7 {no delays is an error} -body {
+    ixora::char::within_slowest {} {}
+} -returnCodes error -result {max of an empty list}
+
+# ----------------------------------------------------------------------
+# Time step check, 0.2 %
+# ----------------------------------------------------------------------
+
+test search-6.1 {step moved in percent of the fine delay} -body {
+    list [expr {abs([ixora::char::step_moved 1.0 1.002] - 0.2 / 1.002) < 1e-12}] \
+        [expr {abs([ixora::char::step_moved 1.002 1.0] - 0.2) < 1e-12}]
+} -result {1 1}
+
+test search-6.2 {zero fine delay is an error} -body {
+    ixora::char::step_moved 0.1 0.0
+} -returnCodes error -result {zero delay at half step}
+
+test search-6.3 {just inside the limit above and below, at half the step} -body {
+    set above [step_check 1.002]
+    set steps $::half_steps
+    set below [step_check 0.99801]
+    list [llength $above] [llength $below] [lsort -unique $steps]
+} -result {2 2 2.5e-11}
+
+test search-6.4 {just past the limit above} -body {
+    step_check 1.00201
+} -returnCodes error -match glob -result {x GATE to Q: halving the time step moves the delay by 0.201 %*}
+
+test search-6.5 {just past the limit below} -body {
+    step_check 0.998
+} -returnCodes error -match glob -result {x GATE to Q: halving the time step moves the delay by 0.200 %*}
+
+cleanupTests

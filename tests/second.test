@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------
+# second.test    Setup and input capacitance against second figures
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set library  [file join $::project lib ixora_typ_1p20V_25C.lib]
+set deck     [file join $::cases second dlhq_setup_rise.sp]
+set scratch  [scratch_dir second]
+set kit      [file join $::env(PDK_ROOT) ihp-sg13g2]
+set vdd      1.2
+set band     [expr {0.9 * $vdd}]
+set eps_ox   [expr {3.9 * 8.854e-12}]
+set printed  {q_start_ref q_end_ref reference q_start q_low t_judge}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "$path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The figures are compared with the committed library only, never with
+# a sample or a build copy.
+proc written_library {} {
+    if {![file exists $::library]} {
+        error "$::library does not exist; write it with make lib first"
+    }
+    return [ixora::liberty::read_file $::library]
+}
+
+proc dlhq_pin {library pin} {
+    set cell [ixora::liberty::find_first $library cell sg13g2_dlhq_1]
+    if {$cell eq ""} {
+        error "$::library has no sg13g2_dlhq_1"
+    }
+    set node [ixora::liberty::find_first $cell pin $pin]
+    if {$node eq ""} {
+        error "$::library: sg13g2_dlhq_1 has no pin $pin"
+    }
+    return $node
+}
+
+proc on_index {index value} {
+    set position [lsearch -exact -real $index $value]
+    if {$position < 0} {
+        error "$::library: $value is not an index point of the setup table ($index)"
+    }
+    return $position
+}
+
+# setup_falling rise_constraint of D against GATE at one grid point
+proc library_setup {constrained_slew related_slew} {
+    set found {}
+    foreach timing [ixora::liberty::find [dlhq_pin [written_library] D] timing] {
+        if {[ixora::liberty::attr_get $timing related_pin {}] eq "GATE"
+                && [ixora::liberty::attr_get $timing timing_type {}] eq "setup_falling"} {
+            lappend found [ixora::liberty::find_first $timing rise_constraint]
+        }
+    }
+    if {[llength $found] != 1 || [lindex $found 0] eq ""} {
+        error "$::library: sg13g2_dlhq_1 D needs one setup_falling rise_constraint on GATE"
+    }
+    set table [lindex $found 0]
+    set row [on_index [ixora::liberty::index $table 1] $constrained_slew]
+    set column [on_index [ixora::liberty::index $table 2] $related_slew]
+    return [lindex [ixora::liberty::table_values $table] $row $column]
+}
+
+# ----------------------------------------------------------------------
+# Independent setup deck
+# ----------------------------------------------------------------------
+
+# Runs the deck with its offset set to OFFSET ns in a folder of its own
+# and returns the printed values. A run that errors, a failed
+# measurement or a value printed twice stops the test.
+proc run_deck {name offset} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set init [slurp [file join $::kit libs.tech ngspice .spiceinit]]
+    spit [file join $folder .spiceinit] "$init\nset num_threads=1\n"
+
+    set text [slurp $::deck]
+    set value [format %.4fp [expr {$offset * 1e3}]]
+    if {[regsub -all -line {^\.param\s+offset\s*=\s*\S+\s*$} $text ".param offset  = $value" text] != 1} {
+        error "$::deck: no single .param offset line"
+    }
+    spit [file join $folder deck.sp] $text
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1} output]
+    cd $here
+    spit [file join $folder deck.log] $output
+    if {$status} {
+        error "ngspice stopped on $name:\n[join [lrange [split $output \n] end-15 end] \n]"
+    }
+
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error|failed} $line]} {
+            error "ngspice on $name: $line"
+        }
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key number] && $key in $::printed} {
+            if {[dict exists $values $key]} {
+                error "ngspice on $name: $key printed twice"
+            }
+            dict set values $key $number
+        }
+    }
+    foreach key $::printed {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            error "ngspice on $name: no number for $key, see [file join $folder deck.log]"
+        }
+    }
+
+    # both runs start low, the reference ends in the band
+    dict with values {
+        if {$q_start_ref > 0.1 * $::vdd || $q_start > 0.1 * $::vdd} {
+            error "$name: Q does not start low ($q_start_ref V, $q_start V)"
+        }
+        if {$q_end_ref < $::band || $reference <= 0.0} {
+            error "$name: the reference run does not capture ($q_end_ref V, $reference s)"
+        }
+    }
+    return $values
+}
+
+# Shoji, Theory of CMOS Digital Circuits and Circuit Failures, section
+# 2.2. V / 2 or the fall constraint would fail the later trial.
+test second-1.1 {setup by the independent deck, 2 ps either side} -body {
+    set setup [library_setup 0.0186 0.0186]
+    set verdicts {}
+    set report {}
+    foreach {name offset} [list later [expr {$setup + 0.002}] earlier [expr {$setup - 0.002}]] {
+        set values [run_deck $name $offset]
+        lappend verdicts [expr {[dict get $values q_low] >= $band ? "pass" : "fail"}]
+        lappend report [format "%s %.4f ns: reference %.2f ps, Q minimum %.4f V" $name $offset \
+            [expr {[dict get $values reference] * 1e12}] [dict get $values q_low]]
+    }
+    if {$verdicts ne {pass fail}} {
+        error "setup [format %.4f $setup] ns: $verdicts\n[join $report \n]"
+    }
+    set verdicts
+} -result {pass fail}
+
+# ----------------------------------------------------------------------
+# Input capacitance by hand
+# ----------------------------------------------------------------------
+
+proc length_value {text} {
+    if {![regexp {^([0-9.eE+-]+)([unp]?)$} $text -> number unit]} {
+        error "cannot read the length '$text'"
+    }
+    return [expr {$number * [dict get {u 1e-6 n 1e-9 p 1e-12 {} 1.0} $unit]}]
+}
+
+# Devices of sg13g2_dlhq_1 whose gate is pin D, as model, W, L, M
+proc d_gates {} {
+    set path [file join $::kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set inside 0
+    set result {}
+    foreach line [split [slurp $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set inside [expr {[lindex $words 1] eq "sg13g2_dlhq_1"}]
+            continue
+        }
+        if {!$inside} continue
+        if {[string equal -nocase [lindex $words 0] .ends]} break
+        if {[lindex $words 2] ne "D"} continue
+        set parameters {}
+        foreach word [lrange $words 6 end] {
+            lassign [split $word =] key value
+            dict set parameters $key $value
+        }
+        lappend result [list [lindex $words 0] [lindex $words 5] \
+            [length_value [dict get $parameters w]] [length_value [dict get $parameters l]] \
+            [dict get $parameters m]]
+    }
+    return $result
+}
+
+# PSP card that a kit subcircuit instantiates, as its lines
+proc model_card {model} {
+    set models [file join $::kit libs.tech ngspice models]
+    set card {}
+    set inside 0
+    foreach line [split [slurp [file join $models sg13g2_moslv_mod.lib]] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $model}]
+        } elseif {$inside && [regexp {^\s*N\S+\s+d\s+g\s+s\s+b\s+(\S+)} $line -> card]} {
+            break
+        }
+    }
+    if {$card eq ""} {
+        error "sg13g2_moslv_mod.lib: no device card in subcircuit $model"
+    }
+
+    set lines {}
+    set inside 0
+    foreach line [split [slurp [file join $models sg13g2_moslv_parm.lib]] \n] {
+        if {[regexp -nocase {^\s*\.model\s+(\S+)} $line -> name]} {
+            if {$inside} break
+            set inside [expr {$name eq $card}]
+        } elseif {$inside && ![regexp {^\s*(\+|\*|$)} $line]} {
+            break
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        error "sg13g2_moslv_parm.lib: no model card $card"
+    }
+    return $lines
+}
+
+# The card of sg13g2_moslv_parm.lib gives the oxide thickness as
+# toxo = 'value*sg13g2_lv_<type>_toxo', and the mos_tt section of
+# cornerMOSlv.lib sets that factor.
+proc oxide_thickness {model} {
+    set found [regexp -all -inline {\mtoxo\s*=\s*'[^']*'} [join [model_card $model] \n]]
+    if {[llength $found] != 1
+            || ![regexp {'([0-9.eE+-]+)\*(\w+)'} [lindex $found 0] -> base factor_name]} {
+        error "$model: no single toxo of the form 'value*factor' ($found)"
+    }
+
+    set inside 0
+    set factor {}
+    set corners [file join $::kit libs.tech ngspice models cornerMOSlv.lib]
+    foreach line [split [slurp $corners] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)} $line -> section]} {
+            set inside [expr {$section eq "mos_tt"}]
+        } elseif {$inside && [regexp "^\\s*\\.param\\s+$factor_name\\s*=\\s*(\\S+)" $line -> factor]} {
+            break
+        }
+    }
+    if {![string is double -strict $factor]} {
+        error "cornerMOSlv.lib mos_tt does not set $factor_name"
+    }
+    return [expr {$base * $factor}]
+}
+
+# The gate area alone leaves out the overlap and fringe terms and takes
+# the full oxide capacitance through the swing, where depletion lowers
+# it. The two pull in opposite directions by some 10 to 30 %, so the
+# window is 0.7 to 1.4, which a factor of 2 either way leaves.
+test second-2.1 {capacitance of D against gate area times oxide capacitance} -body {
+    set gates [d_gates]
+    set models [lsort [lmap gate $gates {lindex $gate 1}]]
+    if {$models ne {sg13_lv_nmos sg13_lv_pmos}} {
+        error "pin D drives $models, not one lv nmos and one lv pmos"
+    }
+    set hand 0.0
+    foreach gate $gates {
+        lassign $gate name model width length count
+        set hand [expr {$hand + $count * $width * $length * $::eps_ox / [oxide_thickness $model]}]
+    }
+
+    set library [written_library]
+    set unit [ixora::liberty::complex_args $library capacitive_load_unit]
+    if {[lindex $unit 0] != 1 || [string tolower [lindex $unit 1]] ne "pf"} {
+        error "$::library: capacitive_load_unit $unit, expected 1 pf"
+    }
+    set written [expr {[ixora::liberty::attr_value [dlhq_pin $library D] capacitance] * 1e-12}]
+    set ratio [expr {$written / $hand}]
+    if {$ratio < 0.7 || $ratio > 1.4} {
+        error [format "D capacitance %.4f fF against %.4f fF by hand, ratio %.3f" \
+            [expr {$written * 1e15}] [expr {$hand * 1e15}] $ratio]
+    }
+    expr {$ratio >= 0.7 && $ratio <= 1.4}
+} -result 1
+
+cleanupTests

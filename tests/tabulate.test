@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------
+# tabulate.test    Tests of constraint naming, cell models and rewrite
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [scratch_dir tabulate]
+
+proc storage_of {cell} {
+    ixora::logic::storage [ixora::char::recipe $cell]
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ----------------------------------------------------------------------
+# Results of sg13g2_dlhq_1
+# ----------------------------------------------------------------------
+
+set slews {0.0186 0.6408}
+set loads {0.001 0.0648}
+set constraint_slews {0.0186 0.51636}
+
+proc delay_edge {misses} {
+    dict create index_1 $::slews index_2 $::loads \
+        delay {{0.14 0.30} {0.22 0.41}} slew {{0.02 0.25} {0.09 0.27}} \
+        states {} kept {} screen {} misses $misses step_check {}
+}
+
+proc constraint_edge {misses} {
+    dict create index_1 $::constraint_slews index_2 $::constraint_slews \
+        value {{0.099 0.101} {0.213 0.193}} misses $misses points {}
+}
+
+proc run_info {kind} {
+    dict create kind $kind trials 8 seconds 1.0 analysis_seconds 0.9
+}
+
+# The setup rise table holds one miss at the axis cap. Every other
+# group is complete.
+proc write_results {folder {setup_misses default}} {
+    if {$setup_misses eq "default"} {
+        set setup_misses {{x 0.267 y 0.267 quantity value simulated 0.161 predicted 0.155 allowed 0.0025}}
+    }
+    file delete -force $folder
+    ixora::char::save_dict [file join $folder delay_D_Q_combinational.result] [dict merge \
+        [dict create arc {related D pin Q type combinational sense positive_unate} excluded {} \
+            edges [dict create rise [delay_edge {}] fall [delay_edge {}]]] [run_info delay]]
+    ixora::char::save_dict [file join $folder delay_GATE_Q_rising_edge.result] [dict merge \
+        [dict create arc {related GATE pin Q type rising_edge sense non_unate} excluded {} \
+            edges [dict create rise [delay_edge {}] fall [delay_edge {}]]] [run_info delay]]
+    ixora::char::save_dict [file join $folder setup_D_GATE.result] [dict merge \
+        [dict create constraint {pin D related GATE kind setup} \
+            edges [dict create rise [constraint_edge $setup_misses] fall [constraint_edge {}]]] \
+        [run_info constraint]]
+    ixora::char::save_dict [file join $folder hold_D_GATE.result] [dict merge \
+        [dict create constraint {pin D related GATE kind hold} \
+            edges [dict create rise [constraint_edge {}] fall [constraint_edge {}]]] \
+        [run_info constraint]]
+    ixora::char::save_dict [file join $folder capacitance.result] [dict merge \
+        [dict create pins [dict create \
+            D    {rise {0.0028 0.0027} fall {0.0029 0.0027}} \
+            GATE {rise {0.0032 0.0032} fall {0.0033 0.0031}}]] \
+        [run_info capacitance]]
+}
+
+proc timing_names {model} {
+    lmap entry [dict get $model timing] {
+        if {[dict exists $entry kind]} {
+            list [dict get $entry related] [dict get $entry kind]
+        } else {
+            list [dict get $entry related] [dict get $entry type]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Constraint timing types
+# ----------------------------------------------------------------------
+
+test tabulate-1.1 {high-enable latch closes on the fall} -body {
+    set model [dict create cell sg13g2_dlhq_1 storage [storage_of sg13g2_dlhq_1]]
+    list [ixora::char::constraint_type $model {related GATE kind setup}] \
+        [ixora::char::constraint_type $model {related GATE kind hold}]
+} -result {setup_falling hold_falling}
+
+test tabulate-1.2 {low-enable latch closes on the rise} -body {
+    set model [dict create cell sg13g2_dllrq_1 storage [storage_of sg13g2_dllrq_1]]
+    list [ixora::char::constraint_type $model {related GATE_N kind setup}] \
+        [ixora::char::constraint_type $model {related GATE_N kind hold}]
+} -result {setup_rising hold_rising}
+
+test tabulate-1.3 {flip-flop clocked on the rise and on the fall} -body {
+    set rising [dict create cell ff_rise storage {ff {names {IQ IQN} next_state D clocked_on CLK}}]
+    set falling [dict create cell ff_fall storage {ff {names {IQ IQN} next_state D clocked_on !CLK}}]
+    list [ixora::char::constraint_type $rising {related CLK kind setup}] \
+        [ixora::char::constraint_type $falling {related CLK kind setup}]
+} -result {setup_rising setup_falling}
+
+test tabulate-1.4 {kit flip-flop recipe} -body {
+    set model [dict create cell sg13g2_dfrbp_2 storage [storage_of sg13g2_dfrbp_2]]
+    ixora::char::constraint_type $model {related CLK kind hold}
+} -result hold_rising
+
+test tabulate-1.5 {a cell without storage} -body {
+    set model [dict create cell sg13g2_nand2_1 storage [storage_of sg13g2_nand2_1]]
+    ixora::char::constraint_type $model {related A kind setup}
+} -returnCodes error -result {sg13g2_nand2_1 has a constraint but no latch or ff group}
+
+test tabulate-1.6 {a related pin that is not the enable} -body {
+    set model [dict create cell sg13g2_dlhq_1 storage [storage_of sg13g2_dlhq_1]]
+    ixora::char::constraint_type $model {related D kind setup}
+} -returnCodes error -result {pin D is not in the enable 'GATE'}
+
+# ----------------------------------------------------------------------
+# Cell model from results
+# ----------------------------------------------------------------------
+
+test tabulate-2.1 {a constraint group with a miss is left out and listed} -body {
+    set folder [file join $scratch dlhq_miss]
+    write_results $folder
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set omitted [dict get $model omitted]
+    list [timing_names $model] [llength $omitted] [dict get [lindex $omitted 0] group] \
+        [lmap miss [dict get [lindex $omitted 0] misses] {list [dict get $miss edge] [dict get $miss x]}]
+} -result {{{D combinational} {GATE rising_edge} {GATE hold}} 1 setup_D_GATE {{rise 0.267}}}
+
+test tabulate-2.2 {a delay group with a miss on its fall table is left out} -body {
+    set folder [file join $scratch dlhq_delay_miss]
+    write_results $folder {}
+    set path [file join $folder delay_GATE_Q_rising_edge.result]
+    set result [ixora::char::load_dict $path]
+    dict set result edges fall misses {{x 0.33 y 0.033 quantity delay simulated 0.3 predicted 0.28 allowed 0.0075}}
+    ixora::char::save_dict $path $result
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    list [timing_names $model] [lmap entry [dict get $model omitted] {dict get $entry group}]
+} -result {{{D combinational} {GATE setup} {GATE hold}} delay_GATE_Q_rising_edge}
+
+test tabulate-2.3 {complete results leave nothing out} -body {
+    set folder [file join $scratch dlhq_complete]
+    write_results $folder {}
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    list [llength [dict get $model timing]] [dict get $model omitted]
+} -result {4 {}}
+
+test tabulate-2.4 {the left-out group is not written} -body {
+    set folder [file join $scratch dlhq_miss]
+    write_results $folder
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set cell [ixora::char::cell_node $model {TIMING_DELAY_7x7ds1 CONSTRAINT_4x4}]
+    set text [ixora::liberty::to_string [ixora::liberty::group library {x} [list $cell]]]
+    list [regexp -all {timing_type : setup_falling} $text] [regexp -all {timing_type : hold_falling} $text]
+} -result {0 1}
+
+test tabulate-2.5 {a missing result file} -body {
+    set folder [file join $scratch dlhq_missing]
+    write_results $folder {}
+    file delete [file join $folder hold_D_GATE.result]
+    ixora::char::cell_model sg13g2_dlhq_1 $folder
+} -returnCodes error -match glob -result {sg13g2_dlhq_1: result hold_D_GATE is missing in *dlhq_missing}
+
+test tabulate-2.6 {a garbled result file} -body {
+    set folder [file join $scratch dlhq_garbled]
+    write_results $folder {}
+    set channel [open [file join $folder hold_D_GATE.result] w]
+    puts $channel "constraint {pin D related GATE kind hold}\nedges \{rise \{index_1"
+    close $channel
+    ixora::char::cell_model sg13g2_dlhq_1 $folder
+} -returnCodes error -match glob -result {*hold_D_GATE.result: not a result file}
+
+test tabulate-2.7 {a result value holding a line break reads back} -body {
+    set path [file join $scratch broken_line.result]
+    set data [dict create kind constraint note "first line\nsecond line"]
+    ixora::char::save_dict $path $data
+    expr {[ixora::char::load_dict $path] eq $data}
+} -result 1
+
+# ----------------------------------------------------------------------
+# Rewrite of a written library
+# ----------------------------------------------------------------------
+
+test tabulate-3.1 {rewrite of the sample library is byte-identical} -body {
+    set source {}
+    foreach candidate [list [file join $::project lib ixora_sample_typ_1p20V_25C.lib] \
+                            [file join $::project build lib ixora_sample_typ_1p20V_25C.lib]] {
+        if {[file exists $candidate]} {
+            set source $candidate
+            break
+        }
+    }
+    if {$source eq ""} {
+        error "no sample library: neither lib/ nor build/lib/ holds\
+            ixora_sample_typ_1p20V_25C.lib (make sample)"
+    }
+    set text [slurp $source]
+    if {![regexp {^/\*\n(.*?)\n\*/\n} $text -> block]} {
+        error "$source does not begin with the generator comment"
+    }
+    set comment [join [lmap line [split $block \n] {regsub {^  } $line {}}] \n]
+    set copy [file join $scratch rewritten.lib]
+    ixora::char::rewrite_library $source $copy $comment
+    expr {[slurp $copy] eq $text}
+} -result 1
+
+cleanupTests

@@ -34,16 +34,16 @@ The side states of a delay arc are derived from the cell's function, its ``latch
 
 Delay tables start on the kit template's index of seven slews by seven loads. Constraint tables start on the kit's four-point index with 0.174 ns added on both axes, because constraints bend strongly at small slews.
 
-After a grid is simulated, the centre of every cell of the table is simulated too, the last interval included. Where bilinear interpolation misses a centre by more than half of the sign-off bound, the edge midpoints of that cell are simulated to find the bending axis, and that axis gains the midpoint. The bounds are listed in the table below.
+After a grid is simulated, the centre and the four edge midpoints of every cell of the table are simulated too, the last interval included. Where linear interpolation misses an edge midpoint, or bilinear interpolation misses a centre, by more than half of the sign-off bound, the axis that bends gains the midpoint (both axes where only the centre misses). The bounds are listed in the table below.
 
-=====================  =================================
-table                  allowed miss at a centre
-=====================  =================================
-delay and slew         2.5 % or 1 ps, whichever is larger
-constraint             2.5 ps
-=====================  =================================
+=====================  ==============================  ==============================
+table                  refinement aim                  whole bound
+=====================  ==============================  ==============================
+delay and slew         2.5 % or 1 ps, the larger       5 % or 2 ps, the larger
+constraint             2.5 ps                          5 ps
+=====================  ==============================  ==============================
 
-Each round adds at most one point an axis, at the interval with the worst miss, and an axis holds at most 12 points. A table that still misses at the cap is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge.
+Each round adds at most one point an axis, at the interval with the worst miss, and an axis holds at most 12 points. A table that still misses the whole bound at the cap is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge. A table that misses only the refinement aim at the cap is written, and its misses are named in the characterisation report.
 
 4. Constraints
 ==============
@@ -74,7 +74,7 @@ A latch is open from the start of a trial, so its old state is written through t
 4.2 Search
 ----------
 
-The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A failing probe means that a pass lay below a fail, so the bisection is run again between that probe and the highest pass, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
+The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials every 1 ps up to 8 ps above it. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
 
 5. Input capacitance
 ====================

@@ -156,3 +156,43 @@ The cases of the second review of the plan are listed in the table below.
      - The CI sample as planned (sg13g2_dlhq_1 whole, two more constraint tables) needs about 95 minutes.
      - CI simulates a fixed subset of grid points (2 x 2 for each table of sg13g2_dlhq_1), writes the sample library from them and compares it with the committed copy. The budgets were recomputed from measured runs.
      - CI step ``sample``; ``[[rebuilt]]``
+
+6. Review of the method changes
+===============================
+
+The first runs changed the trial judgement, the search and the refinement of the plan. The changes were reviewed by a reviewer who had no part in them and was given only the requirements, the plan and a list of the changes. The reviewer ran short ngspice trials of sg13g2_dlhq_1 and the project's search and refinement code on made-up pass/fail rules and tables. The findings of the first runs and of that review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A trial judged by the minimum of the output over the window from the allotted time alternated between pass and fail over 1 ps steps at a GATE slew of 2.2 ns, and the setup of sg13g2_dlhq_1 moved by up to 9 ps between neighbouring grid points, so refinement chased the scatter up to the axis cap.
+     - The output must lie in its band at the end of the window, and its last entry into the band, read as an interpolated crossing time, must come no later than the allotted time. The same row is then smooth, and a largest time step of 5 ps instead of 50 ps moves it by at most 0.4 ps.
+     - ``tests/search.test`` (band and entry limits); ``tests/second.test``
+   * - R2
+     - medium
+     - The probes that confirm a bisection result stopped at the top of the first bracket, and probes at 4 and 8 ps left a gap. A made-up rule with a fail window from 147 to 150 ps above a pass at 144 ps wrote 144.1 ps.
+     - Probes run every 1 ps up to 8 ps above the result whatever the bracket. A failing probe climbs to a pass in steps of 8, 16, 32 and 64 ps and bisects again.
+     - ``tests/search.test`` (search-1.11 to search-1.14)
+   * - R3
+     - medium
+     - Refinement judged only cell centres. In the first seeded cell of the sg13g2_dlhq_1 setup table the centre missed by 2.05 ps while the edge midpoints missed by up to 6.65 ps, more than the whole bound. A table with a kink of only 3.4 to 4.5 ps was left out at the cap.
+     - Every edge midpoint is simulated with every centre. A table at the axis cap is left out only where a checked point misses the whole bound (5 ps, or 5 % and 2 ps), and is otherwise written with its misses in the characterisation report.
+     - ``tests/grid.test``, ``tests/tabulate.test`` (tabulate-2.4, tabulate-2.5); the characterisation report
+   * - R4
+     - medium
+     - The plan's budget of about 100 CPU-minutes a corner assumed 40 points a table and 11 trials a point. Refinement with edge midpoints and the confirmation probes make a constraint table about four times that.
+     - The budgets are restated from the measured runs in ``doc/characterisation.rst``, and development issues are sized from them. CI is not affected, because the sample has no refinement.
+     - the characterisation report
+   * - R5
+     - low
+     - A sample library written before the change of R1 holds a setup value that now fails by 0.8 ps, so ``[[rebuilt]]`` would fail against it.
+     - The sample is written again by the committed code before it is committed.
+     - ``[[rebuilt]]``

@@ -55,23 +55,23 @@ proc step_check {fine} {
 # ----------------------------------------------------------------------
 
 # From a centre of 0.1 ns and a half width of 0.1 ns, the bracket takes
-# two runs, nine halvings bring its 0.2 ns within 0.5 ps, and four probes
+# two runs, nine halvings bring its 0.2 ns within 0.5 ps, and eight probes
 # above the result confirm it.
 test search-1.1 {threshold above the centre, inside the first bracket} -body {
     search 0.137 0.1 0.1
-} -result {1 1 15 1}
+} -result {1 1 19 1}
 
 test search-1.2 {threshold below the centre, inside the first bracket} -body {
     search 0.063 0.1 0.1
-} -result {1 1 15 1}
+} -result {1 1 19 1}
 
 test search-1.3 {threshold above the first bracket} -body {
     search 0.45 0.1 0.1
-} -result {1 1 16 1}
+} -result {1 1 20 1}
 
 test search-1.4 {threshold below the first bracket} -body {
     search -0.3 0.1 0.1
-} -result {1 1 17 1}
+} -result {1 1 21 1}
 
 test search-1.5 {result is a tried offset} -body {
     set ::tried {}
@@ -94,7 +94,7 @@ test search-1.8 {a bisection needing exactly the trial cap} -setup {
     search 0.137 0.1 0.1
 } -cleanup {
     set ixora::char::trial_cap $saved
-} -result {1 1 15 1}
+} -result {1 1 19 1}
 
 test search-1.9 {a bisection needing one trial past the cap} -setup {
     set saved $ixora::char::trial_cap
@@ -123,6 +123,26 @@ test search-1.11 {a fail window above a pass is climbed over} -body {
 proc alternating_try {offset} {
     expr {$offset >= 0.130 && int(floor(($offset - 0.130) / 0.003)) % 2 == 0}
 }
+
+# passes from 0.144 ns, except in a fail window from 0.147 to 0.150 ns,
+# which lies above the top of a first bracket of 0.125 +- 0.020 ns
+proc high_window_try {offset} {
+    expr {$offset >= 0.144 && !($offset >= 0.147 && $offset < 0.150)}
+}
+
+test search-1.13 {a fail window above the first bracket is found} -body {
+    lassign [ixora::char::bisect high_window_try 0.125 0.020] value
+    list [expr {$value >= 0.150}] [expr {$value - 0.150 <= 0.0005}]
+} -result {1 1}
+
+# fails from 0.147 ns on, after a pass window from 0.144 ns
+proc dead_end_try {offset} {
+    expr {$offset >= 0.144 && $offset < 0.147}
+}
+
+test search-1.14 {no pass above a failing probe stops the search} -body {
+    ixora::char::bisect dead_end_try 0.125 0.020
+} -returnCodes error -match glob -result {no pass within 64 ps above a failing probe*}
 
 test search-1.12 {persistent alternation stops the search} -body {
     ixora::char::bisect alternating_try 0.1 0.1

@@ -141,6 +141,23 @@ test tabulate-2.2 {a delay group with a miss on its fall table is left out} -bod
     list [timing_names $model] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {{{D combinational} {GATE setup} {GATE hold}} delay_GATE_Q_rising_edge}
 
+# 4.9 ps and 5.1 ps against a refinement aim of 2.5 ps: the whole bound
+# of 5 ps lies between them
+test tabulate-2.4 {a miss within the whole bound is written and reported} -body {
+    set folder [file join $scratch dlhq_near]
+    write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1599 predicted 0.155 allowed 0.0025}}
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    list [llength [dict get $model timing]] [dict get $model omitted] \
+        [lmap entry [dict get $model near] {dict get $entry group}]
+} -result {4 {} setup_D_GATE}
+
+test tabulate-2.5 {a miss just past the whole bound is left out} -body {
+    set folder [file join $scratch dlhq_past]
+    write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1601 predicted 0.155 allowed 0.0025}}
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    list [llength [dict get $model timing]] [lmap entry [dict get $model omitted] {dict get $entry group}]
+} -result {3 setup_D_GATE}
+
 test tabulate-2.3 {complete results leave nothing out} -body {
     set folder [file join $scratch dlhq_complete]
     write_results $folder {}

@@ -10,7 +10,8 @@ namespace eval ixora::char {
     variable bracket_first   0.100
     variable bracket_next    0.020
     variable bracket_ladder  {0.1 0.5 1.0 2.0}
-    variable confirm_ladder  {0.001 0.002 0.004 0.008}
+    variable confirm_ladder  {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008}
+    variable climb_ladder    {0.008 0.016 0.032 0.064}
     variable confirm_rounds  3
     variable constraint_bound_ns 0.0025
     variable constraint_load 0.001
@@ -109,11 +110,11 @@ proc ixora::char::judge_entry {entry judge} {
 # and returning 1 for a pass. Both ends of the first bracket are run;
 # the bracket widens along the ladder while it does not bracket.
 #
-# Near a slow closing edge the output can dip out of its band when the
-# latch closes, so a pass can lie a few ps below a fail. The passing end
-# is therefore confirmed by probes up to 8 ps above it, and a failing
-# probe starts the bisection again above that probe. The value returned
-# passes with no failing probe above it.
+# A pass can lie a few ps below a fail, for example where a slow closing
+# edge meets the tail of the transfer. The passing end is therefore
+# confirmed by probes every 1 ps up to 8 ps above it. A failing probe
+# starts the bisection again between that probe and a pass found above
+# it. The value returned passes with no failing probe above it.
 proc ixora::char::bisect {try centre first_half} {
     variable bracket_ladder
     variable confirm_ladder
@@ -155,14 +156,12 @@ proc ixora::char::bisect {try centre first_half} {
         error "the bracket never brackets: pass [Show $pass], fail [Show $fail]\
             around [format %.4f $centre] ns"
     }
-    set top $pass
     for {set round 0} {1} {incr round} {
         lassign [Narrow $try $pass $fail] pass steps
         incr count $steps
         set failed {}
         foreach step $confirm_ladder {
             set probe [expr {$pass + $step}]
-            if {$probe >= $top} break
             incr count
             if {![{*}$try $probe]} {
                 set failed $probe
@@ -175,9 +174,25 @@ proc ixora::char::bisect {try centre first_half} {
             error "pass and fail still alternate after $confirm_rounds rounds:\
                 fail at [format %.4f $failed] ns above a pass at [format %.4f $pass] ns"
         }
+        lassign [Climb $try $failed] pass steps
+        incr count $steps
         set fail $failed
-        set pass $top
     }
+}
+
+# A pass above a failing probe, by steps that double from 8 ps.
+proc ixora::char::Climb {try failed} {
+    variable climb_ladder
+    set count 0
+    foreach step $climb_ladder {
+        set probe [expr {$failed + $step}]
+        incr count
+        if {[{*}$try $probe]} {
+            return [list $probe $count]
+        }
+    }
+    error "no pass within [format %.0f [expr {[lindex $climb_ladder end] * 1e3}]] ps\
+        above a failing probe at [format %.4f $failed] ns"
 }
 
 # Bisection of one bracket down to the resolution, within the trial cap.

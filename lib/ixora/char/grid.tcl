@@ -51,13 +51,14 @@ proc ixora::grid::insert {index value} {
     return [lsort -real -unique [concat $index [list $value]]]
 }
 
-# Runs EVALUATE on every point of the grid and of the midpoints of every
-# cell, the last included. Where a cell centre misses its bilinear value
-# by more than BOUND, the edge midpoints of that cell tell which axis
-# bends (both where only the centre misses). Each round adds, on each
-# axis, the midpoint of the one interval with the worst miss, so points
-# go only where the table bends. Returns the index, the values and the
-# misses left at the axis cap.
+# Runs EVALUATE on every point of the grid, on the centre of every cell
+# and on the midpoint of every cell edge, the last interval included. A
+# miss of the linear value at an edge midpoint, or of the bilinear value
+# at a centre, by more than BOUND marks the axis that bends (both where
+# only the centre misses). Each round adds, on each axis, the midpoint of
+# the one interval with the worst miss, so points go only where the table
+# bends. Returns the index, the values and the misses left at the axis
+# cap.
 #   evaluate: command taking x y, returning a dict of quantity -> number
 #   bound:    command taking a quantity and the simulated value, returning
 #             the allowed miss
@@ -75,7 +76,7 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
         }
 
-        # cell centres
+        # centres and edge midpoints
         set score_1 {}
         set score_2 {}
         set misses {}
@@ -89,27 +90,33 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
                 set ym [midpoint $y0 $y1]
                 set corners [list [Value cache $evaluate $x0 $y0] [Value cache $evaluate $x0 $y1] \
                     [Value cache $evaluate $x1 $y0] [Value cache $evaluate $x1 $y1]]
-                set worst [Miss $bound [Value cache $evaluate $xm $ym] $corners]
-                if {$worst eq ""} continue
-                lappend misses [dict create x $xm y $ym {*}$worst]
-                set ratio [expr {abs([dict get $worst simulated] - [dict get $worst predicted])
-                                 / [dict get $worst allowed]}]
-
-                # edge midpoints tell which axis bends
-                set along_1 [expr {
-                    [Miss $bound [Value cache $evaluate $xm $y0] [list [lindex $corners 0] [lindex $corners 2]]] ne "" ||
-                    [Miss $bound [Value cache $evaluate $xm $y1] [list [lindex $corners 1] [lindex $corners 3]]] ne ""}]
-                set along_2 [expr {
-                    [Miss $bound [Value cache $evaluate $x0 $ym] [list [lindex $corners 0] [lindex $corners 1]]] ne "" ||
-                    [Miss $bound [Value cache $evaluate $x1 $ym] [list [lindex $corners 2] [lindex $corners 3]]] ne ""}]
-                if {!$along_1 && !$along_2} {
-                    set along_1 1
-                    set along_2 1
+                set checks [list \
+                    1 $xm $y0 [list [lindex $corners 0] [lindex $corners 2]] \
+                    1 $xm $y1 [list [lindex $corners 1] [lindex $corners 3]] \
+                    2 $x0 $ym [list [lindex $corners 0] [lindex $corners 1]] \
+                    2 $x1 $ym [list [lindex $corners 2] [lindex $corners 3]] \
+                    0 $xm $ym $corners]
+                set bent {}
+                foreach {axis x y around} $checks {
+                    set worst [Miss $bound [Value cache $evaluate $x $y] $around]
+                    if {$worst eq ""} continue
+                    lappend misses [dict create x $x y $y {*}$worst]
+                    set ratio [expr {abs([dict get $worst simulated] - [dict get $worst predicted])
+                                     / [dict get $worst allowed]}]
+                    switch -- $axis {
+                        1 { Score score_1 $xm $ratio; lappend bent 1 }
+                        2 { Score score_2 $ym $ratio; lappend bent 2 }
+                        0 {
+                            if {![llength $bent]} {
+                                Score score_1 $xm $ratio
+                                Score score_2 $ym $ratio
+                            }
+                        }
+                    }
                 }
-                if {$along_1} { Score score_1 $xm $ratio }
-                if {$along_2} { Score score_2 $ym $ratio }
             }
         }
+        set misses [lsort -unique $misses]
         if {![llength $misses]} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
         }

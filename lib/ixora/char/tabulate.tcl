@@ -8,16 +8,23 @@ namespace eval ixora::char {}
 # Results to cell model
 # ----------------------------------------------------------------------
 
-# A timing group whose table still misses at the axis cap is left out
-# whole and listed, because OpenSTA either warns about a lone table or
-# stops checking the other data edge.
+# Refinement aims at half of the sign-off bound. A timing group whose
+# table still misses the whole bound at the axis cap is left out whole
+# and listed, because OpenSTA either warns about a lone table or stops
+# checking the other data edge. One that misses only the refinement aim
+# is written, and its misses are reported.
+proc ixora::char::beyond_bound {miss} {
+    set error [expr {abs([dict get $miss simulated] - [dict get $miss predicted])}]
+    return [expr {$error > 2.0 * [dict get $miss allowed]}]
+}
+
 proc ixora::char::cell_model {cell folder} {
     set recipe [recipe $cell]
     set model [dict create cell $cell \
         area [lef_area [kit_file lef] $cell] \
         storage [ixora::logic::storage $recipe] function [dict get $recipe function] \
         clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
-        timing {} omitted {}]
+        timing {} omitted {} near {}]
     set pins {}
     dict for {pin direction} [dict get $recipe pins] {
         dict set pins $pin [dict create direction $direction]
@@ -55,14 +62,21 @@ proc ixora::char::cell_model {cell folder} {
             }
         }
         set misses {}
+        set beyond 0
         dict for {edge tables} [dict get $result edges] {
             foreach miss [dict get $tables misses] {
                 lappend misses [dict merge $miss [dict create edge $edge]]
+                if {[beyond_bound $miss]} {
+                    set beyond 1
+                }
             }
         }
-        if {[llength $misses]} {
+        if {$beyond} {
             dict lappend model omitted [dict create group $name misses $misses]
             continue
+        }
+        if {[llength $misses]} {
+            dict lappend model near [dict create group $name misses $misses]
         }
         dict lappend model timing $entry
     }
@@ -364,12 +378,14 @@ proc ixora::char::write_corner {corner_name profile name output comment} {
         set model [cell_model $cell $folder]
         lappend models $model
         lappend report {*}[Cell_report $cell $folder]
-        foreach omitted [dict get $model omitted] {
-            foreach miss [dict get $omitted misses] {
-                lappend report [format "omitted  %s %s %s at %.5g ns, %.5g: %.4f ns simulated,\
-                    %.4f ns interpolated, %.4f ns allowed" $cell [dict get $omitted group] \
-                    [dict get $miss edge] [dict get $miss x] [dict get $miss y] \
-                    [dict get $miss simulated] [dict get $miss predicted] [dict get $miss allowed]]
+        foreach {key label} {omitted omitted near "near   "} {
+            foreach entry [dict get $model $key] {
+                foreach miss [dict get $entry misses] {
+                    lappend report [format "%s  %s %s %s %s at %.5g, %.5g: %.4f ns simulated,\
+                        %.4f ns interpolated, %.4f ns refinement aim" $label $cell [dict get $entry group] \
+                        [dict get $miss edge] [dict get $miss quantity] [dict get $miss x] [dict get $miss y] \
+                        [dict get $miss simulated] [dict get $miss predicted] [dict get $miss allowed]]
+                }
             }
         }
     }

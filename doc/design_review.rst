@@ -185,7 +185,7 @@ The first runs changed the trial judgement, the search and the refinement of the
      - medium
      - Refinement judged only cell centres. In the first seeded cell of the sg13g2_dlhq_1 setup table the centre missed by 2.05 ps while the edge midpoints missed by up to 6.65 ps, more than the whole bound. A table with a kink of only 3.4 to 4.5 ps was left out at the cap.
      - Every edge midpoint is simulated with every centre. A table at the axis cap is left out only where a checked point misses the whole bound (5 ps, or 5 % and 2 ps), and is otherwise written with its misses in the characterisation report.
-     - ``tests/grid.test``, ``tests/tabulate.test`` (tabulate-2.4, tabulate-2.5); the characterisation report
+     - ``tests/grid.test``, ``tests/tabulate.test`` (tabulate-2.6, tabulate-2.7); the characterisation report
    * - R4
      - medium
      - The plan's budget of about 100 CPU-minutes a corner assumed 40 points a table and 11 trials a point. Refinement with edge midpoints and the confirmation probes make a constraint table about four times that.

@@ -131,6 +131,17 @@ test resume-1.2 {a missing group starts the simulator, which fails here} -setup 
     set ::ixora::ngspice::program $saved_program
 } -returnCodes error -match glob -result {*cannot start nokit-ngspice-absent*}
 
+test resume-1.3 {a delay group has no single edge} -setup {
+    set saved_root $::ixora::root
+    set root [scratch_dir resume3]
+    file copy [file join $::project cells] [file join $root cells]
+    set ::ixora::root $root
+} -body {
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample delay_A_Y_combinational/rise
+} -cleanup {
+    set ::ixora::root $saved_root
+} -returnCodes error -result {delay_A_Y_combinational is not a constraint group, so it has no single edge}
+
 # ---- proof points ------------------------------------------------------
 
 test proof-1.1 {a proof point on an index point is refused} -body {

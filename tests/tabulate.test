@@ -143,7 +143,7 @@ test tabulate-2.2 {a delay group with a miss on its fall table is left out} -bod
 
 # 4.9 ps and 5.1 ps against a refinement aim of 2.5 ps: the whole bound
 # of 5 ps lies between them
-test tabulate-2.4 {a miss within the whole bound is written and reported} -body {
+test tabulate-2.6 {a miss within the whole bound is written and reported} -body {
     set folder [file join $scratch dlhq_near]
     write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1599 predicted 0.155 allowed 0.0025}}
     set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
@@ -151,12 +151,36 @@ test tabulate-2.4 {a miss within the whole bound is written and reported} -body 
         [lmap entry [dict get $model near] {dict get $entry group}]
 } -result {4 {} setup_D_GATE}
 
-test tabulate-2.5 {a miss just past the whole bound is left out} -body {
+test tabulate-2.7 {a miss just past the whole bound is left out} -body {
     set folder [file join $scratch dlhq_past]
     write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1601 predicted 0.155 allowed 0.0025}}
     set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
     list [llength [dict get $model timing]] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {3 setup_D_GATE}
+
+test tabulate-2.8 {a group run as two edges is joined} -body {
+    set folder [file join $scratch dlhq_edges]
+    write_results $folder {}
+    set whole [ixora::char::load_dict [file join $folder setup_D_GATE.result]]
+    file delete [file join $folder setup_D_GATE.result]
+    foreach edge {rise fall} {
+        set part $whole
+        dict set part edges [dict create $edge [dict get $whole edges $edge]]
+        ixora::char::save_dict [file join $folder setup_D_GATE.$edge.result] $part
+    }
+    set joined [ixora::char::group_result $folder setup_D_GATE]
+    list [dict keys [dict get $joined edges]] [dict get $joined trials] \
+        [expr {[dict get $joined edges] eq [dict get $whole edges]}]
+} -result {{rise fall} 16 1}
+
+test tabulate-2.9 {one edge alone is a missing result} -body {
+    set folder [file join $scratch dlhq_one_edge]
+    write_results $folder {}
+    set whole [ixora::char::load_dict [file join $folder setup_D_GATE.result]]
+    file delete [file join $folder setup_D_GATE.result]
+    ixora::char::save_dict [file join $folder setup_D_GATE.rise.result] $whole
+    ixora::char::cell_model sg13g2_dlhq_1 $folder
+} -returnCodes error -match glob -result {sg13g2_dlhq_1: result setup_D_GATE is missing in *}
 
 test tabulate-2.3 {complete results leave nothing out} -body {
     set folder [file join $scratch dlhq_complete]

@@ -274,9 +274,9 @@ proc ixora::char::Try {context constraint data_edge data_slew related_slew refer
 # Builds the rise and fall constraint tables of one pin against its
 # related pin. Index 1 is the constrained pin's slew, index 2 the
 # related pin's.
-proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode} {
+proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edges {rise fall}}} {
     set result [dict create constraint $constraint]
-    foreach edge {rise fall} {
+    foreach edge $edges {
         set state [dict create done {} log {}]
         set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge \
             [namespace current]::constraint_state_$edge]

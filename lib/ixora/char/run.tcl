@@ -116,8 +116,22 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
     set context {}
     foreach group [groups $recipe] {
         lassign $group name kind spec
-        if {[llength $only] && $name ni $only} continue
+        set edges {rise fall}
         set path [file join $folder $name.result]
+        if {[llength $only]} {
+            set wanted [lsearch -all -inline -glob $only $name*]
+            if {![llength $wanted]} continue
+            # GROUP/EDGE runs one edge of a constraint group on its own
+            if {[regexp {^[^/]+/(rise|fall)$} [lindex $wanted 0] -> edge]} {
+                if {$kind ne "constraint"} {
+                    error "$name is not a constraint group, so it has no single edge"
+                }
+                set edges [list $edge]
+                set path [file join $folder $name.$edge.result]
+            } elseif {[lindex $wanted 0] ne $name} {
+                continue
+            }
+        }
         if {[file exists $path]} {
             puts "$cell $name: saved, skipped"
             continue
@@ -135,7 +149,7 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
             }
             constraint {
                 set slews [dict get $grids constraint_slews]
-                set result [constraint_group $context $spec $slews $slews $mode]
+                set result [constraint_group $context $spec $slews $slews $mode $edges]
             }
             capacitance {
                 set result [capacitance_group $context $spec]

@@ -13,6 +13,27 @@ namespace eval ixora::char {}
 # and listed, because OpenSTA either warns about a lone table or stops
 # checking the other data edge. One that misses only the refinement aim
 # is written, and its misses are reported.
+# A group's result, or the results of its two edges run apart.
+proc ixora::char::group_result {folder name} {
+    set path [file join $folder $name.result]
+    if {[file exists $path]} {
+        return [load_dict $path]
+    }
+    set parts [lmap edge {rise fall} {file join $folder $name.$edge.result}]
+    foreach part $parts {
+        if {![file exists $part]} {
+            error "result $name is missing in $folder"
+        }
+    }
+    set result [load_dict [lindex $parts 0]]
+    set other [load_dict [lindex $parts 1]]
+    dict set result edges fall [dict get $other edges fall]
+    foreach key {trials seconds analysis_seconds} {
+        dict set result $key [expr {[dict get $result $key] + [dict get $other $key]}]
+    }
+    return $result
+}
+
 proc ixora::char::beyond_bound {miss} {
     set error [expr {abs([dict get $miss simulated] - [dict get $miss predicted])}]
     return [expr {$error > 2.0 * [dict get $miss allowed]}]
@@ -31,11 +52,9 @@ proc ixora::char::cell_model {cell folder} {
     }
     foreach group [groups $recipe] {
         lassign $group name kind spec
-        set path [file join $folder $name.result]
-        if {![file exists $path]} {
-            error "$cell: result $name is missing in $folder"
+        if {[catch {group_result $folder $name} result]} {
+            error "$cell: $result"
         }
-        set result [load_dict $path]
         switch -- $kind {
             capacitance {
                 dict for {pin values} [dict get $result pins] {
@@ -400,7 +419,7 @@ proc ixora::char::Cell_report {cell folder} {
     set recipe [recipe $cell]
     foreach group [groups $recipe] {
         set name [lindex $group 0]
-        set result [load_dict [file join $folder $name.result]]
+        set result [group_result $folder $name]
         set line [format "%-16s %-28s runs %5d  wall %7.1f s  analysis %7.1f s" $cell $name \
             [dict get $result trials] [dict get $result seconds] [dict get $result analysis_seconds]]
         if {[dict exists $result edges]} {

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------
+# faults.test    Planted faults apply and change the written library
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+# Copies the project's code and the sample library, applies the patch,
+# writes the library again and returns the timing types of its setup
+# groups and the conventions check's verdict.
+proc plant {name library} {
+    set copy [scratch_dir fault_$name]
+    foreach folder {bin lib cells templates} {
+        file copy [file join $::project $folder] [file join $copy $folder]
+    }
+    exec patch -p1 -d $copy -i [file join $::project tests faults $name.patch]
+    set target [file join $copy $library]
+    exec tclsh [file join $copy bin ixora] rewrite $target
+    set tree [ixora::liberty::read_file $target]
+    set types {}
+    foreach cell [ixora::liberty::find $tree cell] {
+        foreach pin [ixora::liberty::find $cell pin] {
+            foreach timing [ixora::liberty::find $pin timing] {
+                set type [ixora::liberty::attr_value $timing timing_type]
+                if {[string match setup_* $type]} {
+                    lappend types [ixora::liberty::unquote [lindex [ixora::liberty::args $cell] 0]] $type
+                }
+            }
+        }
+    }
+    list $types [llength [ixora::check::conventions $tree]]
+}
+
+test faults-1.1 {latch_edge_high names the high-enable setup on the opening edge} -body {
+    plant latch_edge_high lib/ixora_sample_typ_1p20V_25C.lib
+} -result {{sg13g2_dlhq_1 setup_rising} 1}
+
+test faults-1.2 {latch_edge_low names the low-enable setup on the opening edge} -body {
+    plant latch_edge_low lib/ixora_typ_1p20V_25C.lib
+} -match glob -result {*sg13g2_dllrq_1 setup_falling* 1}
+
+test faults-1.3 {the unpatched writer gives the library back byte for byte} -body {
+    set copy [scratch_dir fault_none]
+    file copy [file join $::project lib ixora_sample_typ_1p20V_25C.lib] $copy
+    set target [file join $copy ixora_sample_typ_1p20V_25C.lib]
+    exec tclsh [file join $::project bin ixora] rewrite $target
+    expr {[ixora::char::read_text $target] eq
+          [ixora::char::read_text [file join $::project lib ixora_sample_typ_1p20V_25C.lib]]}
+} -result 1
+
+cleanupTests

@@ -15,7 +15,7 @@ The steps and their outputs are listed in the table below.
 | write | `bin/ixora write CORNER` | `lib/ixora_CORNER.lib` and its `.report` |
 | prove | `bin/ixora check`, `bin/ixora proof`, `bin/ixora paths`, `signoff run` | reports under `build/` |
 
-Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The midpoint of every cell of a table is simulated, and an axis gains the midpoint of an interval where bilinear interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses is left out of the library and listed in `signoff/pending` with its measured error.
+Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The centre and edge midpoints of every cell of a table are simulated, and an axis gains the midpoint of an interval where interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses the sign-off bound is left out of the library and listed in `signoff/pending` with its measured error.
 
 Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. The method and its figures are given in `doc/characterisation.rst`.
 
@@ -28,7 +28,7 @@ The two commands below need no set-up beyond the tools of section 3.
 | make the library of the default corner (`typ_1p20V_25C`) | `make lib` |
 | run the tests | `make test` |
 
-`make lib` runs one ngspice process a cell and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. `make sample` writes the small CI sample library, and `make build/run/CORNER/CELL/GROUP.result` runs one table group.
+`make lib` runs one ngspice process a cell and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. `make sample` writes the small CI sample library. `make build/run/CORNER/CELL/GROUP.result` runs one table group, and `make build/run/CORNER/CELL/GROUP.rise.result` one edge of a constraint group, each in a process of its own.
 
 ## 3. Tools
 

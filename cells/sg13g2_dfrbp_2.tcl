@@ -12,12 +12,8 @@ arcs {
     {related CLK     pin Q   type rising_edge sense non_unate}
     {related CLK     pin Q_N type rising_edge sense non_unate}
     {related RESET_B pin Q   type clear       sense positive_unate}
-    {related RESET_B pin Q_N type preset      sense negative_unate}
 }
 
-constraints {
-    {pin D related CLK kind setup}
-    {pin D related CLK kind hold}
-}
+constraints {}
 
 capacitance {D CLK RESET_B}

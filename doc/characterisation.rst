@@ -43,7 +43,7 @@ delay and slew         2.5 % or 1 ps, the larger       5 % or 2 ps, the larger
 constraint             2.5 ps                          5 ps
 =====================  ==============================  ==============================
 
-Each round adds at most one point an axis, at the interval with the worst miss. An axis holds at most 12 points, and growth stops after 4 rounds. A table that still misses the whole bound when growth stops is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge. A table that misses only the refinement aim is written, and its misses are named in the characterisation report.
+Each round adds at most one point an axis, at the interval with the worst miss. An axis holds at most 12 points, and the growth of a constraint table stops after 4 rounds, because each of its points is a whole search. A table that still misses the whole bound when growth stops is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge. A table that misses only the refinement aim is written, and its misses are named in the characterisation report.
 
 4. Constraints
 ==============
@@ -85,3 +85,19 @@ The capacitance of an input is the charge that its source delivers over a full s
 ==========
 
 The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries ``pg_pin`` groups, its area from the kit LEF, its ``latch`` or ``ff`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
+
+7. Figures
+==========
+
+The figures below come from the development run of ``typ_1p20V_25C`` that wrote ``lib/ixora_typ_1p20V_25C.lib`` (its report is ``lib/ixora_typ_1p20V_25C.report``), and from the ``signoff run``, ``bin/ixora proof`` and ``bin/ixora paths`` runs on that library. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups.
+
+FIGURES_COST
+
+The accuracy figures are listed in the table below.
+
+FIGURES_ACCURACY
+
+8. Budgets
+==========
+
+BUDGETS

@@ -189,7 +189,7 @@ The first runs changed the trial judgement, the search and the refinement of the
    * - R4
      - medium
      - The plan's budget of about 100 CPU-minutes a corner assumed 40 points a table and 11 trials a point. Refinement with edge midpoints and the confirmation probes make a constraint table about four times that.
-     - Growth stops after 4 rounds, a count, and each edge of a constraint group can run in a process of its own. The budgets are restated from the measured runs in ``doc/characterisation.rst``, and development issues are sized from them. CI is not affected, because the sample has no refinement.
+     - The growth of a constraint table stops after 4 rounds, a count, and each edge of a constraint group can run in a process of its own. The budgets are restated from the measured runs in ``doc/characterisation.rst``, and development issues are sized from them. CI is not affected, because the sample has no refinement.
      - ``tests/grid.test`` (grid-3.6); the characterisation report
    * - R5
      - low

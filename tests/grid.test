@@ -161,24 +161,14 @@ test grid-2.6 {one-point index} -body {
 # Refinement
 # ----------------------------------------------------------------------
 
-test grid-3.1 {bend along index 1 adds points to index 1 only} -setup {
-    set saved_rounds $ixora::grid::round_cap
-    set ixora::grid::round_cap 12
-} -cleanup {
-    set ixora::grid::round_cap $saved_rounds
-} -body {
+test grid-3.1 {bend along index 1 adds points to index 1 only} -body {
     lassign [ixora::grid::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0}] first second table misses
     list [expr {[llength $first] > 2}] $second $misses \
         [expr {[worst_centre bend_1 $first $second] <= 0.01}] \
         [table_matches bend_1 $first $second $table]
 } -result {1 {0.0 1.0} {} 1 1}
 
-test grid-3.2 {bend along index 2 adds points to index 2 only} -setup {
-    set saved_rounds $ixora::grid::round_cap
-    set ixora::grid::round_cap 12
-} -cleanup {
-    set ixora::grid::round_cap $saved_rounds
-} -body {
+test grid-3.2 {bend along index 2 adds points to index 2 only} -body {
     lassign [ixora::grid::refine bend_2 {flat 0.01} {0.0 1.0} {0.04 1.0}] first second table misses
     list $first [expr {[llength $second] > 2}] $misses \
         [expr {[worst_centre bend_2 $first $second] <= 0.01}] \
@@ -201,13 +191,8 @@ test grid-3.4 {bound just over the miss adds nothing} -body {
 } -result {{{0.04 1.0} {0.0 1.0}} {}}
 
 # The bend of bend_1 needs more than two rounds from two points.
-test grid-3.6 {round cap stops the growth and returns the misses} -setup {
-    set saved_rounds $ixora::grid::round_cap
-    set ixora::grid::round_cap 2
-} -cleanup {
-    set ixora::grid::round_cap $saved_rounds
-} -body {
-    lassign [ixora::grid::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0}] first second table misses
+test grid-3.6 {round cap stops the growth and returns the misses} -body {
+    lassign [ixora::grid::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0} 1 2] first second table misses
     list [llength $first] [expr {[llength $misses] > 0}]
 } -result {4 1}
 

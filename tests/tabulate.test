@@ -193,7 +193,15 @@ test tabulate-2.4 {the left-out group is not written} -body {
     set folder [file join $scratch dlhq_miss]
     write_results $folder
     set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
-    set cell [ixora::char::cell_node $model {TIMING_DELAY_7x7ds1 CONSTRAINT_4x4}]
+    set templates {}
+    foreach entry [dict get $model timing] {
+        set family [expr {[dict exists $entry type] ? "delay" : "constraint"}]
+        dict for {table spec} [dict get $entry tables] {
+            lassign $spec index_1 index_2
+            dict set templates $family [llength $index_1]x[llength $index_2] ${family}_template
+        }
+    }
+    set cell [ixora::char::cell_node $model $templates]
     set text [ixora::liberty::to_string [ixora::liberty::group library {x} [list $cell]]]
     list [regexp -all {timing_type : setup_falling} $text] [regexp -all {timing_type : hold_falling} $text]
 } -result {0 1}

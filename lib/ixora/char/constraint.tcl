@@ -16,6 +16,7 @@ namespace eval ixora::char {
     variable constraint_bound_ns 0.0025
     variable constraint_load 0.001
     variable constraint_max_step 50e-12
+    variable constraint_rounds   4
 }
 
 # Reference time of a transfer: from the 50 % point of the data edge to
@@ -282,7 +283,8 @@ proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edg
             [namespace current]::constraint_state_$edge]
         set [namespace current]::constraint_state_$edge $state
         lassign [ixora::grid::refine $evaluate ::ixora::char::constraint_bound \
-            $slews_1 $slews_2 [expr {$mode eq "full"}]] index_1 index_2 tables misses
+            $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds] \
+            index_1 index_2 tables misses
         set state [set [namespace current]::constraint_state_$edge]
         dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \
             value [dict get $tables value] misses $misses points [dict get $state log]]

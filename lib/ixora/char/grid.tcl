@@ -3,8 +3,7 @@
 # ----------------------------------------------------------------------
 
 namespace eval ixora::grid {
-    variable axis_cap  12
-    variable round_cap 4
+    variable axis_cap 12
 }
 
 # Bilinear lookup as OpenSTA does it inside the grid; a point outside
@@ -58,14 +57,13 @@ proc ixora::grid::insert {index value} {
 # at a centre, by more than BOUND marks the axis that bends (both where
 # only the centre misses). Each round adds, on each axis, the midpoint of
 # the one interval with the worst miss, so points go only where the table
-# bends. Growth stops at the axis cap or after the round cap, whichever
-# comes first. Returns the index, the values and the misses left then.
+# bends. Growth stops at the axis cap, or after ROUNDS rounds where that
+# is given. Returns the index, the values and the misses left then.
 #   evaluate: command taking x y, returning a dict of quantity -> number
 #   bound:    command taking a quantity and the simulated value, returning
 #             the allowed miss
-proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
+proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1} {rounds_cap {}}} {
     variable axis_cap
-    variable round_cap
     set cache {}
     set rounds 0
     while 1 {
@@ -124,7 +122,7 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1}} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
         }
         set grown 0
-        if {[incr rounds] > $round_cap} {
+        if {$rounds_cap ne "" && [incr rounds] > $rounds_cap} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
         }
         if {[llength $score_1] && [llength $index_1] < $axis_cap} {

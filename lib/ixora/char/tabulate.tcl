@@ -146,8 +146,7 @@ proc ixora::char::Table_node {name template index_1 index_2 rows} {
     return [ixora::liberty::group $name [list $template] $children]
 }
 
-proc ixora::char::cell_node {model header_templates} {
-    lassign $header_templates delay_template constraint_template
+proc ixora::char::cell_node {model templates} {
     set q ixora::liberty::quote
     set children [list [ixora::liberty::attr area [Number [dict get $model area]]]]
     lappend children [ixora::liberty::group pg_pin VDD [list \
@@ -221,15 +220,17 @@ proc ixora::char::cell_node {model header_templates} {
             if {[dict exists $entry type]} {
                 lappend timing [ixora::liberty::attr timing_sense [dict get $entry sense]]
                 lappend timing [ixora::liberty::attr timing_type [dict get $entry type]]
-                set template $delay_template
+                set family delay
                 set order {cell_rise rise_transition cell_fall fall_transition}
             } else {
                 lappend timing [ixora::liberty::attr timing_type [constraint_type $model $entry]]
-                set template $constraint_template
+                set family constraint
                 set order {rise_constraint fall_constraint}
             }
             foreach table $order {
                 if {[dict exists $entry tables $table]} {
+                    lassign [dict get $entry tables $table] index_1 index_2
+                    set template [dict get $templates $family [llength $index_1]x[llength $index_2]]
                     lappend timing [Table_node $table $template {*}[dict get $entry tables $table]]
                 }
             }
@@ -266,14 +267,47 @@ proc ixora::char::library_node {name header models} {
     if {$default ne ""} {
         lappend children $default
     }
-    set templates [list [dict get $header delay_template] [dict get $header constraint_template]]
-    foreach template $templates {
-        lappend children [dict get $header templates $template node]
-    }
+    lassign [shape_templates $models \
+        [dict get $header templates [dict get $header delay_template] node] \
+        [dict get $header templates [dict get $header constraint_template] node]] templates nodes
+    lappend children {*}$nodes
     foreach model $models {
         lappend children [cell_node $model $templates]
     }
     return [ixora::liberty::group library [list $name] $children]
+}
+
+# ABC reads a table only where its index has the size of its template's,
+# so every table shape that differs from the kit's template gets a
+# template of its own, named ixora_FAMILY_NxM, with the index of the
+# first table of that shape. Returns the shape-to-name map and the
+# template nodes, the kit's first.
+proc ixora::char::shape_templates {models delay_node constraint_node} {
+    set names {}
+    set nodes [list $delay_node $constraint_node]
+    foreach {family node} [list delay $delay_node constraint $constraint_node] {
+        set shape [llength [ixora::liberty::index $node 1]]x[llength [ixora::liberty::index $node 2]]
+        dict set names $family $shape [lindex [ixora::liberty::args $node] 0]
+        set kit($family) $node
+    }
+    foreach model $models {
+        foreach entry [dict get $model timing] {
+            set family [expr {[dict exists $entry type] ? "delay" : "constraint"}]
+            dict for {table spec} [dict get $entry tables] {
+                lassign $spec index_1 index_2
+                set shape [llength $index_1]x[llength $index_2]
+                if {[dict exists $names $family $shape]} continue
+                set name ixora_${family}_$shape
+                dict set names $family $shape $name
+                lappend nodes [ixora::liberty::group lu_table_template [list $name] [list \
+                    [ixora::liberty::attr variable_1 [ixora::liberty::attr_value $kit($family) variable_1]] \
+                    [ixora::liberty::attr variable_2 [ixora::liberty::attr_value $kit($family) variable_2]] \
+                    [ixora::liberty::complex index_1 [list [ixora::liberty::quote [join [lmap x $index_1 {Number $x}] ", "]]]] \
+                    [ixora::liberty::complex index_2 [list [ixora::liberty::quote [join [lmap x $index_2 {Number $x}] ", "]]]]]]
+            }
+        }
+    }
+    return [list $names $nodes]
 }
 
 proc ixora::char::write_library {path name header models comment} {
@@ -359,23 +393,25 @@ proc ixora::char::Model_from_cell {cell} {
 proc ixora::char::rewrite_library {path output comment} {
     lassign [read_models $path] arguments header_nodes models
     set library [ixora::liberty::group library $arguments {}]
-    set templates {}
-    foreach {variable_1 variable_2} {input_net_transition total_output_net_capacitance
-                                     constrained_pin_transition related_pin_transition} {
-        set found {}
-        foreach node $header_nodes {
-            if {[ixora::liberty::kind $node] eq "group" && [ixora::liberty::name $node] eq "lu_table_template"
-                    && [ixora::liberty::attr_get $node variable_1 {}] eq $variable_1
-                    && [ixora::liberty::attr_get $node variable_2 {}] eq $variable_2} {
-                set found [lindex [ixora::liberty::args $node] 0]
+    set kept {}
+    set kit {}
+    foreach node $header_nodes {
+        if {[ixora::liberty::kind $node] eq "group" && [ixora::liberty::name $node] eq "lu_table_template"} {
+            if {![string match ixora_* [lindex [ixora::liberty::args $node] 0]]} {
+                dict set kit [ixora::liberty::attr_get $node variable_1 {}] $node
             }
+            continue
         }
-        if {$found eq ""} {
-            error "$path: no template on $variable_1 and $variable_2"
-        }
-        lappend templates $found
+        lappend kept $node
     }
-    set children $header_nodes
+    foreach variable {input_net_transition constrained_pin_transition} {
+        if {![dict exists $kit $variable]} {
+            error "$path: no kit template on $variable"
+        }
+    }
+    lassign [shape_templates $models [dict get $kit input_net_transition] \
+        [dict get $kit constrained_pin_transition]] templates nodes
+    set children [concat $kept $nodes]
     foreach model $models {
         lappend children [cell_node $model $templates]
     }

@@ -132,7 +132,7 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
                 continue
             }
         }
-        if {[file exists $path]} {
+        if {[file exists $path] || ([llength $edges] == 2 && [group_saved $folder $name])} {
             puts "$cell $name: saved, skipped"
             continue
         }
@@ -166,6 +166,19 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
     if {$context ne ""} {
         close_cell $context
     }
+}
+
+# A group is saved whole, or as its two edges run apart.
+proc ixora::char::group_saved {folder name} {
+    if {[file exists [file join $folder $name.result]]} {
+        return 1
+    }
+    foreach edge {rise fall} {
+        if {![file exists [file join $folder $name.$edge.result]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ixora::char::Analysis_time {context} {

@@ -91,13 +91,51 @@ The header of a written library takes the units, thresholds, ``nom_*`` values, o
 
 The figures below come from the development run of ``typ_1p20V_25C`` that wrote ``lib/ixora_typ_1p20V_25C.lib`` (its report is ``lib/ixora_typ_1p20V_25C.report``), and from the ``signoff run``, ``bin/ixora proof`` and ``bin/ixora paths`` runs on that library. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups.
 
-FIGURES_COST
+================  ==========  ==========================  ===================
+cell              runs        ngspice analysis time       table groups
+================  ==========  ==========================  ===================
+sg13g2_dlhq_1     19,906      108 min                     2 delay, 2 constraint
+sg13g2_dllrq_1    21,210      124 min                     4 delay, 2 constraint
+sg13g2_dfrbp_2    2,960       61 min                      3 delay
+sg13g2_inv_1      1,067       0.3 min                     1 delay
+sg13g2_buf_1      693         0.4 min                     1 delay
+sg13g2_nand2_1    1,712       0.9 min                     2 delay
+================  ==========  ==========================  ===================
+
+The 2,074 constraint searches of the run took 18.2 runs each on average, of which one is the reference run and eight are the confirmation probes. The constraint tables ended at 9 x 7 to 9 x 9 points, and no table was left out. Three delay tables (RESET_B to Q ``clear`` of sg13g2_dllrq_1 and of sg13g2_dfrbp_2) end with slew misses between the refinement aim and the whole bound, where the slowest side state changes. They are written, and the report names each miss.
 
 The accuracy figures are listed in the table below.
 
-FIGURES_ACCURACY
+============================================  ==========================================  ============
+figure                                        value                                       bound
+============================================  ==========================================  ============
+``signoff`` arcs items                        112 of 112 passed                           all
+worst delay against ``signoff``'s ngspice     +4.19 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
+                                              Q rise at 135 ps and 144 fF
+worst slew against ``signoff``'s ngspice      +1.43 % (0.65 ps), sg13g2_dlhq_1 D to Q     5 % or 2 ps
+kit median, delays and slews                  2.6 %                                       25 %
+kit median, constraints                       6.1 %                                       25 %
+worst constraint at unseen points             1.87 ps, sg13g2_dllrq_1 setup fall          5 ps
+worst timed path                              1.08 %, CLK to latch D, fall                10 %
+============================================  ==========================================  ============
+
+The worst delay comes from a difference of load convention. ``signoff`` loads both outputs of sg13g2_dfrbp_2 with the measured load, while the project loads the output that is not measured with 1 fF. At 135 ps and 144 fF the project's own run gives 473.9 ps, as the table does, and ``signoff``'s 454.1 ps.
 
 8. Budgets
 ==========
 
-BUDGETS
+The measured costs replace the estimates of the plan. A delay table of a single side state costs 70 to 500 s of ngspice analysis time, and one with four screened states up to 45 minutes. A refined constraint table of one edge holds about 220 to 290 searches of 18 runs, about 4,000 to 5,300 runs, and took 20 to 40 minutes of analysis time and up to 75 minutes of wall time on a shared core. The working set at one corner is therefore about 8 hours of one core, and sg13g2_sdfbbp_1 with its 20 constraint tables alone about 10 hours, so a corner is a development run of many processes (``make build/run/CORNER/CELL/GROUP.EDGE.result``) and an issue covers one cell and corner at a time.
+
+The CI steps and their wall times on this machine are listed in the table below. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with no refinement.
+
+================  ====================================================  ==============
+step              content                                               wall time
+================  ====================================================  ==============
+tests             tcltest suite                                         under 1 min
+sample            sg13g2_dlhq_1, 16 delay points, 16 constraint         about 2 min
+                  searches
+constraint proof  16 searches at unseen points                          about 2 min
+paths             synthesis, timing, two exported decks, one pipeline   under 1 min
+                  deck
+signoff           the corner library, the sample and two faults         under 1 min
+================  ====================================================  ==============

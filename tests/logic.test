@@ -173,7 +173,7 @@ test logic-3.3 {enable without the pin} -body {
 
 test logic-3.4 {enable that does not follow the pin} -body {
     ixora::logic::closing_edge {enable {GATE+!GATE}} GATE
-} -returnCodes error -result {enable 'GATE+!GATE' does not depend on GATE alone}
+} -returnCodes error -result {the enable 'GATE+!GATE' does not depend on GATE alone}
 
 test logic-3.5 {enable of the kit latches} -body {
     list [ixora::logic::closing_edge [dict get [ixora::char::recipe sg13g2_dlhq_1] latch] GATE] \

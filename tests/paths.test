@@ -179,7 +179,7 @@ test paths-4.3 {an instance of a cell outside the library fails the link} -body 
 } -match glob -result {link: instance * (ixora_made_up_cell) has no cell in *ixora_typ_1p20V_25C.lib}
 
 test paths-4.4 {a cell linked from another library fails} -body {
-    ixora::paths::check_links {u1 {cell inv pins {}}} {u1 inv /nokit/other.lib} /work/written.lib
+    ixora::paths::check_links {u1 {cell inv pins {}}} {u1 inv /nokit/other.lib} /nokit/written.lib
 } -result {{link: instance u1 (inv) is linked to /nokit/other.lib}}
 
 cleanupTests

@@ -227,29 +227,24 @@ proc ixora::logic::output {recipe pin values state} {
     return [evaluate $function $bindings]
 }
 
+# The edge of PIN on which EXPRESSION goes from false to true: a
+# flip-flop's active edge, a latch's opening edge.
+proc ixora::logic::active_edge {expression pin {what clocked_on}} {
+    if {$pin ni [names $expression]} {
+        error "pin $pin is not in $what '$expression'"
+    }
+    set high [evaluate $expression [dict create $pin 1]]
+    set low [evaluate $expression [dict create $pin 0]]
+    if {$high && !$low} { return rise }
+    if {$low && !$high} { return fall }
+    error "$what '$expression' does not depend on $pin alone"
+}
+
 # The latch is open where the enable is asserted; the closing edge of the
 # enable pin is the edge that de-asserts it.
 proc ixora::logic::closing_edge {latch pin} {
-    set enable [dict get $latch enable]
-    if {$pin ni [names $enable]} {
-        error "pin $pin is not in the enable '$enable'"
-    }
-    set high [evaluate $enable [dict create $pin 1]]
-    set low [evaluate $enable [dict create $pin 0]]
-    if {$high && !$low} { return fall }
-    if {$low && !$high} { return rise }
-    error "enable '$enable' does not depend on $pin alone"
-}
-
-proc ixora::logic::active_edge {clocked_on pin} {
-    if {$pin ni [names $clocked_on]} {
-        error "pin $pin is not in clocked_on '$clocked_on'"
-    }
-    set high [evaluate $clocked_on [dict create $pin 1]]
-    set low [evaluate $clocked_on [dict create $pin 0]]
-    if {$high && !$low} { return rise }
-    if {$low && !$high} { return fall }
-    error "clocked_on '$clocked_on' does not depend on $pin alone"
+    set opening [active_edge [dict get $latch enable] $pin "the enable"]
+    return [expr {$opening eq "rise" ? "fall" : "rise"}]
 }
 
 proc ixora::logic::inputs {recipe} {

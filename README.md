@@ -42,6 +42,6 @@ The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_RO
 | Yosys | mapping of the timed-path pipeline |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/ixora.toml` is the sign-off. It reads every written library in OpenSTA and Yosys, simulates delays, slews and constraints again, and compares them with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. Until every open item is built, the verdict is `SIGNOFF OPEN`, and the open items are listed in `signoff/pending`.
+`signoff run signoff/ixora.toml` is the sign-off. It reads every written library in OpenSTA and Yosys, simulates delays, slews and constraints again, and compares them with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. It judges what the libraries hold. The cells, arcs, corners and proofs that are not built yet are listed in `signoff/pending`, and no release is made while that list holds a row.
 
 `.ci/run` runs the tests, rebuilds the CI sample, runs the project's own proofs and the whole sign-off, and prints `signoff/pending`.

@@ -54,7 +54,7 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
 # CMOS Digital Circuits and Circuit Failures, section 2.2). The entry is
 # read as an interpolated crossing time; a minimum taken over the window
 # from the allotted time would depend on where the time points fall.
-proc ixora::char::constraint_trial {context constraint data_edge data_slew related_slew offset reference} {
+proc ixora::char::constraint_trial {context constraint data_edge data_slew related_slew reference offset} {
     variable allotted_factor
     variable band_share
     variable constraint_load
@@ -261,15 +261,12 @@ proc ixora::char::constraint_point {context constraint data_edge data_slew relat
     }
     set before $::ixora::char::trials
     set reference [reference_time $context $constraint $reference_edge $data_slew $related_slew]
-    set command [list ::ixora::char::Try $context $constraint $data_edge $data_slew $related_slew $reference]
+    set command [list ::ixora::char::constraint_trial $context $constraint $data_edge \
+        $data_slew $related_slew $reference]
     set half [expr {$first ? $bracket_first : $bracket_next}]
     lassign [bisect $command $guess $half] value count
     return [dict create value $value trials [expr {$::ixora::char::trials - $before}] \
         reference $reference]
-}
-
-proc ixora::char::Try {context constraint data_edge data_slew related_slew reference offset} {
-    return [constraint_trial $context $constraint $data_edge $data_slew $related_slew $offset $reference]
 }
 
 # Builds the rise and fall constraint tables of one pin against its

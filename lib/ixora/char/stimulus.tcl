@@ -187,9 +187,8 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         lassign $item edge_pin start duration value
         add_edge stimulus $edge_pin [expr {$start + $shift}] $duration $value
     }
-    set edge_mid $shift
-    set stop [expr {max($edge_mid + $window, $latest + $shift + $edge_gap)}]
-    return [dict create stimulus $stimulus close_mid $edge_mid \
+    set stop [expr {max($shift + $window, $latest + $shift + $edge_gap)}]
+    return [dict create stimulus $stimulus \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
         captured $captured initial $initial t_check $t_check]
 }

@@ -224,34 +224,11 @@ proc ixora::sta::run {libfile cell pins commands parse dir} {
     close $channel
 
     # Run
-    set here [pwd]
-    cd $dir
-    try {
-        set status [catch {exec $program -no_splash -exit $script >& $log} message options]
-    } finally {
-        cd $here
-    }
-    if {$status && ![file exists $log]} {
-        error "cannot run $program for $libfile: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-
-    # Complaints
-    set complaints {}
-    foreach line [split $text \n] {
-        if {[regexp {Warning|Error} $line]} {
-            lappend complaints [string trim $line]
-        }
-    }
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set reason "$program exited with status [lindex $code 2]"
-        } else {
-            set reason "$program failed ($message)"
-        }
+    set run [run_program $program [list -no_splash -exit $script] $dir $log]
+    set text [dict get $run text]
+    set complaints [complaints $text]
+    if {[dict get $run reason] ne ""} {
+        set reason "$program [dict get $run reason]"
         if {[llength $complaints]} {
             append reason ": [lindex $complaints 0]"
         }
@@ -266,6 +243,64 @@ proc ixora::sta::run {libfile cell pins commands parse dir} {
         file delete -force $dir
     }
     return $result
+}
+
+# Every line of sta's output that holds a warning or an error.
+proc ixora::sta::complaints {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {Warning|Error} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Returns the output with a reason that is empty when the program exited
+# cleanly. A program that is missing is an error.
+proc ixora::sta::run_program {program arguments dir log {environment {}}} {
+    if {[auto_execok $program] eq ""} {
+        error "$program not found on PATH"
+    }
+
+    set saved {}
+    set unset {}
+    dict for {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        } else {
+            lappend unset $name
+        }
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec $program {*}$arguments >& $log} message options]
+    } finally {
+        cd $here
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
+        foreach name $unset {
+            unset -nocomplain ::env($name)
+        }
+    }
+
+    set text {}
+    if {[file exists $log]} {
+        set text [ixora::char::read_text $log]
+    }
+    set reason {}
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDKILLED { set reason "crashed ([lindex $code 2])" }
+            CHILDSTATUS { set reason "exited with status [lindex $code 2]" }
+            default     { set reason "failed ($message)" }
+        }
+    }
+    return [dict create reason $reason text $text log $log]
 }
 
 # ----------------------------------------------------------------------

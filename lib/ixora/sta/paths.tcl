@@ -204,21 +204,13 @@ proc ixora::paths::figure {pattern value} {
 # OpenSTA takes the last word of an instance line as the subcircuit name,
 # and the kit lines end in parameters, so the full netlist is refused.
 proc ixora::paths::kit_files {folder temperature} {
-    variable kit_name
     variable section
 
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set root [file join $::env(PDK_ROOT) $kit_name]
     set kit [dict create \
-        netlist   [file join $root libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
-        models    [file join $root libs.tech ngspice models cornerMOSlv.lib] \
-        spiceinit [file join $root libs.tech ngspice .spiceinit]]
-    dict for {name path} $kit {
-        if {![file isfile $path]} {
-            error "kit $name file $path not found"
-        }
+        netlist [ixora::char::kit_file netlist] \
+        models  [file join [ixora::char::kit_file models] cornerMOSlv.lib]]
+    if {![file isfile [dict get $kit models]]} {
+        error "kit models file [dict get $kit models] not found"
     }
 
     set dir [file join $folder kit]
@@ -371,9 +363,9 @@ proc ixora::paths::synthesise {library folder {rtl ""}} {
     write_text $script [join [lmap command $commands {join $command}] \n]
 
     file delete -force $netlist
-    set run [run_program $yosys [list -q -l $log -s $script] $dir \
+    set run [ixora::sta::run_program $yosys [list -q -l $log -s $script] $dir \
                  [file join $dir console.log] {TMPDIR /tmp}]
-    set complaints [yosys_complaints "[read_text $log]\n[dict get $run text]"]
+    set complaints [yosys_complaints "[ixora::char::read_text $log]\n[dict get $run text]"]
     if {[dict get $run reason] ne ""} {
         set reason [dict get $run reason]
         if {[llength $complaints]} {
@@ -408,7 +400,7 @@ proc ixora::paths::yosys_complaints {text} {
 proc ixora::paths::read_netlist {netlist} {
     set instances {}
     set current {}
-    foreach line [split [read_text $netlist] \n] {
+    foreach line [split [ixora::char::read_text $netlist] \n] {
         if {$current eq ""} {
             if {[regexp {^\s*(\\?\S+)\s+(\\?\S+)\s*\($} $line -> cell name]
                     && $cell ni {module input output wire inout}} {
@@ -483,10 +475,10 @@ proc ixora::paths::time_paths {library netlist instances folder} {
     write_text $script [join $lines \n]
 
     set log [file join $dir timing.log]
-    if {[catch {run_program $sta [list -no_splash -exit $script] $dir $log} run]} {
+    if {[catch {ixora::sta::run_program $sta [list -no_splash -exit $script] $dir $log} run]} {
         return [dict create failures [list "sta: $run"]]
     }
-    foreach complaint [sta_complaints [dict get $run text]] {
+    foreach complaint [ixora::sta::complaints [dict get $run text]] {
         lappend failures "sta: $complaint"
     }
     if {[dict get $run reason] ne ""} {
@@ -495,7 +487,7 @@ proc ixora::paths::time_paths {library netlist instances folder} {
 
     # link check
     if {[file isfile $links]} {
-        lappend failures {*}[check_links $instances [read_text $links] $library]
+        lappend failures {*}[check_links $instances [ixora::char::read_text $links] $library]
     } else {
         lappend failures "sta: no link list written, see $log"
     }
@@ -506,10 +498,10 @@ proc ixora::paths::time_paths {library netlist instances folder} {
     # path figures
     if {[catch {
         set timing [dict create flop $flop latch $latch \
-                        period [string trim [read_text $period]]]
+                        period [string trim [ixora::char::read_text $period]]]
         dict for {name selection} $reports {
             set path [file join $dir $name.rpt]
-            dict set timing report $name [read_report [read_text $path] $path]
+            dict set timing report $name [read_report [ixora::char::read_text $path] $path]
         }
         set timing [path_figures $timing]
     } message]} {
@@ -541,16 +533,6 @@ proc ixora::paths::roles {instances} {
     set pins [dict get $instances $latch pins]
     if {![dict exists $pins $reset_pin] || [dict get $pins $reset_pin] ni {1'h1 1'b1}} {
         error "$latch_cell $latch does not have $reset_pin tied high"
-    }
-    return $found
-}
-
-proc ixora::paths::sta_complaints {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {Warning|Error} $line]} {
-            lappend found [string trim $line]
-        }
     }
     return $found
 }
@@ -816,8 +798,8 @@ proc ixora::paths::export_path {library netlist timing cells kit folder edge} {
              -power $power -ground $ground -simulator ngspice]] \n]
 
     set log [file join $dir $edge.log]
-    set run [run_program $sta [list -no_splash -exit $script] $dir $log]
-    set complaints [sta_complaints [dict get $run text]]
+    set run [ixora::sta::run_program $sta [list -no_splash -exit $script] $dir $log]
+    set complaints [ixora::sta::complaints [dict get $run text]]
     if {[dict get $run reason] ne ""} {
         set reason "sta [dict get $run reason] in write_path_spice"
         if {[llength $complaints]} {
@@ -831,7 +813,7 @@ proc ixora::paths::export_path {library netlist timing cells kit folder edge} {
     if {![file isfile ${stem}_1.sp]} {
         error "write_path_spice wrote no ${stem}_1.sp, see $log"
     }
-    return [adapt_export [read_text ${stem}_1.sp] $timing $cells $kit $edge]
+    return [adapt_export [ixora::char::read_text ${stem}_1.sp] $timing $cells $kit $edge]
 }
 
 # Turns the exported deck into a measured one. The changes are:
@@ -1044,7 +1026,7 @@ proc ixora::paths::pipeline_deck {timing cells kit folder} {
         {{port_load}} [format %g [expr {[dict get $timing port_load] * 1e-12}]] \
         {{step}}      $step \
         {{stop}}      [format %g [expr {([lindex $edges 2] + $period / 2) * 1e-9}]] \
-        {{max_step}}  $max_step] [read_text $template]]
+        {{max_step}}  $max_step] [ixora::char::read_text $template]]
     set nodes [template_nodes $text $timing $cells $kit]
 
     # measurements
@@ -1203,13 +1185,12 @@ proc ixora::paths::simulate {kit folder name deck measures} {
 
     set dir [file join $folder ngspice]
     file mkdir $dir
-    set init [read_text [dict get $kit spiceinit]]
-    write_text [file join $dir .spiceinit] "[string trimright $init \n]\nset num_threads=1"
+    ixora::char::prepare_folder $dir
     set path [file join $dir $name.sp]
     write_text $path $deck
 
     set log [file join $dir $name.log]
-    set run [run_program $ngspice [list -b $path] $dir $log [list PDK $kit_name]]
+    set run [ixora::sta::run_program $ngspice [list -b $path] $dir $log [list PDK $kit_name]]
     set text [dict get $run text]
     set complaints [ngspice_complaints $text]
     if {[llength $complaints]} {
@@ -1273,62 +1254,6 @@ proc ixora::paths::read_measures {text names {name output}} {
 # Programs and files
 # ----------------------------------------------------------------------
 
-# Returns the output with a reason that is empty when the program exited
-# cleanly. A program that is missing is an error.
-proc ixora::paths::run_program {program arguments dir log {environment {}}} {
-    if {[auto_execok $program] eq ""} {
-        error "$program not found on PATH"
-    }
-
-    set saved {}
-    set unset {}
-    dict for {name value} $environment {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        } else {
-            lappend unset $name
-        }
-        set ::env($name) $value
-    }
-    set here [pwd]
-    cd $dir
-    try {
-        set status [catch {exec $program {*}$arguments >& $log} message options]
-    } finally {
-        cd $here
-        dict for {name value} $saved {
-            set ::env($name) $value
-        }
-        foreach name $unset {
-            unset -nocomplain ::env($name)
-        }
-    }
-
-    set text {}
-    if {[file exists $log]} {
-        set text [read_text $log]
-    }
-    set reason {}
-    if {$status} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDKILLED { set reason "crashed ([lindex $code 2])" }
-            CHILDSTATUS { set reason "exited with status [lindex $code 2]" }
-            default     { set reason "failed ($message)" }
-        }
-    }
-    return [dict create reason $reason text $text log $log]
-}
-
-proc ixora::paths::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ixora::paths::write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
+    ixora::char::write_atomic $path "$text\n"
 }

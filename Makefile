@@ -11,9 +11,9 @@ RUN    := build/run/$(CORNER)
 .DELETE_ON_ERROR:
 
 # library of a corner, committed under lib/
-lib: lib/ixora_$(CORNER).lib
+lib: liberty/ixora_$(CORNER).lib
 
-lib/ixora_$(CORNER).lib: $(foreach cell,$(CELLS),$(RUN)/$(cell)/.done)
+liberty/ixora_$(CORNER).lib: $(foreach cell,$(CELLS),$(RUN)/$(cell)/.done)
 	bin/ixora write $(CORNER) -out $@
 
 # one cell, one ngspice process; saved groups are skipped
@@ -28,9 +28,9 @@ build/run/%.result:
 	bin/ixora char $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(subst .,/,$(word 3,$(subst /, ,$*)))
 
 # CI sample: fixed grid points, no refinement
-sample: build/lib/ixora_sample_$(CORNER).lib
+sample: build/liberty/ixora_sample_$(CORNER).lib
 
-build/lib/ixora_sample_$(CORNER).lib: $(foreach cell,$(SAMPLE),build/run/sample_$(CORNER)/$(cell)/.done)
+build/liberty/ixora_sample_$(CORNER).lib: $(foreach cell,$(SAMPLE),build/run/sample_$(CORNER)/$(cell)/.done)
 	bin/ixora write $(CORNER) -profile sample -out $@
 
 build/run/sample_$(CORNER)/%/.done: cells/%.tcl cells/corners.tcl

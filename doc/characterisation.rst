@@ -89,7 +89,7 @@ The header of a written library takes the units, thresholds, ``nom_*`` values, o
 7. Figures
 ==========
 
-The figures below come from the development run of ``typ_1p20V_25C`` that wrote ``lib/ixora_typ_1p20V_25C.lib`` (its report is ``lib/ixora_typ_1p20V_25C.report``), and from the ``signoff run``, ``bin/ixora proof`` and ``bin/ixora paths`` runs on that library. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups.
+The figures below come from the development run of ``typ_1p20V_25C`` that wrote ``liberty/ixora_typ_1p20V_25C.lib`` (its report is ``liberty/ixora_typ_1p20V_25C.report``), and from the ``signoff run``, ``bin/ixora proof`` and ``bin/ixora paths`` runs on that library. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups.
 
 ================  ==========  ==========================  ===================
 cell              runs        ngspice analysis time       table groups

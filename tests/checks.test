@@ -11,7 +11,7 @@ proc case {name} {
 }
 
 proc both {library} {
-    list [ixora::check::conventions $library] [ixora::check::complete_groups $library]
+    list [ixora::liberty::conventions $library] [ixora::liberty::complete_groups $library]
 }
 
 # library without the other cells
@@ -42,8 +42,8 @@ test checks-1.3 {setup_falling on the low enable} -body {
     expected setup_rising (enable "!GATE_N" closes on the rise)}} {}}
 
 test checks-1.4 {the two swaps differ, each in its own cell} -body {
-    set high [ixora::check::conventions [case latches_swap_high]]
-    set low [ixora::check::conventions [case latches_swap_low]]
+    set high [ixora::liberty::conventions [case latches_swap_high]]
+    set low [ixora::liberty::conventions [case latches_swap_low]]
     list [expr {$high ne $low}] [string match *lat_low* $high] \
         [string match *lat_high* $low]
 } -result {1 0 0}
@@ -64,12 +64,12 @@ test checks-2.2 {wrong number of values} -body {
     rise_constraint has 3 values, expected 4 (2 x 2)}}}
 
 test checks-3.1 {constraint without latch or ff cannot be judged} -body {
-    ixora::check::conventions [case no_storage]
+    ixora::liberty::conventions [case no_storage]
 } -returnCodes error -result {cell gate_only: cannot judge setup_rising on pin D,\
     no latch or ff group}
 
 test checks-3.2 {enable that cannot be parsed} -body {
-    ixora::check::conventions [case bad_enable]
+    ixora::liberty::conventions [case bad_enable]
 } -returnCodes error -result {cell lat_and: cannot judge latch enable "GATE & EN"}
 
 test checks-4.1 {kit latches pass both checks} -body {

@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] setup.tcl]
 # groups and the conventions check's verdict.
 proc plant {name library} {
     set copy [scratch_dir fault_$name]
-    foreach folder {bin lib cells templates} {
+    foreach folder {bin lib cells templates liberty} {
         file copy [file join $::project $folder] [file join $copy $folder]
     }
     exec patch -p1 -d $copy -i [file join $::project tests faults $name.patch]
@@ -27,24 +27,24 @@ proc plant {name library} {
             }
         }
     }
-    list $types [llength [ixora::check::conventions $tree]]
+    list $types [llength [ixora::liberty::conventions $tree]]
 }
 
 test faults-1.1 {latch_edge_high names the high-enable setup on the opening edge} -body {
-    plant latch_edge_high lib/ixora_sample_typ_1p20V_25C.lib
+    plant latch_edge_high liberty/ixora_sample_typ_1p20V_25C.lib
 } -result {{sg13g2_dlhq_1 setup_rising} 1}
 
 test faults-1.2 {latch_edge_low names the low-enable setup on the opening edge} -body {
-    plant latch_edge_low lib/ixora_typ_1p20V_25C.lib
+    plant latch_edge_low liberty/ixora_typ_1p20V_25C.lib
 } -match glob -result {*sg13g2_dllrq_1 setup_falling* 1}
 
 test faults-1.3 {the unpatched writer gives the library back byte for byte} -body {
     set copy [scratch_dir fault_none]
-    file copy [file join $::project lib ixora_sample_typ_1p20V_25C.lib] $copy
+    file copy [file join $::project liberty ixora_sample_typ_1p20V_25C.lib] $copy
     set target [file join $copy ixora_sample_typ_1p20V_25C.lib]
     exec tclsh [file join $::project bin ixora] rewrite $target
     expr {[ixora::char::read_text $target] eq
-          [ixora::char::read_text [file join $::project lib ixora_sample_typ_1p20V_25C.lib]]}
+          [ixora::char::read_text [file join $::project liberty ixora_sample_typ_1p20V_25C.lib]]}
 } -result 1
 
 cleanupTests

@@ -19,7 +19,7 @@ set rows {
 }
 
 proc lookup {x y} {
-    ixora::grid::lookup $::index_1 $::index_2 $::rows $x $y
+    ixora::char::lookup $::index_1 $::index_2 $::rows $x $y
 }
 
 # synthetic tables, each bending along one axis only
@@ -133,28 +133,28 @@ test grid-1.11 {before the start of index 2} -body {
 # ----------------------------------------------------------------------
 
 test grid-2.1 {interval of each point of a three-point index} -body {
-    lmap value {0.1 0.25 0.4 0.41 1.0} {ixora::grid::interval {0.1 0.4 1.0} $value}
+    lmap value {0.1 0.25 0.4 0.41 1.0} {ixora::char::interval {0.1 0.4 1.0} $value}
 } -result {0 0 0 1 1}
 
 test grid-2.2 {last interval of a four-point index} -body {
-    lmap value {2.0 2.5 3.0} {ixora::grid::interval {0 1 2 3} $value}
+    lmap value {2.0 2.5 3.0} {ixora::char::interval {0 1 2 3} $value}
 } -result {1 2 2}
 
 test grid-2.3 {two-point index} -body {
-    lmap value {0 0.5 1} {ixora::grid::interval {0 1} $value}
+    lmap value {0 0.5 1} {ixora::char::interval {0 1} $value}
 } -result {0 0 0}
 
 test grid-2.4 {rounding allowance at the ends} -body {
-    list [ixora::grid::interval {0.1 0.4 1.0} [expr {1.0 + 5e-13}]] \
-        [ixora::grid::interval {0.1 0.4 1.0} [expr {0.1 - 5e-13}]]
+    list [ixora::char::interval {0.1 0.4 1.0} [expr {1.0 + 5e-13}]] \
+        [ixora::char::interval {0.1 0.4 1.0} [expr {0.1 - 5e-13}]]
 } -result {1 0}
 
 test grid-2.5 {just past the rounding allowance} -body {
-    ixora::grid::interval {0.1 0.4 1.0} 1.00000000001
+    ixora::char::interval {0.1 0.4 1.0} 1.00000000001
 } -returnCodes error -match glob -result {value 1.00000000001 is outside the index*}
 
 test grid-2.6 {one-point index} -body {
-    ixora::grid::interval {0.1} 0.1
+    ixora::char::interval {0.1} 0.1
 } -returnCodes error -result {an index needs two points}
 
 # ----------------------------------------------------------------------
@@ -162,14 +162,14 @@ test grid-2.6 {one-point index} -body {
 # ----------------------------------------------------------------------
 
 test grid-3.1 {bend along index 1 adds points to index 1 only} -body {
-    lassign [ixora::grid::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0}] first second table misses
+    lassign [ixora::char::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0}] first second table misses
     list [expr {[llength $first] > 2}] $second $misses \
         [expr {[worst_centre bend_1 $first $second] <= 0.01}] \
         [table_matches bend_1 $first $second $table]
 } -result {1 {0.0 1.0} {} 1 1}
 
 test grid-3.2 {bend along index 2 adds points to index 2 only} -body {
-    lassign [ixora::grid::refine bend_2 {flat 0.01} {0.0 1.0} {0.04 1.0}] first second table misses
+    lassign [ixora::char::refine bend_2 {flat 0.01} {0.0 1.0} {0.04 1.0}] first second table misses
     list $first [expr {[llength $second] > 2}] $misses \
         [expr {[worst_centre bend_2 $first $second] <= 0.01}] \
         [table_matches bend_2 $first $second $table]
@@ -179,28 +179,28 @@ test grid-3.2 {bend along index 2 adds points to index 2 only} -body {
 # added, both halves are within that bound.
 test grid-3.3 {bound just under the miss adds the midpoint} -body {
     set miss [expr {sqrt(0.52) - 0.6}]
-    lrange [ixora::grid::refine bend_1 [list flat [expr {$miss * (1 - 1e-6)}]] \
+    lrange [ixora::char::refine bend_1 [list flat [expr {$miss * (1 - 1e-6)}]] \
         {0.04 1.0} {0.0 1.0}] 0 1
 } -result {{0.04 0.52 1.0} {0.0 1.0}}
 
 test grid-3.4 {bound just over the miss adds nothing} -body {
     set miss [expr {sqrt(0.52) - 0.6}]
-    set result [ixora::grid::refine bend_1 [list flat [expr {$miss * (1 + 1e-6)}]] \
+    set result [ixora::char::refine bend_1 [list flat [expr {$miss * (1 + 1e-6)}]] \
         {0.04 1.0} {0.0 1.0}]
     list [lrange $result 0 1] [lindex $result 3]
 } -result {{{0.04 1.0} {0.0 1.0}} {}}
 
 # The bend of bend_1 needs more than two rounds from two points.
 test grid-3.6 {round cap stops the growth and returns the misses} -body {
-    lassign [ixora::grid::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0} 1 2] first second table misses
+    lassign [ixora::char::refine bend_1 {flat 0.01} {0.04 1.0} {0.0 1.0} 1 2] first second table misses
     list [llength $first] [expr {[llength $misses] > 0}]
 } -result {4 1}
 
 test grid-3.5 {axis cap stops the growth and returns the misses} -setup {
-    set saved $ixora::grid::axis_cap
-    set ixora::grid::axis_cap 4
+    set saved $ixora::char::axis_cap
+    set ixora::char::axis_cap 4
 } -body {
-    lassign [ixora::grid::refine bend_1 {flat 0.001} {0.04 1.0} {0.0 1.0}] first second table misses
+    lassign [ixora::char::refine bend_1 {flat 0.001} {0.04 1.0} {0.0 1.0}] first second table misses
     set beyond 1
     foreach miss $misses {
         set excess [expr {abs([dict get $miss simulated] - [dict get $miss predicted])
@@ -209,25 +209,25 @@ test grid-3.5 {axis cap stops the growth and returns the misses} -setup {
     }
     list [llength $first] $second [expr {[llength $misses] > 0}] $beyond
 } -cleanup {
-    set ixora::grid::axis_cap $saved
+    set ixora::char::axis_cap $saved
 } -result {4 {0.0 1.0} 1 1}
 
 test grid-3.6 {one point allowed goes to the worse interval, upper} -setup {
-    set saved $ixora::grid::axis_cap
-    set ixora::grid::axis_cap 4
+    set saved $ixora::char::axis_cap
+    set ixora::char::axis_cap 4
 } -body {
-    lrange [ixora::grid::refine cube_rising {flat 0.01} {0.0 1.0 2.0} {0.0 1.0}] 0 1
+    lrange [ixora::char::refine cube_rising {flat 0.01} {0.0 1.0 2.0} {0.0 1.0}] 0 1
 } -cleanup {
-    set ixora::grid::axis_cap $saved
+    set ixora::char::axis_cap $saved
 } -result {{0.0 1.0 1.5 2.0} {0.0 1.0}}
 
 test grid-3.7 {one point allowed goes to the worse interval, lower} -setup {
-    set saved $ixora::grid::axis_cap
-    set ixora::grid::axis_cap 4
+    set saved $ixora::char::axis_cap
+    set ixora::char::axis_cap 4
 } -body {
-    lrange [ixora::grid::refine cube_falling {flat 0.01} {0.0 1.0 2.0} {0.0 1.0}] 0 1
+    lrange [ixora::char::refine cube_falling {flat 0.01} {0.0 1.0 2.0} {0.0 1.0}] 0 1
 } -cleanup {
-    set ixora::grid::axis_cap $saved
+    set ixora::char::axis_cap $saved
 } -result {{0.0 0.5 1.0 2.0} {0.0 1.0}}
 
 test grid-3.8 {fixed grid runs the grid points only} -body {
@@ -236,7 +236,7 @@ test grid-3.8 {fixed grid runs the grid points only} -body {
         lappend ::calls [list $x $y]
         bend_1 $x $y
     }
-    set result [ixora::grid::refine counted {flat 0.001} {0.04 1.0} {0.0 1.0} 0]
+    set result [ixora::char::refine counted {flat 0.001} {0.04 1.0} {0.0 1.0} 0]
     list [lrange $result 0 1] [lindex $result 3] [lsort $calls]
 } -result {{{0.04 1.0} {0.0 1.0}} {} {{0.04 0.0} {0.04 1.0} {1.0 0.0} {1.0 1.0}}}
 
@@ -245,19 +245,19 @@ test grid-3.8 {fixed grid runs the grid points only} -body {
 # ----------------------------------------------------------------------
 
 test grid-4.1 {larger ratio wins, larger value last} -body {
-    ixora::grid::Best {0.25 1.5 0.75 3.0}
+    ixora::char::Best {0.25 1.5 0.75 3.0}
 } -result 0.75
 
 test grid-4.2 {larger ratio wins, larger value first} -body {
-    ixora::grid::Best {0.75 3.0 0.25 1.5}
+    ixora::char::Best {0.75 3.0 0.25 1.5}
 } -result 0.75
 
 test grid-4.3 {larger ratio on the smaller value, in both orders} -body {
-    list [ixora::grid::Best {0.25 3.0 0.75 1.5}] [ixora::grid::Best {0.75 1.5 0.25 3.0}]
+    list [ixora::char::Best {0.25 3.0 0.75 1.5}] [ixora::char::Best {0.75 1.5 0.25 3.0}]
 } -result {0.25 0.25}
 
 test grid-4.4 {a tie goes to the smaller value in both orders} -body {
-    list [ixora::grid::Best {0.75 2.0 0.25 2.0}] [ixora::grid::Best {0.25 2.0 0.75 2.0}]
+    list [ixora::char::Best {0.75 2.0 0.25 2.0}] [ixora::char::Best {0.25 2.0 0.75 2.0}]
 } -result {0.25 0.25}
 
 cleanupTests

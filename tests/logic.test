@@ -7,15 +7,15 @@ source [file join [file dirname [info script]] setup.tcl]
 # truth table, first input most significant
 proc table {expression inputs} {
     set result {}
-    foreach values [ixora::logic::vectors $inputs] {
-        lappend result [ixora::logic::evaluate $expression $values]
+    foreach values [ixora::char::vectors $inputs] {
+        lappend result [ixora::char::evaluate $expression $values]
     }
     return $result
 }
 
 proc states {cell related pin type sense} {
     set recipe [ixora::char::recipe $cell]
-    ixora::logic::side_states $recipe $related $pin $type $sense
+    ixora::char::side_states $recipe $related $pin $type $sense
 }
 
 # states in a fixed order
@@ -35,8 +35,8 @@ proc summary {entries} {
 # Plays the moves from the target vector, once from each stored value
 # where the vector does not force one. Returns the end vectors and states.
 proc replay {recipe target state} {
-    set moves [ixora::logic::write_sequence $recipe $target $state]
-    set forced [ixora::logic::forced $recipe $target]
+    set moves [ixora::char::write_sequence $recipe $target $state]
+    set forced [ixora::char::forced $recipe $target]
     set starts [expr {$forced in {hold none} ? {0 1} : [list $forced]}]
     set result {}
     foreach held $starts {
@@ -44,7 +44,7 @@ proc replay {recipe target state} {
         foreach move $moves {
             lassign $move pin value
             set next [dict replace $vector $pin $value]
-            set held [ixora::logic::next_state $recipe $vector $next $held]
+            set held [ixora::char::next_state $recipe $vector $next $held]
             set vector $next
         }
         lappend result [list [expr {$vector eq $target}] $held]
@@ -58,7 +58,7 @@ proc replay_cell {cell} {
     set result {}
     foreach arc [dict get $recipe arcs] {
         set related [dict get $arc related]
-        lassign [ixora::logic::side_states $recipe $related [dict get $arc pin] \
+        lassign [ixora::char::side_states $recipe $related [dict get $arc pin] \
             [dict get $arc type] [dict get $arc sense]] entries
         foreach entry $entries {
             set before [dict merge [dict get $entry side] \
@@ -127,31 +127,31 @@ test logic-1.11 {quotes around the expression} -body {
 # ----------------------------------------------------------------------
 
 test logic-2.1 {unbound name} -body {
-    ixora::logic::evaluate {A*EN} {A 1}
+    ixora::char::evaluate {A*EN} {A 1}
 } -returnCodes error -result {boolean expression names 'EN', which has no value}
 
 test logic-2.2 {unknown character} -body {
-    ixora::logic::evaluate {A $ B} {A 1 B 1}
+    ixora::char::evaluate {A $ B} {A 1 B 1}
 } -returnCodes error -result {cannot read boolean expression near '$ B'}
 
 test logic-2.3 {operator without its right side} -body {
-    ixora::logic::evaluate {A*} {A 1}
+    ixora::char::evaluate {A*} {A 1}
 } -returnCodes error -result {boolean expression ends early}
 
 test logic-2.4 {open parenthesis} -body {
-    ixora::logic::evaluate {(A+B} {A 1 B 0}
+    ixora::char::evaluate {(A+B} {A 1 B 0}
 } -returnCodes error -result {missing ')' in boolean expression}
 
 test logic-2.5 {stray close parenthesis} -body {
-    ixora::logic::evaluate {A)} {A 1}
+    ixora::char::evaluate {A)} {A 1}
 } -returnCodes error -result {unexpected ')' in 'A)'}
 
 test logic-2.6 {two operators in a row} -body {
-    ixora::logic::evaluate {A+*B} {A 1 B 1}
+    ixora::char::evaluate {A+*B} {A 1 B 1}
 } -returnCodes error -result {unexpected '*' in boolean expression}
 
 test logic-2.7 {empty expression} -body {
-    ixora::logic::evaluate {} {}
+    ixora::char::evaluate {} {}
 } -returnCodes error -result {boolean expression ends early}
 
 # ----------------------------------------------------------------------
@@ -159,38 +159,38 @@ test logic-2.7 {empty expression} -body {
 # ----------------------------------------------------------------------
 
 test logic-3.1 {high enable closes on the fall} -body {
-    ixora::logic::closing_edge {enable GATE} GATE
+    ixora::char::closing_edge {enable GATE} GATE
 } -result fall
 
 test logic-3.2 {low enable closes on the rise} -body {
-    list [ixora::logic::closing_edge {enable !GATE_N} GATE_N] \
-        [ixora::logic::closing_edge {enable GATE_N'} GATE_N]
+    list [ixora::char::closing_edge {enable !GATE_N} GATE_N] \
+        [ixora::char::closing_edge {enable GATE_N'} GATE_N]
 } -result {rise rise}
 
 test logic-3.3 {enable without the pin} -body {
-    ixora::logic::closing_edge {enable GATE} D
+    ixora::char::closing_edge {enable GATE} D
 } -returnCodes error -result {pin D is not in the enable 'GATE'}
 
 test logic-3.4 {enable that does not follow the pin} -body {
-    ixora::logic::closing_edge {enable {GATE+!GATE}} GATE
+    ixora::char::closing_edge {enable {GATE+!GATE}} GATE
 } -returnCodes error -result {the enable 'GATE+!GATE' does not depend on GATE alone}
 
 test logic-3.5 {enable of the kit latches} -body {
-    list [ixora::logic::closing_edge [dict get [ixora::char::recipe sg13g2_dlhq_1] latch] GATE] \
-        [ixora::logic::closing_edge [dict get [ixora::char::recipe sg13g2_dllrq_1] latch] GATE_N]
+    list [ixora::char::closing_edge [dict get [ixora::char::recipe sg13g2_dlhq_1] latch] GATE] \
+        [ixora::char::closing_edge [dict get [ixora::char::recipe sg13g2_dllrq_1] latch] GATE_N]
 } -result {fall rise}
 
 test logic-3.6 {clocked on the rise and on the fall} -body {
-    list [ixora::logic::active_edge CLK CLK] [ixora::logic::active_edge !CLK CLK] \
-        [ixora::logic::active_edge CLK' CLK]
+    list [ixora::char::active_edge CLK CLK] [ixora::char::active_edge !CLK CLK] \
+        [ixora::char::active_edge CLK' CLK]
 } -result {rise fall fall}
 
 test logic-3.7 {clock without the pin} -body {
-    ixora::logic::active_edge CLK D
+    ixora::char::active_edge CLK D
 } -returnCodes error -result {pin D is not in clocked_on 'CLK'}
 
 test logic-3.8 {clock that does not follow the pin} -body {
-    ixora::logic::active_edge {CLK*!CLK} CLK
+    ixora::char::active_edge {CLK*!CLK} CLK
 } -returnCodes error -result {clocked_on 'CLK*!CLK' does not depend on CLK alone}
 
 # ----------------------------------------------------------------------
@@ -247,7 +247,7 @@ test logic-5.1 {sg13g2_dlhq_1 GATE arc, state written through the open latch} -b
 
 test logic-5.2 {sg13g2_dllrq_1 GATE_N arc, 0 written by the reset} -body {
     set recipe [ixora::char::recipe sg13g2_dllrq_1]
-    list [ixora::logic::write_sequence $recipe {D 1 RESET_B 1 GATE_N 1} 0] \
+    list [ixora::char::write_sequence $recipe {D 1 RESET_B 1 GATE_N 1} 0] \
         [replay $recipe {D 1 RESET_B 1 GATE_N 1} 0]
 } -result {{{RESET_B 0} {RESET_B 1}} {{1 0}}}
 
@@ -261,11 +261,11 @@ test logic-5.4 {every side state of the storage cells by replay} -body {
 } -result {{} {} {}}
 
 test logic-5.5 {a transparent latch needs no moves} -body {
-    ixora::logic::write_sequence [ixora::char::recipe sg13g2_dlhq_1] {D 1 GATE 1} 1
+    ixora::char::write_sequence [ixora::char::recipe sg13g2_dlhq_1] {D 1 GATE 1} 1
 } -result {}
 
 test logic-5.6 {a cell without storage needs no moves} -body {
-    ixora::logic::write_sequence [ixora::char::recipe sg13g2_nand2_1] {A 1 B 1} 0
+    ixora::char::write_sequence [ixora::char::recipe sg13g2_nand2_1] {A 1 B 1} 0
 } -result {}
 
 test logic-5.7 {a state that no input writes} -body {
@@ -276,11 +276,11 @@ test logic-5.7 {a state that no input writes} -body {
         function {Q IQ}
         latch    {names {IQ IQN} data_in {D*G'} enable G}
     }
-    ixora::logic::write_sequence $recipe {D 1 G 0} 1
+    ixora::char::write_sequence $recipe {D 1 G 0} 1
 } -returnCodes error -result {no input sequence writes state 1 at {D 1 G 0}}
 
 test logic-5.8 {a transparent latch holding the other value} -body {
-    ixora::logic::write_sequence [ixora::char::recipe sg13g2_dlhq_1] {D 1 GATE 1} 0
+    ixora::char::write_sequence [ixora::char::recipe sg13g2_dlhq_1] {D 1 GATE 1} 0
 } -returnCodes error -result {no input sequence writes state 0 at {D 1 GATE 1}}
 
 cleanupTests

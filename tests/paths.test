@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set scratch [scratch_dir paths]
-set pipeline [file join $::cases pipeline]
+set pipeline [file join $::project designs]
 
 
 # ----------------------------------------------------------------------
@@ -28,7 +28,7 @@ proc spit {path text} {
 
 # the written library of the default corner; a missing one fails
 proc written_library {} {
-    set library [file join $::project lib ixora_typ_1p20V_25C.lib]
+    set library [file join $::project liberty ixora_typ_1p20V_25C.lib]
     if {![file exists $library]} {
         error "written library $library is missing"
     }

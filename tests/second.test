@@ -4,7 +4,7 @@
 
 source [file join [file dirname [info script]] setup.tcl]
 
-set library  [file join $::project lib ixora_typ_1p20V_25C.lib]
+set library  [file join $::project liberty ixora_typ_1p20V_25C.lib]
 set deck     [file join $::cases second dlhq_setup_rise.sp]
 set scratch  [scratch_dir second]
 set kit      [file join $::env(PDK_ROOT) ihp-sg13g2]

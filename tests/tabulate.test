@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] setup.tcl]
 set scratch [scratch_dir tabulate]
 
 proc storage_of {cell} {
-    ixora::logic::storage [ixora::char::recipe $cell]
+    ixora::char::storage [ixora::char::recipe $cell]
 }
 
 proc slurp {path} {
@@ -235,15 +235,15 @@ test tabulate-2.7 {a result value holding a line break reads back} -body {
 
 test tabulate-3.1 {rewrite of the sample library is byte-identical} -body {
     set source {}
-    foreach candidate [list [file join $::project lib ixora_sample_typ_1p20V_25C.lib] \
-                            [file join $::project build lib ixora_sample_typ_1p20V_25C.lib]] {
+    foreach candidate [list [file join $::project liberty ixora_sample_typ_1p20V_25C.lib] \
+                            [file join $::project build liberty ixora_sample_typ_1p20V_25C.lib]] {
         if {[file exists $candidate]} {
             set source $candidate
             break
         }
     }
     if {$source eq ""} {
-        error "no sample library: neither lib/ nor build/lib/ holds\
+        error "no sample library: neither liberty/ nor build/liberty/ holds\
             ixora_sample_typ_1p20V_25C.lib (make sample)"
     }
     set text [slurp $source]

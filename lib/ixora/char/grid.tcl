@@ -2,13 +2,13 @@
 # grid.tcl    Table lookup and midpoint refinement
 # ----------------------------------------------------------------------
 
-namespace eval ixora::grid {
+namespace eval ixora::char {
     variable axis_cap 12
 }
 
 # Bilinear lookup as OpenSTA does it inside the grid; a point outside
 # the index is an error here, because no written value is extrapolated.
-proc ixora::grid::interval {index value} {
+proc ixora::char::interval {index value} {
     set count [llength $index]
     if {$count < 2} {
         error "an index needs two points"
@@ -22,7 +22,7 @@ proc ixora::grid::interval {index value} {
     return $i
 }
 
-proc ixora::grid::lookup {index_1 index_2 rows x y} {
+proc ixora::char::lookup {index_1 index_2 rows x y} {
     set i [interval $index_1 $x]
     set j [interval $index_2 $y]
     set x0 [lindex $index_1 $i]
@@ -39,15 +39,15 @@ proc ixora::grid::lookup {index_1 index_2 rows x y} {
                   + $u * (1 - $v) * $v10 + $u * $v * $v11}]
 }
 
-proc ixora::grid::key {x y} {
+proc ixora::char::key {x y} {
     return [list [format %.6g $x] [format %.6g $y]]
 }
 
-proc ixora::grid::midpoint {a b} {
+proc ixora::char::midpoint {a b} {
     return [expr {($a + $b) / 2.0}]
 }
 
-proc ixora::grid::insert {index value} {
+proc ixora::char::insert {index value} {
     return [lsort -real -unique [concat $index [list $value]]]
 }
 
@@ -62,7 +62,7 @@ proc ixora::grid::insert {index value} {
 #   evaluate: command taking x y, returning a dict of quantity -> number
 #   bound:    command taking a quantity and the simulated value, returning
 #             the allowed miss
-proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1} {rounds_cap {}}} {
+proc ixora::char::refine {evaluate bound index_1 index_2 {refine 1} {rounds_cap {}}} {
     variable axis_cap
     set cache {}
     set rounds 0
@@ -139,7 +139,7 @@ proc ixora::grid::refine {evaluate bound index_1 index_2 {refine 1} {rounds_cap 
     }
 }
 
-proc ixora::grid::Score {scoreVar value ratio} {
+proc ixora::char::Score {scoreVar value ratio} {
     upvar 1 $scoreVar score
     if {![dict exists $score $value] || [dict get $score $value] < $ratio} {
         dict set score $value $ratio
@@ -147,7 +147,7 @@ proc ixora::grid::Score {scoreVar value ratio} {
 }
 
 # The midpoint with the largest miss ratio; the smaller value wins a tie.
-proc ixora::grid::Best {score} {
+proc ixora::char::Best {score} {
     set best {}
     dict for {value ratio} $score {
         if {$best eq "" || $ratio > [dict get $score $best]
@@ -158,7 +158,7 @@ proc ixora::grid::Best {score} {
     return $best
 }
 
-proc ixora::grid::Value {cacheVar evaluate x y} {
+proc ixora::char::Value {cacheVar evaluate x y} {
     upvar 1 $cacheVar cache
     set key [key $x $y]
     if {![dict exists $cache $key]} {
@@ -170,7 +170,7 @@ proc ixora::grid::Value {cacheVar evaluate x y} {
 # Largest miss of the linear (two corners) or bilinear (four corners)
 # value against the simulated one, or "" when every quantity is within
 # its bound.
-proc ixora::grid::Miss {bound simulated corners} {
+proc ixora::char::Miss {bound simulated corners} {
     set worst ""
     set worst_ratio 1.0
     dict for {quantity value} $simulated {
@@ -190,7 +190,7 @@ proc ixora::grid::Miss {bound simulated corners} {
     return $worst
 }
 
-proc ixora::grid::Table {cache index_1 index_2} {
+proc ixora::char::Table {cache index_1 index_2} {
     set table {}
     foreach x $index_1 {
         foreach y $index_2 {

@@ -2,13 +2,13 @@
 # logic.tcl    Latch state function and side-state derivation
 # ----------------------------------------------------------------------
 
-namespace eval ixora::logic {}
+namespace eval ixora::char {}
 
 # ----------------------------------------------------------------------
 # Boolean expressions in Liberty syntax
 # ----------------------------------------------------------------------
 
-proc ixora::logic::tokens {text} {
+proc ixora::char::tokens {text} {
     set result {}
     set text [string trim $text "\" "]
     while {$text ne ""} {
@@ -32,7 +32,7 @@ proc ixora::logic::tokens {text} {
 
 # Liberty precedence, highest first: ' and !, then ^, then AND (*, &
 # or juxtaposition), then OR (+ or |).
-proc ixora::logic::evaluate {expression values} {
+proc ixora::char::evaluate {expression values} {
     variable stream [tokens $expression]
     variable position 0
     variable bindings $values
@@ -43,13 +43,13 @@ proc ixora::logic::evaluate {expression values} {
     return $result
 }
 
-proc ixora::logic::Peek {} {
+proc ixora::char::Peek {} {
     variable stream
     variable position
     return [lindex $stream $position]
 }
 
-proc ixora::logic::Next {} {
+proc ixora::char::Next {} {
     variable stream
     variable position
     set token [lindex $stream $position]
@@ -57,7 +57,7 @@ proc ixora::logic::Next {} {
     return $token
 }
 
-proc ixora::logic::Or {} {
+proc ixora::char::Or {} {
     set value [And]
     while {[Peek] in {{op +} {op |}}} {
         Next
@@ -66,7 +66,7 @@ proc ixora::logic::Or {} {
     return $value
 }
 
-proc ixora::logic::And {} {
+proc ixora::char::And {} {
     set value [Xor]
     while 1 {
         set token [Peek]
@@ -82,7 +82,7 @@ proc ixora::logic::And {} {
     return $value
 }
 
-proc ixora::logic::Xor {} {
+proc ixora::char::Xor {} {
     set value [Unary]
     while {[Peek] eq {op ^}} {
         Next
@@ -91,7 +91,7 @@ proc ixora::logic::Xor {} {
     return $value
 }
 
-proc ixora::logic::Unary {} {
+proc ixora::char::Unary {} {
     variable bindings
     set token [Next]
     switch -- [lindex $token 0] {
@@ -124,7 +124,7 @@ proc ixora::logic::Unary {} {
     return $value
 }
 
-proc ixora::logic::names {expression} {
+proc ixora::char::names {expression} {
     set result {}
     foreach token [tokens $expression] {
         if {[lindex $token 0] eq "name" && [lindex $token 1] ni $result} {
@@ -141,7 +141,7 @@ proc ixora::logic::names {expression} {
 # Returns the next stored value of a latch for the input values, or
 # "hold" where the latch keeps its state. The latch dict holds data_in,
 # enable and the optional clear, preset and clear_preset_var1.
-proc ixora::logic::latch_next {latch values} {
+proc ixora::char::latch_next {latch values} {
     set forced [Clear_preset $latch $values]
     if {$forced ne "hold"} {
         return $forced
@@ -152,7 +152,7 @@ proc ixora::logic::latch_next {latch values} {
     return hold
 }
 
-proc ixora::logic::Clear_preset {storage values} {
+proc ixora::char::Clear_preset {storage values} {
     set clear 0
     set preset 0
     if {[dict exists $storage clear]} {
@@ -175,7 +175,7 @@ proc ixora::logic::Clear_preset {storage values} {
     return hold
 }
 
-proc ixora::logic::storage {recipe} {
+proc ixora::char::storage {recipe} {
     foreach kind {latch ff} {
         if {[dict exists $recipe $kind]} {
             return [list $kind [dict get $recipe $kind]]
@@ -187,7 +187,7 @@ proc ixora::logic::storage {recipe} {
 # The state that the input values force whatever was stored: a
 # transparent latch, an active clear or preset. "hold" otherwise, and
 # "none" for a cell without storage.
-proc ixora::logic::forced {recipe values} {
+proc ixora::char::forced {recipe values} {
     lassign [storage $recipe] kind storage
     switch -- $kind {
         latch   { return [latch_next $storage $values] }
@@ -198,7 +198,7 @@ proc ixora::logic::forced {recipe values} {
 
 # State after one move of the inputs from BEFORE to AFTER. A flip-flop
 # takes its next_state as it was just before the rise of clocked_on.
-proc ixora::logic::next_state {recipe before after state} {
+proc ixora::char::next_state {recipe before after state} {
     lassign [storage $recipe] kind storage
     set force [forced $recipe $after]
     if {$force ni {hold none}} {
@@ -213,7 +213,7 @@ proc ixora::logic::next_state {recipe before after state} {
     return $state
 }
 
-proc ixora::logic::output {recipe pin values state} {
+proc ixora::char::output {recipe pin values state} {
     set function [dict get $recipe function $pin]
     set bindings $values
     lassign [storage $recipe] kind storage
@@ -229,7 +229,7 @@ proc ixora::logic::output {recipe pin values state} {
 
 # The edge of PIN on which EXPRESSION goes from false to true: a
 # flip-flop's active edge, a latch's opening edge.
-proc ixora::logic::active_edge {expression pin {what clocked_on}} {
+proc ixora::char::active_edge {expression pin {what clocked_on}} {
     if {$pin ni [names $expression]} {
         error "pin $pin is not in $what '$expression'"
     }
@@ -242,12 +242,12 @@ proc ixora::logic::active_edge {expression pin {what clocked_on}} {
 
 # The latch is open where the enable is asserted; the closing edge of the
 # enable pin is the edge that de-asserts it.
-proc ixora::logic::closing_edge {latch pin} {
+proc ixora::char::closing_edge {latch pin} {
     set opening [active_edge [dict get $latch enable] $pin "the enable"]
     return [expr {$opening eq "rise" ? "fall" : "rise"}]
 }
 
-proc ixora::logic::inputs {recipe} {
+proc ixora::char::inputs {recipe} {
     set result {}
     dict for {pin direction} [dict get $recipe pins] {
         if {$direction eq "input"} {
@@ -257,7 +257,7 @@ proc ixora::logic::inputs {recipe} {
     return $result
 }
 
-proc ixora::logic::vectors {pins} {
+proc ixora::char::vectors {pins} {
     set result [list {}]
     foreach pin $pins {
         set grown {}
@@ -278,7 +278,7 @@ proc ixora::logic::vectors {pins} {
 # output as the timing type says. Each entry holds the side values, the
 # related edge, the stored value before the edge and the output edge.
 # States in which the output cannot switch are returned as excluded.
-proc ixora::logic::side_states {recipe related output type sense} {
+proc ixora::char::side_states {recipe related output type sense} {
     set others [lsearch -all -inline -not -exact [inputs $recipe] $related]
     set states {}
     set excluded {}
@@ -314,7 +314,7 @@ proc ixora::logic::side_states {recipe related output type sense} {
     return [list $states $excluded]
 }
 
-proc ixora::logic::Type_allows_input {type sense edge} {
+proc ixora::char::Type_allows_input {type sense edge} {
     switch -- $type {
         rising_edge  { return [expr {$edge eq "rise"}] }
         falling_edge { return [expr {$edge eq "fall"}] }
@@ -328,7 +328,7 @@ proc ixora::logic::Type_allows_input {type sense edge} {
     }
 }
 
-proc ixora::logic::Type_allows {type sense edge out_edge} {
+proc ixora::char::Type_allows {type sense edge out_edge} {
     if {![Type_allows_input $type $sense $edge]} {
         return 0
     }
@@ -351,7 +351,7 @@ proc ixora::logic::Type_allows {type sense edge out_edge} {
 # vector with an unknown state and returns to it holding the wanted
 # state. A forcing vector on the way writes the state, so every stimulus
 # writes its old state with an enable, clear or preset pulse.
-proc ixora::logic::write_sequence {recipe target state} {
+proc ixora::char::write_sequence {recipe target state} {
     set first [forced $recipe $target]
     if {$first eq "none"} {
         return {}

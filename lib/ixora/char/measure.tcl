@@ -51,7 +51,7 @@ proc ixora::char::open_cell {header recipe corner folder} {
     set cell [dict get $recipe cell]
     set ports [subckt_ports $cell]
     set sources {}
-    foreach pin [ixora::logic::inputs $recipe] {
+    foreach pin [ixora::char::inputs $recipe] {
         if {$pin ni $ports} {
             error "recipe pin $pin is not a port of $cell"
         }

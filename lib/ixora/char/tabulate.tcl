@@ -43,7 +43,7 @@ proc ixora::char::cell_model {cell folder} {
     set recipe [recipe $cell]
     set model [dict create cell $cell \
         area [lef_area [kit_file lef] $cell] \
-        storage [ixora::logic::storage $recipe] function [dict get $recipe function] \
+        storage [ixora::char::storage $recipe] function [dict get $recipe function] \
         clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
         timing {} omitted {} near {}]
     set pins {}
@@ -114,10 +114,10 @@ proc ixora::char::constraint_type {model entry} {
     lassign [dict get $model storage] kind storage
     switch -- $kind {
         latch {
-            set edge [ixora::logic::closing_edge $storage [dict get $entry related]]
+            set edge [ixora::char::closing_edge $storage [dict get $entry related]]
         }
         ff {
-            set edge [ixora::logic::active_edge [dict get $storage clocked_on] [dict get $entry related]]
+            set edge [ixora::char::active_edge [dict get $storage clocked_on] [dict get $entry related]]
         }
         default {
             error "[dict get $model cell] has a constraint but no latch or ff group"

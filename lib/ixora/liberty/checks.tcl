@@ -2,21 +2,20 @@
 # checks.tcl    Library checks on edge conventions and tables
 # ----------------------------------------------------------------------
 
-namespace eval ixora::check {
-    namespace path ::ixora::liberty
+namespace eval ixora::liberty {
     variable pin_re {[A-Za-z_][A-Za-z0-9_\[\]]*}
 }
 
 # shared helpers
 
-proc ixora::check::cells {library} {
+proc ixora::liberty::cells {library} {
     if {[kind $library] ne "group" || [name $library] ne "library"} {
         error "not a library group: [lindex $library 1]"
     }
     return [find $library cell]
 }
 
-proc ixora::check::pins {cell} {
+proc ixora::liberty::pins {cell} {
     set found [find $cell pin]
     foreach type {bus bundle} {
         foreach holder [find $cell $type] {
@@ -26,7 +25,7 @@ proc ixora::check::pins {cell} {
     return $found
 }
 
-proc ixora::check::storage {cell} {
+proc ixora::liberty::storage {cell} {
     set found {}
     foreach type {latch ff latch_bank ff_bank} {
         lappend found {*}[find $cell $type]
@@ -34,18 +33,18 @@ proc ixora::check::storage {cell} {
     return $found
 }
 
-proc ixora::check::cell_name {cell} {
+proc ixora::liberty::cell_name {cell} {
     return [unquote [lindex [args $cell] 0]]
 }
 
-proc ixora::check::where {cell pin timing type} {
+proc ixora::liberty::where {cell pin timing type} {
     set related [attr_get $timing related_pin -]
     return "cell [cell_name $cell], pin [unquote [lindex [args $pin] 0]],\
         related_pin $related, $type"
 }
 
 # one pin, maybe inverted
-proc ixora::check::literal {expression} {
+proc ixora::liberty::literal {expression} {
     variable pin_re
     set text [string trim $expression]
     while {[regexp {^\((.*)\)$} $text -> inner]} {
@@ -62,7 +61,7 @@ proc ixora::check::literal {expression} {
 }
 
 # closing edge per clock
-proc ixora::check::clock_edges {cell} {
+proc ixora::liberty::clock_edges {cell} {
     set edges [dict create]
     foreach store [storage $cell] {
         if {[string match latch* [name $store]]} {
@@ -89,7 +88,7 @@ proc ixora::check::clock_edges {cell} {
 }
 
 # asynchronous pin levels
-proc ixora::check::async_levels {cell} {
+proc ixora::liberty::async_levels {cell} {
     set levels [dict create]
     foreach store [storage $cell] {
         foreach attribute {clear preset} {
@@ -108,13 +107,13 @@ proc ixora::check::async_levels {cell} {
     return $levels
 }
 
-proc ixora::check::is_constraint {type} {
+proc ixora::liberty::is_constraint {type} {
     return [regexp {^(non_seq_)?(setup|hold)_|^(recovery|removal|nochange)_} $type]
 }
 
 # check 1: closing edges
 
-proc ixora::check::conventions {library} {
+proc ixora::liberty::conventions {library} {
     set problems {}
     foreach cell [cells $library] {
         set edges [clock_edges $cell]
@@ -153,7 +152,7 @@ proc ixora::check::conventions {library} {
 
 # check 2: complete groups
 
-proc ixora::check::complete_groups {library} {
+proc ixora::liberty::complete_groups {library} {
     set templates [dict create]
     foreach child [children $library] {
         if {[kind $child] eq "group" && [string match *template [name $child]]} {
@@ -193,7 +192,7 @@ proc ixora::check::complete_groups {library} {
 }
 
 # tables a timing type needs
-proc ixora::check::missing_tables {timing type pin levels} {
+proc ixora::liberty::missing_tables {timing type pin levels} {
     set have {}
     foreach child [children $timing] {
         if {[kind $child] eq "group"} {
@@ -247,7 +246,7 @@ proc ixora::check::missing_tables {timing type pin levels} {
 }
 
 # delay and transition pairs
-proc ixora::check::missing_pairs {have needed} {
+proc ixora::liberty::missing_pairs {have needed} {
     set missing {}
     set pairs 0
     foreach edge {rise fall} {
@@ -271,7 +270,7 @@ proc ixora::check::missing_pairs {have needed} {
     return $missing
 }
 
-proc ixora::check::missing_names {have needed} {
+proc ixora::liberty::missing_names {have needed} {
     set missing {}
     foreach table $needed {
         if {$table ni $have} {
@@ -282,7 +281,7 @@ proc ixora::check::missing_names {have needed} {
 }
 
 # values count against the indices
-proc ixora::check::table_sizes {holder templates kind} {
+proc ixora::liberty::table_sizes {holder templates kind} {
     set problems {}
     foreach table [children $holder] {
         if {[kind $table] ne "group"} {
@@ -327,7 +326,7 @@ proc ixora::check::table_sizes {holder templates kind} {
 }
 
 # index lengths, own or the template's
-proc ixora::check::index_lengths {table templates kind} {
+proc ixora::liberty::index_lengths {table templates kind} {
     set own [dict create]
     foreach child [children $table] {
         if {[kind $child] eq "complex"

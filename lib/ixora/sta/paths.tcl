@@ -35,7 +35,7 @@ namespace eval ixora::paths {
 
     variable source [file normalize [info script]]
     variable inputs [file normalize [file join [file dirname [info script]] .. .. .. \
-                                        tests cases pipeline]]
+                                        designs]]
 }
 
 # ----------------------------------------------------------------------
@@ -982,7 +982,7 @@ proc ixora::paths::pipeline_deck {timing cells kit folder} {
     variable step
     variable max_step
 
-    set template [file join $inputs pipeline.sp]
+    set template [file join $::ixora::root templates pipeline.sp]
     if {![file isfile $template]} {
         error "$template not found"
     }

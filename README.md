@@ -12,7 +12,7 @@ The steps and their outputs are listed in the table below.
 |---|---|---|
 | header | read by the first cell run of a corner | `build/run/CORNER/header.tcl` |
 | simulate and tabulate | `bin/ixora char CELL CORNER` | one `build/run/CORNER/CELL/GROUP.result` a table group |
-| write | `bin/ixora write CORNER` | `lib/ixora_CORNER.lib` and its `.report` |
+| write | `bin/ixora write CORNER` | `liberty/ixora_CORNER.lib` and its `.report` |
 | prove | `bin/ixora check`, `bin/ixora proof`, `bin/ixora paths`, `signoff run` | reports under `build/` |
 
 Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The centre and edge midpoints of every cell of a table are simulated, and an axis gains the midpoint of an interval where interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses the sign-off bound is left out of the library and listed in `signoff/pending` with its measured error.

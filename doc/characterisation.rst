@@ -51,7 +51,7 @@ Each round adds at most one point an axis, at the interval with the worst miss. 
 4.1 Definition
 --------------
 
-A constraint is the least separation at which the cell passes. The pass/fail definition is that of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2: a transfer passes only if the correct final state is reached within the allotted time. Here the output reaches a state when it enters the band within 10 % of that rail and stays there to the end of the window, which lasts 2 ns after the related edge, or 1 ns after the last data edge where that is later.
+A constraint is the least separation at which the cell passes. The pass/fail definition is that of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2: a transfer passes only if the correct final state is reached within the allotted time. Here the output reaches a state when it enters the band within 10 % of that rail and stays there to the end of the window. The window ends at the latest of three times: 2 ns after the 50 % point of the related edge, 1 ns after the end of the last ramp of the trial (data or related), and 0.2 ns after the end of the allotted time.
 
 A trial is judged by two readings of one simulation. The output must lie in the band at the end of the window, and its last entry into the band, read as an interpolated crossing time, must come no later than the allotted time. A minimum of the output taken over the window from the allotted time gives the same verdict in principle, but it depends on where the simulator's time points fall. Near a slow closing edge, where the output approaches the band edge slowly, that reading moved the setup of sg13g2_dlhq_1 by up to 9 ps between neighbouring grid points, while the crossing time gives a smooth table.
 
@@ -68,6 +68,8 @@ hold, latch                D moves to the captured value in the open phase,    c
 setup, flip-flop           D moves ``s`` before the clock edge                 new D, from the clock edge
 hold, flip-flop            D moves ``h`` after the clock edge                  value before the move
 =========================  ==================================================  =============================
+
+A latch hold trial is decided by the output staying in its band. The early data edge writes the captured value through the open latch, so the allotted time counts from that edge and ends long before the closing edge, and the entry into the band never decides. A late data edge that pulls the output out of its band after the closing edge makes it enter the band again after the allotted time, or not at all, and the trial fails.
 
 A latch is open from the start of a trial, so its old state is written through the open latch. A flip-flop's old state is written by a clock pulse. Other inputs take values at which no clear or preset is active (RESET_B high).
 

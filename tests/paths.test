@@ -38,7 +38,7 @@ proc written_library {} {
 proc mapped {} {
     set netlist [file join $::scratch mapped yosys pipeline.v]
     if {![file exists $netlist]} {
-        ixora::paths::synthesise [written_library] [file join $::scratch mapped]
+        ixora::sta::synthesise [written_library] [file join $::scratch mapped]
     }
     return $netlist
 }
@@ -86,24 +86,24 @@ actual time borrow                      0.1500
 # ----------------------------------------------------------------------
 
 test paths-1.1 {sta just inside 10 % above ngspice passes} -body {
-    ixora::paths::within 1.0999 1.0
+    ixora::sta::within 1.0999 1.0
 } -result 1
 
 test paths-1.2 {sta just past 10 % above ngspice fails} -body {
-    ixora::paths::within 1.1001 1.0
+    ixora::sta::within 1.1001 1.0
 } -result 0
 
 test paths-1.3 {sta just inside 10 % below ngspice passes} -body {
-    ixora::paths::within 0.9001 1.0
+    ixora::sta::within 0.9001 1.0
 } -result 1
 
 test paths-1.4 {sta just past 10 % below ngspice fails} -body {
-    ixora::paths::within 0.8999 1.0
+    ixora::sta::within 0.8999 1.0
 } -result 0
 
 test paths-1.5 {error is signed and relative to ngspice} -body {
-    list [format %.2f [ixora::paths::error_pct 0.55 0.5]] \
-         [format %.2f [ixora::paths::error_pct 0.45 0.5]]
+    list [format %.2f [ixora::sta::error_pct 0.55 0.5]] \
+         [format %.2f [ixora::sta::error_pct 0.45 0.5]]
 } -result {10.00 -10.00}
 
 # ----------------------------------------------------------------------
@@ -111,7 +111,7 @@ test paths-1.5 {error is signed and relative to ngspice} -body {
 # ----------------------------------------------------------------------
 
 test paths-2.1 {arrival, borrow and the pins of the data side} -body {
-    set path [ixora::paths::read_report $report]
+    set path [ixora::sta::read_report $report]
     list [dict get $path arrival] [dict get $path borrowed] \
          [lmap pin [dict get $path pins] {dict get $pin pin}] \
          [dict get [lindex [dict get $path pins] 1] fanout]
@@ -119,47 +119,28 @@ test paths-2.1 {arrival, borrow and the pins of the data side} -body {
 
 test paths-2.2 {a report without the arrival line fails} -body {
     set lines [lsearch -all -inline -not [split $report \n] {*  0.350000   data arrival time}]
-    ixora::paths::read_report [join $lines \n] short.rpt
+    ixora::sta::read_report [join $lines \n] short.rpt
 } -returnCodes error -result {no data arrival time line in short.rpt}
 
 test paths-2.3 {an unknown line fails} -body {
     set text [string map {{clock reconvergence pessimism} {clock uncertainty}} $report]
-    ixora::paths::read_report $text odd.rpt
+    ixora::sta::read_report $text odd.rpt
 } -returnCodes error -match glob -result {unparsed line in odd.rpt: *clock uncertainty}
 
 test paths-2.4 {a report without a path fails} -body {
-    ixora::paths::read_report "No paths found.\n" empty.rpt
+    ixora::sta::read_report "No paths found.\n" empty.rpt
 } -returnCodes error -result {no path in empty.rpt}
-
-# ----------------------------------------------------------------------
-# ngspice output
-# ----------------------------------------------------------------------
-
-test paths-3.1 {measurements are read in nanoseconds} -body {
-    set values [ixora::paths::read_measures \
-        "d_rise              =  3.6e-10 targ=  4.76e-09 trig=  4.4e-09\n" d_rise]
-    format %.4f [dict get $values d_rise]
-} -result 0.3600
-
-test paths-3.2 {an output without the measurement fails} -body {
-    ixora::paths::read_measures "d_rise = 3.6e-10\n" {d_rise q_rise} run.log
-} -returnCodes error -result {measurement q_rise is missing from run.log}
-
-test paths-3.3 {a failed measurement is a complaint} -body {
-    ixora::paths::ngspice_complaints \
-        " .meas tran q_rise trig v(clk) val=0.6 rise=2 targ v(borrow) val=0.6 rise=1 failed!\n"
-} -match glob -result {*q_rise*failed!*}
 
 # ----------------------------------------------------------------------
 # Mapping and link
 # ----------------------------------------------------------------------
 
 test paths-4.1 {the latch map sends both latches to the library cells} -body {
-    set cells [lsort [lmap {name instance} [ixora::paths::read_netlist [mapped]] {
+    set cells [lsort [lmap {name instance} [ixora::sta::read_netlist [mapped]] {
         dict get $instance cell
     }]]
-    set borrow [dict get [ixora::paths::read_netlist [mapped]] \
-                    [lindex [ixora::paths::roles [ixora::paths::read_netlist [mapped]]] 1]]
+    set borrow [dict get [ixora::sta::read_netlist [mapped]] \
+                    [lindex [ixora::sta::roles [ixora::sta::read_netlist [mapped]]] 1]]
     list $cells [dict get $borrow pins RESET_B]
 } -result {{sg13g2_buf_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_inv_1 sg13g2_nand2_1} 1'h1}
 
@@ -167,19 +148,19 @@ test paths-4.2 {a planted Yosys warning fails the synthesis} -body {
     set text [slurp [file join $pipeline pipeline.v]]
     set text [string map {{    logic borrow;} "    logic borrow;\n    logic spare;\n    assign spare = 8'd300;"} $text]
     set rtl [spit [file join $scratch warned.v] $text]
-    ixora::paths::synthesise [written_library] [file join $scratch warned] $rtl
+    ixora::sta::synthesise [written_library] [file join $scratch warned] $rtl
 } -returnCodes error -match glob -result {*warning: vector literal too large*}
 
 test paths-4.3 {an instance of a cell outside the library fails the link} -body {
     set text [string map {{sg13g2_inv_1 } {ixora_made_up_cell }} [slurp [mapped]]]
     set netlist [spit [file join $scratch unlinked.v] $text]
-    set design [ixora::paths::read_netlist $netlist]
-    set timed [ixora::paths::time_paths [written_library] $netlist $design [file join $scratch unlinked]]
+    set design [ixora::sta::read_netlist $netlist]
+    set timed [ixora::sta::time_paths [written_library] $netlist $design [file join $scratch unlinked]]
     lsearch -inline -glob [dict get $timed failures] link:*
 } -match glob -result {link: instance * (ixora_made_up_cell) has no cell in *ixora_typ_1p20V_25C.lib}
 
 test paths-4.4 {a cell linked from another library fails} -body {
-    ixora::paths::check_links {u1 {cell inv pins {}}} {u1 inv /nokit/other.lib} /nokit/written.lib
+    ixora::sta::check_links {u1 {cell inv pins {}}} {u1 inv /nokit/other.lib} /nokit/written.lib
 } -result {{link: instance u1 (inv) is linked to /nokit/other.lib}}
 
 cleanupTests

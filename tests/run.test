@@ -40,12 +40,12 @@ test header-1.9 {missing header file fails} -body {
 } -returnCodes error -match glob -result {*missing.lib*}
 
 test header-2.1 {LEF area of both latches} -body {
-    set lef [ixora::char::kit_file lef]
+    set lef [ixora::char::kit_file $::typ_corner lef]
     list [ixora::char::lef_area $lef sg13g2_dlhq_1] [ixora::char::lef_area $lef sg13g2_dllrq_1]
 } -result {30.8448 29.0304}
 
 test header-2.2 {LEF area of a cell that is not there} -body {
-    ixora::char::lef_area [ixora::char::kit_file lef] nokit_dlhq_1
+    ixora::char::lef_area [ixora::char::kit_file $::typ_corner lef] nokit_dlhq_1
 } -returnCodes error -match glob -result {*no SIZE for MACRO nokit_dlhq_1*}
 
 # ---- recipes and grids -------------------------------------------------
@@ -60,8 +60,8 @@ test recipe-1.1 {every corner cell has a recipe that loads} -body {
 
 test recipe-1.2 {unknown cell and corner fail} -body {
     list [catch {ixora::char::recipe nokit_cell} first] $first \
-         [catch {ixora::char::corner nokit_corner} second] $second
-} -result {1 {no recipe for nokit_cell} 1 {unknown corner nokit_corner}}
+         [catch {ixora::char::corner nokit_corner} second] [string match {unknown corner nokit_corner:*} $second]
+} -result {1 {no recipe for nokit_cell} 1 1}
 
 test recipe-1.3 {recipe without arcs fails} -setup {
     set saved $::ixora::root
@@ -99,7 +99,7 @@ test groups-1.1 {table groups of the low-enable latch} -body {
 # program is pointed at a name that cannot start, so a start would fail.
 test resume-1.1 {saved groups are skipped without a simulator} -setup {
     set saved_root $::ixora::root
-    set saved_program $::ixora::ngspice::program
+    set saved_program $::ixora::spice::program
     set root [scratch_dir resume]
     file copy [file join $::project cells] [file join $root cells]
     set ::ixora::root $root
@@ -108,27 +108,27 @@ test resume-1.1 {saved groups are skipped without a simulator} -setup {
     foreach group [ixora::char::groups [ixora::char::recipe sg13g2_inv_1]] {
         ixora::char::save_dict [file join $folder [lindex $group 0].result] {kind saved}
     }
-    set ::ixora::ngspice::program nokit-ngspice-absent
+    set ::ixora::spice::program nokit-ngspice-absent
 } -body {
     ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample
 } -cleanup {
     set ::ixora::root $saved_root
-    set ::ixora::ngspice::program $saved_program
+    set ::ixora::spice::program $saved_program
 } -output "sg13g2_inv_1 delay_A_Y_combinational: saved, skipped\nsg13g2_inv_1 capacitance: saved, skipped\n"
 
 test resume-1.2 {a missing group starts the simulator, which fails here} -setup {
     set saved_root $::ixora::root
-    set saved_program $::ixora::ngspice::program
+    set saved_program $::ixora::spice::program
     set root [scratch_dir resume2]
     file copy [file join $::project cells] [file join $root cells]
     file copy [file join $::project templates] [file join $root templates]
     set ::ixora::root $root
-    set ::ixora::ngspice::program nokit-ngspice-absent
+    set ::ixora::spice::program nokit-ngspice-absent
 } -body {
     ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample
 } -cleanup {
     set ::ixora::root $saved_root
-    set ::ixora::ngspice::program $saved_program
+    set ::ixora::spice::program $saved_program
 } -returnCodes error -match glob -result {*cannot start nokit-ngspice-absent*}
 
 test resume-1.3 {a delay group has no single edge} -setup {

@@ -10,17 +10,17 @@ set scratch [scratch_dir session]
 # Runs SCRIPT against a session of the fake program NAME, which is
 # closed and the real program restored whatever happens.
 proc with_fake {name script} {
-    set saved $ixora::ngspice::program
-    set ixora::ngspice::program [file join $::fakes $name]
+    set saved $ixora::spice::program
+    set ixora::spice::program [file join $::fakes $name]
     set status [catch {
-        set ::session [ixora::ngspice::open $::scratch]
+        set ::session [ixora::spice::start $::scratch]
         uplevel 1 $script
     } result]
     if {[info exists ::session]} {
-        ixora::ngspice::close $::session
+        ixora::spice::stop $::session
         unset ::session
     }
-    set ixora::ngspice::program $saved
+    set ixora::spice::program $saved
     return -code $status $result
 }
 
@@ -38,40 +38,48 @@ set reply {
 
 test session-1.1 {a clean reply comes back without the marker} -body {
     with_fake normal.sh {
-        set first [ixora::ngspice::run $::session {{tran 1e-12 1e-8}}]
-        set second [ixora::ngspice::run $::session {{tran 1e-12 1e-8}}]
+        set first [ixora::spice::send $::session {{tran 1e-12 1e-8}}]
+        set second [ixora::spice::send $::session {{tran 1e-12 1e-8}}]
         list [llength $first] [expr {$first eq $second}] [string match *@@* $first]
     }
 } -result {5 1 0}
 
 test session-1.2 {a clean reply parses} -body {
     with_fake normal.sh {
-        ixora::ngspice::values [ixora::ngspice::run $::session {{tran 1e-12 1e-8}}] \
+        ixora::spice::values [ixora::spice::send $::session {{tran 1e-12 1e-8}}] \
             {v_start delay v_end}
     }
 } -result {v_start 5.430469e-08 delay 1.449768e-10 v_end 1.200000e+00}
 
 test session-1.3 {a program that exits before the marker} -body {
     with_fake exits_early.sh {
-        ixora::ngspice::run $::session {{tran 1e-12 1e-8}}
+        ixora::spice::send $::session {{tran 1e-12 1e-8}}
     }
 } -returnCodes error -result "ngspice exited before the marker; last lines:\nCircuit: partial\nDoing analysis at TEMP = 25.000000"
 
 test session-1.4 {an error line voids the run} -body {
     with_fake error_line.sh {
-        ixora::ngspice::run $::session {{source cell.sp}}
+        ixora::spice::send $::session {{source cell.sp}}
     }
 } -returnCodes error -match glob -result {ngspice: Error: unknown subcircuit sg13g2_dlhq_9 in line xdut*}
 
+# The pipe and the batch runs share one scan, so a plain warning voids
+# a pipe run as it voids a batch deck.
+test session-1.7 {a plain warning voids the run} -body {
+    with_fake warning_line.sh {
+        ixora::spice::send $::session {{tran 1e-12 1e-8}}
+    }
+} -returnCodes error -match glob -result {ngspice: Warning: v_start: no such vector*}
+
 test session-1.5 {output without end stops at the line limit} -setup {
-    set saved $ixora::ngspice::line_limit
-    set ixora::ngspice::line_limit 50
+    set saved $ixora::spice::line_limit
+    set ixora::spice::line_limit 50
 } -body {
     with_fake endless.sh {
-        ixora::ngspice::run $::session {{tran 1e-12 1e-8}}
+        ixora::spice::send $::session {{tran 1e-12 1e-8}}
     }
 } -cleanup {
-    set ixora::ngspice::line_limit $saved
+    set ixora::spice::line_limit $saved
 } -returnCodes error -result {ngspice wrote more than 50 lines without the marker}
 
 test session-1.6 {a missing program} -body {
@@ -83,33 +91,84 @@ test session-1.6 {a missing program} -body {
 # ----------------------------------------------------------------------
 
 test session-2.1 {every name asked for} -body {
-    ixora::ngspice::values $reply {v_end v_start}
+    ixora::spice::values $reply {v_end v_start}
 } -result {v_start 5.430469e-08 v_end 1.200000e+00}
 
 test session-2.2 {a missing name} -body {
-    ixora::ngspice::values $reply {v_start slew}
+    ixora::spice::values $reply {v_start slew}
 } -returnCodes error -match glob -result "ngspice: measurement slew is missing\n*"
 
 test session-2.3 {a name printed twice} -body {
-    ixora::ngspice::values [concat $reply {{delay = 1.5e-10}}] {delay}
+    ixora::spice::values [concat $reply {{delay = 1.5e-10}}] {delay}
 } -returnCodes error -result {ngspice: delay printed twice}
 
 test session-2.4 {a value that is not a number} -body {
-    ixora::ngspice::values {{delay = 1.2.3e-10}} {delay}
+    ixora::spice::values {{delay = 1.2.3e-10}} {delay}
 } -returnCodes error -result {ngspice: delay is not a number: delay = 1.2.3e-10}
 
 test session-2.5 {a failed measurement is an error, never zero} -body {
-    ixora::ngspice::values {{delay = failed}} {delay}
+    ixora::spice::values {{delay = failed}} {delay}
 } -returnCodes error -match glob -result {ngspice: delay is not a number*}
 
 # Standard error shares the pipe, so a message can cut into a number.
 test session-2.6 {a number cut short by other output is not a number} -body {
-    ixora::ngspice::values {{delay               =  1.449768e-1Note: time step reduced}} {delay}
+    ixora::spice::values {{delay               =  1.449768e-1Note: time step reduced}} {delay}
 } -returnCodes error -match glob -result {ngspice: delay is not a number*}
 
 test session-2.7 {names in capitals} -body {
-    ixora::ngspice::values {{DELAY = 1.5e-10}} {delay}
+    ixora::spice::values {{DELAY = 1.5e-10}} {delay}
 } -result {delay 1.5e-10}
+
+test session-2.8 {a failed measurement line is a complaint} -body {
+    ixora::spice::complaints [list \
+        " .meas tran q_rise trig v(clk) val=0.6 rise=2 targ v(borrow) val=0.6 rise=1 failed!"]
+} -match glob -result {*q_rise*failed!*}
+
+test session-2.9 {a clean reply has no complaint} -body {
+    ixora::spice::complaints $reply
+} -result {}
+
+# ----------------------------------------------------------------------
+# Subcircuit ports
+# ----------------------------------------------------------------------
+
+test session-4.1 {a header continued on + lines keeps every port} -body {
+    ixora::spice::cell_ports [file join $::cases spice continued.sp] nokit_latch
+} -result {Q D GATE VDD VSS}
+
+test session-4.2 {parameters after the ports are not ports} -body {
+    set ports [ixora::spice::subckt_ports [file join $::cases spice continued.sp]]
+    list [dict get $ports nokit_inv] [dict get $ports nokit_buf]
+} -result {{Y A VDD VSS} {X A VDD VSS}}
+
+test session-4.3 {a cell that the netlist lacks} -body {
+    ixora::spice::cell_ports [file join $::cases spice continued.sp] nokit_dlhq_1
+} -returnCodes error -result {cell nokit_dlhq_1 is not in the kit netlist}
+
+test session-4.4 {a netlist without subcircuits} -body {
+    ixora::spice::subckt_ports [file join $::cases ngspice normal.sh]
+} -returnCodes error -match glob -result {no .subckt line in *normal.sh}
+
+test session-4.5 {a missing netlist} -body {
+    ixora::spice::subckt_ports [file join $::cases spice nokit.sp]
+} -returnCodes error -match glob -result {file not found: *nokit.sp}
+
+# The characterisation deck takes its ports from the same reader. The
+# kit here is a folder of its own that holds only the test netlist.
+test session-4.6 {the cell deck lists the ports of a continued header} -setup {
+    set saved_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [scratch_dir session_kit]
+    set spice [file join $::env(PDK_ROOT) nokit libs.ref sg13g2_stdcell spice]
+    file mkdir $spice
+    file copy [file join $::cases spice continued.sp] [file join $spice sg13g2_stdcell.spice]
+} -body {
+    set corner [dict replace $::typ_corner kit nokit]
+    set recipe {cell nokit_latch pins {Q output D input GATE input}}
+    set deck [ixora::char::cell_deck {} $recipe $corner]
+    lsearch -inline [split $deck \n] xdut*
+} -cleanup {
+    set ::env(PDK_ROOT) $saved_root
+} -result {xdut q d gate vdd vss nokit_latch}
 
 # ----------------------------------------------------------------------
 # Real session

@@ -10,9 +10,9 @@ lappend auto_path [file join $::project lib]
 package require ixora
 
 set ::cases [file join $::project tests cases]
-set ::fixtures [file join $::project tests fixtures]
-set ::kit_lib_dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
-set ::kit_typ_lib [file join $::kit_lib_dir sg13g2_stdcell_typ_1p20V_25C.lib]
+set ::typ_corner [ixora::char::corner typ_1p20V_25C]
+set ::kit_typ_lib [ixora::char::kit_file $::typ_corner liberty]
+set ::kit_lib_dir [file dirname $::kit_typ_lib]
 
 proc scratch_dir {name} {
     set path [file join $::project build tests $name]

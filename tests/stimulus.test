@@ -30,7 +30,7 @@ test ramp-1.3 {a ramp at time zero fails} -body {
 
 test ramp-1.4 {pwl points in seconds} -body {
     ixora::char::pwl 1.2 0 {{1.0 0.5 1}}
-} -result {[ 0 0.0 1e-09 0.0 1.5e-09 1.2 1e-3 1.2 ]}
+} -result {[ 0 0 1e-09 0 1.5e-09 1.2 0.001 1.2 ]}
 
 # ---- latch trials ----------------------------------------------------
 

@@ -124,7 +124,7 @@ test tabulate-1.6 {a related pin that is not the enable} -body {
 test tabulate-2.1 {a constraint group with a miss is left out and listed} -body {
     set folder [file join $scratch dlhq_miss]
     write_results $folder
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner]
     set omitted [dict get $model omitted]
     list [timing_names $model] [llength $omitted] [dict get [lindex $omitted 0] group] \
         [lmap miss [dict get [lindex $omitted 0] misses] {list [dict get $miss edge] [dict get $miss x]}]
@@ -137,7 +137,7 @@ test tabulate-2.2 {a delay group with a miss on its fall table is left out} -bod
     set result [ixora::char::load_dict $path]
     dict set result edges fall misses {{x 0.33 y 0.033 quantity delay simulated 0.3 predicted 0.28 allowed 0.0075}}
     ixora::char::save_dict $path $result
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner]
     list [timing_names $model] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {{{D combinational} {GATE setup} {GATE hold}} delay_GATE_Q_rising_edge}
 
@@ -146,7 +146,7 @@ test tabulate-2.2 {a delay group with a miss on its fall table is left out} -bod
 test tabulate-2.6 {a miss within the whole bound is written and reported} -body {
     set folder [file join $scratch dlhq_near]
     write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1599 predicted 0.155 allowed 0.0025}}
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner]
     list [llength [dict get $model timing]] [dict get $model omitted] \
         [lmap entry [dict get $model near] {dict get $entry group}]
 } -result {4 {} setup_D_GATE}
@@ -154,7 +154,7 @@ test tabulate-2.6 {a miss within the whole bound is written and reported} -body 
 test tabulate-2.7 {a miss just past the whole bound is left out} -body {
     set folder [file join $scratch dlhq_past]
     write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1601 predicted 0.155 allowed 0.0025}}
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner]
     list [llength [dict get $model timing]] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {3 setup_D_GATE}
 
@@ -179,20 +179,20 @@ test tabulate-2.9 {one edge alone is a missing result} -body {
     set whole [ixora::char::load_dict [file join $folder setup_D_GATE.result]]
     file delete [file join $folder setup_D_GATE.result]
     ixora::char::save_dict [file join $folder setup_D_GATE.rise.result] $whole
-    ixora::char::cell_model sg13g2_dlhq_1 $folder
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner
 } -returnCodes error -match glob -result {sg13g2_dlhq_1: result setup_D_GATE is missing in *}
 
 test tabulate-2.3 {complete results leave nothing out} -body {
     set folder [file join $scratch dlhq_complete]
     write_results $folder {}
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner]
     list [llength [dict get $model timing]] [dict get $model omitted]
 } -result {4 {}}
 
 test tabulate-2.4 {the left-out group is not written} -body {
     set folder [file join $scratch dlhq_miss]
     write_results $folder
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner]
     set templates {}
     foreach entry [dict get $model timing] {
         set family [expr {[dict exists $entry type] ? "delay" : "constraint"}]
@@ -210,7 +210,7 @@ test tabulate-2.5 {a missing result file} -body {
     set folder [file join $scratch dlhq_missing]
     write_results $folder {}
     file delete [file join $folder hold_D_GATE.result]
-    ixora::char::cell_model sg13g2_dlhq_1 $folder
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner
 } -returnCodes error -match glob -result {sg13g2_dlhq_1: result hold_D_GATE is missing in *dlhq_missing}
 
 test tabulate-2.6 {a garbled result file} -body {
@@ -219,7 +219,7 @@ test tabulate-2.6 {a garbled result file} -body {
     set channel [open [file join $folder hold_D_GATE.result] w]
     puts $channel "constraint {pin D related GATE kind hold}\nedges \{rise \{index_1"
     close $channel
-    ixora::char::cell_model sg13g2_dlhq_1 $folder
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner
 } -returnCodes error -match glob -result {*hold_D_GATE.result: not a result file}
 
 test tabulate-2.7 {a result value holding a line break reads back} -body {

@@ -12,9 +12,11 @@ foreach part {
     liberty/tree.tcl
     liberty/checks.tcl
     char/util.tcl
+    spice/deck.tcl
+    spice/source.tcl
+    spice/session.tcl
     char/header.tcl
     char/logic.tcl
-    char/ngspice.tcl
     char/stimulus.tcl
     char/measure.tcl
     char/grid.tcl
@@ -27,6 +29,10 @@ foreach part {
     char/pending.tcl
     sta/lookup.tcl
     sta/paths.tcl
+    sta/synthesis.tcl
+    sta/timing.tcl
+    sta/export.tcl
+    sta/pipeline.tcl
 } {
     source [file join [file dirname [info script]] $part]
 }

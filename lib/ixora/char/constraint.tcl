@@ -78,10 +78,10 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
 
     # last entry into the band, from the waveform just simulated
     set band [expr {$captured ? (1.0 - $band_share) * $vdd : $band_share * $vdd}]
-    set command [render [template entry.cmd] [dict create output $output \
+    set commands [ixora::spice::commands entry.cmd [dict create output $output \
         v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]]
-    set entry [ixora::ngspice::values \
-        [ixora::ngspice::run [dict get $context session] [list [string trim $command]]] t_enter]
+    set entry [ixora::spice::values \
+        [ixora::spice::send [dict get $context session] $commands] t_enter]
     return [judge_entry [expr {[dict get $entry t_enter] * 1e9}] $judge]
 }
 
@@ -124,9 +124,6 @@ proc ixora::char::bisect {try centre first_half} {
     set halves [list $first_half]
     foreach half $bracket_ladder {
         if {$half > $first_half} { lappend halves $half }
-    }
-    if {[llength $halves] > 5} {
-        set halves [lrange $halves 0 4]
     }
     set pass {}
     set fail {}

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# measure.tcl    Cell session, deck rendering and single runs
+# measure.tcl    Cell session and single runs
 # ----------------------------------------------------------------------
 
 namespace eval ixora::char {
@@ -8,48 +8,14 @@ namespace eval ixora::char {
     variable trials   0
 }
 
-proc ixora::char::template {name} {
-    return [read_text [file join $::ixora::root templates $name]]
-}
-
-proc ixora::char::render {text values} {
-    set map {}
-    dict for {key value} $values {
-        lappend map "{$key}" $value
-    }
-    set result [string map $map $text]
-    if {[regexp {\{[a-z_]+\}} $result missing]} {
-        error "template value $missing is not given"
-    }
-    return $result
-}
-
-# The kit's .spiceinit is copied into the run folder with one thread a
-# run, and PDK is set in the environment that the copy reads.
-proc ixora::char::prepare_folder {folder} {
-    file mkdir $folder
-    set init [read_text [kit_file spiceinit]]
-    append init "\nset num_threads=1\n"
-    write_atomic [file join $folder .spiceinit] $init
-    set ::env(PDK) ihp-sg13g2
-}
-
-proc ixora::char::subckt_ports {cell} {
-    set channel [open [kit_file netlist] r]
-    while {[gets $channel line] >= 0} {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
-            close $channel
-            return [string trim $ports]
-        }
-    }
-    close $channel
-    error "cell $cell is not in the kit netlist"
-}
-
-proc ixora::char::open_cell {header recipe corner folder} {
-    prepare_folder $folder
+# Characterisation deck of one cell: the kit netlist under the corner's
+# models, with a PWL source on every input and a capacitor on every
+# output, each altered later run by run. The supply is written in the
+# %.9g form, because ngspice reads 1.20 and 1.2 as two doubles that
+# differ in the last bit, and the delay then moves by up to 0.04 ps.
+proc ixora::char::cell_deck {header recipe corner} {
     set cell [dict get $recipe cell]
-    set ports [subckt_ports $cell]
+    set ports [ixora::spice::cell_ports [kit_file $corner netlist] $cell]
     set sources {}
     foreach pin [ixora::char::inputs $recipe] {
         if {$pin ni $ports} {
@@ -57,31 +23,41 @@ proc ixora::char::open_cell {header recipe corner folder} {
         }
         lappend sources "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1e-3 0)"
     }
-    set outputs {}
     set loads {}
     dict for {pin direction} [dict get $recipe pins] {
         if {$direction eq "output"} {
-            lappend outputs $pin
             lappend loads "cload_[string tolower $pin] [string tolower $pin] 0 1e-15"
         }
     }
-    set deck [render [template cell.sp] [dict create \
+    return [ixora::spice::render [ixora::spice::template cell.sp] [dict create \
         cell $cell corner [dict get $corner name] \
+        models [dict get $corner models] \
         section [dict get $corner section] \
-        temperature [dict get $header temperature] \
-        vdd [dict get $header vdd] \
+        temperature [dict get $corner temperature] \
+        vdd [ixora::spice::number [dict get $corner vdd]] \
         ports [string tolower $ports] \
         sources [join $sources \n] \
         loads [join $loads \n]]]
+}
+
+proc ixora::char::open_cell {header recipe corner folder} {
+    set deck [cell_deck $header $recipe $corner]
+    ixora::spice::prepare_folder $folder $corner
     write_atomic [file join $folder cell.sp] $deck
-    set session [ixora::ngspice::open $folder]
-    ixora::ngspice::run $session [list "source cell.sp"]
+    set outputs {}
+    dict for {pin direction} [dict get $recipe pins] {
+        if {$direction eq "output"} {
+            lappend outputs $pin
+        }
+    }
+    set session [ixora::spice::start $folder]
+    ixora::spice::send $session [list "source cell.sp"]
     return [dict create session $session header $header recipe $recipe \
         corner $corner folder $folder output [lindex $outputs 0] outputs $outputs]
 }
 
 proc ixora::char::close_cell {context} {
-    ixora::ngspice::close [dict get $context session]
+    ixora::spice::stop [dict get $context session]
 }
 
 # One transient run: every input source and every output load are set,
@@ -104,22 +80,20 @@ proc ixora::char::simulate {context stimulus load command values names {max_step
     foreach pin [dict get $context outputs] {
         set name [string tolower $pin]
         set value [expr {$name eq $measured ? $load : 0.001}]
-        lappend lines "alter cload_$name = [spice_number [expr {$value * [dict get $context header cap_unit]}]]"
+        lappend lines "alter cload_$name = [ixora::spice::number [expr {$value * [dict get $context header cap_unit]}]]"
     }
     dict set values t_stop_run [expr {[dict get $values stop] + 0.02}]
-    dict set values step [spice_number $step]
-    dict set values max_step [spice_number $max_step]
+    dict set values step [ixora::spice::number $step]
+    dict set values max_step [ixora::spice::number $max_step]
     foreach key [dict keys $values] {
         if {[string match t_* $key] || $key eq "stop"} {
-            dict set values $key [spice_number [expr {[dict get $values $key] * 1e-9}]]
+            dict set values $key [ixora::spice::number [expr {[dict get $values $key] * 1e-9}]]
         }
     }
-    foreach line [split [string trim [render [template $command] $values]] \n] {
-        lappend lines $line
-    }
+    lappend lines {*}[ixora::spice::commands $command $values]
     incr trials
-    set output [ixora::ngspice::run [dict get $context session] $lines]
-    return [ixora::ngspice::values $output $names]
+    set output [ixora::spice::send [dict get $context session] $lines]
+    return [ixora::spice::values $output $names]
 }
 
 # Start and end states are asserted within a tenth of the swing of the

@@ -11,6 +11,7 @@ namespace eval ixora::char {
                 constraint_slews {0.0186 0.51636} refine 0}
     }
     variable constraint_seed 0.174
+    variable corners_file [file join $::ixora::root cells corners.tcl]
 }
 
 proc ixora::char::load_data_file {path} {
@@ -42,12 +43,25 @@ proc ixora::char::recipe {cell} {
     return $recipe
 }
 
+# Every corner fact is read from this file and nowhere else.
 proc ixora::char::corner {name} {
-    set corners [load_data_file [file join $::ixora::root cells corners.tcl]]
+    variable corners_file
+    set corners [load_data_file $corners_file]
     if {![dict exists $corners $name]} {
-        error "unknown corner $name"
+        error "unknown corner $name: $corners_file has no entry for it"
     }
-    return [dict merge [dict get $corners $name] [dict create name $name]]
+    set corner [dict get $corners $name]
+    foreach key {kit models section temperature vdd liberty cells sample} {
+        if {![dict exists $corner $key]} {
+            error "corner $name in $corners_file has no $key"
+        }
+    }
+    foreach key {temperature vdd} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "corner $name in $corners_file: $key [dict get $corner $key] is not a number"
+        }
+    }
+    return [dict merge $corner [dict create name $name]]
 }
 
 # Header numbers are cached a corner in the build folder, so each cell
@@ -55,11 +69,24 @@ proc ixora::char::corner {name} {
 proc ixora::char::corner_header {corner} {
     set path [file join $::ixora::root build run [dict get $corner name] header.tcl]
     if {[file exists $path]} {
-        return [load_dict $path]
+        set header [load_dict $path]
+    } else {
+        set header [read_header [kit_file $corner liberty]]
+        save_dict $path $header
     }
-    set header [read_header [kit_file liberty [dict get $corner liberty]]]
-    save_dict $path $header
+    Check_corner $corner $header
     return $header
+}
+
+# The kit header must state the supply and temperature of the corner
+# entry, else the entry names the wrong kit library.
+proc ixora::char::Check_corner {corner header} {
+    foreach key {vdd temperature} {
+        if {abs([dict get $corner $key] - [dict get $header $key]) > 1e-9} {
+            error "corner [dict get $corner name]: $key is [dict get $corner $key] in\
+                the corner entry and [dict get $header $key] in [dict get $corner liberty]"
+        }
+    }
 }
 
 proc ixora::char::grids {header profile_name} {
@@ -182,7 +209,7 @@ proc ixora::char::group_saved {folder name} {
 }
 
 proc ixora::char::Analysis_time {context} {
-    set output [ixora::ngspice::run [dict get $context session] [list "rusage time"]]
+    set output [ixora::spice::send [dict get $context session] [list "rusage time"]]
     foreach line $output {
         if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $line -> seconds]} {
             return $seconds

@@ -12,14 +12,11 @@ namespace eval ixora::char {
     variable edge_gap   1.0
 }
 
-# A ramp with a slew between the lower and upper thresholds runs rail
-# to rail in slew / (upper - lower).
 proc ixora::char::ramp {header slew} {
-    set share [expr {([dict get $header slew_upper] - [dict get $header slew_lower]) / 100.0}]
-    return [expr {$slew / $share}]
+    return [ixora::spice::ramp $slew [dict get $header slew_lower] [dict get $header slew_upper]]
 }
 
-# Edges are {start duration value}; they must not overlap on one pin.
+# Edges are {start duration value} in ns; they must not overlap on one pin.
 proc ixora::char::pwl {vdd initial edges} {
     set level [expr {$initial ? $vdd : 0.0}]
     set points [list 0 $level]
@@ -33,12 +30,12 @@ proc ixora::char::pwl {vdd initial edges} {
             error "ramp starts at [format %.4f $start] ns, before the settled state"
         }
         set level [expr {$value ? $vdd : 0.0}]
-        lappend points [spice_number [expr {$start * 1e-9}]] [lindex $points end]
-        lappend points [spice_number [expr {($start + $duration) * 1e-9}]] $level
+        lappend points [expr {$start * 1e-9}] [lindex $points end]
+        lappend points [expr {($start + $duration) * 1e-9}] $level
         set last [expr {$start + $duration}]
     }
     lappend points 1e-3 $level
-    return "\[ [join $points { }] \]"
+    return "\[ [ixora::spice::pwl_points $points] \]"
 }
 
 proc ixora::char::empty_stimulus {values} {

@@ -39,10 +39,10 @@ proc ixora::char::beyond_bound {miss} {
     return [expr {$error > 2.0 * [dict get $miss allowed]}]
 }
 
-proc ixora::char::cell_model {cell folder} {
+proc ixora::char::cell_model {cell folder corner} {
     set recipe [recipe $cell]
     set model [dict create cell $cell \
-        area [lef_area [kit_file lef] $cell] \
+        area [lef_area [kit_file $corner lef] $cell] \
         storage [ixora::char::storage $recipe] function [dict get $recipe function] \
         clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
         timing {} omitted {} near {}]
@@ -430,7 +430,7 @@ proc ixora::char::write_corner {corner_name profile name output comment} {
     set report {}
     foreach cell $cells {
         set folder [run_folder $profile $corner_name $cell]
-        set model [cell_model $cell $folder]
+        set model [cell_model $cell $folder $corner]
         lappend models $model
         lappend report {*}[Cell_report $cell $folder]
         foreach {key label} {omitted omitted near "near   "} {

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# util.tcl    File and number helpers for characterisation
+# util.tcl    File, kit, program and number helpers
 # ----------------------------------------------------------------------
 
 namespace eval ixora::char {}
@@ -44,27 +44,25 @@ proc ixora::char::load_dict {path} {
     return [dict create {*}$text]
 }
 
-proc ixora::char::kit_root {} {
+# Kit files of a corner. The kit and the model file are corner facts,
+# so a run at one corner can never read the models of another.
+proc ixora::char::kit_file {corner kind} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set root [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set root [file join $::env(PDK_ROOT) [dict get $corner kit]]
     if {![file isdirectory $root]} {
         error "kit not found: $root"
     }
-    return $root
-}
-
-proc ixora::char::kit_file {kind {name {}}} {
-    set root [kit_root]
+    set cells [file join $root libs.ref sg13g2_stdcell]
     switch -- $kind {
-        liberty  { set path [file join $root libs.ref sg13g2_stdcell lib $name] }
-        lef      { set path [file join $root libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] }
-        netlist  { set path [file join $root libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] }
-        verilog  { set path [file join $root libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v] }
-        models   { set path [file join $root libs.tech ngspice models] }
+        liberty   { set path [file join $cells lib [dict get $corner liberty]] }
+        lef       { set path [file join $cells lef sg13g2_stdcell.lef] }
+        netlist   { set path [file join $cells spice sg13g2_stdcell.spice] }
+        verilog   { set path [file join $cells verilog sg13g2_stdcell.v] }
+        models    { set path [file join $root libs.tech ngspice models [dict get $corner models]] }
         spiceinit { set path [file join $root libs.tech ngspice .spiceinit] }
-        default  { error "unknown kit file kind: $kind" }
+        default   { error "unknown kit file kind: $kind" }
     }
     if {![file exists $path]} {
         error "kit file not found: $path"
@@ -72,10 +70,52 @@ proc ixora::char::kit_file {kind {name {}}} {
     return $path
 }
 
-# Numbers in seconds and farads go into ngspice with an exponent, so no
-# unit suffix can be misread (1m is milli, not mega).
-proc ixora::char::spice_number {value} {
-    return [format %.9g $value]
+# Runs a program in a folder with its output in a log, and returns the
+# output with a reason that is empty when the program exited cleanly. A
+# program that is missing is an error.
+proc ixora::char::run_program {program arguments dir log {environment {}}} {
+    if {[auto_execok $program] eq ""} {
+        error "$program not found on PATH"
+    }
+
+    set saved {}
+    set unset {}
+    dict for {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        } else {
+            lappend unset $name
+        }
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec $program {*}$arguments >& $log} message options]
+    } finally {
+        cd $here
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
+        foreach name $unset {
+            unset -nocomplain ::env($name)
+        }
+    }
+
+    set text {}
+    if {[file exists $log]} {
+        set text [read_text $log]
+    }
+    set reason {}
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDKILLED { set reason "crashed ([lindex $code 2])" }
+            CHILDSTATUS { set reason "exited with status [lindex $code 2]" }
+            default     { set reason "failed ($message)" }
+        }
+    }
+    return [dict create reason $reason text $text log $log]
 }
 
 proc ixora::char::max_list {values} {

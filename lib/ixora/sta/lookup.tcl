@@ -10,7 +10,6 @@ namespace eval ixora::sta {
     # whether the library counts in ns or in ps.
     variable period  1000
 
-    variable source  [file normalize [info script]]
     variable runs    0
 }
 
@@ -191,9 +190,15 @@ proc ixora::sta::read_check {pin related kind dataedge log text} {
 # One sta process a lookup
 # ----------------------------------------------------------------------
 
+# First lines of a script run by sta: the whole package, so the procs
+# that run inside sta are the ones tested here.
+proc ixora::sta::package_lines {} {
+    return [list [list lappend auto_path [file join $::ixora::root lib]] \
+                 [list package require ixora]]
+}
+
 proc ixora::sta::run {libfile cell pins commands parse dir} {
     variable program
-    variable source
     variable runs
 
     if {![file isfile $libfile]} {
@@ -213,18 +218,18 @@ proc ixora::sta::run {libfile cell pins commands parse dir} {
     set log     [file join $dir lookup.log]
 
     # Script
-    set lines [list \
-        [list source $source] \
+    set lines [package_lines]
+    lappend lines \
         [list read_liberty $libfile] \
         [list ixora::sta::write_netlist $cell $pins $netlist] \
         [list read_verilog $netlist] \
-        [list link_design lookup_top]]
+        [list link_design lookup_top]
     set channel [open $script w]
     puts $channel [join [concat $lines $commands] \n]
     close $channel
 
     # Run
-    set run [run_program $program [list -no_splash -exit $script] $dir $log]
+    set run [ixora::char::run_program $program [list -no_splash -exit $script] $dir $log]
     set text [dict get $run text]
     set complaints [complaints $text]
     if {[dict get $run reason] ne ""} {
@@ -254,53 +259,6 @@ proc ixora::sta::complaints {text} {
         }
     }
     return $found
-}
-
-# Returns the output with a reason that is empty when the program exited
-# cleanly. A program that is missing is an error.
-proc ixora::sta::run_program {program arguments dir log {environment {}}} {
-    if {[auto_execok $program] eq ""} {
-        error "$program not found on PATH"
-    }
-
-    set saved {}
-    set unset {}
-    dict for {name value} $environment {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        } else {
-            lappend unset $name
-        }
-        set ::env($name) $value
-    }
-    set here [pwd]
-    cd $dir
-    try {
-        set status [catch {exec $program {*}$arguments >& $log} message options]
-    } finally {
-        cd $here
-        dict for {name value} $saved {
-            set ::env($name) $value
-        }
-        foreach name $unset {
-            unset -nocomplain ::env($name)
-        }
-    }
-
-    set text {}
-    if {[file exists $log]} {
-        set text [ixora::char::read_text $log]
-    }
-    set reason {}
-    if {$status} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDKILLED { set reason "crashed ([lindex $code 2])" }
-            CHILDSTATUS { set reason "exited with status [lindex $code 2]" }
-            default     { set reason "failed ($message)" }
-        }
-    }
-    return [dict create reason $reason text $text log $log]
 }
 
 # ----------------------------------------------------------------------

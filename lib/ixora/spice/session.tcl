@@ -1,20 +1,18 @@
 # ----------------------------------------------------------------------
-# ngspice.tcl    Pipe-mode ngspice session driven from Tcl
+# session.tcl    ngspice in pipe and batch mode, and its replies
 # ----------------------------------------------------------------------
 
-namespace eval ixora::ngspice {
-    variable program ngspice
+namespace eval ixora::spice {
+    variable program    ngspice
     variable line_limit 200000
-    variable sessions 0
-}
+    variable sessions   0
 
-# Lines that void a trial. A failed measure or a missing vector is an
-# error of the whole run, so no default ever stands in for a number.
-namespace eval ixora::ngspice {
-    variable error_patterns {
+    # Lines that void a run. A failed measure or a missing vector is an
+    # error of the whole run, so no default ever stands in for a number.
+    variable complaint_patterns {
         {^\s*Error}
+        {^\s*Warning}
         {failed!}
-        {^Warning from checkvalid}
         {[Tt]imestep too small}
         {doAnalyses:}
         {[Ss]ingular matrix}
@@ -23,13 +21,17 @@ namespace eval ixora::ngspice {
     }
 }
 
-proc ixora::ngspice::open {folder} {
+# ----------------------------------------------------------------------
+# Pipe session
+# ----------------------------------------------------------------------
+
+proc ixora::spice::start {folder} {
     variable program
     variable sessions
     set here [pwd]
     cd $folder
     set status [catch {
-        set channel [::open "|[list $program -p] 2>@1" r+]
+        set channel [open "|[list $program -p] 2>@1" r+]
     } message]
     cd $here
     if {$status} {
@@ -38,25 +40,24 @@ proc ixora::ngspice::open {folder} {
     fconfigure $channel -buffering line -blocking 1 -translation lf
     set session [namespace current]::session[incr sessions]
     upvar #0 $session state
-    array set state [list channel $channel marker 0 folder $folder log {}]
+    array set state [list channel $channel marker 0 folder $folder]
     return $session
 }
 
-proc ixora::ngspice::close {session} {
+proc ixora::spice::stop {session} {
     upvar #0 $session state
     if {![info exists state(channel)]} return
     catch {puts $state(channel) quit; flush $state(channel)}
-    catch {::close $state(channel)}
+    catch {close $state(channel)}
     unset state
 }
 
 # Sends the lines, then an echo of a fresh marker, and reads to the
-# marker. Returns the text in between. An error line, an exit of the
+# marker. Returns the lines in between. A complaint, an exit of the
 # process before the marker, or more output than the line limit stops
 # the run with the text that was seen.
-proc ixora::ngspice::run {session lines} {
+proc ixora::spice::send {session lines} {
     variable line_limit
-    variable error_patterns
     upvar #0 $session state
     set marker "@@ixora-[incr state(marker)]@@"
     set channel $state(channel)
@@ -84,23 +85,63 @@ proc ixora::ngspice::run {session lines} {
             error "ngspice wrote more than $line_limit lines without the marker"
         }
     }
-    foreach line $output {
-        foreach pattern $error_patterns {
-            if {[regexp -- $pattern $line]} {
-                error "ngspice: $line\n[Tail $output]"
-            }
-        }
+    set found [complaints $output]
+    if {[llength $found]} {
+        error "ngspice: [lindex $found 0]\n[Tail $output]"
     }
     return $output
 }
 
-proc ixora::ngspice::Tail {lines} {
+proc ixora::spice::Tail {lines} {
     return [join [lrange $lines end-15 end] \n]
+}
+
+# ----------------------------------------------------------------------
+# Batch run
+# ----------------------------------------------------------------------
+
+# Writes the deck into its own run folder, runs it and returns the named
+# measurements in the deck's units.
+proc ixora::spice::run_deck {folder name text names corner} {
+    variable program
+    prepare_folder $folder $corner
+    set path [file join $folder $name.sp]
+    ixora::char::write_atomic $path $text
+    set log [file join $folder $name.log]
+    set run [ixora::char::run_program $program [list -b $path] $folder $log \
+                 [list PDK [dict get $corner kit]]]
+    set output [split [dict get $run text] \n]
+    set found [complaints $output]
+    if {[llength $found]} {
+        error "ngspice: [lindex $found 0], see $log"
+    }
+    if {[dict get $run reason] ne ""} {
+        error "ngspice [dict get $run reason], see $log"
+    }
+    return [values $output $names]
+}
+
+# ----------------------------------------------------------------------
+# Replies
+# ----------------------------------------------------------------------
+
+proc ixora::spice::complaints {lines} {
+    variable complaint_patterns
+    set found {}
+    foreach line $lines {
+        foreach pattern $complaint_patterns {
+            if {[regexp -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
 }
 
 # Reads "name = value" lines of meas and print. Every name asked for
 # must be there exactly once.
-proc ixora::ngspice::values {output names} {
+proc ixora::spice::values {output names} {
     set found {}
     foreach line $output {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s|$)} $line -> name value]} {

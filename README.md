@@ -4,7 +4,20 @@ ixora-latch characterises SG13G2 sequential cells in ngspice and writes Liberty 
 
 ## 1. Design
 
-Each cell has a recipe in `cells/` that gives its pins, function, `latch` or `ff` group and the arcs to be measured. For one cell at one corner, a single ngspice process is started in pipe mode and driven from Tcl, so the kit's device models are loaded once. The units, thresholds, operating conditions and template indices are read from the kit's Liberty header of the same corner. No table of a shipped library is copied.
+Each cell has a recipe in `cells/` that gives its pins, function, `latch` or `ff` group and the arcs to be measured. Every corner fact (kit, model file and section, temperature, supply, kit Liberty and cell list) is read from `cells/corners.tcl` alone. For one cell at one corner, a single ngspice process is started in pipe mode and driven from Tcl, so the kit's device models are loaded once. The units, thresholds, operating conditions, template indices and cell footprints are read from the kit's Liberty header of the same corner. No table of a shipped library is copied.
+
+The source tree is laid out by step, as listed in the table below.
+
+| folder | contents |
+|---|---|
+| `lib/ixora/liberty/` | Liberty reader, writer, tree access and library checks |
+| `lib/ixora/spice/` | deck templates, ramps and PWL sources, subcircuit ports, the ngspice pipe and batch runs and their complaint scan |
+| `lib/ixora/char/` | side states, stimulus, measurements, search, grid refinement, tabulation |
+| `lib/ixora/sta/` | OpenSTA lookups and the timed-path proof (synthesis, timing, export, pipeline deck) |
+| `cells/` | one recipe a cell, the corner list and the proof points |
+| `templates/` | SPICE deck and command templates |
+| `designs/` | the latch pipeline, its SDC and latch map, read by `bin/ixora paths` |
+| `liberty/` | the written library of each corner with its report, and the CI sample library |
 
 The steps and their outputs are listed in the table below.
 
@@ -28,7 +41,7 @@ The two commands below need no set-up beyond the tools of section 3.
 | make the library of the default corner (`typ_1p20V_25C`) | `make lib` |
 | run the tests | `make test` |
 
-`make lib` runs one ngspice process a cell and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. `make sample` writes the small CI sample library. `make build/run/CORNER/CELL/GROUP.result` runs one table group, and `make build/run/CORNER/CELL/GROUP.rise.result` one edge of a constraint group, each in a process of its own.
+`make lib` runs one ngspice process a cell and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. `make build/run/CORNER/CELL/GROUP.result` runs one table group, and `make build/run/CORNER/CELL/GROUP.rise.result` one edge of a constraint group, each in a process of its own.
 
 ## 3. Tools
 

@@ -84,7 +84,7 @@ The capacitance of an input is the charge that its source delivers over a full s
 6. Liberty
 ==========
 
-The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries ``pg_pin`` groups, its area from the kit LEF, its ``latch`` or ``ff`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
+The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries its area from the kit LEF, the ``cell_footprint`` of the kit cell of the same name (the OpenROAD resizer swaps only cells of one footprint), ``pg_pin`` groups, its ``latch`` or ``ff`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
 
 7. Figures
 ==========

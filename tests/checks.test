@@ -77,4 +77,31 @@ test checks-4.1 {kit latches pass both checks} -body {
     both [subset $kit {sg13g2_dlhq_1 sg13g2_dllrq_1}]
 } -result {{} {}}
 
+# ---- cell footprints -------------------------------------------------
+
+# footprint_missing differs from latches only by the footprint of lat_high
+test checks-5.1 {a cell without cell_footprint fails, the same with it passes} -body {
+    list [both [case latches]] [both [case footprint_missing]]
+} -result {{{} {}} {{{cell lat_high: no cell_footprint}} {}}}
+
+test checks-5.2 {an empty cell_footprint} -body {
+    both [case footprint_empty]
+} -result {{{cell lat_low: empty cell_footprint}} {}}
+
+test checks-5.3 {cell_footprint as a complex attribute cannot be judged} -body {
+    ixora::liberty::conventions [case footprint_complex]
+} -returnCodes error -result {cell lat_high: cannot judge cell_footprint, it is no simple attribute}
+
+test checks-5.4 {two cell_footprint attributes cannot be judged} -body {
+    ixora::liberty::conventions [case footprint_twice]
+} -returnCodes error -result {cell lat_low: cannot judge cell_footprint, it is given 2 times}
+
+test checks-5.5 {footprints against the kit's} -body {
+    set library [case latches]
+    list [ixora::liberty::conventions $library {lat_high dlhq lat_low dllrq}] \
+        [ixora::liberty::conventions $library {lat_high dlhq lat_low dlhq}] \
+        [ixora::liberty::conventions $library {lat_high dlhq}]
+} -result {{} {{cell lat_low: cell_footprint "dllrq", the kit has "dlhq"}}\
+    {{cell lat_low: the kit gives no cell_footprint to compare}}}
+
 cleanupTests

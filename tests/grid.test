@@ -39,8 +39,8 @@ proc cube_falling {x y} {
     dict create value [expr {(2.0 - $x) ** 3 + $y}]
 }
 
-proc flat {bound quantity value} {
-    return $bound
+proc flat {aim quantity value} {
+    return $aim
 }
 
 # largest miss of a cell centre against its four corners
@@ -176,14 +176,14 @@ test grid-3.2 {bend along index 2 adds points to index 2 only} -body {
 } -result {{0.0 1.0} 1 {} 1 1}
 
 # The centre of the single cell misses by sqrt(0.52) - 0.6. Once 0.52 is
-# added, both halves are within that bound.
-test grid-3.3 {bound just under the miss adds the midpoint} -body {
+# added, both halves are within that aim.
+test grid-3.3 {aim just under the miss adds the midpoint} -body {
     set miss [expr {sqrt(0.52) - 0.6}]
     lrange [ixora::char::refine bend_1 [list flat [expr {$miss * (1 - 1e-6)}]] \
         {0.04 1.0} {0.0 1.0}] 0 1
 } -result {{0.04 0.52 1.0} {0.0 1.0}}
 
-test grid-3.4 {bound just over the miss adds nothing} -body {
+test grid-3.4 {aim just over the miss adds nothing} -body {
     set miss [expr {sqrt(0.52) - 0.6}]
     set result [ixora::char::refine bend_1 [list flat [expr {$miss * (1 + 1e-6)}]] \
         {0.04 1.0} {0.0 1.0}]

@@ -39,6 +39,29 @@ test header-1.9 {missing header file fails} -body {
     ixora::char::read_header [file join $header_cases missing.lib]
 } -returnCodes error -match glob -result {*missing.lib*}
 
+test header-1.10 {kit header gives the footprint of every corner cell} -body {
+    set header [ixora::char::read_header $::kit_typ_lib]
+    lmap cell [dict get [ixora::char::corner typ_1p20V_25C] cells] {
+        dict get $header footprints $cell
+    }
+} -result {dlhq dllrq dfrbp inv buf nand2}
+
+test header-1.11 {a cached header without footprints is read again} -setup {
+    set saved $::ixora::root
+    set corner [ixora::char::corner typ_1p20V_25C]
+    set ::ixora::root [scratch_dir header_cache]
+    set cache [file join $::ixora::root build run typ_1p20V_25C header.tcl]
+    set stale [ixora::char::read_header [file join $header_cases good.lib]]
+    dict unset stale footprints
+    ixora::char::save_dict $cache $stale
+} -body {
+    set header [ixora::char::corner_header $corner]
+    list [dict get $header name] [dict get $header footprints sg13g2_dlhq_1] \
+        [dict get [ixora::char::load_dict $cache] footprints sg13g2_dlhq_1]
+} -cleanup {
+    set ::ixora::root $saved
+} -result {sg13g2_stdcell_typ_1p20V_25C dlhq dlhq}
+
 test header-2.1 {LEF area of both latches} -body {
     set lef [ixora::char::kit_file lef]
     list [ixora::char::lef_area $lef sg13g2_dlhq_1] [ixora::char::lef_area $lef sg13g2_dllrq_1]

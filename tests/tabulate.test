@@ -5,6 +5,8 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set scratch [scratch_dir tabulate]
+set kit_header [ixora::char::read_header $::kit_typ_lib]
+set sample_lib [file join $::project liberty ixora_sample_typ_1p20V_25C.lib]
 
 proc storage_of {cell} {
     ixora::char::storage [ixora::char::recipe $cell]
@@ -16,6 +18,13 @@ proc slurp {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # ----------------------------------------------------------------------
@@ -67,6 +76,24 @@ proc write_results {folder {setup_misses default}} {
             D    {rise {0.0028 0.0027} fall {0.0029 0.0027}} \
             GATE {rise {0.0032 0.0032} fall {0.0033 0.0031}}]] \
         [run_info capacitance]]
+}
+
+# one template name a table shape
+proc templates_of {model} {
+    set templates {}
+    foreach entry [dict get $model timing] {
+        set family [expr {[dict exists $entry type] ? "delay" : "constraint"}]
+        dict for {table spec} [dict get $entry tables] {
+            lassign $spec index_1 index_2
+            dict set templates $family [llength $index_1]x[llength $index_2] ${family}_template
+        }
+    }
+    return $templates
+}
+
+proc cell_text {model} {
+    set cell [ixora::char::cell_node $model [templates_of $model]]
+    ixora::liberty::to_string [ixora::liberty::group library {x} [list $cell]]
 }
 
 proc timing_names {model} {
@@ -124,7 +151,7 @@ test tabulate-1.6 {a related pin that is not the enable} -body {
 test tabulate-2.1 {a constraint group with a miss is left out and listed} -body {
     set folder [file join $scratch dlhq_miss]
     write_results $folder
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]
     set omitted [dict get $model omitted]
     list [timing_names $model] [llength $omitted] [dict get [lindex $omitted 0] group] \
         [lmap miss [dict get [lindex $omitted 0] misses] {list [dict get $miss edge] [dict get $miss x]}]
@@ -137,7 +164,7 @@ test tabulate-2.2 {a delay group with a miss on its fall table is left out} -bod
     set result [ixora::char::load_dict $path]
     dict set result edges fall misses {{x 0.33 y 0.033 quantity delay simulated 0.3 predicted 0.28 allowed 0.0075}}
     ixora::char::save_dict $path $result
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]
     list [timing_names $model] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {{{D combinational} {GATE setup} {GATE hold}} delay_GATE_Q_rising_edge}
 
@@ -146,7 +173,7 @@ test tabulate-2.2 {a delay group with a miss on its fall table is left out} -bod
 test tabulate-2.6 {a miss within the whole bound is written and reported} -body {
     set folder [file join $scratch dlhq_near]
     write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1599 predicted 0.155 allowed 0.0025}}
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]
     list [llength [dict get $model timing]] [dict get $model omitted] \
         [lmap entry [dict get $model near] {dict get $entry group}]
 } -result {4 {} setup_D_GATE}
@@ -154,7 +181,7 @@ test tabulate-2.6 {a miss within the whole bound is written and reported} -body 
 test tabulate-2.7 {a miss just past the whole bound is left out} -body {
     set folder [file join $scratch dlhq_past]
     write_results $folder {{x 0.267 y 0.267 quantity value simulated 0.1601 predicted 0.155 allowed 0.0025}}
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]
     list [llength [dict get $model timing]] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {3 setup_D_GATE}
 
@@ -179,38 +206,53 @@ test tabulate-2.9 {one edge alone is a missing result} -body {
     set whole [ixora::char::load_dict [file join $folder setup_D_GATE.result]]
     file delete [file join $folder setup_D_GATE.result]
     ixora::char::save_dict [file join $folder setup_D_GATE.rise.result] $whole
-    ixora::char::cell_model sg13g2_dlhq_1 $folder
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header
 } -returnCodes error -match glob -result {sg13g2_dlhq_1: result setup_D_GATE is missing in *}
 
 test tabulate-2.3 {complete results leave nothing out} -body {
     set folder [file join $scratch dlhq_complete]
     write_results $folder {}
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]
     list [llength [dict get $model timing]] [dict get $model omitted]
 } -result {4 {}}
 
 test tabulate-2.4 {the left-out group is not written} -body {
     set folder [file join $scratch dlhq_miss]
     write_results $folder
-    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder]
-    set templates {}
-    foreach entry [dict get $model timing] {
-        set family [expr {[dict exists $entry type] ? "delay" : "constraint"}]
-        dict for {table spec} [dict get $entry tables] {
-            lassign $spec index_1 index_2
-            dict set templates $family [llength $index_1]x[llength $index_2] ${family}_template
-        }
-    }
-    set cell [ixora::char::cell_node $model $templates]
-    set text [ixora::liberty::to_string [ixora::liberty::group library {x} [list $cell]]]
+    set text [cell_text [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]]
     list [regexp -all {timing_type : setup_falling} $text] [regexp -all {timing_type : hold_falling} $text]
 } -result {0 1}
+
+test tabulate-2.10 {the kit footprint is written directly after area} -body {
+    set folder [file join $scratch dlhq_footprint]
+    write_results $folder {}
+    set text [cell_text [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]]
+    list [regexp -all {cell_footprint} $text] \
+        [regexp {\n    area : 30.8448;\n    cell_footprint : "dlhq";\n} $text]
+} -result {1 1}
+
+test tabulate-2.11 {a cell the kit gives no footprint is an error} -body {
+    set folder [file join $scratch dlhq_no_footprint]
+    write_results $folder {}
+    set header $::kit_header
+    dict unset header footprints sg13g2_dlhq_1
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $header
+} -returnCodes error -result {sg13g2_dlhq_1: the kit library sg13g2_stdcell_typ_1p20V_25C\
+    gives it no cell_footprint}
+
+test tabulate-2.12 {a model without footprint is not written} -body {
+    set folder [file join $scratch dlhq_model_footprint]
+    write_results $folder {}
+    set model [ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header]
+    dict set model footprint {}
+    cell_text $model
+} -returnCodes error -result {sg13g2_dlhq_1: no cell_footprint to write}
 
 test tabulate-2.5 {a missing result file} -body {
     set folder [file join $scratch dlhq_missing]
     write_results $folder {}
     file delete [file join $folder hold_D_GATE.result]
-    ixora::char::cell_model sg13g2_dlhq_1 $folder
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header
 } -returnCodes error -match glob -result {sg13g2_dlhq_1: result hold_D_GATE is missing in *dlhq_missing}
 
 test tabulate-2.6 {a garbled result file} -body {
@@ -219,7 +261,7 @@ test tabulate-2.6 {a garbled result file} -body {
     set channel [open [file join $folder hold_D_GATE.result] w]
     puts $channel "constraint {pin D related GATE kind hold}\nedges \{rise \{index_1"
     close $channel
-    ixora::char::cell_model sg13g2_dlhq_1 $folder
+    ixora::char::cell_model sg13g2_dlhq_1 $folder $::kit_header
 } -returnCodes error -match glob -result {*hold_D_GATE.result: not a result file}
 
 test tabulate-2.7 {a result value holding a line break reads back} -body {
@@ -232,6 +274,13 @@ test tabulate-2.7 {a result value holding a line break reads back} -body {
 # ----------------------------------------------------------------------
 # Rewrite of a written library
 # ----------------------------------------------------------------------
+
+proc generator_comment {path text} {
+    if {![regexp {^/\*\n(.*?)\n\*/\n} $text -> block]} {
+        error "$path does not begin with the generator comment"
+    }
+    join [lmap line [split $block \n] {regsub {^  } $line {}}] \n
+}
 
 test tabulate-3.1 {rewrite of the sample library is byte-identical} -body {
     set source {}
@@ -247,13 +296,33 @@ test tabulate-3.1 {rewrite of the sample library is byte-identical} -body {
             ixora_sample_typ_1p20V_25C.lib (make sample)"
     }
     set text [slurp $source]
-    if {![regexp {^/\*\n(.*?)\n\*/\n} $text -> block]} {
-        error "$source does not begin with the generator comment"
-    }
-    set comment [join [lmap line [split $block \n] {regsub {^  } $line {}}] \n]
     set copy [file join $scratch rewritten.lib]
-    ixora::char::rewrite_library $source $copy $comment
+    ixora::char::rewrite_library $source $copy [generator_comment $source $text] typ_1p20V_25C
     expr {[slurp $copy] eq $text}
 } -result 1
+
+test tabulate-3.2 {rewrite of the sample library without footprints gives it back} -body {
+    set text [slurp $sample_lib]
+    set stripped [file join $scratch ixora_sample_typ_1p20V_25C.lib]
+    spill $stripped [regsub -all -line {^ *cell_footprint : [^\n]*\n} $text {}]
+    set copy [file join $scratch with_footprints.lib]
+    ixora::char::rewrite_library $stripped $copy [generator_comment $sample_lib $text] typ_1p20V_25C
+    list [regexp -all {cell_footprint} [slurp $stripped]] [expr {[slurp $copy] eq $text}]
+} -result {0 1}
+
+test tabulate-3.3 {a footprint other than the kit's fails the rewrite} -body {
+    set text [slurp $sample_lib]
+    set changed [file join $scratch other_footprint.lib]
+    spill $changed [string map {{cell_footprint : "dlhq";} {cell_footprint : "dllrq";}} $text]
+    ixora::char::rewrite_library $changed [file join $scratch never.lib] {} typ_1p20V_25C
+} -returnCodes error -match glob -result {*other_footprint.lib: cell sg13g2_dlhq_1 has\
+    cell_footprint "dllrq", the kit has "dlhq"}
+
+test tabulate-3.4 {footprints read back from the written library} -body {
+    lassign [ixora::char::read_models [file join $::project liberty ixora_typ_1p20V_25C.lib]] \
+        arguments header_nodes models
+    lmap model $models {list [dict get $model cell] [dict get $model footprint]}
+} -result {{sg13g2_dlhq_1 dlhq} {sg13g2_dllrq_1 dllrq} {sg13g2_dfrbp_2 dfrbp}\
+    {sg13g2_inv_1 inv} {sg13g2_buf_1 buf} {sg13g2_nand2_1 nand2}}
 
 cleanupTests

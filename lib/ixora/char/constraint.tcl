@@ -13,7 +13,7 @@ namespace eval ixora::char {
     variable confirm_ladder  {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008}
     variable climb_ladder    {0.008 0.016 0.032 0.064}
     variable confirm_rounds  3
-    variable constraint_bound_ns 0.0025
+    variable constraint_aim_ns 0.0025
     variable constraint_load 0.001
     variable constraint_max_step 50e-12
     variable constraint_rounds   4
@@ -221,9 +221,9 @@ proc ixora::char::Show {value} {
     return [format %.4f $value]
 }
 
-proc ixora::char::constraint_bound {quantity value} {
-    variable constraint_bound_ns
-    return $constraint_bound_ns
+proc ixora::char::constraint_aim {quantity value} {
+    variable constraint_aim_ns
+    return $constraint_aim_ns
 }
 
 # Starting guess: linear extrapolation from the two nearest finished
@@ -279,7 +279,7 @@ proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edg
         set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge \
             [namespace current]::constraint_state_$edge]
         set [namespace current]::constraint_state_$edge $state
-        lassign [ixora::char::refine $evaluate ::ixora::char::constraint_bound \
+        lassign [ixora::char::refine $evaluate ::ixora::char::constraint_aim \
             $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds] \
             index_1 index_2 tables misses
         set state [set [namespace current]::constraint_state_$edge]

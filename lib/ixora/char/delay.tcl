@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 
 namespace eval ixora::char {
-    variable delay_bound_pct 2.5
-    variable delay_bound_ns  0.001
+    variable delay_aim_pct   2.5
+    variable delay_aim_ns    0.001
     variable screen_pct      1.0
     variable screen_ns       0.0005
     variable step_check_pct  0.2
@@ -42,10 +42,10 @@ proc ixora::char::delay_point {context arc state slew load {max_step {}}} {
         slew [expr {[dict get $result slew] * 1e9}]]
 }
 
-proc ixora::char::delay_bound {quantity value} {
-    variable delay_bound_pct
-    variable delay_bound_ns
-    return [expr {max(abs($value) * $delay_bound_pct / 100.0, $delay_bound_ns)}]
+proc ixora::char::delay_aim {quantity value} {
+    variable delay_aim_pct
+    variable delay_aim_ns
+    return [expr {max(abs($value) * $delay_aim_pct / 100.0, $delay_aim_ns)}]
 }
 
 # Picks the slowest of several states at a point; the slew goes with the
@@ -124,7 +124,7 @@ proc ixora::char::delay_group {context arc slews loads mode} {
         set report {}
         set kept [screen_states $context $arc $edge_states $slews $loads report]
         set evaluate [list ::ixora::char::Delay_state_max $context $arc $kept]
-        lassign [ixora::char::refine $evaluate ::ixora::char::delay_bound \
+        lassign [ixora::char::refine $evaluate ::ixora::char::delay_aim \
             $slews $loads [expr {$mode eq "full"}]] index_1 index_2 tables misses
         set check [step_check $context $arc $kept $index_1 $index_2]
         dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \

@@ -54,15 +54,15 @@ proc ixora::char::insert {index value} {
 # Runs EVALUATE on every point of the grid, on the centre of every cell
 # and on the midpoint of every cell edge, the last interval included. A
 # miss of the linear value at an edge midpoint, or of the bilinear value
-# at a centre, by more than BOUND marks the axis that bends (both where
+# at a centre, by more than AIM marks the axis that bends (both where
 # only the centre misses). Each round adds, on each axis, the midpoint of
 # the one interval with the worst miss, so points go only where the table
 # bends. Growth stops at the axis cap, or after ROUNDS rounds where that
 # is given. Returns the index, the values and the misses left then.
 #   evaluate: command taking x y, returning a dict of quantity -> number
-#   bound:    command taking a quantity and the simulated value, returning
+#   aim:      command taking a quantity and the simulated value, returning
 #             the allowed miss
-proc ixora::char::refine {evaluate bound index_1 index_2 {refine 1} {rounds_cap {}}} {
+proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}}} {
     variable axis_cap
     set cache {}
     set rounds 0
@@ -99,7 +99,7 @@ proc ixora::char::refine {evaluate bound index_1 index_2 {refine 1} {rounds_cap 
                     0 $xm $ym $corners]
                 set bent {}
                 foreach {axis x y around} $checks {
-                    set worst [Miss $bound [Value cache $evaluate $x $y] $around]
+                    set worst [Miss $aim [Value cache $evaluate $x $y] $around]
                     if {$worst eq ""} continue
                     lappend misses [dict create x $x y $y {*}$worst]
                     set ratio [expr {abs([dict get $worst simulated] - [dict get $worst predicted])
@@ -169,8 +169,8 @@ proc ixora::char::Value {cacheVar evaluate x y} {
 
 # Largest miss of the linear (two corners) or bilinear (four corners)
 # value against the simulated one, or "" when every quantity is within
-# its bound.
-proc ixora::char::Miss {bound simulated corners} {
+# its aim.
+proc ixora::char::Miss {aim simulated corners} {
     set worst ""
     set worst_ratio 1.0
     dict for {quantity value} $simulated {
@@ -179,7 +179,7 @@ proc ixora::char::Miss {bound simulated corners} {
             set sum [expr {$sum + [dict get $corner $quantity]}]
         }
         set predicted [expr {$sum / [llength $corners]}]
-        set allowed [{*}$bound $quantity $value]
+        set allowed [{*}$aim $quantity $value]
         set error [expr {abs($predicted - $value)}]
         if {$error > $allowed && $error / $allowed > $worst_ratio} {
             set worst_ratio [expr {$error / $allowed}]

@@ -16,8 +16,9 @@ namespace eval ixora::char {
 }
 
 # Reads the header of the kit library of a corner. Returns the nodes to
-# copy into a written library and the numbers that characterisation
-# uses. A header that lacks any of them is an error.
+# copy into a written library, the numbers that characterisation uses
+# and the footprint of every kit cell that has one. A header that lacks
+# any of the nodes or numbers is an error.
 proc ixora::char::read_header {path} {
     variable header_attributes
     set library [ixora::liberty::read_file $path]
@@ -99,7 +100,26 @@ proc ixora::char::read_header {path} {
         input_net_transition total_output_net_capacitance]
     dict set header constraint_template [Template_for $path $templates \
         constrained_pin_transition related_pin_transition]
+
+    # cell footprints
+    set footprints {}
+    foreach cell [ixora::liberty::find $library cell] {
+        set footprint [ixora::liberty::attr_get $cell cell_footprint {}]
+        if {$footprint ne ""} {
+            dict set footprints [ixora::liberty::unquote [lindex [ixora::liberty::args $cell] 0]] $footprint
+        }
+    }
+    dict set header footprints $footprints
     return $header
+}
+
+# A written cell takes the footprint of the kit cell of the same name,
+# because the resizer swaps only cells of one footprint.
+proc ixora::char::kit_footprint {header cell} {
+    if {![dict exists $header footprints $cell]} {
+        error "$cell: the kit library [dict get $header name] gives it no cell_footprint"
+    }
+    return [dict get $header footprints $cell]
 }
 
 proc ixora::char::Template_for {path templates variable_1 variable_2} {

@@ -51,11 +51,15 @@ proc ixora::char::corner {name} {
 }
 
 # Header numbers are cached a corner in the build folder, so each cell
-# run does not parse the whole kit library again.
+# run does not parse the whole kit library again. A cache without cell
+# footprints was written by an older reader and is replaced.
 proc ixora::char::corner_header {corner} {
     set path [file join $::ixora::root build run [dict get $corner name] header.tcl]
     if {[file exists $path]} {
-        return [load_dict $path]
+        set header [load_dict $path]
+        if {[dict exists $header footprints] && [dict size [dict get $header footprints]]} {
+            return $header
+        }
     }
     set header [read_header [kit_file liberty [dict get $corner liberty]]]
     save_dict $path $header

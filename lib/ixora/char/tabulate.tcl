@@ -2,17 +2,15 @@
 # tabulate.tcl    Cell models from results, and Liberty from models
 # ----------------------------------------------------------------------
 
-namespace eval ixora::char {}
+namespace eval ixora::char {
+    # whole sign-off bound over the refinement aim
+    variable bound_to_aim 2.0
+}
 
 # ----------------------------------------------------------------------
 # Results to cell model
 # ----------------------------------------------------------------------
 
-# Refinement aims at half of the sign-off bound. A timing group whose
-# table still misses the whole bound at the axis cap is left out whole
-# and listed, because OpenSTA either warns about a lone table or stops
-# checking the other data edge. One that misses only the refinement aim
-# is written, and its misses are reported.
 # A group's result, or the results of its two edges run apart.
 proc ixora::char::group_result {folder name} {
     set path [file join $folder $name.result]
@@ -34,15 +32,21 @@ proc ixora::char::group_result {folder name} {
     return $result
 }
 
+# Refinement aims at half of the sign-off bound. A timing group whose
+# table still misses the whole bound at the axis cap is left out whole
+# and listed, because OpenSTA either warns about a lone table or stops
+# checking the other data edge. One that misses only the refinement aim
+# is written, and its misses are reported.
 proc ixora::char::beyond_bound {miss} {
+    variable bound_to_aim
     set error [expr {abs([dict get $miss simulated] - [dict get $miss predicted])}]
-    return [expr {$error > 2.0 * [dict get $miss allowed]}]
+    return [expr {$error > $bound_to_aim * [dict get $miss allowed]}]
 }
 
-proc ixora::char::cell_model {cell folder} {
+proc ixora::char::cell_model {cell folder header} {
     set recipe [recipe $cell]
     set model [dict create cell $cell \
-        area [lef_area [kit_file lef] $cell] \
+        area [lef_area [kit_file lef] $cell] footprint [kit_footprint $header $cell] \
         storage [ixora::char::storage $recipe] function [dict get $recipe function] \
         clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
         timing {} omitted {} near {}]
@@ -148,7 +152,11 @@ proc ixora::char::Table_node {name template index_1 index_2 rows} {
 
 proc ixora::char::cell_node {model templates} {
     set q ixora::liberty::quote
-    set children [list [ixora::liberty::attr area [Number [dict get $model area]]]]
+    if {![dict exists $model footprint] || [dict get $model footprint] eq ""} {
+        error "[dict get $model cell]: no cell_footprint to write"
+    }
+    set children [list [ixora::liberty::attr area [Number [dict get $model area]]] \
+        [ixora::liberty::attr cell_footprint [$q [dict get $model footprint]]]]
     lappend children [ixora::liberty::group pg_pin VDD [list \
         [ixora::liberty::attr pg_type primary_power] \
         [ixora::liberty::attr voltage_name [$q VDD]]]]
@@ -324,8 +332,6 @@ proc ixora::char::read_models {path} {
     set library [ixora::liberty::read_file $path]
     set header_nodes {}
     set models {}
-    set delay_template {}
-    set constraint_template {}
     foreach child [ixora::liberty::children $library] {
         if {[ixora::liberty::kind $child] eq "group" && [ixora::liberty::name $child] eq "cell"} {
             lappend models [Model_from_cell $child]
@@ -349,6 +355,7 @@ proc ixora::char::Model_from_cell {cell} {
         set storage [list $kind $values]
     }
     set model [dict create cell $name area [ixora::liberty::attr_value $cell area] \
+        footprint [ixora::liberty::attr_get $cell cell_footprint {}] \
         storage $storage function {} clock_pins {} timing {} omitted {}]
     set pins {}
     foreach pin [ixora::liberty::find $cell pin] {
@@ -390,7 +397,11 @@ proc ixora::char::Model_from_cell {cell} {
     return $model
 }
 
-proc ixora::char::rewrite_library {path output comment} {
+# Footprints come from the kit header of the corner, so a library
+# written before footprints were written gains them. One that holds a
+# footprint other than the kit's is an error.
+proc ixora::char::rewrite_library {path output comment corner_name} {
+    set header [corner_header [corner $corner_name]]
     lassign [read_models $path] arguments header_nodes models
     set library [ixora::liberty::group library $arguments {}]
     set kept {}
@@ -413,6 +424,13 @@ proc ixora::char::rewrite_library {path output comment} {
         [dict get $kit constrained_pin_transition]] templates nodes
     set children [concat $kept $nodes]
     foreach model $models {
+        set cell [dict get $model cell]
+        set footprint [kit_footprint $header $cell]
+        set written [dict get $model footprint]
+        if {$written ne "" && $written ne $footprint} {
+            error "$path: cell $cell has cell_footprint \"$written\", the kit has \"$footprint\""
+        }
+        dict set model footprint $footprint
         lappend children [cell_node $model $templates]
     }
     ixora::liberty::write_file [ixora::liberty::set_children $library $children] $output $comment
@@ -430,7 +448,7 @@ proc ixora::char::write_corner {corner_name profile name output comment} {
     set report {}
     foreach cell $cells {
         set folder [run_folder $profile $corner_name $cell]
-        set model [cell_model $cell $folder]
+        set model [cell_model $cell $folder $header]
         lappend models $model
         lappend report {*}[Cell_report $cell $folder]
         foreach {key label} {omitted omitted near "near   "} {

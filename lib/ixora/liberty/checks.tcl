@@ -111,11 +111,14 @@ proc ixora::liberty::is_constraint {type} {
     return [regexp {^(non_seq_)?(setup|hold)_|^(recovery|removal|nochange)_} $type]
 }
 
-# check 1: closing edges
+# check 1: footprints and closing edges
 
-proc ixora::liberty::conventions {library} {
+# FOOTPRINTS maps kit cell names to their footprints. Where it is given,
+# a written footprint must equal the kit's.
+proc ixora::liberty::conventions {library {footprints {}}} {
     set problems {}
     foreach cell [cells $library] {
+        lappend problems {*}[footprint_problems $cell $footprints]
         set edges [clock_edges $cell]
         set stored [llength [storage $cell]]
         foreach pin [pins $cell] {
@@ -148,6 +151,37 @@ proc ixora::liberty::conventions {library} {
         }
     }
     return $problems
+}
+
+# footprint, and the kit's where given
+proc ixora::liberty::footprint_problems {cell footprints} {
+    set name [cell_name $cell]
+    set found [lsearch -all -inline -index 1 -exact [children $cell] cell_footprint]
+    if {[llength $found] > 1} {
+        error "cell $name: cannot judge cell_footprint, it is given [llength $found] times"
+    }
+    if {![llength $found]} {
+        return [list "cell $name: no cell_footprint"]
+    }
+    set node [lindex $found 0]
+    if {[kind $node] ne "attr"} {
+        error "cell $name: cannot judge cell_footprint, it is no simple attribute"
+    }
+    set footprint [unquote [lindex $node 2]]
+    if {[string trim $footprint] eq ""} {
+        return [list "cell $name: empty cell_footprint"]
+    }
+    if {![dict size $footprints]} {
+        return {}
+    }
+    if {![dict exists $footprints $name]} {
+        return [list "cell $name: the kit gives no cell_footprint to compare"]
+    }
+    set kit [dict get $footprints $name]
+    if {$footprint ne $kit} {
+        return [list "cell $name: cell_footprint \"$footprint\", the kit has \"$kit\""]
+    }
+    return {}
 }
 
 # check 2: complete groups

@@ -1,6 +1,7 @@
 /* a latch enable that is no single pin */
 library (ixora_cases) {
   cell (lat_and) {
+    cell_footprint : "dlhq";
     pin (D) {
       direction : "input";
       timing () {

@@ -17,6 +17,7 @@ library (ixora_cases) {
   }
   cell (lat_high) {
     area : 30.8448;
+    cell_footprint : "dlhq";
     pin (Q) {
       direction : "output";
       function : "IQ";
@@ -65,6 +66,7 @@ library (ixora_cases) {
   }
   cell (lat_low) {
     area : 29.0304;
+    cell_footprint : "dllrq";
     pin (Q) {
       direction : "output";
       function : "IQ";

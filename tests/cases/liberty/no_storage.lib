@@ -2,6 +2,7 @@
 library (ixora_cases) {
   cell (gate_only) {
     area : 10.0;
+    cell_footprint : "gate";
     pin (D) {
       direction : "input";
       timing () {

@@ -1,6 +1,7 @@
 /* a low enable written GATE_N', with the setup edge wrong */
 library (ixora_cases) {
   cell (lat_quote) {
+    cell_footprint : "dllrq";
     pin (D) {
       direction : "input";
       timing () {

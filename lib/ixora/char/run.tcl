@@ -65,12 +65,18 @@ proc ixora::char::corner {name} {
 }
 
 # Header numbers are cached a corner in the build folder, so each cell
-# run does not parse the whole kit library again.
+# run does not parse the whole kit library again. A cache without cell
+# footprints was written by an older reader and is replaced.
 proc ixora::char::corner_header {corner} {
     set path [file join $::ixora::root build run [dict get $corner name] header.tcl]
+    set header {}
     if {[file exists $path]} {
         set header [load_dict $path]
-    } else {
+        if {![dict exists $header footprints] || ![dict size [dict get $header footprints]]} {
+            set header {}
+        }
+    }
+    if {$header eq ""} {
         set header [read_header [kit_file $corner liberty]]
         save_dict $path $header
     }

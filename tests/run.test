@@ -175,4 +175,24 @@ test proof-1.2 {proof points lie off the written grid} -body {
     ixora::char::Assert_unseen sg13g2_dlhq_1 0.0913 {0.0186 0.174 0.51636}
 } -result {}
 
+# ---- atomic writes ---------------------------------------------------
+
+test write-1.1 {a write onto a folder fails and leaves nothing} -setup {
+    set folder [scratch_dir write_folder]
+    file mkdir [file join $folder target]
+} -body {
+    set status [catch {ixora::char::write_atomic [file join $folder target] "text\n"} message]
+    list $status $message [glob -nocomplain -tails -directory $folder -types {f hidden} *] \
+        [glob -nocomplain -tails -directory [file join $folder target] -types {f hidden} *]
+} -match glob -result {1 {cannot write */target: it is a folder} {} {}}
+
+test write-1.2 {a write beside a folder writes the file alone} -setup {
+    set folder [scratch_dir write_file]
+    file mkdir [file join $folder target]
+} -body {
+    ixora::char::write_atomic [file join $folder target.txt] "text\n"
+    list [lsort [glob -tails -directory $folder *]] \
+        [glob -nocomplain -tails -directory $folder -types {f hidden} *]
+} -result {{target target.txt} {}}
+
 cleanupTests

@@ -7,6 +7,9 @@ namespace eval ixora::char {}
 # Writes through a temporary file and a rename, so a reader never sees
 # half a file and an interrupted run leaves nothing behind.
 proc ixora::char::write_atomic {path text} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path: it is a folder"
+    }
     file mkdir [file dirname $path]
     set temporary "$path.tmp[pid]"
     set channel [open $temporary w]

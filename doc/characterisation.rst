@@ -5,7 +5,7 @@ ixora-latch characterisation method
 1. Simulation set-up
 ====================
 
-Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK=ihp-sg13g2`` set. One ngspice 45 process serves one cell at one corner. It runs in pipe mode, and Tcl sends it the source waveforms, the output load and the measurements of each run, so the models are loaded once a cell.
+Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The kit, model file, section, temperature, supply, kit Liberty and cell list of each corner are read from ``cells/corners.tcl`` and from nowhere else, and the supply and temperature of an entry must equal those of its kit Liberty. The same entry serves the characterisation decks and the decks of the timed-path proof. The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK`` set to the kit of the corner. One ngspice 45 process serves one cell at one corner. It runs in pipe mode, and Tcl sends it the source waveforms, the output load and the measurements of each run, so the models are loaded once a cell.
 
 The simulator options follow the sign-off runs, as listed in the table below.
 
@@ -20,7 +20,7 @@ largest time step      50 ps
 
 Every input edge is a straight ramp. A slew ``s`` between the 20 % and 80 % thresholds of the kit header gives a rail-to-rail ramp of ``s / 0.6``. Delays are taken between the 50 % points, and slews between 20 % and 80 %, as the header states. Each output carries a capacitor, and outputs that are not measured carry 1 fF.
 
-A run whose ngspice output holds an error line, or lacks a measurement, stops the whole cell run, and no value is written for it. Halving the largest time step at the smallest and the largest point of each delay table must move no delay by more than 0.2 %, else the run stops.
+A run whose ngspice output holds an error or warning line, or lacks a measurement, stops the whole cell run, and no value is written for it. The pipe runs of characterisation and the batch decks of the timed-path proof share one scan of the output. Halving the largest time step at the smallest and the largest point of each delay table must move no delay by more than 0.2 %, else the run stops.
 
 2. Start state and side states
 ==============================

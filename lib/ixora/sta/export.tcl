@@ -8,7 +8,6 @@ namespace eval ixora::sta {}
 # its D to Q arc, so only the flop-launched path into the latch D is
 # exported. The pipeline deck covers the latch itself.
 proc ixora::sta::export_path {library netlist timing cells kit folder edge} {
-    variable program
     variable design
     variable designs
     variable power
@@ -31,19 +30,7 @@ proc ixora::sta::export_path {library netlist timing cells kit folder edge} {
              -model_file [dict get $kit model_file] \
              -power $power -ground $ground -simulator ngspice] {}] \n]
 
-    set log [file join $dir $edge.log]
-    set run [ixora::char::run_program $program [list -no_splash -exit $script] $dir $log]
-    set complaints [ixora::sta::complaints [dict get $run text]]
-    if {[dict get $run reason] ne ""} {
-        set reason "sta [dict get $run reason] in write_path_spice"
-        if {[llength $complaints]} {
-            append reason ": [lindex $complaints 0]"
-        }
-        error "$reason, see $log"
-    }
-    if {[llength $complaints]} {
-        error "sta: [lindex $complaints 0], see $log"
-    }
+    run_script $script $dir [file join $dir $edge.log] "write_path_spice of the $edge path"
     if {![file isfile ${stem}_1.sp]} {
         error "write_path_spice wrote no ${stem}_1.sp, see $log"
     }

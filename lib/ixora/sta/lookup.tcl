@@ -198,7 +198,6 @@ proc ixora::sta::package_lines {} {
 }
 
 proc ixora::sta::run {libfile cell pins commands parse dir} {
-    variable program
     variable runs
 
     if {![file isfile $libfile]} {
@@ -228,26 +227,33 @@ proc ixora::sta::run {libfile cell pins commands parse dir} {
     puts $channel [join [concat $lines $commands] \n]
     close $channel
 
-    # Run
-    set run [ixora::char::run_program $program [list -no_splash -exit $script] $dir $log]
-    set text [dict get $run text]
-    set complaints [complaints $text]
-    if {[dict get $run reason] ne ""} {
-        set reason "$program [dict get $run reason]"
-        if {[llength $complaints]} {
-            append reason ": [lindex $complaints 0]"
-        }
-        error "$reason, library $libfile, log $log"
-    }
-    if {[llength $complaints]} {
-        error "$program complained: [lindex $complaints 0], library $libfile, log $log"
-    }
-
+    set text [run_script $script $dir $log "library $libfile"]
     set result [{*}$parse $log $text]
     if {$made} {
         file delete -force $dir
     }
     return $result
+}
+
+# Runs an sta script and returns its output. A crash, an exit status or
+# any warning or error line stops with the first complaint and the place
+# given.
+proc ixora::sta::run_script {script dir log place} {
+    variable program
+    set run [ixora::char::run_program $program [list -no_splash -exit $script] $dir $log]
+    set text [dict get $run text]
+    set found [complaints $text]
+    if {[dict get $run reason] ne ""} {
+        set reason "$program [dict get $run reason]"
+        if {[llength $found]} {
+            append reason ": [lindex $found 0]"
+        }
+        error "$reason, $place, log $log"
+    }
+    if {[llength $found]} {
+        error "$program complained: [lindex $found 0], $place, log $log"
+    }
+    return $text
 }
 
 # Every line of sta's output that holds a warning or an error.

@@ -19,6 +19,15 @@ proc cell_of {tree name} {
     return [find_first $tree cell $name]
 }
 
+proc entries {folder} {
+    lmap path [glob -nocomplain -directory $folder * .*] {
+        if {[file tail $path] in {. ..}} {
+            continue
+        }
+        set path
+    }
+}
+
 # kit library, timed once
 set parse_us [lindex [time {set kit [read_file $::kit_typ_lib]}] 0]
 set first [file join $out kit_1.lib]
@@ -79,7 +88,11 @@ test liberty-2.2 {loose but legal input} -body {
 
 test liberty-3.1 {broken inputs fail at the right line} -body {
     set lines {args 2 binary 1 comment 4 empty 1 extra_brace 6 missing_brace 4
-        no_library 1 semicolon 3 string 3 truncated 2}
+        no_library 1 semicolon 3 string 3 truncated 2
+        cell_rise 27 cell_fall 29 rise_transition 28 fall_transition 30
+        rise_constraint 47 index_1 9 index_2 16 index_3 56 rise_power 101
+        fall_power 102 capacitance_range 111 continued_row 83 capacitance 107
+        leakage_value 68 default_max_transition 22}
     set wrong {}
     foreach file [lsort [glob -directory $dir broken_*.lib]] {
         regexp {broken_(.*)\.lib} [file tail $file] -> key
@@ -89,7 +102,7 @@ test liberty-3.1 {broken inputs fail at the right line} -body {
         }
     }
     list [llength [glob -directory $dir broken_*.lib]] $wrong
-} -result {10 {}}
+} -result {25 {}}
 
 test liberty-3.2 {missing file} -body {
     set file [file join $dir no_such.lib]
@@ -115,6 +128,24 @@ test liberty-4.2 {comment block first, dropped on reading} -body {
     }
     join [lrange [split [slurp $file] \n] 0 4] |
 } -result "/*|  made by ixora|  second line|*/|library (loose) \{"
+
+test liberty-4.3 {write onto a folder fails and leaves nothing} -body {
+    set tree [read_file [file join $dir loose.lib]]
+    set folder [file join $out folder.lib]
+    file mkdir $folder
+    set status [catch {write_file $tree $folder} message]
+    list $status $message [entries $folder] \
+        [glob -nocomplain -directory $out *folder.lib*.tmp .*folder.lib*]
+} -result [list 1 "cannot write [file join $out folder.lib]: it is a folder" {} {}]
+
+test liberty-4.4 {write into a missing folder fails and leaves nothing} -body {
+    set tree [read_file [file join $dir loose.lib]]
+    set missing [file join $out absent]
+    set status [catch {write_file $tree [file join $missing kit.lib]} message]
+    list $status $message [file exists $missing] \
+        [glob -nocomplain -directory $out *kit.lib*.tmp .*kit.lib*]
+} -result [list 1 "cannot write [file join $out absent kit.lib]: no folder\
+    [file join $out absent]" 0 {}]
 
 test liberty-5.1 {constructors and edits} -body {
     set node [group cell [list {"a"}] [list [attr area 2]]]
@@ -161,5 +192,80 @@ test liberty-5.5 {format_number} -body {
         format_number $x
     }
 } -result {0 1 -0.0000123457 0.00025 30.8448 1234570 2.5074 1e-20 0}
+
+test liberty-5.6 {numbers refuses hex, Inf and NaN} -body {
+    lmap token {{"0x10"} {"Inf"} {"1, NaN"} {"1e"} {"+2, -.5, 1e-3, 2."}} {
+        if {[catch {numbers $token} found]} {
+            set found fails
+        }
+        set found
+    }
+} -result {fails fails fails fails {+2 -.5 1e-3 2.}}
+
+test liberty-6.1 {numbers just inside the rule read} -body {
+    set tree [read_file [file join $dir numbers.lib]]
+    set cell [cell_of $tree lat_high]
+    set q [find_first $cell pin Q]
+    set d [find_first $cell pin D]
+    set arc [find_first $q timing]
+    set power [find_first $q internal_power]
+    list [attr_value $tree time_unit] [attr_value $tree leakage_power_unit] \
+        [attr_value $tree nom_temperature] \
+        [complex_args [find_first $tree wire_load_selection] wire_load_from_area] \
+        [index [find_first $tree lu_table_template delay_2x2] 2] \
+        [index [find_first $tree lu_table_template constraint_2x2] 1] \
+        [table_values [find_first $arc cell_rise]] \
+        [table_values [find_first $arc cell_fall]] \
+        [table_values [find_first $power fall_power]] \
+        [complex_args $d fall_capacitance_range] \
+        [expr {[read_string [to_string $tree]] eq $tree}]
+} -result {1ns 1pW +25 {0 635 0_1k} {1e-3 .1} {0.02 0.5} {{0.1 0.2} {0.3 0.4}}\
+    {{1E-1 2e-1} {3e-1 4.e-1}} {{-.5 -0.6} {0.7 2.}} {0.00222938 0.00285432} 1}
+
+# case, line and bad word
+set garbled {
+    cell_rise               27  0.x.2
+    cell_fall               29  0x4
+    rise_transition         28  0.4e
+    fall_transition         30  Inf
+    rise_constraint         47  --0.08
+    index_1                  9  O.5
+    index_2                 16  0.5x
+    index_3                 56  0.1e+
+    rise_power             101  0.x.7
+    fall_power             102  2..
+    capacitance_range      111  0.x.00222938
+    continued_row           83  0.4.4
+    capacitance            107  .x0025
+    leakage_value           68  x353.771
+    default_max_transition  22  2.50.74
+}
+set n 1
+foreach {key line word} $garbled {
+    incr n
+    test liberty-6.$n "garbled number in broken_$key.lib" -body {
+        set file [file join $dir broken_$key.lib]
+        set status [catch {read_file $file} message]
+        list $status [string match "$file:$line: not a number * near '$word'" $message]
+    } -result {1 1}
+}
+
+test liberty-6.[incr n] {every good library reads} -body {
+    set kit [glob -nocomplain -directory $::kit_lib_dir sg13g2_stdcell_*.lib]
+    set files [concat $kit [glob -directory [file join $::project liberty] *.lib]]
+    foreach file [glob -directory $::cases */*.lib] {
+        if {![string match broken_* [file tail $file]]
+                && [file tail $file] ne "truncated.lib"} {
+            lappend files $file
+        }
+    }
+    set failed {}
+    foreach file $files {
+        if {[catch {read_file $file} message]} {
+            lappend failed $message
+        }
+    }
+    list [llength $kit] $failed
+} -result {6 {}}
 
 cleanupTests

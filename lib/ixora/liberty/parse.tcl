@@ -16,6 +16,36 @@ namespace eval ixora::liberty {
     } |]
     variable punct
     array set punct {( 1 ) 1 \{ 1 \} 1 : 1 ; 1 , 1 \n 1 {} 1}
+
+    # decimal numbers and quoted number lists
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable gap {(?:[\s,]|\\[ \t\r]*\n)}
+    variable number_re ^${number}$
+    variable number_list \"${gap}*(?:${number}(?:${gap}+${number})*)?${gap}*\"
+    variable list_re ^${number_list}$
+
+    # The rows of a table are joined with \x01 and matched in one call,
+    # which is cheaper than a call a row. The reader refuses control
+    # bytes, so \x01 never occurs inside a token.
+    variable lists_re ^${number_list}(?:\x01${number_list})*$
+    variable like_re {^(?:[-+0-9]|\.[0-9])}
+
+    # attributes that hold numbers
+    variable lists
+    array set lists {values 1 index_1 1 index_2 1 index_3 1}
+    variable numeric
+    array set numeric {
+        area 1  capacitance 1  rise_capacitance 1  fall_capacitance 1
+        min_capacitance 1  max_capacitance 1  max_transition 1
+        cell_leakage_power 1  nom_process 1  nom_temperature 1
+        nom_voltage 1  process 1  temperature 1  voltage 1
+        slew_derate_from_library 1
+    }
+
+    # The last argument of wire_load_from_area names a wire_load group,
+    # and the kit's names (0_1k, 10k) begin with a digit.
+    variable name_args
+    array set name_args {wire_load_from_area,2 1}
 }
 
 proc ixora::liberty::read_file {file} {
@@ -96,8 +126,66 @@ proc ixora::liberty::syntax_error {name line message token} {
         "$name:$line: $message near '$token'"
 }
 
+# One argument of a number list, quoted or bare. A quoted list can run
+# over several lines, so the line of a bad word counts the newlines of
+# the string ahead of it.
+proc ixora::liberty::check_list {name line group key word} {
+    variable number_re
+    variable list_re
+    if {[regexp $list_re $word]} {
+        return
+    }
+    if {[string index $word 0] ne "\""} {
+        if {![regexp $number_re $word]} {
+            syntax_error $name $line "not a number in '$key' of '$group'" $word
+        }
+        return
+    }
+    set spans [regexp -all -indices -inline \
+        {(?:[^\s,\\"]|\\(?![ \t\r]*\n))+} $word]
+    foreach span $spans {
+        lassign $span from to
+        set part [string range $word $from $to]
+        if {![regexp $number_re $part]} {
+            set before [string range $word 0 $from]
+            incr line [regexp -all \n $before]
+            syntax_error $name $line "not a number in '$key' of '$group'" $part
+        }
+    }
+    syntax_error $name $line "not a number list in '$key' of '$group'" $word
+}
+
+# Whether a simple attribute must hold a number: by its Liberty meaning,
+# or because it begins like one. Units such as 1ns begin with a digit.
+proc ixora::liberty::wants_number {key value group} {
+    variable numeric
+    variable like_re
+    if {[info exists numeric($key)] || [string match *_threshold_pct_* $key]
+            || ($key eq "value" && $group eq "leakage_power")} {
+        return 1
+    }
+    return [expr {[regexp $like_re $value] && ![string match *_unit $key]}]
+}
+
+# lines of the arguments from the first one on
+proc ixora::liberty::argument_lines {tokens lines from} {
+    variable punct
+    set found {}
+    for {set i $from} {[lindex $tokens $i] ne ")"} {incr i} {
+        if {![info exists punct([lindex $tokens $i])]} {
+            lappend found [lindex $lines $i]
+        }
+    }
+    return $found
+}
+
 proc ixora::liberty::parse_tokens {tokens lines last name} {
     variable punct
+    variable number_re
+    variable lists_re
+    variable like_re
+    variable lists
+    variable name_args
     # end marker
     lappend tokens ""
     lappend lines $last
@@ -164,6 +252,12 @@ proc ixora::liberty::parse_tokens {tokens lines last name} {
                 syntax_error $name [lindex $lines $i] \
                     "expected a value for '$key'" $value
             }
+            if {![regexp $number_re $value]
+                    && [wants_number $key $value [lindex $stack end 0]]
+                    && ![regexp $number_re [unquote $value]]} {
+                syntax_error $name [lindex $lines $i] \
+                    "not a number for '$key'" $value
+            }
             incr i
             set token [lindex $tokens $i]
             if {$token eq ";"} {
@@ -181,6 +275,7 @@ proc ixora::liberty::parse_tokens {tokens lines last name} {
 
         # argument list
         incr i
+        set open $i
         set arguments {}
         while {[lindex $tokens $i] eq "\n"} {
             incr i
@@ -240,6 +335,26 @@ proc ixora::liberty::parse_tokens {tokens lines last name} {
             incr i
         } elseif {!$crossed && $token ne "\}"} {
             syntax_error $name [lindex $lines $i] "missing ';'" $token
+        }
+
+        # numbers among the arguments
+        if {[info exists lists($key)]} {
+            if {![regexp $lists_re [join $arguments \x01]]} {
+                set group [lindex $stack end 0]
+                foreach word $arguments place [argument_lines $tokens $lines $open] {
+                    check_list $name $place $group $key $word
+                }
+            }
+        } else {
+            set n 0
+            foreach word $arguments {
+                if {[regexp $like_re $word] && ![regexp $number_re $word]
+                        && ![info exists name_args($key,$n)]} {
+                    set place [lindex [argument_lines $tokens $lines $open] $n]
+                    syntax_error $name $place "not a number in '$key'" $word
+                }
+                incr n
+            }
         }
         lappend children [list complex $key $arguments]
     }

@@ -116,12 +116,13 @@ proc ixora::liberty::quote {text} {
 
 # numbers and tables
 proc ixora::liberty::numbers {token} {
+    variable number_re
     set found {}
     foreach word [split [unquote $token] ", \t\n\r"] {
         if {$word eq ""} {
             continue
         }
-        if {![string is double -strict $word]} {
+        if {![regexp $number_re $word]} {
             error "not a number '$word' in $token"
         }
         lappend found $word

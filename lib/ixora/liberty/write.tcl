@@ -25,7 +25,16 @@ proc ixora::liberty::write_file {tree file {comment ""}} {
     if {[lindex $tree 0] ne "group" || [lindex $tree 1] ne "library"} {
         error "cannot write $file: the tree is not a library group"
     }
-    set temp [file join [file dirname $file] .[file tail $file].[pid].tmp]
+
+    # A rename onto a folder would move the temporary file into it.
+    if {[file isdirectory $file]} {
+        error "cannot write $file: it is a folder"
+    }
+    set folder [file dirname $file]
+    if {![file isdirectory $folder]} {
+        error "cannot write $file: no folder $folder"
+    }
+    set temp [file join $folder .[file tail $file].[pid].tmp]
     if {[catch {
         set text [to_string $tree $comment]
         set chan [open $temp w]

@@ -88,7 +88,7 @@ The capacitance of an input is the charge that its source delivers over a full s
 
 The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries its area from the kit LEF, the ``cell_footprint`` of the kit cell of the same name (the OpenROAD resizer swaps only cells of one footprint), ``pg_pin`` groups, its ``latch`` or ``ff`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
 
-The reader refuses a library that holds a garbled number, and its error names the file and the line of the bad word. Every word of a ``values``, ``index_1``, ``index_2`` or ``index_3`` list must be a decimal number matching ``[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?``, so hex, ``Inf`` and ``NaN`` are refused as well. The same rule applies to an unquoted value or argument that begins with a digit, a sign, or a point and a digit. Attributes named ``*_unit`` (``time_unit : 1ns``) and the wire-load name in ``wire_load_from_area`` are exempt. Attributes that are numbers by their meaning must hold one whatever their first character. These are ``area``, the pin capacitances, ``max_transition``, ``cell_leakage_power``, the ``nom_*`` and operating-condition values, the threshold percentages, ``slew_derate_from_library`` and the ``value`` of ``leakage_power``. A library is written to a temporary file beside the target and renamed, and a target that is a folder, or lies in a folder that does not exist, fails with nothing left behind.
+The reader refuses a library that holds a garbled number, and its error names the file and the line of the bad word. Every word of a ``values``, ``index_1``, ``index_2`` or ``index_3`` list must be a decimal number matching ``-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?``, so hex, ``Inf`` and ``NaN`` are refused as well. A list word takes no leading plus sign, because OpenSTA reads ``+2`` in a table as no number. The same rule, with a plus sign allowed, applies to an unquoted value or argument that begins with a digit, a sign, or a point and a digit. Attributes named ``*_unit`` (``time_unit : 1ns``) and the wire-load name in ``wire_load_from_area`` are exempt. Attributes that are numbers by their meaning must hold one whatever their first character. These are ``area``, the pin capacitances, ``max_transition``, ``cell_leakage_power``, the ``nom_*`` and operating-condition values, the threshold percentages, ``slew_derate_from_library`` and the ``value`` of ``leakage_power``. A library is written to a temporary file beside the target and renamed, and a target that is a folder, or lies in a folder that does not exist, fails with nothing left behind.
 
 7. Figures
 ==========

@@ -5,7 +5,7 @@ ixora-latch design review
 1. Scope
 ========
 
-The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
+The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
 
 2. Ordinary operation
 =====================
@@ -196,3 +196,43 @@ The first runs changed the trial judgement, the search and the refinement of the
      - A sample library written before the change of R1 holds a setup value that now fails by 0.8 ps, so ``[[rebuilt]]`` would fail against it.
      - The sample is written again by the committed code before it is committed.
      - ``[[rebuilt]]``
+
+7. Review of the first cells
+============================
+
+The first cells were read and run again with decks and scripts outside the project, and a mutation run of the kit's typical library went through the reader. The cases found then are listed in the table below. None of the fixes eases a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - A table row, index or numeric attribute holding a token that is not a number (``0.x.123``) was read and written back. 28 of 200 seeded mutants of the kit's typical library passed the reader, in ``values`` rows, ``index_1``, ``index_2`` and an unquoted ``fall_capacitance_range`` argument. OpenSTA reads most of them as a table of the wrong shape, and the last one without a warning.
+     - Every word of a ``values`` or ``index`` list, every unquoted argument or value that begins like a number, and the value of every numeric attribute must be a decimal number. A list word takes no leading ``+``. The error names the file and the line of the token, and nothing is returned.
+     - ``tests/liberty.test`` (liberty-3.1, liberty-5.6, liberty-6.1 to liberty-6.18, with a case file in ``tests/cases/liberty/`` for each place)
+   * - V2
+     - medium
+     - ``ixora::liberty::write_file`` onto an existing folder reported success and left only a hidden temporary file inside the folder.
+     - A write onto a folder or into a missing folder fails with the path named and leaves nothing. The atomic writer of characterisation results does the same.
+     - ``tests/liberty.test`` (liberty-4.3, liberty-4.4), ``tests/run.test`` (write-1.1, write-1.2)
+   * - V3
+     - medium
+     - The timed-path proof kept its own ramp and PWL writers, subcircuit port reader, ngspice complaint scan and measurement reader, and the copies had drifted apart. The path decks failed on any ``Warning`` line while characterisation failed only on ``Warning from checkvalid``, and the characterisation port reader missed ``+`` continuation lines.
+     - One SPICE layer (``lib/ixora/spice/``) serves both, with one complaint scan for pipe and batch runs. The path measurements and the model file are deck templates, and the path proof is split by job (synthesis, timing, export, pipeline deck).
+     - ``tests/session.test`` (session-1.7, session-2.8, session-4.1 to session-4.6); CI step ``paths``
+   * - V4
+     - high
+     - The path proof named ``cornerMOSlv.lib``, the section ``mos_tt`` and its cell list itself, and the run folder set the kit name itself. Run at ``slow_1p08V_125C``, the path proof would have simulated typical models.
+     - Every corner fact (kit, model file and section, temperature, supply, kit Liberty, cell list) comes from ``cells/corners.tcl``. An entry whose supply or temperature differs from its kit Liberty stops the run, and so does a library whose ``nom_voltage`` or ``nom_temperature`` is not the corner's.
+     - ``tests/corners.test`` (corners-1.1 to corners-3.6)
+   * - V5
+     - medium
+     - The written cells carried no ``cell_footprint``, so OpenROAD's resizer, which matches by footprint on this platform, found no equivalent for a written cell.
+     - Each cell takes the ``cell_footprint`` of the kit cell of the same name from the kit Liberty of its corner, and the conventions check reports a missing one and, given the corner, one that differs from the kit's. The written cells also carry ``pg_pin`` groups, which the kit's library lacks, so a written cell placed in the kit's library is still offered no kit equivalent. That case stays in the suite as a listed miss.
+     - ``tests/checks.test`` (checks-5.1 to checks-5.5), ``tests/tabulate.test`` (tabulate-2.10 to tabulate-2.12, tabulate-3.2 to tabulate-3.4), ``tests/run.test`` (header-1.10, header-1.11); listed miss ``equivalence-1.2``

@@ -57,7 +57,7 @@ test corners-1.1 {the slow entry reaches the characterisation deck} -body {
     with_corners "$project_corners$slow_entry" {
         set entry [ixora::char::corner slow_1p08V_125C]
         set header [ixora::char::corner_header $entry]
-        set deck [ixora::char::cell_deck $header [ixora::char::recipe sg13g2_inv_1] $entry]
+        set deck [ixora::char::cell_deck [ixora::char::recipe sg13g2_inv_1] $entry]
         list [lines_matching $deck {^\.lib}] [lines_matching $deck {^\.temp}] \
             [lines_matching $deck {^vvdd}] [dict get $header vdd]
     }
@@ -85,7 +85,7 @@ set num_threads=1
 
 test corners-1.3 {the model file of the entry reaches the deck} -body {
     set entry [dict replace $::typ_corner models nokit_models.lib]
-    set deck [ixora::char::cell_deck {} [ixora::char::recipe sg13g2_inv_1] $entry]
+    set deck [ixora::char::cell_deck [ixora::char::recipe sg13g2_inv_1] $entry]
     lines_matching $deck {^\.lib}
 } -result {{.lib nokit_models.lib mos_tt}}
 

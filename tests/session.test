@@ -162,9 +162,9 @@ test session-4.6 {the cell deck lists the ports of a continued header} -setup {
     file mkdir $spice
     file copy [file join $::cases spice continued.sp] [file join $spice sg13g2_stdcell.spice]
 } -body {
-    set corner [dict replace $::typ_corner kit nokit]
+    set entry [dict replace $::typ_corner kit nokit]
     set recipe {cell nokit_latch pins {Q output D input GATE input}}
-    set deck [ixora::char::cell_deck {} $recipe $corner]
+    set deck [ixora::char::cell_deck $recipe $entry]
     lsearch -inline [split $deck \n] xdut*
 } -cleanup {
     set ::env(PDK_ROOT) $saved_root

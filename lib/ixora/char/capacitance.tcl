@@ -10,10 +10,10 @@ proc ixora::char::capacitance_pin {context pin} {
     set recipe [dict get $context recipe]
     set vdd [dict get $header vdd]
     set unit [dict get $header cap_unit]
-    set others [lsearch -all -inline -not -exact [ixora::char::inputs $recipe] $pin]
+    set others [lsearch -all -inline -not -exact [inputs $recipe] $pin]
     set rise {}
     set fall {}
-    foreach side [ixora::char::vectors $others] {
+    foreach side [vectors $others] {
         set layout [capacitance_stimulus $header $recipe $pin $side]
         set values [dict create input [string tolower $pin] \
             t_rise [dict get $layout t_rise] t_rise_end [dict get $layout t_rise_end] \

@@ -276,7 +276,7 @@ proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edg
         set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge \
             [namespace current]::constraint_state_$edge]
         set [namespace current]::constraint_state_$edge $state
-        lassign [ixora::char::refine $evaluate ::ixora::char::constraint_aim \
+        lassign [refine $evaluate ::ixora::char::constraint_aim \
             $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds] \
             index_1 index_2 tables misses
         set state [set [namespace current]::constraint_state_$edge]

@@ -106,7 +106,7 @@ proc ixora::char::within_slowest {states delays} {
 # "full" (start grid with refinement) or "fixed" (the given grid only).
 proc ixora::char::delay_group {context arc slews loads mode} {
     set recipe [dict get $context recipe]
-    lassign [ixora::char::side_states $recipe [dict get $arc related] [dict get $arc pin] \
+    lassign [side_states $recipe [dict get $arc related] [dict get $arc pin] \
         [dict get $arc type] [dict get $arc sense]] states excluded
     if {![llength $states]} {
         error "[dict get $recipe cell] [dict get $arc related] to [dict get $arc pin]:\
@@ -124,7 +124,7 @@ proc ixora::char::delay_group {context arc slews loads mode} {
         set report {}
         set kept [screen_states $context $arc $edge_states $slews $loads report]
         set evaluate [list ::ixora::char::Delay_state_max $context $arc $kept]
-        lassign [ixora::char::refine $evaluate ::ixora::char::delay_aim \
+        lassign [refine $evaluate ::ixora::char::delay_aim \
             $slews $loads [expr {$mode eq "full"}]] index_1 index_2 tables misses
         set check [step_check $context $arc $kept $index_1 $index_2]
         dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \

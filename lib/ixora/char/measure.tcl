@@ -13,11 +13,11 @@ namespace eval ixora::char {
 # output, each altered later run by run. The supply is written in the
 # %.9g form, because ngspice reads 1.20 and 1.2 as two doubles that
 # differ in the last bit, and the delay then moves by up to 0.04 ps.
-proc ixora::char::cell_deck {header recipe corner} {
+proc ixora::char::cell_deck {recipe corner} {
     set cell [dict get $recipe cell]
     set ports [ixora::spice::cell_ports [kit_file $corner netlist] $cell]
     set sources {}
-    foreach pin [ixora::char::inputs $recipe] {
+    foreach pin [inputs $recipe] {
         if {$pin ni $ports} {
             error "recipe pin $pin is not a port of $cell"
         }
@@ -41,7 +41,7 @@ proc ixora::char::cell_deck {header recipe corner} {
 }
 
 proc ixora::char::open_cell {header recipe corner folder} {
-    set deck [cell_deck $header $recipe $corner]
+    set deck [cell_deck $recipe $corner]
     ixora::spice::prepare_folder $folder $corner
     write_atomic [file join $folder cell.sp] $deck
     set outputs {}

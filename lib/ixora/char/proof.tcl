@@ -32,7 +32,7 @@ proc ixora::char::constraint_proof_points {corner_name library folder} {
                     lassign $point x y
                     Assert_unseen $cell $x $index_1
                     Assert_unseen $cell $y $index_2
-                    set table [ixora::char::lookup $index_1 $index_2 $rows $x $y]
+                    set table [lookup $index_1 $index_2 $rows $x $y]
                     set sta [ixora::sta::constraint $library $cell [dict get $entry pin] \
                         [dict get $entry related] [dict get $entry kind] $edge $x $y]
                     if {abs($sta - $table) > 1e-5} {

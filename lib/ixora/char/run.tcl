@@ -111,7 +111,7 @@ proc ixora::char::grids {header profile_name} {
     }
     set value [dict get $profile constraint_slews]
     if {$value eq "seeded"} {
-        set value [ixora::char::insert [template_index $header $constraint_template 1] $constraint_seed]
+        set value [insert [template_index $header $constraint_template 1] $constraint_seed]
     }
     dict set grids constraint_slews $value
     return $grids

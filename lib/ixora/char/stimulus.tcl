@@ -67,7 +67,7 @@ proc ixora::char::delay_stimulus {header recipe related state slew} {
     set edge [dict get $state edge]
     set before [dict merge [dict get $state side] \
         [dict create $related [expr {$edge eq "fall"}]]]
-    set moves [ixora::char::write_sequence $recipe $before [dict get $state start]]
+    set moves [write_sequence $recipe $before [dict get $state start]]
     set stimulus [empty_stimulus $before]
     set time $first_move
     set move_ramp [ramp $header $move_slew]
@@ -104,13 +104,13 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     variable move_gap
     variable edge_gap
     variable window
-    lassign [ixora::char::storage $recipe] kind storage
+    lassign [storage $recipe] kind storage
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
     set mode [dict get $constraint kind]
     switch -- $kind {
-        latch { set edge [ixora::char::closing_edge $storage $related] }
-        ff    { set edge [ixora::char::active_edge [dict get $storage clocked_on] $related] }
+        latch { set edge [closing_edge $storage $related] }
+        ff    { set edge [active_edge [dict get $storage clocked_on] $related] }
         default { error "[dict get $recipe cell] has no latch or ff group" }
     }
     set data_ramp [ramp $header $data_slew]
@@ -194,21 +194,21 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
 # the related pin alone controls the storage. The related pin starts where
 # a latch is open, or before a flip-flop's active edge.
 proc ixora::char::Constraint_side {recipe pin related edge initial} {
-    lassign [ixora::char::storage $recipe] kind storage
-    set others [lsearch -all -inline -not -exact [ixora::char::inputs $recipe] $related]
+    lassign [storage $recipe] kind storage
+    set others [lsearch -all -inline -not -exact [inputs $recipe] $related]
     set others [lsearch -all -inline -not -exact $others $pin]
     set start [expr {$edge eq "fall"}]
-    foreach side [ixora::char::vectors $others] {
+    foreach side [vectors $others] {
         set good 1
         foreach data {0 1} {
             set values [dict merge $side [dict create $pin $data $related $start]]
             set moved [dict replace $values $related [expr {!$start}]]
             if {$kind eq "latch"} {
-                if {[ixora::char::latch_next $storage $values] ne $data} { set good 0 }
-                if {[ixora::char::latch_next $storage $moved] ne "hold"} { set good 0 }
+                if {[latch_next $storage $values] ne $data} { set good 0 }
+                if {[latch_next $storage $moved] ne "hold"} { set good 0 }
             } else {
-                if {[ixora::char::forced $recipe $values] ne "hold"} { set good 0 }
-                if {[ixora::char::next_state $recipe $values $moved x] ne $data} { set good 0 }
+                if {[forced $recipe $values] ne "hold"} { set good 0 }
+                if {[next_state $recipe $values $moved x] ne $data} { set good 0 }
             }
         }
         if {$good} {

@@ -47,7 +47,7 @@ proc ixora::char::cell_model {cell folder corner header} {
     set recipe [recipe $cell]
     set model [dict create cell $cell \
         area [lef_area [kit_file $corner lef] $cell] footprint [kit_footprint $header $cell] \
-        storage [ixora::char::storage $recipe] function [dict get $recipe function] \
+        storage [storage $recipe] function [dict get $recipe function] \
         clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
         timing {} omitted {} near {}]
     set pins {}
@@ -118,10 +118,10 @@ proc ixora::char::constraint_type {model entry} {
     lassign [dict get $model storage] kind storage
     switch -- $kind {
         latch {
-            set edge [ixora::char::closing_edge $storage [dict get $entry related]]
+            set edge [closing_edge $storage [dict get $entry related]]
         }
         ff {
-            set edge [ixora::char::active_edge [dict get $storage clocked_on] [dict get $entry related]]
+            set edge [active_edge [dict get $storage clocked_on] [dict get $entry related]]
         }
         default {
             error "[dict get $model cell] has a constraint but no latch or ff group"

@@ -54,7 +54,7 @@ proc ixora::sta::time_paths {library netlist instances folder} {
     if {[catch {ixora::char::run_program $program [list -no_splash -exit $script] $dir $log} run]} {
         return [dict create failures [list "sta: $run"]]
     }
-    foreach complaint [ixora::sta::complaints [dict get $run text]] {
+    foreach complaint [complaints [dict get $run text]] {
         lappend failures "sta: $complaint"
     }
     if {[dict get $run reason] ne ""} {

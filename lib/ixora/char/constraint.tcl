@@ -10,7 +10,7 @@ namespace eval ixora::char {
     variable bracket_first   0.100
     variable bracket_next    0.020
     variable bracket_ladder  {0.1 0.5 1.0 2.0}
-    variable confirm_ladder  {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008}
+    variable confirm_ladder  {0.001 0.002 0.004 0.008}
     variable climb_ladder    {0.008 0.016 0.032 0.064}
     variable confirm_rounds  3
     variable constraint_aim_ns 0.0025
@@ -19,9 +19,10 @@ namespace eval ixora::char {
     variable constraint_rounds   4
 }
 
-# Reference time of a transfer: from the 50 % point of the data edge to
-# the entry of the output into the band of its final rail, with the data
-# edge well inside the open phase.
+# Reference time of a transfer: from the 50 % point of the edge that it
+# is timed from (the data edge of a latch, the related edge of a
+# flip-flop or clock gate) to the entry of the output into the band of
+# its final rail, with the data edge well inside the open phase.
 proc ixora::char::reference_time {context constraint data_edge data_slew related_slew} {
     variable band_share
     variable constraint_load
@@ -31,12 +32,18 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
     set layout [constraint_stimulus $header [dict get $context recipe] \
         [dict replace $constraint kind reference] $data_edge $data_slew $related_slew 0.0]
     set captured [dict get $layout captured]
+    if {$captured == [dict get $layout initial]} {
+        error "[dict get $context output] has no edge in the reference run of\
+            [dict get $constraint pin] $data_edge"
+    }
     set band [expr {$captured ? (1.0 - $band_share) * $vdd : $band_share * $vdd}]
     set values [dict create output [string tolower [dict get $context output]] \
         t_check [dict get $layout t_check] stop [dict get $layout stop] \
         v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]
-    set result [simulate $context [dict get $layout stimulus] $constraint_load \
-        reference.cmd $values {v_start t_enter v_end} $constraint_max_step]
+    set result [as_kind reference {
+        simulate $context [dict get $layout stimulus] $constraint_load \
+            reference.cmd $values {v_start t_enter v_end} $constraint_max_step
+    }]
     assert_rail $context "[dict get $context output] at the start of the reference run" \
         [dict get $result v_start] [dict get $layout initial]
     assert_rail $context "[dict get $context output] at the end of the reference run" \
@@ -46,6 +53,29 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
         error "reference time [format %.4f $reference] ns is not positive"
     }
     return $reference
+}
+
+# The reference depends only on the slew of the edge it is timed from,
+# on the output edge and on the side state, so one run serves every
+# point with that key: a row of a latch table, a column of a flip-flop's
+# or clock gate's. The side state follows from the pins, the output edge
+# from the data edge.
+proc ixora::char::shared_reference {context constraint data_edge data_slew related_slew} {
+    variable references
+    set layout [constraint_stimulus [dict get $context header] [dict get $context recipe] \
+        [dict replace $constraint kind reference] $data_edge $data_slew $related_slew 0.0]
+    set slew [expr {[dict get $layout timed_from] eq "data" ? $data_slew : $related_slew}]
+    set key [list [dict get $context session] [dict get $constraint pin] \
+        [dict get $constraint related] $data_edge [dict get $layout timed_from] [format %.6g $slew]]
+    if {![info exists references($key)]} {
+        set references($key) [reference_time $context $constraint $data_edge $data_slew $related_slew]
+    }
+    return $references($key)
+}
+
+proc ixora::char::forget_references {context} {
+    variable references
+    array unset references [list [dict get $context session] *]
 }
 
 # One trial: passes when the output enters the band of the correct final
@@ -63,15 +93,18 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
     set vdd [dict get $header vdd]
     set layout [constraint_stimulus $header [dict get $context recipe] $constraint \
         $data_edge $data_slew $related_slew $offset]
+    set output [string tolower [dict get $context output]]
+    set captured [dict get $layout captured]
+    if {$captured == [dict get $layout initial] && [dict get $layout timed_from] eq "related"} {
+        return [Quiet_trial $context $layout $output]
+    }
     set judge [expr {[dict get $layout transfer_mid] + $allotted_factor * $reference}]
     set stop [expr {max([dict get $layout stop], $judge + 0.2)}]
-    set output [string tolower [dict get $context output]]
     set values [dict create output $output t_check [dict get $layout t_check] stop $stop]
     set result [simulate $context [dict get $layout stimulus] $constraint_load \
         trial.cmd $values {v_start v_end} $constraint_max_step]
     assert_rail $context "[dict get $context output] at the start of a trial" \
         [dict get $result v_start] [dict get $layout initial]
-    set captured [dict get $layout captured]
     if {![in_band $vdd $captured [dict get $result v_end]]} {
         return 0
     }
@@ -83,6 +116,31 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
     set entry [ixora::spice::values \
         [ixora::spice::send [dict get $context session] $commands] t_enter]
     return [judge_entry [expr {[dict get $entry t_enter] * 1e9}] $judge]
+}
+
+# A transfer whose correct output has no edge at the related edge (a
+# clock gate that stays off) passes when the output never leaves the
+# band of its rail from the start to the end of the window, so a glitch
+# that recovers still fails. No reference is needed.
+proc ixora::char::Quiet_trial {context layout output} {
+    variable constraint_load
+    variable constraint_max_step
+    set values [dict create output $output t_check [dict get $layout t_check] \
+        stop [dict get $layout stop]]
+    set result [simulate $context [dict get $layout stimulus] $constraint_load \
+        quiet.cmd $values {v_start v_high v_low} $constraint_max_step]
+    set initial [dict get $layout initial]
+    assert_rail $context "[dict get $context output] at the start of a trial" \
+        [dict get $result v_start] $initial
+    return [stays_in_band [dict get $context header vdd] $initial \
+        [dict get $result v_high] [dict get $result v_low]]
+}
+
+proc ixora::char::stays_in_band {vdd level high low} {
+    if {$level} {
+        return [in_band $vdd 1 $low]
+    }
+    return [in_band $vdd 0 $high]
 }
 
 proc ixora::char::in_band {vdd captured voltage} {
@@ -113,7 +171,7 @@ proc ixora::char::judge_entry {entry judge} {
 #
 # A pass can lie a few ps below a fail, for example where a slow closing
 # edge meets the tail of the transfer. The passing end is therefore
-# confirmed by probes every 1 ps up to 8 ps above it. A failing probe
+# confirmed by probes 1, 2, 4 and 8 ps above it. A failing probe
 # starts the bisection again between that probe and a pass found above
 # it. The value returned passes with no failing probe above it.
 proc ixora::char::bisect {try centre first_half} {
@@ -132,7 +190,7 @@ proc ixora::char::bisect {try centre first_half} {
         set high [expr {$centre + $half}]
         if {$pass eq "" || $high < $pass} {
             incr count
-            if {[{*}$try $high]} {
+            if {[as_kind bracket {{*}$try $high}]} {
                 set pass $high
             } else {
                 set fail [expr {$fail eq "" ? $high : max($fail, $high)}]
@@ -141,7 +199,7 @@ proc ixora::char::bisect {try centre first_half} {
         if {$fail eq "" || $low > $fail} {
             if {$pass eq "" || $low < $pass} {
                 incr count
-                if {[{*}$try $low]} {
+                if {[as_kind bracket {{*}$try $low}]} {
                     set pass $low
                 } else {
                     set fail [expr {$fail eq "" ? $low : max($fail, $low)}]
@@ -161,7 +219,7 @@ proc ixora::char::bisect {try centre first_half} {
         foreach step $confirm_ladder {
             set probe [expr {$pass + $step}]
             incr count
-            if {![{*}$try $probe]} {
+            if {![as_kind probe {{*}$try $probe}]} {
                 set failed $probe
             }
         }
@@ -185,7 +243,7 @@ proc ixora::char::Climb {try failed} {
     foreach step $climb_ladder {
         set probe [expr {$failed + $step}]
         incr count
-        if {[{*}$try $probe]} {
+        if {[as_kind probe {{*}$try $probe}]} {
             return [list $probe $count]
         }
     }
@@ -204,7 +262,7 @@ proc ixora::char::Narrow {try pass fail} {
         }
         set middle [expr {($pass + $fail) / 2.0}]
         incr count
-        if {[{*}$try $middle]} {
+        if {[as_kind bisection {{*}$try $middle}]} {
             set pass $middle
         } else {
             set fail $middle
@@ -246,24 +304,56 @@ proc ixora::char::extrapolate {done x y} {
     return [expr {$v1 + $along * ($v1 - $v2)}]
 }
 
-# One constraint point for one data edge.
+# One constraint point for one data edge. A hold trial takes its
+# allotted time from the setup reference of the transfer that wrote the
+# value it must keep.
 proc ixora::char::constraint_point {context constraint data_edge data_slew related_slew guess first} {
     variable bracket_first
     variable bracket_next
-    set kind [dict get $constraint kind]
-    if {$kind eq "setup"} {
+    set before $::ixora::char::trials
+    set command [Trial_command $context $constraint $data_edge $data_slew $related_slew]
+    set half [expr {$first ? $bracket_first : $bracket_next}]
+    lassign [bisect $command $guess $half] value count
+    return [dict create value $value trials [expr {$::ixora::char::trials - $before}] \
+        reference [lindex $command end]]
+}
+
+proc ixora::char::Trial_command {context constraint data_edge data_slew related_slew} {
+    if {[dict get $constraint kind] eq "setup"} {
         set reference_edge $data_edge
     } else {
         set reference_edge [expr {$data_edge eq "rise" ? "fall" : "rise"}]
     }
-    set before $::ixora::char::trials
-    set reference [reference_time $context $constraint $reference_edge $data_slew $related_slew]
-    set command [list ::ixora::char::constraint_trial $context $constraint $data_edge \
+    set layout [constraint_stimulus [dict get $context header] [dict get $context recipe] \
+        $constraint $data_edge $data_slew $related_slew 0.0]
+    set reference {}
+    if {[dict get $layout captured] != [dict get $layout initial]
+            || [dict get $layout timed_from] eq "data"} {
+        set reference [shared_reference $context $constraint $reference_edge $data_slew $related_slew]
+    }
+    return [list ::ixora::char::constraint_trial $context $constraint $data_edge \
         $data_slew $related_slew $reference]
-    set half [expr {$first ? $bracket_first : $bracket_next}]
-    lassign [bisect $command $guess $half] value count
-    return [dict create value $value trials [expr {$::ixora::char::trials - $before}] \
-        reference $reference]
+}
+
+# A check point is tested by two trials: it must pass at the predicted
+# value plus the aim and fail at the predicted value less the aim, so
+# the least passing separation lies within the aim of the prediction.
+# Returns 1 when both hold; the point is then not searched.
+proc ixora::char::check_point {context constraint data_edge data_slew related_slew predicted aim} {
+    set command [Trial_command $context $constraint $data_edge $data_slew $related_slew]
+    return [within_aim $command $predicted $aim]
+}
+
+proc ixora::char::within_aim {try predicted aim} {
+    foreach name {predicted aim} {
+        if {![string is double -strict [set $name]]} {
+            error "check point $name '[set $name]' is not a number"
+        }
+    }
+    if {![as_kind check {{*}$try [expr {$predicted + $aim}]}]} {
+        return 0
+    }
+    return [expr {![as_kind check {{*}$try [expr {$predicted - $aim}]}]}]
 }
 
 # Builds the rise and fall constraint tables of one pin against its
@@ -272,16 +362,18 @@ proc ixora::char::constraint_point {context constraint data_edge data_slew relat
 proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edges {rise fall}}} {
     set result [dict create constraint $constraint]
     foreach edge $edges {
-        set state [dict create done {} log {}]
-        set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge \
-            [namespace current]::constraint_state_$edge]
-        set [namespace current]::constraint_state_$edge $state
+        set state [dict create done {} log {} checks {}]
+        set stateVar [namespace current]::constraint_state_$edge
+        set $stateVar $state
+        set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar]
+        set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar]
         lassign [refine $evaluate ::ixora::char::constraint_aim \
-            $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds] \
+            $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds $check] \
             index_1 index_2 tables misses
-        set state [set [namespace current]::constraint_state_$edge]
+        set state [set $stateVar]
         dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \
-            value [dict get $tables value] misses $misses points [dict get $state log]]
+            value [dict get $tables value] misses $misses points [dict get $state log] \
+            checks [dict get $state checks]]
     }
     return $result
 }
@@ -301,6 +393,14 @@ proc ixora::char::Constraint_eval {context constraint edge stateVar x y} {
     puts [format "  %s %s %s at %.5g, %.5g ns: %.4f ns after %d runs" [dict get $constraint kind] \
         [dict get $constraint pin] $edge $x $y $value [dict get $point trials]]
     return [dict create value $value]
+}
+
+proc ixora::char::Constraint_check {context constraint edge stateVar x y predicted} {
+    upvar #0 $stateVar state
+    set value [dict get $predicted value]
+    set within [check_point $context $constraint $edge $x $y $value [constraint_aim value $value]]
+    dict lappend state checks [list $x $y $value $within]
+    return $within
 }
 
 proc ixora::char::Initial_guess {constraint} {

@@ -62,9 +62,13 @@ proc ixora::char::insert {index value} {
 #   evaluate: command taking x y, returning a dict of quantity -> number
 #   aim:      command taking a quantity and the simulated value, returning
 #             the allowed miss
-proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}}} {
+#   check:    command taking x y and the predicted dict, returning 1 where
+#             the point is shown to lie within the aim without a value
+#             (two constraint trials); such a point is not evaluated
+proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}} {check {}}} {
     variable axis_cap
     set cache {}
+    set confirmed {}
     set rounds 0
     while 1 {
         # grid points
@@ -99,6 +103,10 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
                     0 $xm $ym $corners]
                 set bent {}
                 foreach {axis x y around} $checks {
+                    if {$check ne "" && ![dict exists $cache [key $x $y]]
+                            && [Confirmed confirmed $check $x $y $around]} {
+                        continue
+                    }
                     set worst [Miss $aim [Value cache $evaluate $x $y] $around]
                     if {$worst eq ""} continue
                     lappend misses [dict create x $x y $y {*}$worst]
@@ -156,6 +164,34 @@ proc ixora::char::Best {score} {
         }
     }
     return $best
+}
+
+# Linear or bilinear value of every quantity from the corners.
+proc ixora::char::predicted {corners} {
+    set sums {}
+    foreach corner $corners {
+        dict for {quantity value} $corner {
+            dict set sums $quantity [expr {([dict exists $sums $quantity]
+                ? [dict get $sums $quantity] : 0.0) + $value}]
+        }
+    }
+    set result {}
+    dict for {quantity sum} $sums {
+        dict set result $quantity [expr {$sum / [llength $corners]}]
+    }
+    return $result
+}
+
+# A check point confirmed once stays confirmed for the same prediction;
+# after the grid grows, its prediction changes and it is tested again.
+proc ixora::char::Confirmed {confirmedVar check x y corners} {
+    upvar 1 $confirmedVar confirmed
+    set expected [predicted $corners]
+    set key [list {*}[key $x $y] [lmap {quantity value} $expected {format %.6g $value}]]
+    if {![dict exists $confirmed $key]} {
+        dict set confirmed $key [{*}$check $x $y $expected]
+    }
+    return [dict get $confirmed $key]
 }
 
 proc ixora::char::Value {cacheVar evaluate x y} {

@@ -175,13 +175,112 @@ proc ixora::char::Clear_preset {storage values} {
     return hold
 }
 
+# Storage of a cell for the state logic. A statetable with one internal
+# node and two inputs that acts as a latch (a clock gate's) is read as
+# that latch.
 proc ixora::char::storage {recipe} {
     foreach kind {latch ff} {
         if {[dict exists $recipe $kind]} {
             return [list $kind [dict get $recipe $kind]]
         }
     }
+    if {[dict exists $recipe statetable]} {
+        return [list latch [statetable_latch [dict get $recipe statetable]]]
+    }
     return {}
+}
+
+# Rows of a statetable as {inputs state next}, each a list of words.
+proc ixora::char::statetable_rows {table} {
+    set rows {}
+    foreach row [split [string map {\\ " " \n " "} [dict get $table table]] ,] {
+        set row [string trim $row]
+        if {$row eq ""} continue
+        set fields [split $row :]
+        if {[llength $fields] != 3} {
+            error "statetable row '$row' has not three fields"
+        }
+        set words [lmap field $fields {regexp -all -inline {\S+} $field}]
+        if {[llength [lindex $words 0]] != [llength [dict get $table inputs]]} {
+            error "statetable row '$row' does not give every input"
+        }
+        lappend rows $words
+    }
+    if {![llength $rows]} {
+        error "statetable has no row"
+    }
+    return $rows
+}
+
+# Next value of the internal node: 0, 1 or hold, from the first row that
+# matches the input values.
+proc ixora::char::statetable_next {table values} {
+    set inputs [dict get $table inputs]
+    foreach row [statetable_rows $table] {
+        lassign $row levels state next
+        set match 1
+        foreach input $inputs level $levels {
+            if {![dict exists $values $input]} {
+                error "statetable input $input has no value"
+            }
+            set value [dict get $values $input]
+            switch -- $level {
+                L { if {$value != 0} { set match 0 } }
+                H { if {$value != 1} { set match 0 } }
+                - {}
+                default { error "statetable level '$level' is not read here" }
+            }
+        }
+        if {!$match} continue
+        if {$state ne "-"} {
+            error "statetable rows that depend on the state are not read here"
+        }
+        switch -- $next {
+            L { return 0 }
+            H { return 1 }
+            N { return hold }
+            default { error "statetable next state '$next' is not read here" }
+        }
+    }
+    error "no statetable row matches [list $values]"
+}
+
+# The latch that a two-input statetable describes: one input (the enable)
+# holds the node at one of its levels and lets the other input (the
+# data) through at the other.
+proc ixora::char::statetable_latch {table} {
+    set inputs [dict get $table inputs]
+    if {[llength $inputs] != 2 || [llength [dict get $table internal]] != 1} {
+        error "statetable on [list $inputs] is not a two-input latch"
+    }
+    foreach enable $inputs {
+        set data [lindex [lsearch -all -inline -not -exact $inputs $enable] 0]
+        foreach level {0 1} {
+            set holds 1
+            set follows 1
+            foreach value {0 1} {
+                set values [dict create $enable $level $data $value]
+                if {[statetable_next $table $values] ne "hold"} { set holds 0 }
+                set values [dict create $enable [expr {!$level}] $data $value]
+                if {[statetable_next $table $values] ne $value} { set follows 0 }
+            }
+            if {$holds && $follows} {
+                set asserted [expr {$level ? "!$enable" : $enable}]
+                return [dict create names [dict get $table internal] data_in $data enable $asserted]
+            }
+        }
+    }
+    error "statetable on [list $inputs] is not a latch"
+}
+
+proc ixora::char::outputs {recipe} {
+    set result {}
+    dict for {pin direction} [dict get $recipe pins] {
+        if {$direction eq "output"} {
+            lappend result $pin
+        }
+    }
+    return $result
 }
 
 # The state that the input values force whatever was stored: a

@@ -6,6 +6,20 @@ namespace eval ixora::char {
     variable step     1e-12
     variable max_step 50e-12
     variable trials   0
+
+    # runs by kind, for the report
+    variable run_kind   other
+    variable run_counts {}
+}
+
+# Runs SCRIPT with every simulation in it counted as KIND.
+proc ixora::char::as_kind {kind script} {
+    variable run_kind
+    set saved $run_kind
+    set run_kind $kind
+    set status [catch {uplevel 1 $script} result options]
+    set run_kind $saved
+    return -options $options $result
 }
 
 # Characterisation deck of one cell: the kit netlist under the corner's
@@ -51,27 +65,60 @@ proc ixora::char::open_cell {header recipe corner folder} {
         }
     }
     set session [ixora::spice::start $folder]
+    Record_load $folder $corner
     ixora::spice::send $session [list "source cell.sp"]
     return [dict create session $session header $header recipe $recipe \
         corner $corner folder $folder output [lindex $outputs 0] outputs $outputs]
 }
 
 proc ixora::char::close_cell {context} {
+    forget_references $context
     ixora::spice::stop [dict get $context session]
+}
+
+# Every process start is one model load, recorded in the run folder.
+proc ixora::char::Record_load {folder corner} {
+    set channel [open [file join $folder loads] a]
+    puts $channel [list [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1] \
+        [pid] [dict get $corner name]]
+    close $channel
+}
+
+proc ixora::char::model_loads {folder} {
+    set path [file join $folder loads]
+    if {![file exists $path]} {
+        error "$folder has no record of its ngspice processes"
+    }
+    set count 0
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} words] || $words != 3} {
+            error "$path: cannot read the record line '$line'"
+        }
+        incr count
+    }
+    if {!$count} {
+        error "$path records no ngspice process"
+    }
+    return $count
 }
 
 # One transient run: every input source and every output load are set,
 # the template's analysis and measurements are played, and the named
 # values come back. The measured output carries LOAD, every other output
 # the smallest load of the kit's template. A run counts as one trial.
+# ngspice keeps the vectors of every run and each later command walks
+# them, so they are destroyed before each run; this changes no value.
 proc ixora::char::simulate {context stimulus load command values names {max_step {}}} {
     variable step
     variable trials
+    variable run_kind
+    variable run_counts
     if {$max_step eq ""} {
         set max_step $::ixora::char::max_step
     }
     set vdd [dict get $context header vdd]
-    set lines {}
+    set lines [list "destroy all"]
     dict for {pin entry} $stimulus {
         lassign $entry initial edges
         lappend lines "alter @v[string tolower $pin]\[pwl\] = [pwl $vdd $initial $edges]"
@@ -92,6 +139,7 @@ proc ixora::char::simulate {context stimulus load command values names {max_step
     }
     lappend lines {*}[ixora::spice::commands $command $values]
     incr trials
+    dict incr run_counts $run_kind
     set output [ixora::spice::send [dict get $context session] $lines]
     return [ixora::spice::values $output $names]
 }

@@ -12,6 +12,7 @@ namespace eval ixora::char {
     }
     variable constraint_seed 0.174
     variable corners_file [file join $::ixora::root cells corners.tcl]
+    variable run_root     [file join $::ixora::root build run]
 }
 
 proc ixora::char::load_data_file {path} {
@@ -68,7 +69,8 @@ proc ixora::char::corner {name} {
 # run does not parse the whole kit library again. A cache without cell
 # footprints was written by an older reader and is replaced.
 proc ixora::char::corner_header {corner} {
-    set path [file join $::ixora::root build run [dict get $corner name] header.tcl]
+    variable run_root
+    set path [file join $run_root [dict get $corner name] header.tcl]
     set header {}
     if {[file exists $path]} {
         set header [load_dict $path]
@@ -131,41 +133,69 @@ proc ixora::char::groups {recipe} {
 }
 
 proc ixora::char::run_folder {profile corner_name cell} {
+    variable run_root
     set name [expr {$profile eq "full" ? $corner_name : "${profile}_$corner_name"}]
-    return [file join $::ixora::root build run $name $cell]
+    return [file join $run_root $name $cell]
+}
+
+# Cells of a profile. A sample entry is a cell name, or a cell name with
+# the table groups that the sample takes of it.
+proc ixora::char::profile_cells {corner profile} {
+    set entries [dict get $corner [expr {$profile eq "full" ? "cells" : "sample"}]]
+    return [lmap entry $entries {lindex $entry 0}]
+}
+
+proc ixora::char::profile_groups {corner profile cell} {
+    set recipe [recipe $cell]
+    set all [groups $recipe]
+    if {$profile eq "full"} {
+        return $all
+    }
+    foreach entry [dict get $corner sample] {
+        if {[lindex $entry 0] ne $cell} continue
+        set names [lrange $entry 1 end]
+        if {![llength $names]} {
+            return $all
+        }
+        set known [lmap group $all {lindex $group 0}]
+        foreach name $names {
+            if {$name ni $known} {
+                error "corner [dict get $corner name]: sample group $name is not a group of $cell"
+            }
+        }
+        return [lmap group $all {
+            if {[lindex $group 0] ni $names} continue
+            set group
+        }]
+    }
+    error "corner [dict get $corner name]: $cell is not in the sample"
 }
 
 # Runs every group of the cell that has no saved result yet, in one
 # ngspice process, so the models are loaded once a cell. ONLY limits the
-# run to the named groups.
+# run to the named groups. A run that stops resumes at the first missing
+# group in a new process, which the run folder records as a second load.
 proc ixora::char::run_cell {cell corner_name profile {only {}}} {
     variable trials
+    variable run_counts
     set recipe [recipe $cell]
     set corner [corner $corner_name]
     set header [corner_header $corner]
     set grids [grids $header $profile]
     set folder [run_folder $profile $corner_name $cell]
     set mode [expr {[dict get $grids refine] ? "full" : "fixed"}]
-    set context {}
-    foreach group [groups $recipe] {
-        lassign $group name kind spec
-        set edges {rise fall}
-        set path [file join $folder $name.result]
-        if {[llength $only]} {
-            set wanted [lsearch -all -inline -glob $only $name*]
-            if {![llength $wanted]} continue
-            # GROUP/EDGE runs one edge of a constraint group on its own
-            if {[regexp {^[^/]+/(rise|fall)$} [lindex $wanted 0] -> edge]} {
-                if {$kind ne "constraint"} {
-                    error "$name is not a constraint group, so it has no single edge"
-                }
-                set edges [list $edge]
-                set path [file join $folder $name.$edge.result]
-            } elseif {[lindex $wanted 0] ne $name} {
-                continue
-            }
+    set known [lmap group [groups $recipe] {lindex $group 0}]
+    foreach name $only {
+        if {$name ni $known} {
+            error "$cell has no table group $name"
         }
-        if {[file exists $path] || ([llength $edges] == 2 && [group_saved $folder $name])} {
+    }
+    set context {}
+    foreach group [profile_groups $corner $profile $cell] {
+        lassign $group name kind spec
+        set path [file join $folder $name.result]
+        if {[llength $only] && $name ni $only} continue
+        if {[file exists $path]} {
             puts "$cell $name: saved, skipped"
             continue
         }
@@ -173,23 +203,27 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
             set context [open_cell $header $recipe $corner $folder]
         }
         set start_trials $trials
+        set start_counts $run_counts
         set start_time [clock milliseconds]
         set start_cpu [Analysis_time $context]
         switch -- $kind {
             delay {
-                set result [delay_group $context $spec \
-                    [dict get $grids delay_slews] [dict get $grids delay_loads] $mode]
+                set result [as_kind delay {
+                    delay_group $context $spec \
+                        [dict get $grids delay_slews] [dict get $grids delay_loads] $mode
+                }]
             }
             constraint {
                 set slews [dict get $grids constraint_slews]
-                set result [constraint_group $context $spec $slews $slews $mode $edges]
+                set result [constraint_group $context $spec $slews $slews $mode]
             }
             capacitance {
-                set result [capacitance_group $context $spec]
+                set result [as_kind capacitance {capacitance_group $context $spec}]
             }
         }
         dict set result kind $kind
         dict set result trials [expr {$trials - $start_trials}]
+        dict set result runs [count_difference $start_counts $run_counts]
         dict set result seconds [expr {([clock milliseconds] - $start_time) / 1000.0}]
         dict set result analysis_seconds [expr {[Analysis_time $context] - $start_cpu}]
         save_dict $path $result
@@ -201,17 +235,15 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
     }
 }
 
-# A group is saved whole, or as its two edges run apart.
-proc ixora::char::group_saved {folder name} {
-    if {[file exists [file join $folder $name.result]]} {
-        return 1
-    }
-    foreach edge {rise fall} {
-        if {![file exists [file join $folder $name.$edge.result]]} {
-            return 0
+proc ixora::char::count_difference {before after} {
+    set result {}
+    dict for {kind count} $after {
+        set earlier [expr {[dict exists $before $kind] ? [dict get $before $kind] : 0}]
+        if {$count > $earlier} {
+            dict set result $kind [expr {$count - $earlier}]
         }
     }
-    return 1
+    return $result
 }
 
 proc ixora::char::Analysis_time {context} {

@@ -10,6 +10,7 @@ namespace eval ixora::char {
     variable delay_tail 4.0
     variable window     2.0
     variable edge_gap   1.0
+    variable settle     0.5
 }
 
 proc ixora::char::ramp {header slew} {
@@ -96,7 +97,10 @@ proc ixora::char::delay_stimulus {header recipe related state slew} {
 #   reference: the setup edge ends a fixed gap before the edge begins
 # A latch is open from the start, so its old state is written through
 # the open latch. A flip-flop's old state is written by a clock pulse
-# first, and its transfer is timed from the clock edge.
+# first. The transfer is timed from the data edge where the output
+# follows the data while the storage is open (a latch), else from the
+# related edge (a flip-flop, a clock gate). Initial and captured are
+# output levels; where they are equal the output has no edge.
 proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         data_slew related_slew offset} {
     variable first_move
@@ -104,6 +108,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     variable move_gap
     variable edge_gap
     variable window
+    variable settle
     lassign [storage $recipe] kind storage
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
@@ -111,7 +116,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     switch -- $kind {
         latch { set edge [closing_edge $storage $related] }
         ff    { set edge [active_edge [dict get $storage clocked_on] $related] }
-        default { error "[dict get $recipe cell] has no latch or ff group" }
+        default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
     }
     set data_ramp [ramp $header $data_slew]
     set clock_ramp [ramp $header $related_slew]
@@ -123,33 +128,35 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set early_end [expr {-$clock_ramp / 2.0 - $edge_gap - 1.0}]
     switch -- $mode {
         setup {
-            set initial [expr {!$new}]
-            set captured $new
+            set old [expr {!$new}]
+            set stored $new
             set data_start [expr {-$offset - $data_ramp / 2.0}]
             lappend edges [list $pin $data_start $data_ramp $new]
             set transfer_mid [expr {-$offset}]
         }
         reference {
-            set initial [expr {!$new}]
-            set captured $new
+            set old [expr {!$new}]
+            set stored $new
             set data_start [expr {$early_end - $data_ramp}]
             lappend edges [list $pin $data_start $data_ramp $new]
             set transfer_mid [expr {$data_start + $data_ramp / 2.0}]
         }
         hold {
             # the late edge leaves the captured value
-            set captured [expr {!$new}]
-            set initial $new
+            set stored [expr {!$new}]
+            set old $new
             set late_start [expr {$offset - $data_ramp / 2.0}]
             set early_end [expr {min($early_end, $late_start - $edge_gap - 1.0)}]
             set early_start [expr {$early_end - $data_ramp}]
-            lappend edges [list $pin $early_start $data_ramp $captured]
+            lappend edges [list $pin $early_start $data_ramp $stored]
             lappend edges [list $pin $late_start $data_ramp $new]
             set transfer_mid [expr {$early_start + $data_ramp / 2.0}]
         }
         default { error "unknown constraint kind $mode" }
     }
-    if {$kind eq "ff"} {
+    lassign [Output_levels $recipe $constraint $kind $edge $old $stored] \
+        initial captured timed_from
+    if {$timed_from eq "related"} {
         set transfer_mid 0.0
     }
 
@@ -160,8 +167,8 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         set earliest [expr {min($earliest, [lindex $item 1])}]
         set latest [expr {max($latest, [lindex $item 1] + [lindex $item 2])}]
     }
-    set settled [expr {$first_move + 2.0}]
-    set t_check [expr {$first_move + 1.0}]
+    set settled [expr {$first_move + $settle}]
+    set t_check $first_move
     set write {}
     if {$kind eq "ff"} {
         set move_ramp [ramp $header $move_slew]
@@ -170,12 +177,12 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         set write [list [list $related $write_rise $move_ramp [expr {$edge eq "rise"}]] \
                         [list $related $write_fall $move_ramp [expr {$edge ne "rise"}]]]
         set t_check [expr {$write_fall + $move_ramp + $move_gap}]
-        set settled [expr {$t_check + 1.0}]
+        set settled [expr {$t_check + $settle}]
     }
     set shift [expr {$settled - $earliest}]
 
     # side pins hold the storage under control of the related pin
-    set values [Constraint_side $recipe $pin $related $edge $initial]
+    set values [Constraint_side $recipe $pin $related $edge $old]
     set stimulus [empty_stimulus $values]
     foreach item $write {
         add_edge stimulus {*}$item
@@ -187,7 +194,26 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set stop [expr {max($shift + $window, $latest + $shift + $edge_gap)}]
     return [dict create stimulus $stimulus \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
-        captured $captured initial $initial t_check $t_check]
+        captured $captured initial $initial t_check $t_check timed_from $timed_from \
+        related_start [expr {$shift - $clock_ramp / 2.0}]]
+}
+
+# Output levels before the related edge and after it, from the cell's
+# function with the stored value OLD before and STORED after, and the
+# edge that the transfer is timed from.
+proc ixora::char::Output_levels {recipe constraint kind edge old stored} {
+    set pin [dict get $constraint pin]
+    set related [dict get $constraint related]
+    set output [lindex [outputs $recipe] 0]
+    set open [expr {$edge eq "fall"}]
+    set side [Constraint_side $recipe $pin $related $edge $old]
+    set before [dict replace $side $related $open]
+    set after [dict replace $side $related [expr {!$open}]]
+    set initial [output $recipe $output $before $old]
+    set captured [output $recipe $output $after $stored]
+    set follows [expr {[output $recipe $output $before 0] != [output $recipe $output $before 1]}]
+    set timed_from [expr {$kind eq "latch" && $follows ? "data" : "related"}]
+    return [list $initial $captured $timed_from]
 }
 
 # The other inputs take values at which no clear or preset is active, so

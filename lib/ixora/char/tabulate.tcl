@@ -11,25 +11,12 @@ namespace eval ixora::char {
 # Results to cell model
 # ----------------------------------------------------------------------
 
-# A group's result, or the results of its two edges run apart.
 proc ixora::char::group_result {folder name} {
     set path [file join $folder $name.result]
-    if {[file exists $path]} {
-        return [load_dict $path]
+    if {![file exists $path]} {
+        error "result $name is missing in $folder"
     }
-    set parts [lmap edge {rise fall} {file join $folder $name.$edge.result}]
-    foreach part $parts {
-        if {![file exists $part]} {
-            error "result $name is missing in $folder"
-        }
-    }
-    set result [load_dict [lindex $parts 0]]
-    set other [load_dict [lindex $parts 1]]
-    dict set result edges fall [dict get $other edges fall]
-    foreach key {trials seconds analysis_seconds} {
-        dict set result $key [expr {[dict get $result $key] + [dict get $other $key]}]
-    }
-    return $result
+    return [load_dict $path]
 }
 
 # Refinement aims at half of the sign-off bound. A timing group whose
@@ -43,8 +30,11 @@ proc ixora::char::beyond_bound {miss} {
     return [expr {$error > $bound_to_aim * [dict get $miss allowed]}]
 }
 
-proc ixora::char::cell_model {cell folder corner header} {
+proc ixora::char::cell_model {cell folder corner header {groups {}}} {
     set recipe [recipe $cell]
+    if {![llength $groups]} {
+        set groups [groups $recipe]
+    }
     set model [dict create cell $cell \
         area [lef_area [kit_file $corner lef] $cell] footprint [kit_footprint $header $cell] \
         storage [storage $recipe] function [dict get $recipe function] \
@@ -54,7 +44,7 @@ proc ixora::char::cell_model {cell folder corner header} {
     dict for {pin direction} [dict get $recipe pins] {
         dict set pins $pin [dict create direction $direction]
     }
-    foreach group [groups $recipe] {
+    foreach group $groups {
         lassign $group name kind spec
         if {[catch {group_result $folder $name} result]} {
             error "$cell: $result"
@@ -440,17 +430,19 @@ proc ixora::char::rewrite_library {path output comment corner_name} {
 # Corner library and its report
 # ----------------------------------------------------------------------
 
-proc ixora::char::write_corner {corner_name profile name output comment} {
+proc ixora::char::write_corner {corner_name profile name output comment {pending {}}} {
     set corner [corner $corner_name]
     set header [corner_header $corner]
-    set cells [dict get $corner [expr {$profile eq "full" ? "cells" : "sample"}]]
     set models {}
     set report {}
-    foreach cell $cells {
+    set loads {}
+    foreach cell [profile_cells $corner $profile] {
         set folder [run_folder $profile $corner_name $cell]
-        set model [cell_model $cell $folder $corner $header]
+        set groups [profile_groups $corner $profile $cell]
+        set model [cell_model $cell $folder $corner $header $groups]
         lappend models $model
-        lappend report {*}[Cell_report $cell $folder]
+        dict set loads $cell [model_loads $folder]
+        lappend report {*}[Cell_report $cell $folder $groups [dict get $loads $cell]]
         foreach {key label} {omitted omitted near "near   "} {
             foreach entry [dict get $model $key] {
                 foreach miss [dict get $entry misses] {
@@ -465,33 +457,81 @@ proc ixora::char::write_corner {corner_name profile name output comment} {
     file mkdir [file dirname $output]
     write_library $output $name $header $models $comment
     write_atomic [file rootname $output].report "[join $report \n]\n"
+    if {$pending ne ""} {
+        update_load_rows $pending $corner_name $loads
+    }
     puts "wrote $output"
 }
 
-proc ixora::char::Cell_report {cell folder} {
-    set lines {}
-    set recipe [recipe $cell]
-    foreach group [groups $recipe] {
+# The list of unmet figures holds a row for every cell of the corner
+# that more than one ngspice process served; the row goes once one
+# process serves the cell.
+proc ixora::char::update_load_rows {path corner_name loads} {
+    set kept {}
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        set key [lindex [regexp -inline {^\S+} $line] 0]
+        if {[regexp {^open:model_loads/([^/]+)/(\S+)$} $key -> corner cell]
+                && $corner eq $corner_name && [dict exists $loads $cell]} {
+            continue
+        }
+        lappend kept $line
+    }
+    dict for {cell count} $loads {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$cell: model load count '$count' is not a positive whole number"
+        }
+        if {$count > 1} {
+            lappend kept [format "%-38s %s" open:model_loads/$corner_name/$cell \
+                "open: $cell at $corner_name was characterised by $count ngspice processes\
+                (a resume or table groups run apart); one process must serve the cell"]
+        }
+    }
+    write_atomic $path "[join $kept \n]\n"
+}
+
+proc ixora::char::Cell_report {cell folder groups loads} {
+    set lines [list [format "%-16s model loads %d" $cell $loads]]
+    foreach group $groups {
         set name [lindex $group 0]
         set result [group_result $folder $name]
+        set runs [expr {[dict exists $result runs] ? [dict get $result runs] : {}}]
         set line [format "%-16s %-28s runs %5d  wall %7.1f s  analysis %7.1f s" $cell $name \
             [dict get $result trials] [dict get $result seconds] [dict get $result analysis_seconds]]
-        if {[dict exists $result edges]} {
+        if {[dict get $result kind] eq "constraint"} {
+            set searches 0
+            set checks 0
             dict for {edge tables} [dict get $result edges] {
-                append line [format "  %s %dx%d" $edge [llength [dict get $tables index_1]] \
-                    [llength [dict get $tables index_2]]]
-                if {[dict exists $tables points]} {
-                    set counts [lmap point [dict get $tables points] {lindex $point 3}]
-                    set total 0
-                    foreach count $counts { incr total $count }
-                    append line [format " (%d searches, %.1f runs each)" [llength $counts] \
-                        [expr {double($total) / max(1, [llength $counts])}]]
-                }
+                incr searches [llength [dict get $tables points]]
+                incr checks [llength [dict get $tables checks]]
             }
+            append line [format "  searches %d  check points %d" $searches $checks]
         }
         lappend lines $line
+        if {[dict size $runs] > 1 || [dict get $result kind] eq "constraint"} {
+            set kinds {}
+            foreach kind {reference bracket bisection probe check delay capacitance other} {
+                if {[dict exists $runs $kind]} {
+                    lappend kinds "$kind [dict get $runs $kind]"
+                }
+            }
+            lappend lines "    runs by kind: [join $kinds {, }]"
+        }
         if {[dict exists $result edges]} {
             dict for {edge tables} [dict get $result edges] {
+                set shape [format "%dx%d" [llength [dict get $tables index_1]] \
+                    [llength [dict get $tables index_2]]]
+                if {[dict exists $tables points]} {
+                    set total 0
+                    foreach point [dict get $tables points] { incr total [lindex $point 3] }
+                    set within 0
+                    foreach check [dict get $tables checks] { incr within [lindex $check 3] }
+                    lappend lines [format "    %s %s: %d searches, %.1f runs each; %d check points,\
+                        %d within the aim by two trials" $edge $shape \
+                        [llength [dict get $tables points]] \
+                        [expr {double($total) / max(1, [llength [dict get $tables points]])}] \
+                        [llength [dict get $tables checks]] $within]
+                }
                 if {[dict exists $tables step_check]} {
                     foreach check [dict get $tables step_check] {
                         lassign $check slew load coarse fine moved

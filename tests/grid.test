@@ -260,4 +260,63 @@ test grid-4.4 {a tie goes to the smaller value in both orders} -body {
     list [ixora::char::Best {0.75 2.0 0.25 2.0}] [ixora::char::Best {0.25 2.0 0.75 2.0}]
 } -result {0.25 0.25}
 
+# ----------------------------------------------------------------------
+# Check points by two trials
+# ----------------------------------------------------------------------
+
+# constraint-like surface that bends along index 1
+proc bent_value {x y} { expr {0.1 + 0.2 * sqrt($x) + 0.05 * $y} }
+proc bent_evaluate {x y} {
+    lappend ::evaluated [list $x $y]
+    dict create value [bent_value $x $y]
+}
+# two-trial stand-in: within the aim where the surface is
+proc bent_check {x y predicted} {
+    lappend ::checked [list $x $y]
+    set value [bent_value $x $y]
+    set expected [dict get $predicted value]
+    expr {$value <= $expected + 0.0025 && $value > $expected - 0.0025}
+}
+proc never_check {x y predicted} {
+    lappend ::checked [list $x $y]
+    return 0
+}
+
+proc refined {check} {
+    set ::evaluated {}
+    set ::checked {}
+    lassign [ixora::char::refine ::bent_evaluate ::ixora::char::constraint_aim \
+        {0.0186 0.3 1.2 2.5} {0.0186 2.5} 1 4 $check] index_1 index_2 tables misses
+    list $index_1 $index_2 [llength $misses]
+}
+
+test check-grid-1.1 {checks give the grid that full searches give} -body {
+    expr {[refined ::bent_check] eq [refined {}]}
+} -result 1
+
+test check-grid-1.2 {a confirmed check point is not searched} -body {
+    refined ::bent_check
+    set searched_with [llength $::evaluated]
+    refined {}
+    list [expr {$searched_with < [llength $::evaluated]}] [llength [lsort -unique $::checked]]
+} -result {1 0}
+
+test check-grid-1.3 {a check that never confirms searches every point} -body {
+    refined ::never_check
+    set with_failing [lsort -unique $::evaluated]
+    refined {}
+    expr {$with_failing eq [lsort -unique $::evaluated]}
+} -result 1
+
+test check-grid-1.4 {every grid point of the result was searched, none only checked} -body {
+    lassign [refined ::bent_check] index_1 index_2
+    set missing 0
+    foreach x $index_1 {
+        foreach y $index_2 {
+            if {[list $x $y] ni $::evaluated} { incr missing }
+        }
+    }
+    set missing
+} -result 0
+
 cleanupTests

@@ -283,4 +283,48 @@ test logic-5.8 {a transparent latch holding the other value} -body {
     ixora::char::write_sequence [ixora::char::recipe sg13g2_dlhq_1] {D 1 GATE 1} 0
 } -returnCodes error -result {no input sequence writes state 0 at {D 1 GATE 1}}
 
+
+# ----------------------------------------------------------------------
+# Statetable of the clock gate
+# ----------------------------------------------------------------------
+
+set gate_table {inputs {CLK GATE} internal int_GATE table {L L : - : L, L H : - : H, H - : - : N}}
+
+test statetable-1.1 {the clock gate's table is a latch open while CLK is low} -body {
+    ixora::char::statetable_latch $gate_table
+} -result {names int_GATE data_in GATE enable !CLK}
+
+test statetable-1.2 {next state in each row} -body {
+    lmap values {{CLK 0 GATE 0} {CLK 0 GATE 1} {CLK 1 GATE 0} {CLK 1 GATE 1}} {
+        ixora::char::statetable_next $gate_table $values
+    }
+} -result {0 1 hold hold}
+
+test statetable-1.3 {the same table with its rows in the other order} -body {
+    ixora::char::statetable_latch [dict replace $gate_table table {H - : - : N, L H : - : H, L L : - : L}]
+} -result {names int_GATE data_in GATE enable !CLK}
+
+test statetable-1.4 {a table open while CLK is high} -body {
+    ixora::char::statetable_latch [dict replace $gate_table table {H L : - : L, H H : - : H, L - : - : N}]
+} -result {names int_GATE data_in GATE enable CLK}
+
+test statetable-1.5 {a row with a field missing is an error} -body {
+    ixora::char::statetable_next [dict replace $gate_table table {L L : L, L H : - : H}] {CLK 0 GATE 0}
+} -returnCodes error -result {statetable row 'L L : L' has not three fields}
+
+test statetable-1.6 {a table that never holds is not a latch} -body {
+    ixora::char::statetable_latch [dict replace $gate_table table {- L : - : L, - H : - : H}]
+} -returnCodes error -result {statetable on {CLK GATE} is not a latch}
+
+test statetable-1.7 {an input without a value is an error} -body {
+    ixora::char::statetable_next $gate_table {CLK 0}
+} -returnCodes error -result {statetable input GATE has no value}
+
+test statetable-1.8 {the clock gate's recipe gives CLK to GCLK on both edges} -body {
+    set recipe [ixora::char::recipe sg13g2_lgcp_1]
+    lassign [ixora::char::side_states $recipe CLK GCLK combinational positive_unate] states excluded
+    list [lmap state $states {list [dict get $state side] [dict get $state edge] \
+        [dict get $state output_edge]}] [llength $excluded]
+} -result {{{{GATE 0} fall fall} {{GATE 1} rise rise} {{GATE 1} fall fall}} 1}
+
 cleanupTests

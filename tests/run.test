@@ -44,7 +44,7 @@ test header-1.10 {kit header gives the footprint of every corner cell} -body {
     lmap cell [dict get [ixora::char::corner typ_1p20V_25C] cells] {
         dict get $header footprints $cell
     }
-} -result {dlhq dllrq dfrbp inv buf nand2}
+} -result {dlhq dllrq lgcp dfrbp inv buf nand2}
 
 test header-1.11 {a cached header without footprints is read again} -setup {
     set saved $::ixora::root
@@ -79,7 +79,7 @@ test recipe-1.1 {every corner cell has a recipe that loads} -body {
         ixora::char::recipe $cell
     }
     llength [dict get $corner cells]
-} -result 6
+} -result 7
 
 test recipe-1.2 {unknown cell and corner fail} -body {
     list [catch {ixora::char::recipe nokit_cell} first] $first \
@@ -126,14 +126,14 @@ test resume-1.1 {saved groups are skipped without a simulator} -setup {
     set root [scratch_dir resume]
     file copy [file join $::project cells] [file join $root cells]
     set ::ixora::root $root
-    set folder [ixora::char::run_folder sample typ_1p20V_25C sg13g2_inv_1]
+    set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
     file mkdir $folder
     foreach group [ixora::char::groups [ixora::char::recipe sg13g2_inv_1]] {
         ixora::char::save_dict [file join $folder [lindex $group 0].result] {kind saved}
     }
     set ::ixora::spice::program nokit-ngspice-absent
 } -body {
-    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full
 } -cleanup {
     set ::ixora::root $saved_root
     set ::ixora::spice::program $saved_program
@@ -148,22 +148,99 @@ test resume-1.2 {a missing group starts the simulator, which fails here} -setup 
     set ::ixora::root $root
     set ::ixora::spice::program nokit-ngspice-absent
 } -body {
-    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full
 } -cleanup {
     set ::ixora::root $saved_root
     set ::ixora::spice::program $saved_program
 } -returnCodes error -match glob -result {*cannot start nokit-ngspice-absent*}
 
-test resume-1.3 {a delay group has no single edge} -setup {
+test resume-1.3 {a group the cell does not have is refused} -setup {
     set saved_root $::ixora::root
     set root [scratch_dir resume3]
     file copy [file join $::project cells] [file join $root cells]
     set ::ixora::root $root
 } -body {
-    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C sample delay_A_Y_combinational/rise
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full delay_A_Y_combinational/rise
 } -cleanup {
     set ::ixora::root $saved_root
-} -returnCodes error -result {delay_A_Y_combinational is not a constraint group, so it has no single edge}
+} -returnCodes error -result {sg13g2_inv_1 has no table group delay_A_Y_combinational/rise}
+
+test resume-1.4 {the sample takes only the groups its entry names} -body {
+    lmap group [ixora::char::profile_groups $::typ_corner sample sg13g2_lgcp_1] {lindex $group 0}
+} -result {delay_CLK_GCLK_combinational setup_GATE_CLK capacitance}
+
+test resume-1.5 {a sample group the cell does not have is refused} -body {
+    ixora::char::profile_groups [dict replace $::typ_corner sample {{sg13g2_lgcp_1 setup_D_GATE}}] \
+        sample sg13g2_lgcp_1
+} -returnCodes error -result {corner typ_1p20V_25C: sample group setup_D_GATE is not a group of sg13g2_lgcp_1}
+
+test resume-1.6 {a cell off the sample is refused} -body {
+    ixora::char::profile_groups $::typ_corner sample sg13g2_inv_1
+} -returnCodes error -result {corner typ_1p20V_25C: sg13g2_inv_1 is not in the sample}
+
+# ---- model loads -------------------------------------------------------
+
+# A run that stops after its process started and resumes in a second
+# process leaves two loads on record, and the writer lists the cell.
+test loads-1.1 {an interrupted and resumed run gives a pending row} -setup {
+    set saved_root $::ixora::root
+    set root [scratch_dir loads]
+    foreach folder {cells templates} {
+        file copy [file join $::project $folder] [file join $root $folder]
+    }
+    set ::ixora::root $root
+    set pending [file join $root pending]
+    ixora::char::write_atomic $pending "open:power  open: no power groups\n"
+    rename ::ixora::char::capacitance_group ::ixora::char::Saved_capacitance_group
+    proc ::ixora::char::capacitance_group {args} {
+        error "machine stopped"
+    }
+} -body {
+    set first [catch {ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full capacitance} message]
+    rename ::ixora::char::capacitance_group {}
+    rename ::ixora::char::Saved_capacitance_group ::ixora::char::capacitance_group
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full capacitance
+    set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
+    set count [ixora::char::model_loads $folder]
+    ixora::char::update_load_rows $pending typ_1p20V_25C [dict create sg13g2_inv_1 $count]
+    list $first $message $count [lmap row [ixora::char::read_pending $pending] {lindex $row 0}]
+} -cleanup {
+    if {[info commands ::ixora::char::Saved_capacitance_group] ne ""} {
+        rename ::ixora::char::capacitance_group {}
+        rename ::ixora::char::Saved_capacitance_group ::ixora::char::capacitance_group
+    }
+    set ::ixora::root $saved_root
+} -output {*} -match glob -result {1 {machine stopped} 2 {open:power open:model_loads/typ_1p20V_25C/sg13g2_inv_1}}
+
+test loads-1.2 {one load removes the row of the cell, and only of that cell} -setup {
+    set pending [file join [scratch_dir loads2] pending]
+    ixora::char::write_atomic $pending [join {
+        "open:model_loads/typ_1p20V_25C/sg13g2_inv_1  open: two loads"
+        "open:model_loads/typ_1p20V_25C/sg13g2_buf_1  open: two loads"
+        "open:model_loads/slow_1p08V_125C/sg13g2_inv_1  open: two loads"
+    } \n]
+} -body {
+    ixora::char::update_load_rows $pending typ_1p20V_25C {sg13g2_inv_1 1}
+    lmap row [ixora::char::read_pending $pending] {lindex $row 0}
+} -result {open:model_loads/typ_1p20V_25C/sg13g2_buf_1 open:model_loads/slow_1p08V_125C/sg13g2_inv_1}
+
+test loads-1.3 {a run folder without a record is an error} -body {
+    ixora::char::model_loads [scratch_dir loads3]
+} -returnCodes error -match glob -result {*has no record of its ngspice processes}
+
+test loads-1.4 {a garbled record line is an error} -setup {
+    set folder [scratch_dir loads4]
+    ixora::char::write_atomic [file join $folder loads] "2026-12-20T04:00:00 12 typ_1p20V_25C\n\{ broken\n"
+} -body {
+    ixora::char::model_loads $folder
+} -returnCodes error -match glob -result {*cannot read the record line*}
+
+test loads-1.5 {a count that is not a whole number is an error} -setup {
+    set pending [file join [scratch_dir loads5] pending]
+    ixora::char::write_atomic $pending ""
+} -body {
+    ixora::char::update_load_rows $pending typ_1p20V_25C {sg13g2_inv_1 1.5}
+} -returnCodes error -result {sg13g2_inv_1: model load count '1.5' is not a positive whole number}
 
 # ---- proof points ------------------------------------------------------
 

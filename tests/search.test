@@ -55,23 +55,23 @@ proc step_check {fine} {
 # ----------------------------------------------------------------------
 
 # From a centre of 0.1 ns and a half width of 0.1 ns, the bracket takes
-# two runs, nine halvings bring its 0.2 ns within 0.5 ps, and eight probes
-# above the result confirm it.
+# two runs, nine halvings bring its 0.2 ns within 0.5 ps, and four probes
+# (1, 2, 4 and 8 ps) above the result confirm it.
 test search-1.1 {threshold above the centre, inside the first bracket} -body {
     search 0.137 0.1 0.1
-} -result {1 1 19 1}
+} -result {1 1 15 1}
 
 test search-1.2 {threshold below the centre, inside the first bracket} -body {
     search 0.063 0.1 0.1
-} -result {1 1 19 1}
+} -result {1 1 15 1}
 
 test search-1.3 {threshold above the first bracket} -body {
     search 0.45 0.1 0.1
-} -result {1 1 20 1}
+} -result {1 1 16 1}
 
 test search-1.4 {threshold below the first bracket} -body {
     search -0.3 0.1 0.1
-} -result {1 1 21 1}
+} -result {1 1 17 1}
 
 test search-1.5 {result is a tried offset} -body {
     set ::tried {}
@@ -94,7 +94,7 @@ test search-1.8 {a bisection needing exactly the trial cap} -setup {
     search 0.137 0.1 0.1
 } -cleanup {
     set ixora::char::trial_cap $saved
-} -result {1 1 19 1}
+} -result {1 1 15 1}
 
 test search-1.9 {a bisection needing one trial past the cap} -setup {
     set saved $ixora::char::trial_cap
@@ -147,6 +147,111 @@ test search-1.14 {no pass above a failing probe stops the search} -body {
 test search-1.12 {persistent alternation stops the search} -body {
     ixora::char::bisect alternating_try 0.1 0.1
 } -returnCodes error -match glob -result {pass and fail still alternate after 3 rounds*}
+
+# The ladder probes 1, 2, 4 and 8 ps above the pass, so a fail window
+# that lies wholly between two probes is not seen. This is the price of
+# the ladder; no probe failed in 934 searches of the latch tables.
+proc narrow_window_try {offset} {
+    expr {$offset >= 0.130 && !($offset >= 0.1348 && $offset < 0.1375)}
+}
+
+test search-1.15 {probes at 1, 2, 4 and 8 ps above the pass} -body {
+    set ::tried {}
+    lassign [ixora::char::bisect {threshold_try 0.137} 0.1 0.1] value
+    lmap offset [lrange $::tried end-3 end] {format %.1f [expr {($offset - $value) * 1e3}]}
+} -result {1.0 2.0 4.0 8.0}
+
+test search-1.16 {a fail window between the 4 and 8 ps probes is passed over} -body {
+    lassign [ixora::char::bisect narrow_window_try 0.1 0.1] value
+    expr {$value < 0.1305}
+} -result 1
+
+# ----------------------------------------------------------------------
+# Check points by two trials
+# ----------------------------------------------------------------------
+
+test check-1.1 {threshold at the prediction is within the aim} -body {
+    ixora::char::within_aim {threshold_try 0.100} 0.100 0.0025
+} -result 1
+
+test check-1.2 {threshold just inside the aim, above and below} -body {
+    list [ixora::char::within_aim {threshold_try 0.10249} 0.100 0.0025] \
+        [ixora::char::within_aim {threshold_try 0.09751} 0.100 0.0025]
+} -result {1 1}
+
+test check-1.3 {threshold just past the aim, above and below} -body {
+    list [ixora::char::within_aim {threshold_try 0.10251} 0.100 0.0025] \
+        [ixora::char::within_aim {threshold_try 0.09749} 0.100 0.0025]
+} -result {0 0}
+
+test check-1.4 {the pass trial comes first and a failed pass ends the check} -body {
+    set ::tried {}
+    ixora::char::within_aim {threshold_try 0.2} 0.100 0.0025
+    lmap offset $::tried {format %.4f $offset}
+} -result 0.1025
+
+test check-1.5 {a garbled prediction is an error} -body {
+    ixora::char::within_aim {threshold_try 0.1} 0.1x 0.0025
+} -returnCodes error -result {check point predicted '0.1x' is not a number}
+
+test check-1.6 {runs in a check are counted as check runs, and the kind is restored} -body {
+    set saved $ixora::char::run_kind
+    set inside {}
+    ixora::char::within_aim [list apply {{offset} {
+        lappend ::inside $::ixora::char::run_kind
+        expr {$offset > 0.1}
+    }}] 0.100 0.0025
+    list $inside [expr {$ixora::char::run_kind eq $saved}]
+} -result {{check check} 1}
+
+test check-1.7 {the kind is restored after an error} -body {
+    set saved $ixora::char::run_kind
+    catch {ixora::char::as_kind probe {error broken}}
+    expr {$ixora::char::run_kind eq $saved}
+} -result 1
+
+# ----------------------------------------------------------------------
+# Shared reference
+# ----------------------------------------------------------------------
+
+# reference stand-in that returns its call count
+proc counted_reference {args} {
+    incr ::reference_runs
+    return [expr {0.1 * $::reference_runs}]
+}
+
+proc shared {cell constraint points} {
+    set ::reference_runs 0
+    set context [dict create header {vdd 1.2 slew_lower 20 slew_upper 80} \
+        recipe [ixora::char::recipe $cell] session test_session output Q]
+    rename ::ixora::char::reference_time ::ixora::char::Saved_reference_time
+    proc ::ixora::char::reference_time {args} { ::counted_reference {*}$args }
+    set status [catch {
+        lmap point $points {
+            lassign $point edge x y
+            ixora::char::shared_reference $context $constraint $edge $x $y
+        }
+    } result]
+    rename ::ixora::char::reference_time {}
+    rename ::ixora::char::Saved_reference_time ::ixora::char::reference_time
+    ixora::char::forget_references $context
+    return -code $status $result
+}
+
+test reference-1.1 {a latch reference is shared along a row, keyed by the data slew} -body {
+    shared sg13g2_dlhq_1 {pin D related GATE kind setup} \
+        {{rise 0.0186 0.0186} {rise 0.0186 2.5074} {rise 2.5074 0.0186} {rise 2.5074 2.5074}}
+} -result {0.1 0.1 0.2 0.2}
+
+test reference-1.2 {a clock gate reference is shared along a column, keyed by the CLK slew} -body {
+    shared sg13g2_lgcp_1 {pin GATE related CLK kind setup} \
+        {{rise 0.0186 0.0186} {rise 0.0186 2.5074} {rise 2.5074 0.0186} {rise 2.5074 2.5074}}
+} -result {0.1 0.2 0.1 0.2}
+
+test reference-1.3 {the two data edges keep references of their own} -body {
+    shared sg13g2_dlhq_1 {pin D related GATE kind setup} \
+        {{rise 0.0186 0.0186} {fall 0.0186 0.0186} {rise 0.0186 0.0186}}
+} -result {0.1 0.2 0.1}
 
 # ----------------------------------------------------------------------
 # Starting guess

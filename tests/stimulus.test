@@ -99,6 +99,66 @@ test ff-1.2 {flip-flop hold: D leaves the captured value 0.03 ns after CLK} -bod
         [dict get $layout captured] [dict get $layout initial]
 } -result {0.0300 1 0}
 
+# ---- clock gate trials ------------------------------------------------
+
+test gate-1.1 {clock gate setup: GATE rises before CLK, GCLK starts low and ends high} -body {
+    set recipe [ixora::char::recipe sg13g2_lgcp_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup} \
+        rise 0.0186 0.5 0.1]
+    list [format %.4f [expr {[edge_mid $layout CLK 1] - [edge_mid $layout GATE 1]}]] \
+        [lindex [dict get $layout stimulus CLK] 0] [dict get $layout initial] \
+        [dict get $layout captured] [dict get $layout timed_from] \
+        [format %.4f [expr {[dict get $layout transfer_mid] - [edge_mid $layout CLK 1]}]]
+} -result {0.1000 0 0 1 related 0.0000}
+
+test gate-1.2 {clock gate setup with GATE falling has no output edge} -body {
+    set recipe [ixora::char::recipe sg13g2_lgcp_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup} \
+        fall 0.0186 0.0186 0.05]
+    list [dict get $layout initial] [dict get $layout captured]
+} -result {0 0}
+
+test gate-1.3 {clock gate hold: GATE falls after CLK rises, the old enable is kept} -body {
+    set recipe [ixora::char::recipe sg13g2_lgcp_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind hold} \
+        fall 0.0186 0.0186 0.03]
+    list [format %.4f [expr {[edge_mid $layout GATE 0] - [edge_mid $layout CLK 1]}]] \
+        [dict get $layout initial] [dict get $layout captured]
+} -result {0.0300 0 1}
+
+test gate-1.4 {a latch transfer is timed from the data edge} -body {
+    set recipe [ixora::char::recipe sg13g2_dlhq_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind setup} \
+        rise 0.0186 0.0186 0.1]
+    list [dict get $layout timed_from] \
+        [format %.4f [expr {[dict get $layout transfer_mid] - [edge_mid $layout D 1]}]]
+} -result {data 0.0000}
+
+test gate-1.5 {the first edge starts 0.5 ns after the check of the start state} -body {
+    set recipe [ixora::char::recipe sg13g2_lgcp_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup} \
+        rise 0.0186 0.0186 0.1]
+    set first 1e9
+    dict for {pin entry} [dict get $layout stimulus] {
+        foreach edge [lindex $entry 1] {
+            set first [expr {min($first, [lindex $edge 0])}]
+        }
+    }
+    format %.4f [expr {$first - [dict get $layout t_check]}]
+} -result 0.5000
+
+test gate-2.1 {a low output that stays in its band passes, one just past fails} -body {
+    list [ixora::char::stays_in_band 1.2 0 0.119 0.0] [ixora::char::stays_in_band 1.2 0 0.121 0.0]
+} -result {1 0}
+
+test gate-2.2 {a high output that stays in its band passes, one just past fails} -body {
+    list [ixora::char::stays_in_band 1.2 1 1.2 1.081] [ixora::char::stays_in_band 1.2 1 1.2 1.079]
+} -result {1 0}
+
+test gate-2.3 {a missing excursion is an error} -body {
+    ixora::char::stays_in_band 1.2 0 {} 0.0
+} -returnCodes error -match glob -result {*voltage '' is not a number}
+
 test side-1.1 {no side state for a pin that the storage cannot see} -body {
     set recipe [dict create cell nokit_latch pins {Q output D input E input R input} \
         function {Q IQ} latch {names {IQ IQN} data_in D enable E clear R preset !R}]

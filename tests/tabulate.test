@@ -185,27 +185,10 @@ test tabulate-2.7 {a miss just past the whole bound is left out} -body {
     list [llength [dict get $model timing]] [lmap entry [dict get $model omitted] {dict get $entry group}]
 } -result {3 setup_D_GATE}
 
-test tabulate-2.8 {a group run as two edges is joined} -body {
-    set folder [file join $scratch dlhq_edges]
+test tabulate-2.8 {a missing group result is an error} -body {
+    set folder [file join $scratch dlhq_one_missing]
     write_results $folder {}
-    set whole [ixora::char::load_dict [file join $folder setup_D_GATE.result]]
     file delete [file join $folder setup_D_GATE.result]
-    foreach edge {rise fall} {
-        set part $whole
-        dict set part edges [dict create $edge [dict get $whole edges $edge]]
-        ixora::char::save_dict [file join $folder setup_D_GATE.$edge.result] $part
-    }
-    set joined [ixora::char::group_result $folder setup_D_GATE]
-    list [dict keys [dict get $joined edges]] [dict get $joined trials] \
-        [expr {[dict get $joined edges] eq [dict get $whole edges]}]
-} -result {{rise fall} 16 1}
-
-test tabulate-2.9 {one edge alone is a missing result} -body {
-    set folder [file join $scratch dlhq_one_edge]
-    write_results $folder {}
-    set whole [ixora::char::load_dict [file join $folder setup_D_GATE.result]]
-    file delete [file join $folder setup_D_GATE.result]
-    ixora::char::save_dict [file join $folder setup_D_GATE.rise.result] $whole
     ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner $::kit_header
 } -returnCodes error -match glob -result {sg13g2_dlhq_1: result setup_D_GATE is missing in *}
 

@@ -12,7 +12,10 @@ namespace eval ixora::char {
     }
     variable constraint_seed 0.174
     variable corners_file [file join $::ixora::root cells corners.tcl]
-    variable run_root     [file join $::ixora::root build run]
+}
+
+proc ixora::char::run_root {} {
+    return [file join $::ixora::root build run]
 }
 
 proc ixora::char::load_data_file {path} {
@@ -69,8 +72,7 @@ proc ixora::char::corner {name} {
 # run does not parse the whole kit library again. A cache without cell
 # footprints was written by an older reader and is replaced.
 proc ixora::char::corner_header {corner} {
-    variable run_root
-    set path [file join $run_root [dict get $corner name] header.tcl]
+    set path [file join [run_root] [dict get $corner name] header.tcl]
     set header {}
     if {[file exists $path]} {
         set header [load_dict $path]
@@ -133,9 +135,8 @@ proc ixora::char::groups {recipe} {
 }
 
 proc ixora::char::run_folder {profile corner_name cell} {
-    variable run_root
     set name [expr {$profile eq "full" ? $corner_name : "${profile}_$corner_name"}]
-    return [file join $run_root $name $cell]
+    return [file join [run_root] $name $cell]
 }
 
 # Cells of a profile. A sample entry is a cell name, or a cell name with

@@ -25,6 +25,7 @@ foreach part {
     char/capacitance.tcl
     char/run.tcl
     char/tabulate.tcl
+    char/compare.tcl
     char/proof.tcl
     char/pending.tcl
     sta/lookup.tcl

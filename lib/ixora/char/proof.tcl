@@ -7,7 +7,7 @@ namespace eval ixora::char {}
 # Repeats the bisection at points that no table holds and compares the
 # result with the value that OpenSTA interpolates from the written
 # library. Returns the report lines and the number of misses.
-proc ixora::char::constraint_proof_points {corner_name library folder} {
+proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}} {
     set settings [load_data_file [file join $::ixora::root cells proof_points.tcl]]
     set bound [dict get $settings bound_ns]
     set corner [corner $corner_name]
@@ -15,8 +15,15 @@ proc ixora::char::constraint_proof_points {corner_name library folder} {
     lassign [read_models $library] arguments header_nodes models
     set lines {}
     set misses 0
+    set known [lmap model $models {dict get $model cell}]
+    foreach cell $cells {
+        if {$cell ni $known} {
+            error "$library has no cell $cell"
+        }
+    }
     foreach model $models {
         set cell [dict get $model cell]
+        if {[llength $cells] && $cell ni $cells} continue
         set entries [lmap entry [dict get $model timing] {
             if {![dict exists $entry kind]} continue
             set entry
@@ -66,10 +73,10 @@ proc ixora::char::Assert_unseen {cell value index} {
     }
 }
 
-proc ixora::char::constraint_proof {corner_name library} {
+proc ixora::char::constraint_proof {corner_name library {cells {}}} {
     set folder [file join $::ixora::root build proof $corner_name]
     file mkdir $folder
-    lassign [constraint_proof_points $corner_name $library $folder] lines misses
+    lassign [constraint_proof_points $corner_name $library $folder $cells] lines misses
     set settings [load_data_file [file join $::ixora::root cells proof_points.tcl]]
     set text "Constraint proof of [file tail $library] at unseen points, bound\
         [expr {[dict get $settings bound_ns] * 1e3}] ps\n[join $lines \n]\n$misses misses\n"

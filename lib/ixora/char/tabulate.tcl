@@ -430,7 +430,7 @@ proc ixora::char::rewrite_library {path output comment corner_name} {
 # Corner library and its report
 # ----------------------------------------------------------------------
 
-proc ixora::char::write_corner {corner_name profile name output comment {pending {}}} {
+proc ixora::char::write_corner {corner_name profile name output comment {pending {}} {before {}}} {
     set corner [corner $corner_name]
     set header [corner_header $corner]
     set models {}
@@ -456,6 +456,10 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     }
     file mkdir [file dirname $output]
     write_library $output $name $header $models $comment
+    if {$before ne ""} {
+        lappend report "" "Moves at the grid points shared with [file tail $before] as it was before this run"
+        lappend report {*}[compare_libraries $before $output]
+    }
     write_atomic [file rootname $output].report "[join $report \n]\n"
     if {$pending ne ""} {
         update_load_rows $pending $corner_name $loads

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------
+# compare.test    Table moves between two written libraries
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set old {{0.1 0.2 0.3} {0.01 0.02} {{1.0 2.0} {3.0 4.0} {5.0 6.0}}}
+
+test move-1.1 {the largest move in magnitude wins, a fall over a rise} -body {
+    set new {{0.1 0.2 0.3} {0.01 0.02} {{1.001 2.0} {3.0 3.997} {5.0 6.0}}}
+    lassign [ixora::char::table_move $::old $new] move x y shared
+    list [format %.4f $move] $x $y $shared
+} -result {-0.0030 0.2 0.02 6}
+
+test move-1.2 {the same moves in the other order} -body {
+    set new {{0.1 0.2 0.3} {0.01 0.02} {{1.003 2.0} {3.0 3.999} {5.0 6.0}}}
+    lassign [ixora::char::table_move $::old $new] move x y
+    list [format %.4f $move] $x $y
+} -result {0.0030 0.1 0.01}
+
+test move-1.3 {only grid points of both tables count, matched within 1e-6} -body {
+    set new {{0.1 0.15 0.3000004} {0.01 0.02} {{1.0 2.0} {9.0 9.0} {5.002 6.0}}}
+    lassign [ixora::char::table_move $::old $new] move x y shared
+    list [format %.4f $move] $shared
+} -result {0.0020 4}
+
+test move-1.4 {a point just past 1e-6 is not shared} -body {
+    set new {{0.1000011} {0.01} {{7.0}}}
+    lindex [ixora::char::table_move $::old $new] end
+} -result 0
+
+test move-2.1 {a library compared with itself has no move} -body {
+    set library [file join $::project liberty ixora_sample_typ_1p20V_25C.lib]
+    set moves [ixora::char::compare_libraries $library $library]
+    list [expr {[llength $moves] > 0}] [llength [lsearch -all -inline -not -glob $moves {*+0.000 ps*}]]
+} -result {1 0}
+
+test move-2.2 {a missing library is an error} -body {
+    ixora::char::compare_libraries [file join $::cases nokit_absent.lib] \
+        [file join $::project liberty ixora_sample_typ_1p20V_25C.lib]
+} -returnCodes error -match glob -result {*nokit_absent.lib*}
+
+cleanupTests

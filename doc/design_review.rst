@@ -5,7 +5,7 @@ ixora-latch design review
 1. Scope
 ========
 
-The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
+The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, and the cheaper constraint search and the clock gate those of section 8. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
 
 2. Ordinary operation
 =====================
@@ -236,3 +236,53 @@ The first cells were read and run again with decks and scripts outside the proje
      - The written cells carried no ``cell_footprint``, so OpenROAD's resizer, which matches by footprint on this platform, found no equivalent for a written cell.
      - Each cell takes the ``cell_footprint`` of the kit cell of the same name from the kit Liberty of its corner, and the conventions check reports a missing one and, given the corner, one that differs from the kit's. The written cells also carry ``pg_pin`` groups, which the kit's library lacks, so a written cell placed in the kit's library is still offered no kit equivalent. That case stays in the suite as a listed miss.
      - ``tests/checks.test`` (checks-5.1 to checks-5.5), ``tests/tabulate.test`` (tabulate-2.10 to tabulate-2.12, tabulate-3.2 to tabulate-3.4), ``tests/run.test`` (header-1.10, header-1.11); listed miss ``equivalence-1.2``
+
+8. Search cost and the clock gate
+=================================
+
+A profile of the constraint search of sg13g2_dlhq_1 and a review of the revised plan, with short ngspice runs of sg13g2_lgcp_1, gave the cases below. They came with the clock gate, whose tables would not have fitted a development run at the former cost. The fixes change no bound. The probe ladder and the removal of the per-edge processes replace the fixes of R2 and R4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - A reference run shared along a table row, as a latch allows, is wrong for the clock gate and a flip-flop, whose transfer is timed from CLK. The CLK-to-GCLK band entry of sg13g2_lgcp_1 is 85.8 ps at an 18.6 ps CLK slew and 382.2 ps at 2.5074 ns. With the reference of an 18.6 ps CLK slew, the GATE-rise setup search at 0.0913 / 0.347 ns never brackets, and with its own reference it gives 78.6 ps.
+     - The reference is keyed by the slew of the edge it is timed from, the data edge and the side state, and shared along the other axis. A transfer is timed from the data edge where the output follows the data while the storage is open (a latch), else from the related edge, as the cell's function shows.
+     - ``tests/clock_gate.test`` (gate-ref-1.1 to gate-ref-1.3), ``tests/search.test`` (reference-1.1 to reference-1.3), ``tests/stimulus.test`` (gate-1.1, gate-1.4)
+   * - C2
+     - medium
+     - Extra model loads went uncounted. A run of sg13g2_dllrq_1 stopped after three of its six table groups resumes in a new process, and per-edge make targets under ``make -j`` ran the edges of one group as separate processes, with no mark on the library.
+     - Every ngspice start is recorded in the cell's run folder. The characterisation report gives each cell's count of model loads, and the writer adds a row ``open:model_loads/CORNER/CELL`` to ``signoff/pending`` while the count exceeds one. The library target depends only on per-cell targets, and the per-edge targets are gone.
+     - ``tests/run.test`` (loads-1.1 to loads-1.5, resume-1.1 to resume-1.6); the characterisation report
+   * - C3
+     - medium
+     - Every check point of a refined table (centres and edge midpoints, about three quarters of its points) took a full search of about 18 runs, although most of them lie within the refinement aim.
+     - A check point is tested by two trials, which must pass at the interpolated value plus the aim and fail at the interpolated value less the aim. It is searched in full only where that fails, and a grid point is always searched. A check point whose pass and fail alternate within the aim can be confirmed by the two trials alone.
+     - ``tests/search.test`` (check-1.1 to check-1.7), ``tests/grid.test`` (check-grid-1.1 to check-grid-1.4); the characterisation report
+   * - C4
+     - low
+     - Confirmation probes at every picosecond up to 8 ps cost eight runs a search, and no probe failed in 934 searches of the latch tables.
+     - Probes run 1, 2, 4 and 8 ps above the result. The fail window of R2 (147 to 150 ps above a pass at 144 ps) is still found. A fail window that lies wholly between the 4 ps and 8 ps probes is not, which is accepted.
+     - ``tests/search.test`` (search-1.13, search-1.15, search-1.16)
+   * - C5
+     - medium
+     - ngspice keeps the vectors of every run, and each later command walks them. On sg13g2_dlhq_1 the time outside the analysis grew from 4 ms at the first run to 127 ms at the 877th, so wall time was two to three times the analysis time.
+     - Every run is preceded by ``destroy all``. The CI sample written with it is identical to the one written before.
+     - the characterisation report (wall and analysis time of each group); ``[[rebuilt]]``
+   * - C6
+     - high
+     - A disabled clock-gate trial judged by the latch rule (output in its band at the end of the window, last entry before the allotted time) passes a GCLK pulse that starts and ends before the allotted time, and such a runt pulse clocks the flops behind the gate.
+     - A transfer whose correct output has no edge passes only when the output never leaves the band of its rail from the start check to the end of the window. The enabled trial keeps CLK high to the end of the window, so GCLK must enter its high band within the allotted time and stay there.
+     - ``tests/stimulus.test`` (gate-1.1 to gate-1.3, gate-2.1 to gate-2.3), ``tests/clock_gate.test`` (gate-quiet-1.1); constraint proof; ``tests/second.test`` (second-1.3)
+   * - C7
+     - low
+     - The stimulus of a latch or clock-gate trial settled for 2 ns before its first edge, although the stored value is written through the open storage at the operating point.
+     - The first edge starts 0.5 ns after the start-state check, and a start state that is not within 10 % of its rail still stops the run.
+     - ``tests/stimulus.test`` (gate-1.5), ``tests/search.test`` (search-4.1 to search-4.6)

@@ -5,13 +5,12 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set library  [file join $::project liberty ixora_typ_1p20V_25C.lib]
-set deck     [file join $::cases second dlhq_setup_rise.sp]
 set scratch  [scratch_dir second]
 set kit      [file join $::env(PDK_ROOT) ihp-sg13g2]
 set vdd      1.2
 set band     [expr {0.9 * $vdd}]
 set eps_ox   [expr {3.9 * 8.854e-12}]
-set printed  {q_start_ref q_end_ref reference q_start q_low t_judge}
+set printed  {out_start_ref out_end_ref reference out_start out_low t_judge}
 
 proc slurp {path} {
     if {![file readable $path]} {
@@ -38,16 +37,16 @@ proc written_library {} {
     return [ixora::liberty::read_file $::library]
 }
 
-proc dlhq_pin {library pin} {
-    set cell [ixora::liberty::find_first $library cell sg13g2_dlhq_1]
-    if {$cell eq ""} {
-        error "$::library has no sg13g2_dlhq_1"
-    }
-    set node [ixora::liberty::find_first $cell pin $pin]
+proc cell_pin {library cell pin} {
+    set node [ixora::liberty::find_first $library cell $cell]
     if {$node eq ""} {
-        error "$::library: sg13g2_dlhq_1 has no pin $pin"
+        error "$::library has no cell $cell"
     }
-    return $node
+    set pin_node [ixora::liberty::find_first $node pin $pin]
+    if {$pin_node eq ""} {
+        error "$::library: $cell has no pin $pin"
+    }
+    return $pin_node
 }
 
 proc on_index {index value} {
@@ -58,41 +57,46 @@ proc on_index {index value} {
     return $position
 }
 
-# setup_falling rise_constraint of D against GATE at one grid point
-proc library_setup {constrained_slew related_slew} {
+# rise_constraint of PIN against RELATED at one grid point, in ns
+proc library_setup {cell pin related type constrained_slew related_slew} {
     set found {}
-    foreach timing [ixora::liberty::find [dlhq_pin [written_library] D] timing] {
-        if {[ixora::liberty::attr_get $timing related_pin {}] eq "GATE"
-                && [ixora::liberty::attr_get $timing timing_type {}] eq "setup_falling"} {
+    foreach timing [ixora::liberty::find [cell_pin [written_library] $cell $pin] timing] {
+        if {[ixora::liberty::attr_get $timing related_pin {}] eq $related
+                && [ixora::liberty::attr_get $timing timing_type {}] eq $type} {
             lappend found [ixora::liberty::find_first $timing rise_constraint]
         }
     }
     if {[llength $found] != 1 || [lindex $found 0] eq ""} {
-        error "$::library: sg13g2_dlhq_1 D needs one setup_falling rise_constraint on GATE"
+        error "$::library: $cell $pin needs one $type rise_constraint on $related"
     }
     set table [lindex $found 0]
     set row [on_index [ixora::liberty::index $table 1] $constrained_slew]
     set column [on_index [ixora::liberty::index $table 2] $related_slew]
-    return [lindex [ixora::liberty::table_values $table] $row $column]
+    set value [lindex [ixora::liberty::table_values $table] $row $column]
+    if {![string is double -strict $value]} {
+        error "$::library: $cell $pin $type has no value at $constrained_slew, $related_slew"
+    }
+    return $value
 }
 
 # ----------------------------------------------------------------------
-# Independent setup deck
+# Independent setup decks
 # ----------------------------------------------------------------------
 
-# Runs the deck with its offset set to OFFSET ns in a folder of its own
+# Runs DECK with its offset set to OFFSET ns in a folder of its own
 # and returns the printed values. A run that errors, a failed
 # measurement or a value printed twice stops the test.
-proc run_deck {name offset} {
-    set folder [file join $::scratch $name]
+proc run_deck {deck name offset} {
+    set label "[file rootname [file tail $deck]] $name"
+    set folder [file join $::scratch [file rootname [file tail $deck]] $name]
     file mkdir $folder
     set init [slurp [file join $::kit libs.tech ngspice .spiceinit]]
     spit [file join $folder .spiceinit] "$init\nset num_threads=1\n"
 
-    set text [slurp $::deck]
+    set text [slurp $deck]
     set value [format %.4fp [expr {$offset * 1e3}]]
     if {[regsub -all -line {^\.param\s+offset\s*=\s*\S+\s*$} $text ".param offset  = $value" text] != 1} {
-        error "$::deck: no single .param offset line"
+        error "$deck: no single .param offset line"
     }
     spit [file join $folder deck.sp] $text
 
@@ -102,55 +106,68 @@ proc run_deck {name offset} {
     cd $here
     spit [file join $folder deck.log] $output
     if {$status} {
-        error "ngspice stopped on $name:\n[join [lrange [split $output \n] end-15 end] \n]"
+        error "ngspice stopped on $label:\n[join [lrange [split $output \n] end-15 end] \n]"
     }
 
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^\s*Error|failed} $line]} {
-            error "ngspice on $name: $line"
+            error "ngspice on $label: $line"
         }
         if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key number] && $key in $::printed} {
             if {[dict exists $values $key]} {
-                error "ngspice on $name: $key printed twice"
+                error "ngspice on $label: $key printed twice"
             }
             dict set values $key $number
         }
     }
     foreach key $::printed {
         if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-            error "ngspice on $name: no number for $key, see [file join $folder deck.log]"
+            error "ngspice on $label: no number for $key, see [file join $folder deck.log]"
         }
     }
 
     # both runs start low, the reference ends in the band
     dict with values {
-        if {$q_start_ref > 0.1 * $::vdd || $q_start > 0.1 * $::vdd} {
-            error "$name: Q does not start low ($q_start_ref V, $q_start V)"
+        if {$out_start_ref > 0.1 * $::vdd || $out_start > 0.1 * $::vdd} {
+            error "$label: the output does not start low ($out_start_ref V, $out_start V)"
         }
-        if {$q_end_ref < $::band || $reference <= 0.0} {
-            error "$name: the reference run does not capture ($q_end_ref V, $reference s)"
+        if {$out_end_ref < $::band || $reference <= 0.0} {
+            error "$label: the reference run does not reach the band ($out_end_ref V, $reference s)"
         }
     }
     return $values
 }
 
-# Shoji, Theory of CMOS Digital Circuits and Circuit Failures, section
-# 2.2. V / 2 or the fall constraint would fail the later trial.
-test second-1.1 {setup by the independent deck, 2 ps either side} -body {
-    set setup [library_setup 0.0186 0.0186]
+# Runs DECK 2 ps after and 2 ps before SETUP ns and returns the verdicts
+proc setup_verdicts {deck setup} {
     set verdicts {}
     set report {}
     foreach {name offset} [list later [expr {$setup + 0.002}] earlier [expr {$setup - 0.002}]] {
-        set values [run_deck $name $offset]
-        lappend verdicts [expr {[dict get $values q_low] >= $band ? "pass" : "fail"}]
-        lappend report [format "%s %.4f ns: reference %.2f ps, Q minimum %.4f V" $name $offset \
-            [expr {[dict get $values reference] * 1e12}] [dict get $values q_low]]
+        set values [run_deck $deck $name $offset]
+        lappend verdicts [expr {[dict get $values out_low] >= $::band ? "pass" : "fail"}]
+        lappend report [format "%s %.4f ns: reference %.2f ps, output minimum %.4f V" $name $offset \
+            [expr {[dict get $values reference] * 1e12}] [dict get $values out_low]]
     }
     if {$verdicts ne {pass fail}} {
-        error "setup [format %.4f $setup] ns: $verdicts\n[join $report \n]"
+        error "[file tail $deck] setup [format %.4f $setup] ns: $verdicts\n[join $report \n]"
     }
-    set verdicts
+    return $verdicts
+}
+
+# Shoji, Theory of CMOS Digital Circuits and Circuit Failures, section
+# 2.2. V / 2 or the fall constraint would fail the later trial.
+test second-1.1 {setup by the independent deck, 2 ps either side} -body {
+    set setup [library_setup sg13g2_dlhq_1 D GATE setup_falling 0.0186 0.0186]
+    setup_verdicts [file join $::cases second dlhq_setup_rise.sp] $setup
+} -result {pass fail}
+
+# Same definition for the clock gate, whose latch closes on the CLK rise.
+# Its reference runs from the CLK 50 % point, as the output can only
+# rise with CLK.
+test second-1.3 {clock gate GATE setup by the independent deck, 2 ps either side} -body {
+    set setup [library_setup sg13g2_lgcp_1 GATE CLK setup_rising 0.0186 0.0186]
+    setup_verdicts [file join $::cases second lgcp_setup_rise.sp] $setup
 } -result {pass fail}
 
 # ----------------------------------------------------------------------
@@ -272,7 +289,7 @@ test second-2.1 {capacitance of D against gate area times oxide capacitance} -bo
     if {[lindex $unit 0] != 1 || [string tolower [lindex $unit 1]] ne "pf"} {
         error "$::library: capacitive_load_unit $unit, expected 1 pf"
     }
-    set written [expr {[ixora::liberty::attr_value [dlhq_pin $library D] capacitance] * 1e-12}]
+    set written [expr {[ixora::liberty::attr_value [cell_pin $library sg13g2_dlhq_1 D] capacitance] * 1e-12}]
     set ratio [expr {$written / $hand}]
     if {$ratio < 0.7 || $ratio > 1.4} {
         error [format "D capacitance %.4f fF against %.4f fF by hand, ratio %.3f" \

@@ -36,11 +36,11 @@ cq q 0 1f
 alterparam early = 1
 reset
 tran 0.1p 5.05n 0 1p
-meas tran q_start_ref find v(q) at=0.5n
+meas tran out_start_ref find v(q) at=0.5n
 meas tran d_mid_ref when v(d)=0.6 rise=1
-meas tran q_enter when v(q)=1.08 rise=last
-meas tran q_end_ref find v(q) at=5n
-let reference = q_enter - d_mid_ref
+meas tran out_enter when v(q)=1.08 rise=last
+meas tran out_end_ref find v(q) at=5n
+let reference = out_enter - d_mid_ref
 set reference_time = "$&reference"
 echo reference = $reference_time
 
@@ -48,10 +48,10 @@ echo reference = $reference_time
 alterparam early = 0
 reset
 tran 0.1p 5.05n 0 1p
-meas tran q_start find v(q) at=0.5n
+meas tran out_start find v(q) at=0.5n
 meas tran d_mid when v(d)=0.6 rise=1
 let t_judge = d_mid + 1.1 * $reference_time
-meas tran q_low min v(q) from=$&t_judge to=5n
+meas tran out_low min v(q) from=$&t_judge to=5n
 print t_judge
 .endc
 

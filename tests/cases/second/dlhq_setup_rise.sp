@@ -44,15 +44,19 @@ let reference = out_enter - d_mid_ref
 set reference_time = "$&reference"
 echo reference = $reference_time
 
-* trial at the deck offset
+* Trial at the deck offset. A min measurement starts at the first time
+* point after t_judge and misses the edge of the window, so the value at
+* t_judge is read as well and the lower of the two is kept.
 alterparam early = 0
 reset
 tran 0.1p 5.05n 0 1p
 meas tran out_start find v(q) at=0.5n
 meas tran d_mid when v(d)=0.6 rise=1
 let t_judge = d_mid + 1.1 * $reference_time
-meas tran out_low min v(q) from=$&t_judge to=5n
-print t_judge
+meas tran out_window min v(q) from=$&t_judge to=5n
+meas tran out_judge find v(q) at=$&t_judge
+let out_low = (out_window + out_judge - abs(out_window - out_judge)) / 2
+print t_judge out_low
 .endc
 
 .end

@@ -21,11 +21,11 @@ $(RUN)/%/.done: cells/%.tcl cells/corners.tcl
 	bin/ixora char $* $(CORNER)
 	touch $@
 
-# one table group, or one edge of a constraint group, e.g.
+# one table group in a process of its own, for development; it counts
+# as a model load of the cell, e.g.
 #   make build/run/typ_1p20V_25C/sg13g2_dlhq_1/setup_D_GATE.result
-#   make build/run/typ_1p20V_25C/sg13g2_dlhq_1/setup_D_GATE.rise.result
 build/run/%.result:
-	bin/ixora char $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(subst .,/,$(word 3,$(subst /, ,$*)))
+	bin/ixora char $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
 # CI sample: fixed grid points, no refinement
 sample: build/liberty/ixora_sample_$(CORNER).lib

@@ -5,7 +5,7 @@ ixora-latch characterisation method
 1. Simulation set-up
 ====================
 
-Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The kit, model file, section, temperature, supply, kit Liberty and cell list of each corner are read from ``cells/corners.tcl`` and from nowhere else, and the supply and temperature of an entry must equal those of its kit Liberty. The same entry serves the characterisation decks and the decks of the timed-path proof. The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK`` set to the kit of the corner. One ngspice 45 process serves one cell at one corner. It runs in pipe mode, and Tcl sends it the source waveforms, the output load and the measurements of each run, so the models are loaded once a cell.
+Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The kit, model file, section, temperature, supply, kit Liberty and cell list of each corner are read from ``cells/corners.tcl`` and from nowhere else, and the supply and temperature of an entry must equal those of its kit Liberty. The same entry serves the characterisation decks and the decks of the timed-path proof. The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK`` set to the kit of the corner. One ngspice 45 process serves one cell at one corner. It runs in pipe mode, and Tcl sends it the source waveforms, the output load and the measurements of each run, so the models are loaded once a cell. ngspice keeps the vectors of every run it has made, and each later command walks them, so every run is preceded by ``destroy all``. Without it the time outside the analysis grew from 4 ms at the first run to 127 ms at the 877th on sg13g2_dlhq_1.
 
 The simulator options follow the sign-off runs, as listed in the table below.
 
@@ -27,7 +27,7 @@ A run whose ngspice output holds an error or warning line, or lacks a measuremen
 
 The stored state of a latch or flip-flop at time zero depends on the corner. Every stimulus therefore writes the old state before the measured edge. The write sequence is the shortest list of single-pin moves that starts at the vector before the edge and returns to it holding the old state, passing through a vector that forces it (an open latch, a clock edge or an active clear). Moves are 18.6 ps ramps 2.5 ns apart. Just before the measured edge, the output must lie within 10 % of the rail of its old value, and at the end of the run within 10 % of its new value, else the run stops.
 
-The side states of a delay arc are derived from the cell's function, its ``latch`` or ``ff`` group and ``clear_preset_var1``. A state in which the output cannot switch is excluded and named in the characterisation report (for sg13g2_dllrq_1, RESET_B to Q ``clear`` with D low and GATE_N low). Where several states switch the output, each is screened at the four grid corners and the grid centre. Every state within 1 % or 0.5 ps of the slowest at any screened point is run on the full grid, and the table holds the slowest at each point. The transition table takes the slew of the state that gave that delay.
+The side states of a delay arc are derived from the cell's function, its ``latch``, ``ff`` or ``statetable`` group and ``clear_preset_var1``. A statetable of two inputs and one internal node that holds the node at one level of an input and lets the other input through at the other level is read as a latch. The clock gate sg13g2_lgcp_1 is such a latch, open while CLK is low, and its output function ``CLK * int_GATE`` gives GCLK. A state in which the output cannot switch is excluded and named in the characterisation report (for sg13g2_dllrq_1, RESET_B to Q ``clear`` with D low and GATE_N low). Where several states switch the output, each is screened at the four grid corners and the grid centre. Every state within 1 % or 0.5 ps of the slowest at any screened point is run on the full grid, and the table holds the slowest at each point. The transition table takes the slew of the state that gave that delay.
 
 3. Grids
 ========
@@ -67,16 +67,31 @@ hold, latch                D moves to the captured value in the open phase,    c
                            then away from it ``h`` after the closing edge
 setup, flip-flop           D moves ``s`` before the clock edge                 new D, from the clock edge
 hold, flip-flop            D moves ``h`` after the clock edge                  value before the move
+setup, clock gate, rise    GATE rises ``s`` before CLK rises                   GCLK high from the CLK edge
+setup, clock gate, fall    GATE falls ``s`` before CLK rises                   GCLK never leaves its low band
+hold, clock gate, rise     GATE rises ``h`` after CLK rises                    GCLK never leaves its low band
+hold, clock gate, fall     GATE falls ``h`` after CLK rises                    GCLK high from the CLK edge
 =========================  ==================================================  =============================
 
 A latch hold trial is decided by the output staying in its band. The early data edge writes the captured value through the open latch, so the allotted time counts from that edge and ends long before the closing edge, and the entry into the band never decides. A late data edge that pulls the output out of its band after the closing edge makes it enter the band again after the allotted time, or not at all, and the trial fails.
 
-A latch is open from the start of a trial, so its old state is written through the open latch. A flip-flop's old state is written by a clock pulse. Other inputs take values at which no clear or preset is active (RESET_B high).
+A transfer is timed from the data edge where the output follows the data while the storage is open, as in a latch, and from the related edge otherwise, as in a flip-flop and the clock gate, whose GCLK stays low until CLK rises. The reference time therefore depends on the slew of that edge, on the data edge and on the side state, and on nothing else. One reference run serves every point with the same key, a row of a latch table and a column of a flip-flop or clock-gate table. For sg13g2_lgcp_1 the reference is 85.8 ps at an 18.6 ps CLK slew and 382.2 ps at 2.5074 ns, so a reference shared along CLK slews would stop the search.
+
+Where the correct output has no edge, as in a disabled clock gate, the trial passes only when the output stays in the band of its rail from the start check to the end of the window. A GCLK pulse that starts and ends before the allotted time would pass the rule of the other trials, and it would clock the flops behind the gate. Such a trial needs no reference. In an enabled clock-gate trial CLK stays high to the end of the window, so GCLK must enter its high band within the allotted time and stay there while CLK is high.
+
+A latch or clock gate is open from the start of a trial, so its old state is written through the open storage, and the first edge comes 0.5 ns after the start state is checked. A flip-flop's old state is written by a clock pulse. Other inputs take values at which no clear or preset is active (RESET_B high).
 
 4.2 Search
 ----------
 
-The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials every 1 ps up to 8 ps above it. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
+The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A fail window that lies wholly between the 4 ps and 8 ps probes is not seen, and no probe failed in 934 searches of the latch tables. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
+
+A check point of the refinement (a cell centre or an edge midpoint) is not searched. It is tested by two trials, which must pass at the interpolated value plus the refinement aim and fail at the interpolated value less the aim, so the least passing separation lies within the aim. Only a check point that fails this test is searched in full, and every grid point is searched. The characterisation report gives, for each constraint group, the searches, the check points and how many of them the two trials settled, and the runs by kind (reference, bracket, bisection, probe, check).
+
+4.3 Processes and model loads
+-----------------------------
+
+One ngspice process runs every table group of one cell at one corner in turn, so the models are loaded once a cell. Each group's result is saved as it ends, and a run that stops resumes at the first missing group in a new process. Every process start is recorded in the cell's run folder, and the characterisation report gives each cell's count of model loads. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one process serves the cell. ``make lib`` depends on one target a cell, and ``make build/run/CORNER/CELL/GROUP.result`` runs a single group in a process of its own for development, which counts as a load.
 
 5. Input capacitance
 ====================

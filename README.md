@@ -30,7 +30,7 @@ The steps and their outputs are listed in the table below.
 
 Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The centre and edge midpoints of every cell of a table are simulated, and an axis gains the midpoint of an interval where interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses the sign-off bound is left out of the library and listed in `signoff/pending` with its measured error.
 
-Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. The method and its figures are given in `doc/characterisation.rst`.
+The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. The method and its figures are given in `doc/characterisation.rst`.
 
 ## 2. Commands
 
@@ -41,7 +41,7 @@ The two commands below need no set-up beyond the tools of section 3.
 | make the library of the default corner (`typ_1p20V_25C`) | `make lib` |
 | run the tests | `make test` |
 
-`make lib` runs one ngspice process a cell and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. `make build/run/CORNER/CELL/GROUP.result` runs one table group, and `make build/run/CORNER/CELL/GROUP.rise.result` one edge of a constraint group, each in a process of its own.
+`make lib` runs one ngspice process a cell, so the models are loaded once a cell, and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. Every process start is recorded in the cell's run folder, and a cell served by more than one process stands in `signoff/pending` with its count of model loads until one process serves it. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `make build/run/CORNER/CELL/GROUP.result` runs one table group in a process of its own, which counts as a model load.
 
 ## 3. Tools
 

@@ -104,4 +104,117 @@ test checks-5.5 {footprints against the kit's} -body {
 } -result {{} {{cell lat_low: cell_footprint "dllrq", the kit has "dlhq"}}\
     {{cell lat_low: the kit gives no cell_footprint to compare}}}
 
+# ---- clock gates -----------------------------------------------------
+
+# library with the named nodes taken out of every cell; the internal
+# pins go with the statetable
+proc strip {library names} {
+    set cells {}
+    foreach child [ixora::liberty::children $library] {
+        if {[ixora::liberty::name $child] eq "cell"} {
+            set kept {}
+            foreach node [ixora::liberty::children $child] {
+                set name [ixora::liberty::name $node]
+                if {$name in $names || ($name eq "pin"
+                        && [ixora::liberty::attr_get $node direction {}] eq "internal"
+                        && "statetable" in $names)} {
+                    continue
+                }
+                lappend kept $node
+            }
+            set child [ixora::liberty::set_children $child $kept]
+        }
+        lappend cells $child
+    }
+    return [ixora::liberty::set_children $library $cells]
+}
+
+proc gate_text {from to} {
+    string map [list $from $to] [ixora::char::read_text [file join $::dir clock_gate.lib]]
+}
+
+test checks-6.1 {clock gates on either edge pass both checks} -body {
+    both [case clock_gate]
+} -result {{} {}}
+
+test checks-6.2 {setup_falling on the posedge gate} -body {
+    both [case clock_gate_swap_pos]
+} -result {{{cell cg_pos, pin GATE, related_pin CLK, timing_type setup_falling:\
+    expected setup_rising (statetable enable "!CLK" closes on the rise)}} {}}
+
+test checks-6.3 {hold_rising on the negedge gate} -body {
+    both [case clock_gate_swap_neg]
+} -result {{{cell cg_neg, pin GATE, related_pin CLK, timing_type hold_rising:\
+    expected hold_falling (statetable enable "CLK" closes on the fall)}} {}}
+
+test checks-6.4 {the attribute alone gives the edge} -body {
+    list [ixora::liberty::conventions [strip [case clock_gate] statetable]] \
+        [ixora::liberty::conventions [strip [case clock_gate_swap_pos] statetable]]
+} -result {{} {{cell cg_pos, pin GATE, related_pin CLK, timing_type setup_falling:\
+    expected setup_rising (clock_gating_integrated_cell "latch_posedge" closes on the rise)}}}
+
+test checks-6.5 {the statetable alone gives the edge} -body {
+    list [ixora::liberty::conventions [strip [case clock_gate] clock_gating_integrated_cell]] \
+        [ixora::liberty::conventions [strip [case clock_gate_swap_neg] clock_gating_integrated_cell]]
+} -result {{} {{cell cg_neg, pin GATE, related_pin CLK, timing_type hold_rising:\
+    expected hold_falling (statetable enable "CLK" closes on the fall)}}}
+
+test checks-6.6 {without statetable and attribute a gate cannot be judged} -body {
+    ixora::liberty::conventions [strip [case clock_gate] {statetable clock_gating_integrated_cell}]
+} -returnCodes error -result {cell cg_pos: cannot judge setup_rising on pin GATE,\
+    no latch or ff group}
+
+test checks-6.7 {a statetable row without its state field} -body {
+    ixora::liberty::conventions [case clock_gate_garbled]
+} -returnCodes error -result {cell cg_pos: cannot judge statetable (CLK GATE, int_GATE):\
+    statetable row 'L H : H' has not three fields}
+
+test checks-6.8 {a statetable row without an input} -body {
+    ixora::liberty::conventions [ixora::liberty::read_string \
+        [gate_text {L H : - : H ,} {H : - : H ,}]]
+} -returnCodes error -result {cell cg_pos: cannot judge statetable (CLK GATE, int_GATE):\
+    statetable row 'H : - : H' does not give every input}
+
+test checks-6.9 {a statetable that is no latch} -body {
+    ixora::liberty::conventions [ixora::liberty::read_string \
+        [gate_text {H - : - : N ";} {H - : - : L ";}]]
+} -returnCodes error -result {cell cg_pos: cannot judge statetable (CLK GATE, int_GATE):\
+    statetable on {CLK GATE} is not a latch}
+
+test checks-6.10 {statetable and attribute on opposite edges} -body {
+    ixora::liberty::conventions [ixora::liberty::read_string \
+        [gate_text {"latch_posedge"} {"latch_negedge"}]]
+} -returnCodes error -result {cell cg_pos: pin CLK closes on both edges}
+
+test checks-6.11 {a gate kind without a latch cannot be judged} -body {
+    ixora::liberty::conventions [strip [ixora::liberty::read_string \
+        [gate_text {"latch_posedge"} {"none_posedge"}]] statetable]
+} -returnCodes error -result {cell cg_pos: cannot judge clock_gating_integrated_cell "none_posedge"}
+
+test checks-6.12 {a gate without a flagged clock pin cannot be judged} -body {
+    ixora::liberty::conventions [strip [ixora::liberty::read_string \
+        [gate_text {clock_gate_clock_pin : true;} {}]] statetable]
+} -returnCodes error -result {cell cg_pos: cannot judge clock_gating_integrated_cell\
+    "latch_posedge", 0 pins have clock_gate_clock_pin}
+
+test checks-6.13 {footprints of the clock gates against the kit's} -body {
+    set library [case clock_gate]
+    list [ixora::liberty::conventions $library {cg_pos lgcp cg_neg lgcn}] \
+        [ixora::liberty::conventions $library {cg_pos lgcn cg_neg lgcn}] \
+        [both [strip $library cell_footprint]]
+} -result {{} {{cell cg_pos: cell_footprint "lgcp", the kit has "lgcn"}}\
+    {{{cell cg_pos: no cell_footprint} {cell cg_neg: no cell_footprint}} {}}}
+
+test checks-6.14 {kit clock gate passes both checks} -body {
+    set kit [ixora::liberty::read_file $::kit_typ_lib]
+    set library [subset $kit sg13g2_lgcp_1]
+    list [both $library] [llength [ixora::liberty::pins [ixora::liberty::find_first $library cell]]]
+} -result {{{} {}} 4}
+
+test checks-6.15 {ixora check names the file of a garbled statetable} -body {
+    set path [file join $::dir clock_gate_garbled.lib]
+    list [catch {exec tclsh [file join $::project bin ixora] check $path} message] $message
+} -result [list 1 "ixora check: [file join $::dir clock_gate_garbled.lib]: cell cg_pos:\
+    cannot judge statetable (CLK GATE, int_GATE): statetable row 'L H : H' has not three fields"]
+
 cleanupTests

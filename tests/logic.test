@@ -283,4 +283,37 @@ test logic-5.8 {a transparent latch holding the other value} -body {
     ixora::char::write_sequence [ixora::char::recipe sg13g2_dlhq_1] {D 1 GATE 1} 0
 } -returnCodes error -result {no input sequence writes state 0 at {D 1 GATE 1}}
 
+# ----------------------------------------------------------------------
+# Statetables
+# ----------------------------------------------------------------------
+
+proc gate_table {table} {
+    dict create inputs {CLK GATE} internal int_GATE table $table
+}
+
+test logic-6.1 {clock gate recipe reads as a latch open while CLK is low} -body {
+    ixora::char::storage [ixora::char::recipe sg13g2_lgcp_1]
+} -result {latch {names int_GATE data_in GATE enable !CLK}}
+
+test logic-6.2 {a latch open while CLK is high} -body {
+    ixora::char::statetable_latch [gate_table {H L : - : L, H H : - : H, L - : - : N}]
+} -result {names int_GATE data_in GATE enable CLK}
+
+test logic-6.3 {a row without its state field} -body {
+    ixora::char::statetable_rows [gate_table {L L : - : L, L H : H, H - : - : N}]
+} -returnCodes error -result {statetable row 'L H : H' has not three fields}
+
+test logic-6.4 {a row without an input} -body {
+    ixora::char::statetable_rows [gate_table {L L : - : L, H : - : H, H - : - : N}]
+} -returnCodes error -result {statetable row 'H : - : H' does not give every input}
+
+test logic-6.5 {a row with two next states for one node} -body {
+    ixora::char::statetable_rows [gate_table {L L : - : L, L H : - : H H, H - : - : N}]
+} -returnCodes error -result {statetable row 'L H : - : H H' does not give every internal node}
+
+test logic-6.6 {continued rows read as written on one line} -body {
+    expr {[ixora::char::statetable_rows [gate_table "L L : - : L ,\\\n   L H : - : H ,\\\n   H - : - : N "]]
+        eq [ixora::char::statetable_rows [gate_table {L L : - : L, L H : - : H, H - : - : N}]]}
+} -result 1
+
 cleanupTests

@@ -204,6 +204,11 @@ proc ixora::char::statetable_rows {table} {
         if {[llength [lindex $words 0]] != [llength [dict get $table inputs]]} {
             error "statetable row '$row' does not give every input"
         }
+        foreach field [lrange $words 1 2] {
+            if {[llength $field] != [llength [dict get $table internal]]} {
+                error "statetable row '$row' does not give every internal node"
+            }
+        }
         lappend rows $words
     }
     if {![llength $rows]} {

@@ -78,13 +78,71 @@ proc ixora::liberty::clock_edges {cell} {
                 $attribute \"$expression\""
         }
         lassign $parsed pin level
-        set edge [dict get $closing $level]
-        if {[dict exists $edges $pin] && [lindex [dict get $edges $pin] 0] ne $edge} {
-            error "cell [cell_name $cell]: pin $pin closes on both edges"
+        add_edge edges $cell $pin [dict get $closing $level] "$attribute \"$expression\""
+    }
+
+    # statetable read as a latch
+    foreach table [find $cell statetable] {
+        set latch [statetable_latch $cell $table]
+        set expression [dict get $latch enable]
+        lassign [literal $expression] pin level
+        add_edge edges $cell $pin [dict get {high falling low rising} $level] \
+            "statetable enable \"$expression\""
+    }
+
+    # clock gate, on its flagged clock pin
+    set gating [attr_get $cell clock_gating_integrated_cell ""]
+    if {$gating ne ""} {
+        if {![regexp {^latch_(posedge|negedge)(_[a-z_]+)?$} $gating -> sense]} {
+            error "cell [cell_name $cell]: cannot judge clock_gating_integrated_cell \"$gating\""
         }
-        dict set edges $pin [list $edge "$attribute \"$expression\""]
+        set clocks {}
+        foreach pin [pins $cell] {
+            if {[attr_get $pin clock_gate_clock_pin false] eq "true"} {
+                lappend clocks [unquote [lindex [args $pin] 0]]
+            }
+        }
+        if {[llength $clocks] != 1} {
+            error "cell [cell_name $cell]: cannot judge clock_gating_integrated_cell\
+                \"$gating\", [llength $clocks] pins have clock_gate_clock_pin"
+        }
+        add_edge edges $cell [lindex $clocks 0] \
+            [dict get {posedge rising negedge falling} $sense] \
+            "clock_gating_integrated_cell \"$gating\""
     }
     return $edges
+}
+
+# The first source of an edge is kept for the report.
+proc ixora::liberty::add_edge {var cell pin edge source} {
+    upvar 1 $var edges
+    if {[dict exists $edges $pin]} {
+        if {[lindex [dict get $edges $pin] 0] ne $edge} {
+            error "cell [cell_name $cell]: pin $pin closes on both edges"
+        }
+        return
+    }
+    dict set edges $pin [list $edge $source]
+}
+
+# The latch of a two-input statetable, as the state logic reads it.
+proc ixora::liberty::statetable_latch {cell table} {
+    set here "cell [cell_name $cell]: cannot judge [label $table]"
+    set arguments [args $table]
+    if {[llength $arguments] != 2} {
+        error "$here, it needs inputs and internal nodes"
+    }
+    lassign [lmap word $arguments {unquote $word}] inputs nodes
+    set text [attr_get $table table ""]
+    if {$text eq ""} {
+        error "$here, it has no table"
+    }
+    set spec [dict create inputs [regexp -all -inline {\S+} $inputs] \
+        internal [regexp -all -inline {\S+} $nodes] table $text]
+    if {[catch {ixora::char::statetable_latch $spec} latch]} {
+        error "$here: $latch"
+    }
+    return $latch
 }
 
 # asynchronous pin levels
@@ -120,7 +178,7 @@ proc ixora::liberty::conventions {library {footprints {}}} {
     foreach cell [cells $library] {
         lappend problems {*}[footprint_problems $cell $footprints]
         set edges [clock_edges $cell]
-        set stored [llength [storage $cell]]
+        set stored [dict size $edges]
         foreach pin [pins $cell] {
             foreach timing [find $pin timing] {
                 set type [attr_get $timing timing_type combinational]

@@ -86,7 +86,21 @@ The capacitance of an input is the charge that its source delivers over a full s
 6. Liberty
 ==========
 
-The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries its area from the kit LEF, the ``cell_footprint`` of the kit cell of the same name (the OpenROAD resizer swaps only cells of one footprint), ``pg_pin`` groups, its ``latch`` or ``ff`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
+The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries its area from the kit LEF, the ``cell_footprint`` of the kit cell of the same name (the OpenROAD resizer swaps only cells of one footprint), ``pg_pin`` groups, its ``latch``, ``ff`` or ``statetable`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
+
+The clock gate sg13g2_lgcp_1 is written in the kit's form. Its recipe gives a two-input ``statetable`` and the roles of its pins, and the cell carries ``clock_gating_integrated_cell : "latch_posedge"``, the ``statetable`` group with one row a line, an internal pin for the node ``int_GATE`` and ``state_function : "CLK * int_GATE"`` on GCLK in place of ``function``. No ``latch`` group and no ``dont_use`` are written. The pin flags are listed in the table below.
+
+=====  ==========================  ======================
+pin    flag                        role
+=====  ==========================  ======================
+CLK    ``clock_gate_clock_pin``    clock
+GATE   ``clock_gate_enable_pin``   enable
+GCLK   ``clock_gate_out_pin``      gated clock
+=====  ==========================  ======================
+
+The state logic reads the statetable as a latch that is open while CLK is low, so the GATE setup and hold name the rise of CLK (``setup_rising``, ``hold_rising``), and OpenSTA times them as a clock gating check on that edge. A written library is read back into cell models with its statetable, internal pins, ``state_function`` and flags, so ``bin/ixora rewrite`` gives the clock gate back byte for byte. A statetable row that lacks a field, an input or an internal node stops the write, the rewrite and the conventions check with the cell and the row named.
+
+The conventions check takes the closing edge of a clock from the cell's ``latch`` or ``ff`` group, from a two-input ``statetable`` read as a latch, and from ``clock_gating_integrated_cell``. The value ``latch_posedge`` closes on the rise of the pin flagged ``clock_gate_clock_pin`` and ``latch_negedge`` on its fall. Where two of these sources give opposite edges, or a gate kind has no latch, the check stops rather than judge the cell.
 
 The reader refuses a library that holds a garbled number, and its error names the file and the line of the bad word. Every word of a ``values``, ``index_1``, ``index_2`` or ``index_3`` list must be a decimal number matching ``-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?``, so hex, ``Inf`` and ``NaN`` are refused as well. A list word takes no leading plus sign, because OpenSTA reads ``+2`` in a table as no number. The same rule, with a plus sign allowed, applies to an unquoted value or argument that begins with a digit, a sign, or a point and a digit. Attributes named ``*_unit`` (``time_unit : 1ns``) and the wire-load name in ``wire_load_from_area`` are exempt. Attributes that are numbers by their meaning must hold one whatever their first character. These are ``area``, the pin capacitances, ``max_transition``, ``cell_leakage_power``, the ``nom_*`` and operating-condition values, the threshold percentages, ``slew_derate_from_library`` and the ``value`` of ``leakage_power``. A library is written to a temporary file beside the target and renamed, and a target that is a folder, or lies in a folder that does not exist, fails with nothing left behind.
 

@@ -269,4 +269,52 @@ test liberty-6.[incr n] {every good library reads} -body {
     list [llength $kit] $failed
 } -result {6 {}}
 
+# ---- statetables and internal pins -----------------------------------
+
+test liberty-7.1 {statetable with a continued table and an internal pin} -body {
+    set cell [cell_of [read_file [file join $dir clock_gate.lib]] cg_pos]
+    set table [find_first $cell statetable]
+    set node [find_first $cell pin int_GATE]
+    list [args $table] [regexp -all {\\\n} [attr_value $table table]] \
+        [regexp -all -inline {[LHN-] [LHN-] : - : [LHN]} [attr_value $table table]] \
+        [attr_value $node direction] [attr_value $node internal_node] \
+        [attr_value [find_first $cell pin GCLK] state_function]
+} -result {{{"CLK GATE"} {"int_GATE"}} 0 {{L L : - : L} {L H : - : H} {H - : - : N}}\
+    internal int_GATE {CLK * int_GATE}}
+
+test liberty-7.2 {statetable and internal pin written back as read} -body {
+    set tree [read_file [file join $dir clock_gate.lib]]
+    set text [to_string $tree]
+    set from [string first "    statetable" $text]
+    set to [string first "    pin (GCLK)" $text]
+    list [expr {[read_string $text] eq $tree}] [string range $text $from $to-1]
+} -result [list 1 [join {
+    "    statetable (\"CLK GATE\", \"int_GATE\") \{"
+    "      table : \"L L : - : L ,\\"
+    "               L H : - : H ,\\"
+    "               H - : - : N \";"
+    "    \}"
+    "    pin (int_GATE) \{"
+    "      direction : \"internal\";"
+    "      internal_node : \"int_GATE\";"
+    "    \}"
+    ""
+} \n]]
+
+test liberty-7.3 {kit clock gate written back reads as a latch} -body {
+    set cell [cell_of [read_file $first] sg13g2_lgcp_1]
+    set table [find_first $cell statetable]
+    lassign [lmap word [args $table] {unquote $word}] inputs nodes
+    list [llength [find $cell statetable]] [attr_value [find_first $cell pin $nodes] direction] \
+        [ixora::char::statetable_latch [dict create inputs $inputs internal $nodes \
+            table [attr_value $table table]]]
+} -result {1 internal {names int_GATE data_in GATE enable !CLK}}
+
+# The string runs on to the next quote, so the error comes where the
+# text after it cannot be read.
+test liberty-7.4 {an unterminated statetable table fails with file and line} -body {
+    set text [string map {{N ";} {N ;}} [slurp [file join $dir clock_gate.lib]]]
+    list [catch {read_string $text gate.lib} message] $message
+} -result {1 {gate.lib:28: missing ';' near 'internal'}}
+
 cleanupTests

@@ -335,4 +335,248 @@ test tabulate-3.4 {footprints read back from the written library} -body {
 } -result {{sg13g2_dlhq_1 dlhq} {sg13g2_dllrq_1 dllrq} {sg13g2_dfrbp_2 dfrbp}\
     {sg13g2_inv_1 inv} {sg13g2_buf_1 buf} {sg13g2_nand2_1 nand2}}
 
+# ----------------------------------------------------------------------
+# Clock gate
+# ----------------------------------------------------------------------
+
+# Results of sg13g2_lgcp_1 on the sample grid. Setup and hold hold
+# different values, so a lookup tells them apart.
+proc write_gate_results {folder} {
+    file delete -force $folder
+    ixora::char::save_dict [file join $folder delay_CLK_GCLK_combinational.result] [dict merge \
+        [dict create arc {related CLK pin GCLK type combinational sense positive_unate} excluded {} \
+            edges [dict create rise [delay_edge {}] fall [delay_edge {}]]] [run_info delay]]
+    foreach {kind values} {
+        setup {{0.061 0.072} {0.118 0.125}}
+        hold  {{-0.021 -0.014} {0.013 0.027}}
+    } {
+        set edge [dict replace [constraint_edge {}] value $values]
+        ixora::char::save_dict [file join $folder ${kind}_GATE_CLK.result] [dict merge \
+            [dict create constraint [list pin GATE related CLK kind $kind] \
+                edges [dict create rise $edge fall $edge]] \
+            [run_info constraint]]
+    }
+    ixora::char::save_dict [file join $folder capacitance.result] [dict merge \
+        [dict create pins [dict create \
+            CLK  {rise {0.0055 0.0062} fall {0.0054 0.0061}} \
+            GATE {rise {0.0024 0.0031} fall {0.0023 0.0030}}]] \
+        [run_info capacitance]]
+}
+
+proc gate_model {name} {
+    set folder [file join $::scratch $name]
+    write_gate_results $folder
+    ixora::char::cell_model sg13g2_lgcp_1 $folder $::typ_corner $::kit_header
+}
+
+# A library of sg13g2_dlhq_1 and sg13g2_lgcp_1 under the name that
+# bin/ixora rewrite takes the corner from.
+proc gate_library {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    write_results [file join $folder dlhq] {}
+    set latch [ixora::char::cell_model sg13g2_dlhq_1 [file join $folder dlhq] $::typ_corner $::kit_header]
+    write_gate_results [file join $folder lgcp]
+    set gate [ixora::char::cell_model sg13g2_lgcp_1 [file join $folder lgcp] $::typ_corner $::kit_header]
+    set path [file join $folder ixora_typ_1p20V_25C.lib]
+    ixora::char::write_library $path ixora_typ_1p20V_25C $::kit_header [list $latch $gate] \
+        "Clock gate test library\nfrom made-up results"
+    return $path
+}
+
+# text of a cell from its first line up to a marker
+proc cell_head {text marker} {
+    set from [string first "  cell (" $text]
+    return [string range $text $from [string first $marker $text $from]-1]
+}
+
+test tabulate-4.1 {the clock gate model carries the statetable and the gate of the recipe} -body {
+    set model [gate_model lgcp_model]
+    list [dict get $model statetable] [dict get $model clock_gate] [dict get $model storage]
+} -result {{inputs {CLK GATE} internal int_GATE table {L L : - : L, L H : - : H, H - : - : N}}\
+    {kind latch_posedge clock CLK enable GATE output GCLK} {latch {names int_GATE data_in GATE\
+    enable !CLK}}}
+
+test tabulate-4.2 {the clock gate is written with statetable, internal pin and state_function} -body {
+    cell_head [cell_text [gate_model lgcp_text]] "      timing ()"
+} -result [join {
+    "  cell (sg13g2_lgcp_1) \{"
+    "    area : 27.216;"
+    "    cell_footprint : \"lgcp\";"
+    "    clock_gating_integrated_cell : \"latch_posedge\";"
+    "    pg_pin (VDD) \{"
+    "      pg_type : primary_power;"
+    "      voltage_name : \"VDD\";"
+    "    \}"
+    "    pg_pin (VSS) \{"
+    "      pg_type : primary_ground;"
+    "      voltage_name : \"VSS\";"
+    "    \}"
+    "    statetable (\"CLK GATE\", \"int_GATE\") \{"
+    "      table : \"L L : - : L ,\\"
+    "               L H : - : H ,\\"
+    "               H - : - : N \";"
+    "    \}"
+    "    pin (int_GATE) \{"
+    "      direction : \"internal\";"
+    "      internal_node : \"int_GATE\";"
+    "    \}"
+    "    pin (GCLK) \{"
+    "      direction : output;"
+    "      clock_gate_out_pin : true;"
+    "      related_power_pin : \"VDD\";"
+    "      related_ground_pin : \"VSS\";"
+    "      state_function : \"CLK * int_GATE\";"
+    "      max_capacitance : 0.0648;"
+    ""
+} \n]
+
+test tabulate-4.3 {clock and enable flags, no latch group, no function, no dont_use} -body {
+    set text [cell_text [gate_model lgcp_flags]]
+    list [regexp {pin \(CLK\) \{\n *direction : input;\n *clock : true;\n *clock_gate_clock_pin : true;\n *related_power_pin : "VDD";\n} $text] \
+        [regexp {pin \(GATE\) \{\n *direction : input;\n *clock_gate_enable_pin : true;\n *related_power_pin : "VDD";\n} $text] \
+        [regexp -all {clock_gate_\w+_pin : true;} $text] [regexp -all {latch \(} $text] \
+        [regexp -all {dont_use} $text] [regexp -all {\s function :} $text] \
+        [regexp -all {capacitance_range} $text]
+} -result {1 1 3 0 0 0 4}
+
+test tabulate-4.4 {GATE is timed on the rise of CLK} -body {
+    set text [cell_text [gate_model lgcp_types]]
+    regexp -all -inline {timing_type : \w+} $text
+} -result {{timing_type : combinational} {timing_type : setup_rising} {timing_type : hold_rising}}
+
+test tabulate-4.5 {a latch keeps its latch group and takes no gate flags} -body {
+    set folder [file join $scratch dlhq_gate_flags]
+    write_results $folder {}
+    set text [cell_text [ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner $::kit_header]]
+    list [regexp -all {latch \(IQ, IQN\)} $text] [regexp -all {statetable|clock_gat|internal} $text] \
+        [regexp -all {\s function : "IQ";} $text]
+} -result {1 0 1}
+
+test tabulate-4.6 {a garbled statetable row is not written} -body {
+    set model [gate_model lgcp_garbled]
+    dict set model statetable table {L L : - : L, L H : H, H - : - : N}
+    cell_text $model
+} -returnCodes error -result {sg13g2_lgcp_1: statetable row 'L H : H' has not three fields}
+
+test tabulate-4.7 {a clock gate that names a missing enable pin is not written} -body {
+    set model [gate_model lgcp_no_enable]
+    dict set model clock_gate enable EN
+    cell_text $model
+} -returnCodes error -result {sg13g2_lgcp_1: clock_gate enable EN is no input pin of the cell}
+
+test tabulate-4.8 {the clock gate reads back as it was modelled} -body {
+    set path [gate_library lgcp_read]
+    lassign [ixora::char::read_models $path] arguments header_nodes models
+    set model [lindex $models 1]
+    set written [gate_model lgcp_reference]
+    list [dict get $model cell] [dict get $model storage] [dict get $model clock_gate] \
+        [dict keys [dict get $model pins]] [dict get $model function] \
+        [expr {[ixora::char::statetable_rows [dict get $model statetable]]
+            eq [ixora::char::statetable_rows [dict get $written statetable]]}] \
+        [expr {[dict get $model clock_gate] eq [dict get $written clock_gate]}]
+} -result {sg13g2_lgcp_1 {latch {names int_GATE data_in GATE enable !CLK}}\
+    {kind latch_posedge clock CLK enable GATE output GCLK} {GCLK CLK GATE}\
+    {GCLK {CLK * int_GATE}} 1 1}
+
+test tabulate-4.9 {rewrite of a library with the clock gate is byte-identical} -body {
+    set path [gate_library lgcp_rewrite]
+    set text [slurp $path]
+    set copy [file join $scratch lgcp_rewrite copy.lib]
+    ixora::char::rewrite_library $path $copy [generator_comment $path $text] typ_1p20V_25C
+    expr {[slurp $copy] eq $text}
+} -result 1
+
+# bin/ixora rewrite puts its own comment first, so the first rewrite is
+# compared after it and the second whole.
+test tabulate-4.10 {bin/ixora rewrite gives the clock gate back} -body {
+    set path [gate_library lgcp_command]
+    set folder [file join $scratch lgcp_command again]
+    file mkdir $folder
+    set first [file join $folder ixora_typ_1p20V_25C.lib]
+    set second [file join $folder second.lib]
+    set command [file join $::project bin ixora]
+    exec tclsh $command rewrite $path -out $first
+    exec tclsh $command rewrite $first -out $second
+    regsub {^/\*.*?\*/\n} [slurp $path] {} body
+    regsub {^/\*.*?\*/\n} [slurp $first] {} first_body
+    list [expr {$first_body eq $body}] [expr {[slurp $second] eq [slurp $first]}] \
+        [regexp -all {statetable|clock_gat\w+|state_function|internal_node} $first_body]
+} -result {1 1 7}
+
+test tabulate-4.11 {a garbled statetable row fails the read with the file named} -body {
+    set path [gate_library lgcp_read_garbled]
+    spill $path [string map {{L H : - : H ,} {L : - : H ,}} [slurp $path]]
+    ixora::char::read_models $path
+} -returnCodes error -result [list [file join $scratch lgcp_read_garbled ixora_typ_1p20V_25C.lib]:\
+    cell sg13g2_lgcp_1: statetable row 'L : - : H' does not give every input]
+
+test tabulate-4.12 {a gate flag without clock_gating_integrated_cell fails the read} -body {
+    set path [gate_library lgcp_read_flag]
+    spill $path [string map {{    clock_gating_integrated_cell : "latch_posedge";} {}} [slurp $path]]
+    ixora::char::read_models $path
+} -returnCodes error -match glob -result {*ixora_typ_1p20V_25C.lib: cell sg13g2_lgcp_1: pin GCLK has\
+    clock_gate_out_pin but the cell no clock_gating_integrated_cell}
+
+test tabulate-4.13 {an internal pin that is no statetable node fails the read} -body {
+    set path [gate_library lgcp_read_internal]
+    spill $path [string map {{pin (int_GATE)} {pin (int_OTHER)} {internal_node : "int_GATE"} {internal_node : "int_OTHER"}} [slurp $path]]
+    ixora::char::read_models $path
+} -returnCodes error -match glob -result {*ixora_typ_1p20V_25C.lib: cell sg13g2_lgcp_1: internal pin\
+    int_OTHER is no node of a statetable}
+
+test tabulate-4.14 {the written clock gate passes both checks} -body {
+    set library [ixora::liberty::read_file [gate_library lgcp_checks]]
+    list [ixora::liberty::conventions $library [dict get $::kit_header footprints]] \
+        [ixora::liberty::complete_groups $library]
+} -result {{} {}}
+
+test tabulate-4.15 {the check finds a clock gate timed on the fall} -body {
+    set path [gate_library lgcp_checks_fall]
+    spill $path [string map {setup_rising setup_falling} [slurp $path]]
+    ixora::liberty::conventions [ixora::liberty::read_file $path]
+} -result {{cell sg13g2_lgcp_1, pin GATE, related_pin CLK, timing_type setup_falling:\
+    expected setup_rising (statetable enable "!CLK" closes on the rise)}}
+
+# ----------------------------------------------------------------------
+# Clock gate in OpenSTA and Yosys
+# ----------------------------------------------------------------------
+
+test tabulate-5.1 {OpenSTA reads the clock gate with no warning} -body {
+    set path [gate_library lgcp_sta]
+    set folder [file join $scratch lgcp_sta run]
+    file mkdir $folder
+    set script [file join $folder read.tcl]
+    ixora::char::write_atomic $script [join [list \
+        [list read_liberty $path] \
+        {set cell [get_lib_cells */sg13g2_lgcp_1]} \
+        {puts "dont_use [get_property $cell dont_use]"} \
+        {foreach pin [get_lib_pins */sg13g2_lgcp_1/*] {puts "pin [get_name $pin] [get_property $pin direction]"}}] \n]
+    set text [ixora::sta::run_script $script $folder [file join $folder read.log] "library $path"]
+    regexp -all -inline -line {^(?:dont_use|pin) .*$} $text
+} -result {{dont_use 0} {pin int_GATE internal} {pin GCLK output} {pin CLK input} {pin GATE input}}
+
+test tabulate-5.2 {OpenSTA times GATE at the rise of CLK as a clock gating check} -body {
+    set path [gate_library lgcp_sta_check]
+    set folder [file join $scratch lgcp_sta_check]
+    set setup [ixora::sta::constraint $path sg13g2_lgcp_1 GATE CLK setup rise 0.0186 0.0186 \
+        [file join $folder setup]]
+    set hold [ixora::sta::constraint $path sg13g2_lgcp_1 GATE CLK hold rise 0.51636 0.51636 \
+        [file join $folder hold]]
+    list [format %.4f $setup] [format %.4f $hold] [regexp {rising clock gating-check end-point} \
+        [slurp [file join $folder setup lookup.log]]]
+} -result {0.0610 0.0270 1}
+
+test tabulate-5.3 {Yosys reads the clock gate with no warning} -body {
+    set path [gate_library lgcp_yosys]
+    set folder [file join $scratch lgcp_yosys run]
+    file mkdir $folder
+    set log [file join $folder yosys.log]
+    set run [ixora::char::run_program yosys [list -q -l $log -p "read_liberty -lib $path"] \
+        $folder [file join $folder console.log] {TMPDIR /tmp}]
+    set text "[slurp $log]\n[dict get $run text]"
+    list [dict get $run reason] [ixora::sta::yosys_complaints $text] \
+        [regexp -inline {Imported \d+ cell types} $text]
+} -result {{} {} {{Imported 2 cell types}}}
+
 cleanupTests

@@ -40,6 +40,9 @@ proc ixora::char::cell_model {cell folder corner header {groups {}}} {
         storage [storage $recipe] function [dict get $recipe function] \
         clock_pins [expr {[dict exists $recipe clock_pins] ? [dict get $recipe clock_pins] : {}}] \
         timing {} omitted {} near {}]
+    foreach key {statetable clock_gate} {
+        dict set model $key [expr {[dict exists $recipe $key] ? [dict get $recipe $key] : {}}]
+    }
     set pins {}
     dict for {pin direction} [dict get $recipe pins] {
         dict set pins $pin [dict create direction $direction]
@@ -140,13 +143,68 @@ proc ixora::char::Table_node {name template index_1 index_2 rows} {
     return [ixora::liberty::group $name [list $template] $children]
 }
 
+# The writer keeps a quoted value as it stands, so the rows after the
+# first are indented here to line up under it, at the depth of a cell's
+# statetable.
+proc ixora::char::Statetable_node {table} {
+    foreach key {inputs internal table} {
+        if {![dict exists $table $key]} {
+            error "statetable has no $key"
+        }
+    }
+    set rows {}
+    foreach row [statetable_rows $table] {
+        lappend rows [join [lmap field $row {join $field}] " : "]
+    }
+    set margin [string repeat " " [string length {      table : "}]]
+    set text "\"[join $rows " ,\\\n$margin"] \""
+    return [ixora::liberty::group statetable \
+        [list [ixora::liberty::quote [join [dict get $table inputs]]] \
+              [ixora::liberty::quote [join [dict get $table internal]]]] \
+        [list [ixora::liberty::attr table $text]]]
+}
+
+# clock gate flags by pin
+proc ixora::char::Gate_flags {model} {
+    set gate [dict get $model clock_gate]
+    if {$gate eq ""} {
+        return {}
+    }
+    set cell [dict get $model cell]
+    if {![dict exists $gate kind]} {
+        error "$cell: clock_gate gives no kind"
+    }
+    set flags {}
+    foreach {key flag direction} {
+        clock  clock_gate_clock_pin  input
+        enable clock_gate_enable_pin input
+        output clock_gate_out_pin    output
+    } {
+        if {![dict exists $gate $key]} {
+            error "$cell: clock_gate gives no $key pin"
+        }
+        set pin [dict get $gate $key]
+        if {![dict exists $model pins $pin] || [dict get $model pins $pin direction] ne $direction} {
+            error "$cell: clock_gate $key $pin is no $direction pin of the cell"
+        }
+        dict lappend flags $pin $flag
+    }
+    return $flags
+}
+
 proc ixora::char::cell_node {model templates} {
     set q ixora::liberty::quote
     if {![dict exists $model footprint] || [dict get $model footprint] eq ""} {
         error "[dict get $model cell]: no cell_footprint to write"
     }
+    set statetable [dict get $model statetable]
+    set flags [Gate_flags $model]
     set children [list [ixora::liberty::attr area [Number [dict get $model area]]] \
         [ixora::liberty::attr cell_footprint [$q [dict get $model footprint]]]]
+    if {[dict get $model clock_gate] ne ""} {
+        lappend children [ixora::liberty::attr clock_gating_integrated_cell \
+            [$q [dict get $model clock_gate kind]]]
+    }
     lappend children [ixora::liberty::group pg_pin VDD [list \
         [ixora::liberty::attr pg_type primary_power] \
         [ixora::liberty::attr voltage_name [$q VDD]]]]
@@ -154,9 +212,24 @@ proc ixora::char::cell_node {model templates} {
         [ixora::liberty::attr pg_type primary_ground] \
         [ixora::liberty::attr voltage_name [$q VSS]]]]
 
+    # statetable and its internal pins
+    set internal {}
+    if {$statetable ne ""} {
+        if {[catch {Statetable_node $statetable} node]} {
+            error "[dict get $model cell]: $node"
+        }
+        lappend children $node
+        set internal [dict get $statetable internal]
+        foreach name $internal {
+            lappend children [ixora::liberty::group pin [list $name] [list \
+                [ixora::liberty::attr direction [$q internal]] \
+                [ixora::liberty::attr internal_node [$q $name]]]]
+        }
+    }
+
     # latch or ff group in full
     lassign [dict get $model storage] kind storage
-    if {$kind ne ""} {
+    if {$kind ne "" && $statetable eq ""} {
         set storage_children {}
         foreach key {clear preset clear_preset_var1 clear_preset_var2 clocked_on next_state
                      data_in enable} {
@@ -190,10 +263,23 @@ proc ixora::char::cell_node {model templates} {
         if {$pin in [dict get $model clock_pins]} {
             lappend pin_children [ixora::liberty::attr clock true]
         }
+        if {[dict exists $flags $pin]} {
+            foreach flag [dict get $flags $pin] {
+                lappend pin_children [ixora::liberty::attr $flag true]
+            }
+        }
         lappend pin_children [ixora::liberty::attr related_power_pin [$q VDD]]
         lappend pin_children [ixora::liberty::attr related_ground_pin [$q VSS]]
         if {[dict get $data direction] eq "output"} {
-            lappend pin_children [ixora::liberty::attr function [$q [dict get $model function $pin]]]
+            # a function of a statetable node is a state_function
+            set function [dict get $model function $pin]
+            set attribute function
+            foreach name [names $function] {
+                if {$name in $internal} {
+                    set attribute state_function
+                }
+            }
+            lappend pin_children [ixora::liberty::attr $attribute [$q $function]]
             if {$max_load > 0.0} {
                 lappend pin_children [ixora::liberty::attr max_capacitance [Number $max_load]]
             }
@@ -324,7 +410,10 @@ proc ixora::char::read_models {path} {
     set models {}
     foreach child [ixora::liberty::children $library] {
         if {[ixora::liberty::kind $child] eq "group" && [ixora::liberty::name $child] eq "cell"} {
-            lappend models [Model_from_cell $child]
+            if {[catch {Model_from_cell $child} model]} {
+                error "$path: $model"
+            }
+            lappend models $model
         } else {
             lappend header_nodes $child
         }
@@ -344,19 +433,64 @@ proc ixora::char::Model_from_cell {cell} {
         }
         set storage [list $kind $values]
     }
+
+    # statetable, read as the latch it describes
+    set statetable {}
+    set internal {}
+    set node [ixora::liberty::find_first $cell statetable]
+    if {$node ne ""} {
+        if {$storage ne ""} {
+            error "cell $name: a statetable and a [lindex $storage 0] group"
+        }
+        set arguments [ixora::liberty::args $node]
+        if {[llength $arguments] != 2} {
+            error "cell $name: statetable takes inputs and internal nodes, not [llength $arguments] arguments"
+        }
+        lassign [lmap word $arguments {ixora::liberty::unquote $word}] inputs nodes
+        set statetable [dict create inputs [regexp -all -inline {\S+} $inputs] \
+            internal [regexp -all -inline {\S+} $nodes] \
+            table [ixora::liberty::attr_value $node table]]
+        set internal [dict get $statetable internal]
+        if {[catch {storage [dict create statetable $statetable]} storage]} {
+            error "cell $name: $storage"
+        }
+    }
+
+    set gating [ixora::liberty::attr_get $cell clock_gating_integrated_cell {}]
     set model [dict create cell $name area [ixora::liberty::attr_value $cell area] \
         footprint [ixora::liberty::attr_get $cell cell_footprint {}] \
-        storage $storage function {} clock_pins {} timing {} omitted {}]
+        storage $storage function {} clock_pins {} timing {} omitted {} \
+        statetable $statetable clock_gate [expr {$gating eq "" ? {} : [dict create kind $gating]}]]
     set pins {}
     foreach pin [ixora::liberty::find $cell pin] {
         set pin_name [ixora::liberty::unquote [lindex [ixora::liberty::args $pin] 0]]
         set direction [ixora::liberty::attr_value $pin direction]
+
+        # internal pins come back from the statetable
+        if {$direction eq "internal"} {
+            if {[ixora::liberty::attr_value $pin internal_node] ne $pin_name || $pin_name ni $internal} {
+                error "cell $name: internal pin $pin_name is no node of a statetable"
+            }
+            continue
+        }
+
         set data [dict create direction $direction]
         if {[ixora::liberty::attr_get $pin clock false] eq "true"} {
             dict lappend model clock_pins $pin_name
         }
+        foreach {flag key} {clock_gate_clock_pin clock clock_gate_enable_pin enable clock_gate_out_pin output} {
+            if {[ixora::liberty::attr_get $pin $flag false] ne "true"} continue
+            if {$gating eq ""} {
+                error "cell $name: pin $pin_name has $flag but the cell no clock_gating_integrated_cell"
+            }
+            dict set model clock_gate $key $pin_name
+        }
         if {$direction eq "output"} {
-            dict set model function $pin_name [ixora::liberty::attr_value $pin function]
+            set function [ixora::liberty::attr_get $pin function {}]
+            if {$function eq ""} {
+                set function [ixora::liberty::attr_value $pin state_function]
+            }
+            dict set model function $pin_name $function
         } else {
             foreach edge {rise fall} {
                 dict set data capacitance $edge \
@@ -382,6 +516,15 @@ proc ixora::char::Model_from_cell {cell} {
             }
             dict lappend model timing $entry
         }
+    }
+    if {$gating ne ""} {
+        set gate [dict create kind $gating]
+        foreach key {clock enable output} {
+            if {[dict exists $model clock_gate $key]} {
+                dict set gate $key [dict get $model clock_gate $key]
+            }
+        }
+        dict set model clock_gate $gate
     }
     dict set model pins $pins
     return $model

@@ -4,7 +4,7 @@ ixora-latch characterises SG13G2 sequential cells in ngspice and writes Liberty 
 
 ## 1. Design
 
-Each cell has a recipe in `cells/` that gives its pins, function, `latch` or `ff` group and the arcs to be measured. Every corner fact (kit, model file and section, temperature, supply, kit Liberty and cell list) is read from `cells/corners.tcl` alone. For one cell at one corner, a single ngspice process is started in pipe mode and driven from Tcl, so the kit's device models are loaded once. The units, thresholds, operating conditions and template indices are read from the kit's Liberty header of the same corner, and each cell takes the `cell_footprint` of the kit cell of the same name. No table of a shipped library is copied.
+Each cell has a recipe in `cells/` that gives its pins, function, `latch`, `ff` or `statetable` group and the arcs to be measured. Every corner fact (kit, model file and section, temperature, supply, kit Liberty and cell list) is read from `cells/corners.tcl` alone. For one cell at one corner, a single ngspice process is started in pipe mode and driven from Tcl, so the kit's device models are loaded once. The units, thresholds, operating conditions and template indices are read from the kit's Liberty header of the same corner, and each cell takes the `cell_footprint` of the kit cell of the same name. No table of a shipped library is copied.
 
 The source tree is laid out by step, as listed in the table below.
 

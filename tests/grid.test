@@ -212,7 +212,7 @@ test grid-3.5 {axis cap stops the growth and returns the misses} -setup {
     set ixora::char::axis_cap $saved
 } -result {4 {0.0 1.0} 1 1}
 
-test grid-3.6 {one point allowed goes to the worse interval, upper} -setup {
+test grid-3.9 {one point allowed goes to the worse interval, upper} -setup {
     set saved $ixora::char::axis_cap
     set ixora::char::axis_cap 4
 } -body {

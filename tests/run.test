@@ -100,13 +100,13 @@ test recipe-1.3 {recipe without arcs fails} -setup {
     set ::ixora::root $saved
 } -returnCodes error -match glob -result {*recipe has no arcs*}
 
-test grid-1.1 {full profile seeds the constraint axis with 0.174 ns} -body {
+test profile-1.1 {full profile seeds the constraint axis with 0.174 ns} -body {
     set header [ixora::char::read_header [file join $header_cases good.lib]]
     set grids [ixora::char::grids $header full]
     list [dict get $grids constraint_slews] [dict get $grids delay_loads] [dict get $grids refine]
 } -result {{0.02 0.174 0.2 2} {0.001 0.01 0.1} 1}
 
-test grid-1.2 {sample profile is fixed and never refined} -body {
+test profile-1.2 {sample profile is fixed and never refined} -body {
     set header [ixora::char::read_header [file join $header_cases good.lib]]
     set grids [ixora::char::grids $header sample]
     list [dict get $grids delay_slews] [dict get $grids constraint_slews] [dict get $grids refine]

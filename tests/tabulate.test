@@ -248,7 +248,7 @@ test tabulate-2.5 {a missing result file} -body {
     ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner $::kit_header
 } -returnCodes error -match glob -result {sg13g2_dlhq_1: result hold_D_GATE is missing in *dlhq_missing}
 
-test tabulate-2.6 {a garbled result file} -body {
+test tabulate-2.13 {a garbled result file} -body {
     set folder [file join $scratch dlhq_garbled]
     write_results $folder {}
     set channel [open [file join $folder hold_D_GATE.result] w]
@@ -257,7 +257,7 @@ test tabulate-2.6 {a garbled result file} -body {
     ixora::char::cell_model sg13g2_dlhq_1 $folder $::typ_corner $::kit_header
 } -returnCodes error -match glob -result {*hold_D_GATE.result: not a result file}
 
-test tabulate-2.7 {a result value holding a line break reads back} -body {
+test tabulate-2.14 {a result value holding a line break reads back} -body {
     set path [file join $scratch broken_line.result]
     set data [dict create kind constraint note "first line\nsecond line"]
     ixora::char::save_dict $path $data

@@ -32,11 +32,34 @@ proc plant {name library} {
 
 test faults-1.1 {latch_edge_high names the high-enable setup on the opening edge} -body {
     plant latch_edge_high liberty/ixora_sample_typ_1p20V_25C.lib
-} -result {{sg13g2_dlhq_1 setup_rising} 1}
+} -result {{sg13g2_dlhq_1 setup_rising sg13g2_lgcp_1 setup_rising} 1}
 
 test faults-1.2 {latch_edge_low names the low-enable setup on the opening edge} -body {
     plant latch_edge_low liberty/ixora_typ_1p20V_25C.lib
 } -match glob -result {*sg13g2_dllrq_1 setup_falling* 1}
+
+# rise and fall constraint values of the clock gate's GATE setup
+proc gate_setup {path} {
+    set tree [ixora::liberty::read_file $path]
+    set cell [ixora::liberty::find_first $tree cell sg13g2_lgcp_1]
+    set pin [ixora::liberty::find_first $cell pin GATE]
+    foreach timing [ixora::liberty::find $pin timing] {
+        if {[ixora::liberty::attr_value $timing timing_type] ne "setup_rising"} continue
+        return [lmap table {rise_constraint fall_constraint} {
+            ixora::liberty::table_values [ixora::liberty::find_first $timing $table]
+        }]
+    }
+    error "$path: sg13g2_lgcp_1 has no GATE setup_rising group"
+}
+
+test faults-1.4 {clock_gate_rise_fall writes each GATE table under the other edge} -body {
+    set sample liberty/ixora_sample_typ_1p20V_25C.lib
+    lassign [gate_setup [file join $::project $sample]] rise fall
+    plant clock_gate_rise_fall $sample
+    lassign [gate_setup [file join $::project build tests fault_clock_gate_rise_fall $sample]] \
+        planted_rise planted_fall
+    list [expr {$planted_rise eq $fall}] [expr {$planted_fall eq $rise}] [expr {$rise ne $fall}]
+} -result {1 1 1}
 
 test faults-1.3 {the unpatched writer gives the library back byte for byte} -body {
     set copy [scratch_dir fault_none]

@@ -38,7 +38,7 @@ proc written_library {} {
 proc mapped {} {
     set netlist [file join $::scratch mapped yosys pipeline.v]
     if {![file exists $netlist]} {
-        ixora::sta::synthesise [written_library] [file join $::scratch mapped]
+        ixora::sta::synthesise_pipeline [written_library] [file join $::scratch mapped]
     }
     return $netlist
 }
@@ -148,7 +148,7 @@ test paths-4.2 {a planted Yosys warning fails the synthesis} -body {
     set text [slurp [file join $pipeline pipeline.v]]
     set text [string map {{    logic borrow;} "    logic borrow;\n    logic spare;\n    assign spare = 8'd300;"} $text]
     set rtl [spit [file join $scratch warned.v] $text]
-    ixora::sta::synthesise [written_library] [file join $scratch warned] $rtl
+    ixora::sta::synthesise_pipeline [written_library] [file join $scratch warned] $rtl
 } -returnCodes error -match glob -result {*warning: vector literal too large*}
 
 test paths-4.3 {an instance of a cell outside the library fails the link} -body {

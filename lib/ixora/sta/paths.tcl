@@ -52,7 +52,7 @@ proc ixora::sta::prove {corner library folder} {
     }
 
     # synthesis and link
-    if {![attempt failures yosys {set netlist [synthesise $library $folder]}]} {
+    if {![attempt failures yosys {set netlist [synthesise_pipeline $library $folder]}]} {
         return [finish $folder $library $rows $notes $failures]
     }
     if {![attempt failures netlist {set design [read_netlist $netlist]}]} {

@@ -1,23 +1,20 @@
 # ----------------------------------------------------------------------
-# synthesis.tcl    Mapping of the latch pipeline with Yosys
+# synthesis.tcl    Mapping of the project designs with Yosys
 # ----------------------------------------------------------------------
 
 namespace eval ixora::sta {}
 
-proc ixora::sta::synthesise {library folder {rtl ""}} {
+# The passes given run between synth and dfflibmap.
+proc ixora::sta::synthesise {library folder design rtl {passes {}}} {
     variable yosys
-    variable design
-    variable designs
 
-    if {$rtl eq ""} {
-        set rtl [file join $designs pipeline.v]
-    }
-    set map [file join $designs latch_map.v]
-    foreach path [list $library $rtl $map] {
+    foreach path [list $library $rtl] {
         if {![file isfile $path]} {
             error "$path not found"
         }
     }
+    set library [file normalize $library]
+    set rtl [file normalize $rtl]
 
     set dir [file join $folder yosys]
     file mkdir $dir
@@ -35,15 +32,15 @@ proc ixora::sta::synthesise {library folder {rtl ""}} {
     set commands [list \
         [list read_liberty -lib $library] \
         [list read_slang $rtl] \
-        [list synth -top $design -flatten -noabc] \
-        [list techmap -map $map] \
+        [list synth -top $design -flatten -noabc]]
+    lappend commands {*}$passes \
         [list dfflibmap -liberty $library] \
         [list abc -liberty $library -script $abc_script] \
         [list opt_clean -purge] \
         [list autoname] \
         [list check -assert] \
         [list stat -liberty $library] \
-        [list write_verilog -noattr -noexpr $netlist]]
+        [list write_verilog -noattr -noexpr $netlist]
     set script [file join $dir synth.ys]
     foreach command $commands {
         foreach word $command {
@@ -72,6 +69,21 @@ proc ixora::sta::synthesise {library folder {rtl ""}} {
         error "yosys wrote no netlist, see $log"
     }
     return $netlist
+}
+
+# The low-enable latch of the pipeline goes to the resettable latch.
+proc ixora::sta::synthesise_pipeline {library folder {rtl ""}} {
+    variable design
+    variable designs
+
+    if {$rtl eq ""} {
+        set rtl [file join $designs pipeline.v]
+    }
+    set map [file join $designs latch_map.v]
+    if {![file isfile $map]} {
+        error "$map not found"
+    }
+    return [synthesise $library $folder $design $rtl [list [list techmap -map $map]]]
 }
 
 # slang closes with a count line that holds both words even when clean

@@ -169,7 +169,8 @@ proc ixora::sta::write_period {clock path} {
 # fields. A line of any other form stops the read.
 proc ixora::sta::read_report {text {name report}} {
     set report [dict create startpoint {} endpoint {} start_kind {} end_kind {} \
-                    pins {} clocks {} arrival {} borrowed {} given {}]
+                    type {} pins {} clocks {} arrival {} borrowed {} given {} \
+                    check {} margin {} slack {} state {}]
     set pending {}
     set required 0
     foreach raw [split $text \n] {
@@ -195,7 +196,11 @@ proc ixora::sta::read_report {text {name report}} {
             continue
         }
         set pending {}
-        if {[regexp {^Path (Group|Type): \S+$} $line]
+        if {[regexp {^Path Type: (\S+)$} $line -> type]} {
+            dict set report type $type
+            continue
+        }
+        if {[regexp {^Path Group: \S+$} $line]
                 || [regexp {^Fanout\s+Cap\s+Slew\s+Delay\s+Time\s+Description$} $line]
                 || [regexp {^-+$} $line]
                 || $line eq "Time Borrowing Information"
@@ -235,7 +240,13 @@ proc ixora::sta::read_report {text {name report}} {
             dict set report borrowed $delay
         } elseif {$rest eq "time given to startpoint"} {
             dict set report given $delay
-        } elseif {![regexp {^(clock network delay \((ideal|propagated)\)|clock reconvergence pessimism|([\^v] )?(input|output) external delay|library (setup|hold) time|slack \((MET|VIOLATED)\))$} $rest]} {
+        } elseif {[regexp {^library (setup|hold) time$} $rest -> check]} {
+            dict set report check $check
+            dict set report margin $delay
+        } elseif {[regexp {^slack \((MET|VIOLATED)\)$} $rest -> state]} {
+            dict set report slack $time
+            dict set report state $state
+        } elseif {![regexp {^(clock network delay \((ideal|propagated)\)|clock reconvergence pessimism|([\^v] )?(input|output) external delay)$} $rest]} {
             error "unparsed line in $name: $line"
         }
     }

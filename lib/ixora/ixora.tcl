@@ -34,6 +34,7 @@ foreach part {
     sta/timing.tcl
     sta/export.tcl
     sta/pipeline.tcl
+    sta/gating.tcl
 } {
     source [file join [file dirname [info script]] $part]
 }

@@ -1,0 +1,31 @@
+/* Netlist in the form Yosys writes, with two flops and no gate */
+
+module gated(clk, rst_n, load, din, dout);
+  input clk;
+  wire clk;
+  input rst_n;
+  wire rst_n;
+  input load;
+  wire load;
+  input [1:0] din;
+  wire [1:0] din;
+  output [1:0] dout;
+  wire [1:0] dout;
+  wire gclk;
+  wire bit0_n;
+  wire bit1_n;
+  sg13g2_dfrbp_2 bit0 (
+    .CLK(clk),
+    .D(din[0]),
+    .Q(dout[0]),
+    .Q_N(bit0_n),
+    .RESET_B(rst_n)
+  );
+  sg13g2_dfrbp_2 bit1 (
+    .CLK(clk),
+    .D(din[1]),
+    .Q(dout[1]),
+    .Q_N(bit1_n),
+    .RESET_B(rst_n)
+  );
+endmodule

@@ -43,11 +43,15 @@ proc delay_edge {misses} {
 
 proc constraint_edge {misses} {
     dict create index_1 $::constraint_slews index_2 $::constraint_slews \
-        value {{0.099 0.101} {0.213 0.193}} misses $misses points {}
+        value {{0.099 0.101} {0.213 0.193}} misses $misses \
+        points {{0.0186 0.0186 0.099 14 0.2} {0.0186 0.51636 0.101 6 0.2}} \
+        checks {{0.267 0.267 0.15 1} {0.267 0.0186 0.16 0}}
 }
 
 proc run_info {kind} {
-    dict create kind $kind trials 8 seconds 1.0 analysis_seconds 0.9
+    set runs [expr {$kind eq "constraint" ? {reference 1 bracket 2 bisection 3 probe 1 check 1}
+                                          : [list $kind 8]}]
+    dict create kind $kind trials 8 seconds 1.0 analysis_seconds 0.9 runs $runs
 }
 
 # The setup rise table holds one miss at the axis cap. Every other
@@ -561,5 +565,27 @@ test tabulate-5.3 {Yosys reads the clock gate with no warning} -body {
     list [dict get $run reason] [ixora::sta::yosys_complaints $text] \
         [regexp -inline {Imported \d+ cell types} $text]
 } -result {{} {} {{Imported 2 cell types}}}
+
+# ----------------------------------------------------------------------
+# Characterisation report
+# ----------------------------------------------------------------------
+
+test report-1.1 {a cell's loads, runs, times and runs a value} -body {
+    set folder [file join $scratch report]
+    write_results $folder {}
+    set groups [ixora::char::groups [ixora::char::recipe sg13g2_dlhq_1]]
+    set lines [ixora::char::Cell_report sg13g2_dlhq_1 $folder $groups 1]
+    list [lindex $lines 0] \
+        [lsearch -inline -glob $lines {sg13g2_dlhq_1    setup_D_GATE*}] \
+        [lsearch -inline -glob $lines {*runs by kind*}] \
+        [lsearch -inline -glob $lines {    rise 2x2*}]
+} -result {{sg13g2_dlhq_1    model loads 1, runs 40, wall 5.0 s, analysis 4.5 s, wall over analysis 1.111} {sg13g2_dlhq_1    setup_D_GATE                 runs     8  wall     1.0 s  analysis     0.9 s  8 values, 1.0 runs a value  searches 4  check points 4} {    runs by kind: reference 1, bracket 2, bisection 3, probe 1, check 1} {    rise 2x2: 2 searches, 10.0 runs each; 2 check points, 1 within the aim by two trials}}
+
+test report-1.2 {a group without its result stops the report} -body {
+    set folder [file join $scratch report_missing]
+    write_results $folder {}
+    file delete [file join $folder hold_D_GATE.result]
+    ixora::char::Cell_report sg13g2_dlhq_1 $folder [ixora::char::groups [ixora::char::recipe sg13g2_dlhq_1]] 1
+} -returnCodes error -match glob -result {result hold_D_GATE is missing in *}
 
 cleanupTests

@@ -638,13 +638,27 @@ proc ixora::char::update_load_rows {path corner_name loads} {
 }
 
 proc ixora::char::Cell_report {cell folder groups loads} {
-    set lines [list [format "%-16s model loads %d" $cell $loads]]
+    set lines {}
+    set total_runs 0
+    set total_wall 0.0
+    set total_analysis 0.0
     foreach group $groups {
         set name [lindex $group 0]
         set result [group_result $folder $name]
+        incr total_runs [dict get $result trials]
+        set total_wall [expr {$total_wall + [dict get $result seconds]}]
+        set total_analysis [expr {$total_analysis + [dict get $result analysis_seconds]}]
         set runs [expr {[dict exists $result runs] ? [dict get $result runs] : {}}]
         set line [format "%-16s %-28s runs %5d  wall %7.1f s  analysis %7.1f s" $cell $name \
             [dict get $result trials] [dict get $result seconds] [dict get $result analysis_seconds]]
+        if {[dict exists $result edges]} {
+            set written 0
+            dict for {edge tables} [dict get $result edges] {
+                incr written [expr {[llength [dict get $tables index_1]] * [llength [dict get $tables index_2]]}]
+            }
+            append line [format "  %d values, %.1f runs a value" $written \
+                [expr {double([dict get $result trials]) / $written}]]
+        }
         if {[dict get $result kind] eq "constraint"} {
             set searches 0
             set checks 0
@@ -700,5 +714,8 @@ proc ixora::char::Cell_report {cell folder groups loads} {
             }
         }
     }
-    return $lines
+    set summary [format "%-16s model loads %d, runs %d, wall %.1f s, analysis %.1f s, wall over analysis %.3f" \
+        $cell $loads $total_runs $total_wall $total_analysis \
+        [expr {$total_analysis > 0.0 ? $total_wall / $total_analysis : 0.0}]]
+    return [linsert $lines 0 $summary]
 }

@@ -122,34 +122,39 @@ The reader refuses a library that holds a garbled number, and its error names th
 7. Figures
 ==========
 
-The figures below come from the development run of ``typ_1p20V_25C`` that wrote ``liberty/ixora_typ_1p20V_25C.lib`` (its report is ``liberty/ixora_typ_1p20V_25C.report``), and from the ``signoff run``, ``bin/ixora proof`` and ``bin/ixora paths`` runs on that library. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups.
+The figures below come from the run of ``make -j4 lib`` at ``typ_1p20V_25C`` that wrote ``liberty/ixora_typ_1p20V_25C.lib`` and its report ``liberty/ixora_typ_1p20V_25C.report``, and from the ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on that library. Every cell was served by one ngspice process. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
 
-================  ==========  ==========================  ===================
-cell              runs        ngspice analysis time       table groups
-================  ==========  ==========================  ===================
-sg13g2_dlhq_1     19,906      108 min                     2 delay, 2 constraint
-sg13g2_dllrq_1    21,210      124 min                     4 delay, 2 constraint
-sg13g2_dfrbp_2    2,960       61 min                      3 delay
-sg13g2_inv_1      1,067       0.3 min                     1 delay
-sg13g2_buf_1      693         0.4 min                     1 delay
-sg13g2_nand2_1    1,712       0.9 min                     2 delay
-================  ==========  ==========================  ===================
+================  ==========  ================  =============  ====================
+cell              runs        analysis time     wall/analysis  table groups
+================  ==========  ================  =============  ====================
+sg13g2_dlhq_1     7,479       35.3 min          1.053          2 delay, 2 constraint
+sg13g2_dllrq_1    9,262       47.3 min          1.063          4 delay, 2 constraint
+sg13g2_lgcp_1     7,975       41.6 min          1.065          1 delay, 2 constraint
+sg13g2_dfrbp_2    2,960       51.9 min          1.015          3 delay
+sg13g2_inv_1      1,067       0.3 min           1.376          1 delay
+sg13g2_buf_1      693         0.4 min           1.164          1 delay
+sg13g2_nand2_1    1,712       0.8 min           1.228          2 delay
+================  ==========  ================  =============  ====================
 
-The 2,074 constraint searches of the run took 18.2 runs each on average, of which one is the reference run and eight are the confirmation probes. The constraint tables ended at 9 x 7 to 9 x 9 points, and no table was left out. Three delay tables (RESET_B to Q ``clear`` of sg13g2_dllrq_1 and of sg13g2_dfrbp_2) end with slew misses between the refinement aim and the whole bound, where the slowest side state changes. They are written, and the report names each miss.
+The corner took 178 minutes of analysis time and 54 minutes of wall time on four cores. The support cells exceed 1.1 times their analysis time, because a run of theirs takes 13 to 23 ms of analysis and every run costs about 4.5 ms outside it (the pipe round trip, the source alters and four measurements, measured on sg13g2_inv_1). That figure stands in ``signoff/pending``.
+
+The 1,032 constraint searches of the run took 13.4 runs each on average. Of the 3,056 check points, 2,428 were settled by their two trials and the rest were searched. A constraint group took 22 to 23 runs a written value, against about 65 before the check points, the probe ladder and the shared reference. Each latch constraint group now takes 0.27 to 0.31 of the analysis time of the former search, and the tables ended on the same grids as before (9 x 6 to 9 x 9 points). At the grid points that the new tables share with the library written before, no value moved by more than 0.23 ps, and no delay or slew moved. The report lists the largest move of each table. No table was left out. Two points of the clock gate's GATE-fall setup miss the refinement aim by up to 3.0 ps at a CLK slew of 57 ps, and eight slew points of its CLK-to-GCLK fall table miss it by up to 2.9 ps where the slowest side state changes, as do the RESET_B to Q ``clear`` slews of sg13g2_dllrq_1 and sg13g2_dfrbp_2. They lie within the whole bound, so they are written, and the report names each miss.
 
 The accuracy figures are listed in the table below.
 
 ============================================  ==========================================  ============
 figure                                        value                                       bound
 ============================================  ==========================================  ============
-``signoff`` arcs items                        112 of 112 passed                           all
-worst delay against ``signoff``'s ngspice     +4.19 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
+``signoff`` arcs items                        126 of 126 passed                           all
+worst delay against ``signoff``'s ngspice     +4.18 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
                                               Q rise at 135 ps and 144 fF
-worst slew against ``signoff``'s ngspice      +1.43 % (0.65 ps), sg13g2_dlhq_1 D to Q     5 % or 2 ps
-kit median, delays and slews                  2.6 %                                       25 %
-kit median, constraints                       6.1 %                                       25 %
-worst constraint at unseen points             1.87 ps, sg13g2_dllrq_1 setup fall          5 ps
+worst slew against ``signoff``'s ngspice      +1.45 % (0.38 ps), sg13g2_dlhq_1 GATE to    5 % or 2 ps
+                                              Q rise
+kit median, delays and slews                  2.5 %                                       25 %
+kit median, constraints                       9.1 %                                       25 %
+worst constraint at unseen points             2.19 ps, sg13g2_lgcp_1 GATE setup fall      5 ps
 worst timed path                              1.08 %, CLK to latch D, fall                10 %
+clock gate mapping and checks                 one sg13g2_lgcp_1, setup and hold at GATE   no warning
 ============================================  ==========================================  ============
 
 The worst delay comes from a difference of load convention. ``signoff`` loads both outputs of sg13g2_dfrbp_2 with the measured load, while the project loads the output that is not measured with 1 fF. At 135 ps and 144 fF the project's own run gives 473.9 ps, as the table does, and ``signoff``'s 454.1 ps.
@@ -157,7 +162,7 @@ The worst delay comes from a difference of load convention. ``signoff`` loads bo
 8. Budgets
 ==========
 
-The measured costs replace the estimates of the plan. A delay table of a single side state costs 70 to 500 s of ngspice analysis time, and one with four screened states up to 45 minutes. A refined constraint table of one edge holds about 220 to 290 searches of 18 runs, about 4,000 to 5,300 runs, and took 20 to 40 minutes of analysis time and up to 75 minutes of wall time on a shared core. The working set at one corner is therefore about 8 hours of one core, and sg13g2_sdfbbp_1 with its 20 constraint tables alone about 10 hours, so a corner is a development run of many processes (``make build/run/CORNER/CELL/GROUP.EDGE.result``) and an issue covers one cell and corner at a time.
+The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 67 to 101 searches of about 13.4 runs and 170 to 287 check points of two trials, and takes 6 to 10 minutes of analysis time. The working set built so far took 178 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_dfrbp_2, 52 minutes, so a corner of it fits a development run of about 90 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial, so its twelve first-release constraint tables would take 5 to 8 hours of one core at this cost, and its search needs a further cut before one process can serve it.
 
 The CI steps and their wall times on this machine are listed in the table below. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with no refinement.
 

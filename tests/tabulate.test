@@ -512,6 +512,13 @@ test tabulate-4.13 {an internal pin that is no statetable node fails the read} -
 } -returnCodes error -match glob -result {*ixora_typ_1p20V_25C.lib: cell sg13g2_lgcp_1: internal pin\
     int_OTHER is no node of a statetable}
 
+test tabulate-4.16 {a gate flag on two pins fails the read} -body {
+    set path [gate_library lgcp_read_two_clocks]
+    spill $path [string map {{clock_gate_enable_pin : true;} {clock_gate_clock_pin : true;}} [slurp $path]]
+    ixora::char::read_models $path
+} -returnCodes error -match glob -result {*ixora_typ_1p20V_25C.lib: cell sg13g2_lgcp_1: pins CLK\
+    and GATE both have clock_gate_clock_pin}
+
 test tabulate-4.14 {the written clock gate passes both checks} -body {
     set library [ixora::liberty::read_file [gate_library lgcp_checks]]
     list [ixora::liberty::conventions $library [dict get $::kit_header footprints]] \

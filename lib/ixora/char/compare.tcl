@@ -75,14 +75,17 @@ proc ixora::char::table_move {old new} {
 
 proc ixora::char::Common_points {old new} {
     set pairs {}
+    set j 0
     foreach value $new {
-        set j [lsearch -exact $new $value]
-        for {set i 0} {$i < [llength $old]} {incr i} {
-            if {abs([lindex $old $i] - $value) <= 1e-6} {
+        set i 0
+        foreach earlier $old {
+            if {abs($earlier - $value) <= 1e-6} {
                 lappend pairs [list $i $j]
                 break
             }
+            incr i
         }
+        incr j
     }
     return $pairs
 }

@@ -94,10 +94,10 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
     set layout [constraint_stimulus $header [dict get $context recipe] $constraint \
         $data_edge $data_slew $related_slew $offset]
     set output [string tolower [dict get $context output]]
-    set captured [dict get $layout captured]
-    if {$captured == [dict get $layout initial] && [dict get $layout timed_from] eq "related"} {
+    if {[quiet_transfer $layout]} {
         return [Quiet_trial $context $layout $output]
     }
+    set captured [dict get $layout captured]
     set judge [expr {[dict get $layout transfer_mid] + $allotted_factor * $reference}]
     set stop [expr {max([dict get $layout stop], $judge + 0.2)}]
     set values [dict create output $output t_check [dict get $layout t_check] stop $stop]
@@ -327,8 +327,7 @@ proc ixora::char::Trial_command {context constraint data_edge data_slew related_
     set layout [constraint_stimulus [dict get $context header] [dict get $context recipe] \
         $constraint $data_edge $data_slew $related_slew 0.0]
     set reference {}
-    if {[dict get $layout captured] != [dict get $layout initial]
-            || [dict get $layout timed_from] eq "data"} {
+    if {![quiet_transfer $layout]} {
         set reference [shared_reference $context $constraint $reference_edge $data_slew $related_slew]
     }
     return [list ::ixora::char::constraint_trial $context $constraint $data_edge \

@@ -65,7 +65,7 @@ proc ixora::char::open_cell {header recipe corner folder} {
         }
     }
     set session [ixora::spice::start $folder]
-    Record_load $folder $corner
+    Record_load $folder $corner [ixora::spice::process $session]
     ixora::spice::send $session [list "source cell.sp"]
     return [dict create session $session header $header recipe $recipe \
         corner $corner folder $folder output [lindex $outputs 0] outputs $outputs]
@@ -77,10 +77,10 @@ proc ixora::char::close_cell {context} {
 }
 
 # Every process start is one model load, recorded in the run folder.
-proc ixora::char::Record_load {folder corner} {
+proc ixora::char::Record_load {folder corner process} {
     set channel [open [file join $folder loads] a]
     puts $channel [list [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1] \
-        [pid] [dict get $corner name]]
+        $process [dict get $corner name]]
     close $channel
 }
 

@@ -194,8 +194,15 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set stop [expr {max($shift + $window, $latest + $shift + $edge_gap)}]
     return [dict create stimulus $stimulus \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
-        captured $captured initial $initial t_check $t_check timed_from $timed_from \
-        related_start [expr {$shift - $clock_ramp / 2.0}]]
+        captured $captured initial $initial t_check $t_check timed_from $timed_from]
+}
+
+# A clock gate that stays off has no output edge to time, so its trial
+# judges the output's excursion and needs no reference. A latch hold has
+# its edge at the early data move, which the reference times.
+proc ixora::char::quiet_transfer {layout} {
+    return [expr {[dict get $layout captured] == [dict get $layout initial]
+                  && [dict get $layout timed_from] eq "related"}]
 }
 
 # Output levels before the related edge and after it, from the cell's

@@ -442,18 +442,13 @@ proc ixora::char::Model_from_cell {cell} {
         if {$storage ne ""} {
             error "cell $name: a statetable and a [lindex $storage 0] group"
         }
-        set arguments [ixora::liberty::args $node]
-        if {[llength $arguments] != 2} {
-            error "cell $name: statetable takes inputs and internal nodes, not [llength $arguments] arguments"
+        if {[catch {
+            set statetable [ixora::liberty::statetable_spec $node]
+            set storage [storage [dict create statetable $statetable]]
+        } message]} {
+            error "cell $name: $message"
         }
-        lassign [lmap word $arguments {ixora::liberty::unquote $word}] inputs nodes
-        set statetable [dict create inputs [regexp -all -inline {\S+} $inputs] \
-            internal [regexp -all -inline {\S+} $nodes] \
-            table [ixora::liberty::attr_value $node table]]
         set internal [dict get $statetable internal]
-        if {[catch {storage [dict create statetable $statetable]} storage]} {
-            error "cell $name: $storage"
-        }
     }
 
     set gating [ixora::liberty::attr_get $cell clock_gating_integrated_cell {}]
@@ -482,6 +477,9 @@ proc ixora::char::Model_from_cell {cell} {
             if {[ixora::liberty::attr_get $pin $flag false] ne "true"} continue
             if {$gating eq ""} {
                 error "cell $name: pin $pin_name has $flag but the cell no clock_gating_integrated_cell"
+            }
+            if {[dict exists $model clock_gate $key]} {
+                error "cell $name: pins [dict get $model clock_gate $key] and $pin_name both have $flag"
             }
             dict set model clock_gate $key $pin_name
         }

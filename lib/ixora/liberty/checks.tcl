@@ -127,20 +127,8 @@ proc ixora::liberty::add_edge {var cell pin edge source} {
 
 # The latch of a two-input statetable, as the state logic reads it.
 proc ixora::liberty::statetable_latch {cell table} {
-    set here "cell [cell_name $cell]: cannot judge [label $table]"
-    set arguments [args $table]
-    if {[llength $arguments] != 2} {
-        error "$here, it needs inputs and internal nodes"
-    }
-    lassign [lmap word $arguments {unquote $word}] inputs nodes
-    set text [attr_get $table table ""]
-    if {$text eq ""} {
-        error "$here, it has no table"
-    }
-    set spec [dict create inputs [regexp -all -inline {\S+} $inputs] \
-        internal [regexp -all -inline {\S+} $nodes] table $text]
-    if {[catch {ixora::char::statetable_latch $spec} latch]} {
-        error "$here: $latch"
+    if {[catch {ixora::char::statetable_latch [statetable_spec $table]} latch]} {
+        error "cell [cell_name $cell]: cannot judge [label $table]: $latch"
     }
     return $latch
 }

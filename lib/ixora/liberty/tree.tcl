@@ -97,6 +97,21 @@ proc ixora::liberty::complex_args {node name} {
 }
 
 # quoting
+# A statetable group as inputs, internal nodes and its table text.
+proc ixora::liberty::statetable_spec {node} {
+    set arguments [args $node]
+    if {[llength $arguments] != 2} {
+        error "[label $node] takes inputs and internal nodes, not [llength $arguments] arguments"
+    }
+    set table [attr_get $node table ""]
+    if {$table eq ""} {
+        error "[label $node] has no table"
+    }
+    lassign [lmap word $arguments {unquote $word}] inputs nodes
+    return [dict create inputs [regexp -all -inline {\S+} $inputs] \
+        internal [regexp -all -inline {\S+} $nodes] table $table]
+}
+
 proc ixora::liberty::unquote {token} {
     if {[string length $token] < 2 || [string index $token 0] ne "\""
             || [string index $token end] ne "\""} {

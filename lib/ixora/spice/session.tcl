@@ -44,6 +44,11 @@ proc ixora::spice::start {folder} {
     return $session
 }
 
+proc ixora::spice::process {session} {
+    upvar #0 $session state
+    return [lindex [pid $state(channel)] 0]
+}
+
 proc ixora::spice::stop {session} {
     upvar #0 $session state
     if {![info exists state(channel)]} return

@@ -367,14 +367,7 @@ proc ixora::sta::finish_gating {folder library result failures} {
         lappend lines "" [format "%-16s %s" "sta endpoint" [dict get $result checks setup end_kind]]
     }
     lappend lines ""
-    if {[llength $failures]} {
-        lappend lines "[llength $failures] failures"
-        foreach failure $failures {
-            lappend lines "  $failure"
-        }
-    } else {
-        lappend lines "no failures"
-    }
+    lappend lines {*}[failure_lines $failures]
 
     ixora::char::write_atomic [file join $folder gate.report] "[join $lines \n]\n"
     return $failures

@@ -162,19 +162,20 @@ proc ixora::sta::finish {folder library rows notes failures} {
                            [figure %+.2f $error] $result]
     }
     lappend lines ""
-    if {[llength $failures]} {
-        lappend lines "[llength $failures] failures"
-        foreach failure $failures {
-            lappend lines "  $failure"
-        }
-    } else {
-        lappend lines "no failures"
-    }
+    lappend lines {*}[failure_lines $failures]
 
     set channel [open [file join $folder paths.report] w]
     puts $channel [join $lines \n]
     close $channel
     return $failures
+}
+
+# closing lines of a proof report
+proc ixora::sta::failure_lines {failures} {
+    if {![llength $failures]} {
+        return [list "no failures"]
+    }
+    return [list "[llength $failures] failures" {*}[lmap failure $failures {string cat "  " $failure}]]
 }
 
 proc ixora::sta::figure {pattern value} {

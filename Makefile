@@ -7,17 +7,18 @@ CELLS  := $(shell tclsh bin/ixora cells $(CORNER))
 SAMPLE := $(shell tclsh bin/ixora cells $(CORNER) -profile sample)
 RUN    := build/run/$(CORNER)
 
-.PHONY: lib sample test clean-run
+.PHONY: lib sample test clean-run FORCE
 .DELETE_ON_ERROR:
 
-# library of a corner, committed under lib/
+# library of a corner, committed under liberty/
 lib: liberty/ixora_$(CORNER).lib
 
 liberty/ixora_$(CORNER).lib: $(foreach cell,$(CELLS),$(RUN)/$(cell)/.done)
 	bin/ixora write $(CORNER) -out $@
 
-# one cell, one ngspice process; saved groups are skipped
-$(RUN)/%/.done: cells/%.tcl cells/corners.tcl
+# One cell, one ngspice process. The target always runs, because a saved
+# group is reused only while its key matches the sources and the kit.
+$(RUN)/%/.done: FORCE
 	bin/ixora char $* $(CORNER)
 	touch $@
 
@@ -33,7 +34,7 @@ sample: build/liberty/ixora_sample_$(CORNER).lib
 build/liberty/ixora_sample_$(CORNER).lib: $(foreach cell,$(SAMPLE),build/run/sample_$(CORNER)/$(cell)/.done)
 	bin/ixora write $(CORNER) -profile sample -out $@
 
-build/run/sample_$(CORNER)/%/.done: cells/%.tcl cells/corners.tcl
+build/run/sample_$(CORNER)/%/.done: FORCE
 	bin/ixora char $* $(CORNER) -profile sample
 	touch $@
 
@@ -42,3 +43,5 @@ test:
 
 clean-run:
 	rm -rf build/run
+
+FORCE:

@@ -57,41 +57,94 @@ A trial is judged by two readings of one simulation. The output must lie in the 
 
 The allotted time is 1.10 times the reference time of the same transfer. For a latch, the reference time runs from the 50 % point of the data edge to the entry of the output into its final band, with the data edge ending 1 ns plus a 1 ns gap before the closing edge begins. For a flip-flop it runs from the 50 % point of the clock edge. The output carries 1 fF.
 
-The trials are listed in the table below. Rise and fall name the direction of the constrained data edge.
+The trials are listed in the table below. Rise and fall name the direction of the constrained data edge. The history column gives what the constrained pin does before the trial, and section 4.2 gives the gaps that are screened.
 
-=========================  ==================================================  =============================
-constraint                 trial                                               correct final state
-=========================  ==================================================  =============================
-setup, latch               D moves ``s`` before the closing edge               new D, from its D edge
-hold, latch                D moves to the captured value in the open phase,    captured value, to the end
-                           then away from it ``h`` after the closing edge
-setup, flip-flop           D moves ``s`` before the clock edge                 new D, from the clock edge
-hold, flip-flop            D moves ``h`` after the clock edge                  value before the move
-setup, clock gate, rise    GATE rises ``s`` before CLK rises                   GCLK high from the CLK edge
-setup, clock gate, fall    GATE falls ``s`` before CLK rises                   GCLK never leaves its low band
-hold, clock gate, rise     GATE rises ``h`` after CLK rises                    GCLK never leaves its low band
-hold, clock gate, fall     GATE falls ``h`` after CLK rises                    GCLK high from the CLK edge
-=========================  ==================================================  =============================
+=========================  ================================  ==================================  ===============================
+constraint                 trial                             history                             correct final state
+=========================  ================================  ==================================  ===============================
+setup, latch               D moves ``s`` before the closing  D goes to the old value in the      new D, from its D edge
+                           edge                              open phase, or is held there
+hold, latch                D moves away from the captured    D goes to the captured value in     captured value, output never
+                           value ``h`` after the closing     the open phase, or is held there    leaves its band
+                           edge
+setup, flip-flop           D moves ``s`` before the clock    D leaves the value of the write     new D, from the clock edge
+                           edge                              pulse and returns, or is held
+hold, flip-flop            D moves ``h`` after the clock     D goes to the captured value after  value before the move
+                           edge                              the write pulse, or is held there
+setup, clock gate, rise    GATE rises ``s`` before CLK       GATE goes low while CLK is low, or  GCLK high from the CLK edge
+                           rises                             is held low
+setup, clock gate, fall    GATE falls ``s`` before CLK       GATE goes high while CLK is low,    GCLK never leaves its low band
+                           rises                             or is held high
+hold, clock gate, rise     GATE rises ``h`` after CLK rises  GATE goes low while CLK is low, or  GCLK never leaves its low band
+                                                             is held low
+hold, clock gate, fall     GATE falls ``h`` after CLK rises  GATE goes high while CLK is low,    GCLK high from the CLK edge
+                                                             or is held high
+=========================  ================================  ==================================  ===============================
 
-A latch hold trial is decided by the output staying in its band. The early data edge writes the captured value through the open latch, so the allotted time counts from that edge and ends long before the closing edge, and the entry into the band never decides. A late data edge that pulls the output out of its band after the closing edge makes it enter the band again after the allotted time, or not at all, and the trial fails.
+A transfer is timed from the data edge where the output follows the data while the storage is open, as in a latch, and from the related edge otherwise, as in a flip-flop and the clock gate, whose GCLK stays low until CLK rises. The reference time therefore depends on the slew of that edge, on the data edge and on the side state, and on nothing else. One reference run serves every point with the same key, a row of a latch table and a column of a flip-flop or clock-gate table. For sg13g2_lgcp_1 the reference is 85.8 ps at an 18.6 ps CLK slew and 382.2 ps at 2.5074 ns, so a reference shared along CLK slews would stop the search. The reference run itself holds the constrained pin at its old value from the start, and its data edge ends 2 ns before the related edge begins.
 
-A transfer is timed from the data edge where the output follows the data while the storage is open, as in a latch, and from the related edge otherwise, as in a flip-flop and the clock gate, whose GCLK stays low until CLK rises. The reference time therefore depends on the slew of that edge, on the data edge and on the side state, and on nothing else. One reference run serves every point with the same key, a row of a latch table and a column of a flip-flop or clock-gate table. For sg13g2_lgcp_1 the reference is 85.8 ps at an 18.6 ps CLK slew and 382.2 ps at 2.5074 ns, so a reference shared along CLK slews would stop the search.
+Where the correct output has no edge after the start check, the trial passes only when the output stays in the band of its rail from the start check to the end of the window. This covers a disabled clock gate, every latch hold and a flip-flop hold whose output already holds the captured value. A GCLK pulse that starts and ends before the allotted time would pass the rule of the other trials, and it would clock the flops behind the gate. A latch output that leaves its band after the closing edge and returns is a disturbance that the next stage sees, so it fails as well. Such a trial needs no reference. In an enabled clock-gate trial CLK stays high to the end of the window, so GCLK must enter its high band within the allotted time and stay there while CLK is high.
 
-Where the correct output has no edge, as in a disabled clock gate, the trial passes only when the output stays in the band of its rail from the start check to the end of the window. A GCLK pulse that starts and ends before the allotted time would pass the rule of the other trials, and it would clock the flops behind the gate. Such a trial needs no reference. In an enabled clock-gate trial CLK stays high to the end of the window, so GCLK must enter its high band within the allotted time and stay there while CLK is high.
+A latch or clock gate is open from the start of a trial, so its stored value follows the constrained pin until the closing edge. A flip-flop's old state is written by a clock pulse, with D at that value. The first edge of a trial comes 0.5 ns after the settled start, and the start state is checked at the start of the earlier of the related edge and the new-value edge, after the history. Other inputs take values at which no clear or preset is active (RESET_B high).
 
-A latch or clock gate is open from the start of a trial, so its old state is written through the open storage, and the first edge comes 0.5 ns after the start state is checked. A flip-flop's old state is written by a clock pulse. Other inputs take values at which no clear or preset is active (RESET_B high).
+4.2 History
+-----------
 
-4.2 Search
+The internal nodes of a latch keep charge from the last edge of its data pin, so the least passing separation depends on how long before the trial that pin last moved. The history of a trial is the gap from the end of the constrained pin's old-value edge to the start of the earlier of the related edge and the pin's new-value edge, or a pin held at its old value from the start. No two edges of a trial overlap at any slew of the grid, because the gap is measured to the earlier edge. In a flip-flop trial the write pulse needs D at the stored value. Where the old-value edge would start from that same level, D first leaves it by an extra edge that ends 1 ns before the old-value edge begins. A flip-flop hold with a gap therefore toggles its output at the clock edge, while a held D finds the output already at the captured value.
+
+The histories listed in the table below are screened on every constraint table.
+
+==============  ===========================================================
+history         constrained pin before the trial
+==============  ===========================================================
+``0.5``         old-value edge ends 0.5 ns before the trial's first edge
+``2.0``         old-value edge ends 2 ns before
+``5.0``         old-value edge ends 5 ns before
+``held``        old value from the start (latch, clock gate) or from the
+                write pulse (flip-flop)
+==============  ===========================================================
+
+Each history is searched in full at the four corners and the centre of the start grid, 20 searches a table. The history that is the most cautious (the largest value) at the most screened points runs on the whole grid, a larger sum over the screened points breaking a tie. Every other history that is more cautious than it by more than 0.5 ps at some screened point runs on the whole grid too. A trial under several histories passes only when each of them passes, so one bisection finds the largest of their least passing separations, and the check points and confirmation probes use the same combined trial. A screened point takes the largest of its screened values without a new search. The characterisation report gives, for each table, the screened values under every history, the histories of the whole grid, the largest spread between histories at a screened point and the cost of the screen, and it lists the histories of each table on a line of its own, which the constraint proof reads.
+
+4.3 Search
 ----------
 
 The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A fail window that lies wholly between the 4 ps and 8 ps probes is not seen, and no probe failed in 934 searches of the latch tables. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
 
 A check point of the refinement (a cell centre or an edge midpoint) is not searched. It is tested by two trials, which must pass at the interpolated value plus the refinement aim and fail at the interpolated value less the aim, so the least passing separation lies within the aim. Only a check point that fails this test is searched in full, and every grid point is searched. The characterisation report gives, for each constraint group, the searches, the check points and how many of them the two trials settled, and the runs by kind (reference, bracket, bisection, probe, check).
 
-4.3 Processes and model loads
+4.4 Processes and model loads
 -----------------------------
 
-One ngspice process runs every table group of one cell at one corner in turn, so the models are loaded once a cell. Each group's result is saved as it ends, and a run that stops resumes at the first missing group in a new process. Every process start is recorded in the cell's run folder, and the characterisation report gives each cell's count of model loads. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one process serves the cell. ``make lib`` depends on one target a cell, and ``make build/run/CORNER/CELL/GROUP.result`` runs a single group in a process of its own for development, which counts as a load.
+One ngspice process runs every table group of one cell at one corner in turn, so the models are loaded once a cell. Each group's result is saved as it ends, and a run that stops resumes at the first missing group in a new process. Every process start is recorded in the cell's run folder, and each saved group names the process that made it. The model loads of a cell are the distinct processes among the groups in use, and the characterisation report gives them. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one process serves the cell. ``make lib`` depends on one target a cell, and ``make build/run/CORNER/CELL/GROUP.result`` runs a single group in a process of its own for development, which counts as a load.
+
+4.5 Saved groups and their keys
+-------------------------------
+
+A saved table group carries a key, which holds a digest of each input that it reads. A group whose key differs from the one that the sources give now is run again, and the report names the parts that changed. A saved group with no key is run again too, and a key that cannot be read stops the run. The parts are listed in the table below. Each digest is the first 12 hexadecimal digits of a SHA-256 sum.
+
+==============  ===============================================================
+part            digest of
+==============  ===============================================================
+``recipe``      every entry of the cell's recipe except the lists of the other
+                groups and the Liberty attributes, with the group's own arc,
+                constraint or capacitance list
+``corner``      model file name, section, temperature and supply of the corner
+``header``      units, thresholds, operating point and templates of the kit
+                Liberty of the corner
+``grid``        start indices and refinement of the profile
+``netlist``     the kit netlist
+``models``      the corner's model file and every file that it includes
+``spiceinit``   the kit's ``.spiceinit``
+``osdi``        the compiled device models that the ``.spiceinit`` loads
+``ngspice``     the output of ``ngspice -v``
+``templates``   the deck template and the command templates of the group's kind
+``method``      the method version of the group's kind (delay, constraint,
+                capacitance), raised with every change of the code that can
+                move a value of that kind
+==============  ===============================================================
+
+The corner's cell list and the recipe's Liberty attributes (``clock_pins``, ``clock_gate``) are not part of a key, so adding a cell to a corner or changing a pin flag runs nothing again. What the writer takes beside the saved groups (those attributes, the area from the kit LEF and the footprint from the kit Liberty) has a digest of its own a cell, and a change of it needs a new write only. The characterisation report lists the key of every group and the attribute digest of every cell. ``bin/ixora stale CORNER`` recomputes the keys of the committed library from the sources without simulating, and every group whose key differs must stand in ``signoff/pending`` as ``open:stale/CORNER/CELL/GROUP``, with no other stale row of the corner. A cell whose attribute digest differs stands there as ``open:stale/CORNER/CELL/attributes``. CI runs it, so a recipe, kit or method change that is committed without a new run shows as a stale group by name. ``bin/ixora write`` sets these rows when it writes a corner.
 
 5. Input capacitance
 ====================

@@ -5,7 +5,7 @@ ixora-latch design review
 1. Scope
 ========
 
-The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, the cheaper constraint search and the clock gate those of section 8, and the Liberty toolkit those of section 9. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
+The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, the cheaper constraint search and the clock gate those of section 8, the Liberty toolkit those of section 9, and the trial history and the keys of saved groups those of sections 10 and 11. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
 
 2. Ordinary operation
 =====================
@@ -346,3 +346,103 @@ The toolkit plan (the commands of the toolkit document, sections 2 to 8) was rev
      - The reader refused every SRAM library of the kit, because a bus pin name such as ``A_ADDR[9:0]`` holds a colon and ``revision : 1.0.0`` was taken for a garbled number.
      - A word may hold a bus range in brackets, and ``revision``, ``date``, ``comment`` and ``version`` are text. All 97 Liberty files of the kit's ``libs.ref`` now read.
      - ``liberty-3.4``, ``liberty-3.5``
+
+10. Trial history and saved keys
+================================
+
+Independent decks at 36 unseen points of the latch and clock-gate tables agreed with the written tables within 1.55 ps, except the clock-gate hold at 4.76 ps. The difference was the history of GATE, which the plan then made a screened side condition of every trial. A fresh reviewer read the requirements and the revised plan (sections 2, 4.3, 7 and 8) and worked the cases H1 to H3 below. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - A gap measured to the related edge cannot be built at large slews. The sg13g2_lgcp_1 GATE hold at a 2.5074 ns GATE slew (a 4.18 ns ramp) and h = 0 starts the new GATE edge 2.075 ns before CLK starts, so gaps of 0.5 and 1 ns end the old-value edge after the new one began.
+     - The gap runs to the start of the earlier of the related edge and the new-value edge, and the start check is read there.
+     - ``tests/stimulus.test`` (history-1.1 at 2.5074 ns, a 0.5 ns gap and a zero separation on both latches and the clock gate, setup and hold, both edges; history-1.2)
+   * - H2
+     - high
+     - Keeping every gap whose value lies within 0.5 ps of the most cautious at any screened point keeps all of them where history hardly matters, and sg13g2_dlhq_1 grows from 46 to about 230 core-minutes.
+     - One history, the most cautious at the most screened points, runs the whole grid. Another runs too only where it is more cautious by more than 0.5 ps at a screened point, and the table holds the largest value. Several histories share one bisection, whose trial passes only when each of them passes.
+     - ``tests/search.test`` (history-2.1 to history-3.7); ``tests/second.test`` (second-3.1, the clock-gate hold held and with a 0.5 ns gap by an independent deck); the screen lines of the characterisation report
+   * - H3
+     - medium
+     - A key of the whole corner entry runs every group again when a cell joins the corner, a key of file names misses an update of a model file, and keys kept only in ``build/`` let CI accept a library made from an older recipe. ``make lib`` skipped every saved group after a recipe change.
+     - A key holds content digests of what the group reads, without the cell list or Liberty attributes, and a method version a kind. The report commits every key, ``bin/ixora stale`` recomputes them in CI, and a stale group stands in ``signoff/pending`` by name. Model loads are counted over the processes that made the groups in use. The make targets of a cell always run, and the key decides.
+     - ``tests/keys.test`` (key-1.1 to key-1.14, stale-1.1 to stale-1.3, report-1.1 to report-1.6); ``tests/run.test`` (resume-1.1, loads-1.1, loads-1.6 to loads-1.8); CI step ``stale``
+
+11. Review of the history and key plan
+======================================
+
+The refined plan of section 10 (the history of every trial kind, the screen and its choice, the combined trial, the parts of a key and the stale check) was reviewed by one fresh reviewer who had no part in it and got only the requirements, the architecture and that plan. The reviewer ran short ngspice decks of sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_dfrbp_2 of their own at typ and ss. The cases are listed in the table below. Rows G6 to G8 and G11 concern the flip-flop and scan trials and the other corners, which are built with their own issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - The plan gave every clock-gate hold the rule for an output with no edge. The GATE-fall hold has one, because GCLK must rise with CLK. With GATE falling ``h`` after CLK, trials from -0.02 to +0.20 ns work and would fail that rule, trials from -0.20 to -0.06 ns capture the new enable and would pass it, and the search cannot bracket.
+     - A trial uses the no-edge rule only where the output level before and after the related edge is the same, as the cell's function gives it. The GATE-fall hold keeps the entry rule with its CLK-timed reference.
+     - ``tests/stimulus.test`` (gate-1.3, history-1.4); the GATE-fall hold table of the typ_1p20V_25C run
+   * - G2
+     - medium
+     - The kit's ``.spiceinit`` loads the compiled PSP models (``psp103.osdi`` and three more). A kit update that rebuilds only those leaves every hashed text file the same, so saved groups are reused.
+     - A key part ``osdi`` holds the digest of every file that the ``.spiceinit`` loads, with ``$PDK_ROOT`` and ``$PDK`` expanded. The ``ngspice`` part takes the whole output of ``ngspice -v``. Model includes were already followed through every level.
+     - ``tests/keys.test`` (key-1.16, key-1.17, digest-1.3)
+   * - G3
+     - medium
+     - The recipe part named the entries it took, so a new recipe entry, such as a longer write pulse for the slow corner, would change no key.
+     - The recipe part takes every entry except the lists of the other groups and the attributes that only the writer reads.
+     - ``tests/keys.test`` (key-1.15, key-1.2)
+   * - G4
+     - medium
+     - A clock-gate flag moved to another pin in the recipe changes no key, and CI passes while the committed library keeps the old flag.
+     - The report holds a digest of what the writer takes beside the saved groups (the recipe's Liberty attributes, the LEF area, the kit footprint) a cell. ``bin/ixora stale`` lists a cell whose digest differs as ``open:stale/CORNER/CELL/attributes``.
+     - ``tests/keys.test`` (stale-1.4, stale-1.5, report-1.7)
+   * - G5
+     - medium
+     - A search ends at a bracket of 0.31 to 0.39 ps, so two histories 0.12 ps apart can report more than 0.5 ps apart, and a history joins the grid on search noise. Two histories on the grid cost 1.5 to 2 times one, four about 3 times.
+     - None for the margin, which is the plan's figure (section 10, H2). A history that joins on noise costs run time and can only raise a table. A history joins only where it exceeds every history chosen before it, so histories that lie on one another join once. The costs of the run are given in the method document, section 8.
+     - ``tests/search.test`` (history-3.8, history-3.9); the runs a value of the characterisation report
+   * - G6
+     - low
+     - A held D of a flip-flop hold finds Q already at the captured value, while a gap makes Q toggle. On sg13g2_dfrbp_2 the two pass from -95 ps and -43 ps, so the spread shows a change of transfer, not of history.
+     - None. Both are states that a design can present, and the table holds the larger. The method document states that the held flip-flop hold has no output edge.
+     - ``tests/stimulus.test`` (history-1.5); the flip-flop tables are *open* (``open:arcs/sg13g2_dfrbp_2/constraints``)
+   * - G7
+     - low
+     - The extra D edge of a flip-flop trial is worded for D. In an SCE trial of sg13g2_sdfbbp_1 the old value lies on whichever of D and SCD the old SCE selects.
+     - To be built with the scan trial: the extra edge is made by the pin whose level selects the old stored value.
+     - *open* (``open:cell/sg13g2_sdfbbp_1``)
+   * - G8
+     - low
+     - The end of a no-edge trial's window was not stated, and the window must scale with the corner.
+     - The window ends at the latest of 2 ns after the related edge, 1 ns after the last ramp and 0.2 ns after the allotted time (method document, section 4.1). Its scaling comes with the other corners.
+     - ``tests/stimulus.test`` (latch-1.5); the other corners are *open* (``open:corner/...``)
+   * - G9
+     - low
+     - A process number repeats across hosts of a batch system, so two processes could count as one model load.
+     - A load record names the time, the host and the process number.
+     - ``tests/run.test`` (loads-1.9)
+   * - G10
+     - low
+     - Whole files are hashed, so a kit change to another cell or to another model section runs every group again.
+     - None. Such a kit update is rare, a rerun is always safe, and a digest of the parsed sections could miss what a section pulls in.
+     - ``tests/keys.test`` (key-1.6)
+   * - G11
+     - low
+     - The plan did not say how the history screen meets a side-state screen, or which profile the stale check assumes.
+     - Every constraint trial of the latches and the clock gate has one side state, so the screen is 20 searches a table. The scan flop's two side states come with its issue. The stale check recomputes keys with the full profile, the only one committed with a report, because the CI sample is rebuilt on every landing.
+     - ``tests/keys.test`` (stale-1.1 to stale-1.3)

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set header     [ixora::char::corner_header $::typ_corner]
 set recipe     [ixora::char::recipe sg13g2_lgcp_1]
-set setup      {pin GATE related CLK kind setup}
+set setup      {pin GATE related CLK kind setup history held}
 set context    [ixora::char::open_cell $header $recipe $::typ_corner [scratch_dir clock_gate]]
 
 proc reference {data_slew clock_slew} {

@@ -118,26 +118,25 @@ test groups-1.1 {table groups of the low-enable latch} -body {
 
 # ---- resume ----------------------------------------------------------
 
-# A run whose groups are all saved must not start ngspice at all; the
-# program is pointed at a name that cannot start, so a start would fail.
-test resume-1.1 {saved groups are skipped without a simulator} -setup {
+# A run whose groups are all saved with the current key starts no
+# ngspice process, so the run folder records no model load.
+test resume-1.1 {groups saved with the current key are skipped without a simulation} -setup {
     set saved_root $::ixora::root
-    set saved_program $::ixora::spice::program
     set root [scratch_dir resume]
     file copy [file join $::project cells] [file join $root cells]
+    file copy [file join $::project templates] [file join $root templates]
     set ::ixora::root $root
     set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
     file mkdir $folder
-    foreach group [ixora::char::groups [ixora::char::recipe sg13g2_inv_1]] {
-        ixora::char::save_dict [file join $folder [lindex $group 0].result] {kind saved}
+    dict for {name entry} [ixora::char::group_plan sg13g2_inv_1 typ_1p20V_25C full] {
+        ixora::char::save_dict [file join $folder $name.result] [list kind saved key [dict get $entry key]]
     }
-    set ::ixora::spice::program nokit-ngspice-absent
 } -body {
     ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full
+    file exists [file join $folder loads]
 } -cleanup {
     set ::ixora::root $saved_root
-    set ::ixora::spice::program $saved_program
-} -output "sg13g2_inv_1 delay_A_Y_combinational: saved, skipped\nsg13g2_inv_1 capacitance: saved, skipped\n"
+} -output "sg13g2_inv_1 delay_A_Y_combinational: saved with the current key, skipped\nsg13g2_inv_1 capacitance: saved with the current key, skipped\n" -result 0
 
 test resume-1.2 {a missing group starts the simulator, which fails here} -setup {
     set saved_root $::ixora::root
@@ -180,8 +179,22 @@ test resume-1.6 {a cell off the sample is refused} -body {
 
 # ---- model loads -------------------------------------------------------
 
-# A run that stops after its process started and resumes in a second
-# process leaves two loads on record, and the writer lists the cell.
+# The delay group is replaced by a stand-in, so the test runs no table.
+proc standin_delay_group {args} {
+    return [dict create edges {}]
+}
+
+proc with_standin_delay {script} {
+    rename ::ixora::char::delay_group ::ixora::char::Saved_delay_group
+    proc ::ixora::char::delay_group {args} { ::standin_delay_group {*}$args }
+    set status [catch {uplevel 1 $script} result options]
+    rename ::ixora::char::delay_group {}
+    rename ::ixora::char::Saved_delay_group ::ixora::char::delay_group
+    return -options $options $result
+}
+
+# A run that stops after one group and resumes in a second process
+# leaves the cell's groups made by two loads, and the writer lists it.
 test loads-1.1 {an interrupted and resumed run gives a pending row} -setup {
     set saved_root $::ixora::root
     set root [scratch_dir loads]
@@ -196,12 +209,12 @@ test loads-1.1 {an interrupted and resumed run gives a pending row} -setup {
         error "machine stopped"
     }
 } -body {
-    set first [catch {ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full capacitance} message]
+    set first [catch {with_standin_delay {ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full}} message]
     rename ::ixora::char::capacitance_group {}
     rename ::ixora::char::Saved_capacitance_group ::ixora::char::capacitance_group
-    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full capacitance
+    ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full
     set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
-    set count [ixora::char::model_loads $folder]
+    set count [ixora::char::model_loads $folder {delay_A_Y_combinational capacitance}]
     ixora::char::update_load_rows $pending typ_1p20V_25C [dict create sg13g2_inv_1 $count]
     list $first $message $count [lmap row [ixora::char::read_pending $pending] {lindex $row 0}]
 } -cleanup {
@@ -211,6 +224,45 @@ test loads-1.1 {an interrupted and resumed run gives a pending row} -setup {
     }
     set ::ixora::root $saved_root
 } -output {*} -match glob -result {1 {machine stopped} 2 {open:power open:model_loads/typ_1p20V_25C/sg13g2_inv_1}}
+
+# A group run again replaces the one of the first process, so only the
+# processes that made the groups in use count.
+test loads-1.6 {a group run again in a new process leaves one load in use} -setup {
+    set saved_root $::ixora::root
+    set root [scratch_dir loads6]
+    foreach folder {cells templates} {
+        file copy [file join $::project $folder] [file join $root $folder]
+    }
+    set ::ixora::root $root
+} -body {
+    with_standin_delay {ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full}
+    set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
+    foreach name {delay_A_Y_combinational capacitance} {
+        file delete [file join $folder $name.result]
+    }
+    with_standin_delay {ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full}
+    list [llength [ixora::char::load_records $folder]] \
+        [ixora::char::model_loads $folder {delay_A_Y_combinational capacitance}]
+} -cleanup {
+    set ::ixora::root $saved_root
+} -output {*} -match glob -result {2 1}
+
+test loads-1.7 {a group that names no process is an error} -setup {
+    set folder [scratch_dir loads7]
+    ixora::char::write_atomic [file join $folder loads] "2026-12-20T04:00:00 12 typ_1p20V_25C\n"
+    ixora::char::save_dict [file join $folder capacitance.result] {kind capacitance}
+} -body {
+    ixora::char::model_loads $folder capacitance
+} -returnCodes error -match glob -result {*capacitance names no ngspice process}
+
+test loads-1.8 {a group that names a process off the record is an error} -setup {
+    set folder [scratch_dir loads8]
+    ixora::char::write_atomic [file join $folder loads] "2026-12-20T04:00:00 12 typ_1p20V_25C\n"
+    ixora::char::save_dict [file join $folder capacitance.result] \
+        {kind capacitance process {2026-12-20T05:00:00 13 typ_1p20V_25C}}
+} -body {
+    ixora::char::model_loads $folder capacitance
+} -returnCodes error -match glob -result {*capacitance names a process that the record does not hold}
 
 test loads-1.2 {one load removes the row of the cell, and only of that cell} -setup {
     set pending [file join [scratch_dir loads2] pending]
@@ -225,14 +277,14 @@ test loads-1.2 {one load removes the row of the cell, and only of that cell} -se
 } -result {open:model_loads/typ_1p20V_25C/sg13g2_buf_1 open:model_loads/slow_1p08V_125C/sg13g2_inv_1}
 
 test loads-1.3 {a run folder without a record is an error} -body {
-    ixora::char::model_loads [scratch_dir loads3]
+    ixora::char::model_loads [scratch_dir loads3] {}
 } -returnCodes error -match glob -result {*has no record of its ngspice processes}
 
 test loads-1.4 {a garbled record line is an error} -setup {
     set folder [scratch_dir loads4]
     ixora::char::write_atomic [file join $folder loads] "2026-12-20T04:00:00 12 typ_1p20V_25C\n\{ broken\n"
 } -body {
-    ixora::char::model_loads $folder
+    ixora::char::model_loads $folder {}
 } -returnCodes error -match glob -result {*cannot read the record line*}
 
 test loads-1.5 {a count that is not a whole number is an error} -setup {
@@ -241,6 +293,15 @@ test loads-1.5 {a count that is not a whole number is an error} -setup {
 } -body {
     ixora::char::update_load_rows $pending typ_1p20V_25C {sg13g2_inv_1 1.5}
 } -returnCodes error -result {sg13g2_inv_1: model load count '1.5' is not a positive whole number}
+
+# Design review G9: a process number alone repeats across hosts.
+test loads-1.9 {a load record names the time, the host and the process} -setup {
+    set folder [scratch_dir loads9]
+} -body {
+    set record [ixora::char::Record_load $folder $::typ_corner 4242]
+    list [llength $record] [lindex $record 1] [lindex $record 2] \
+        [expr {[ixora::char::load_records $folder] eq [list $record]}]
+} -result [list 3 [info hostname]:4242 typ_1p20V_25C 1]
 
 # ---- proof points ------------------------------------------------------
 

@@ -410,4 +410,148 @@ test search-6.5 {just past the limit below} -body {
     step_check 0.998
 } -returnCodes error -match glob -result {x GATE to Q: halving the time step moves the delay by 0.200 %*}
 
+
+# ----------------------------------------------------------------------
+# Screened history
+# ----------------------------------------------------------------------
+
+# least passing separation of a stand-in cell, by history
+proc standin_value {history x y} {
+    set base [expr {0.05 + 0.03 * $x + 0.02 * $y}]
+    switch -- $history {
+        0.5  { return [expr {$base + 0.001}] }
+        2.0  { return $base }
+        5.0  { return [expr {$base - 0.001}] }
+        held { return [expr {$base + ($x > 1.0 ? 0.002 : -0.003)}] }
+    }
+}
+
+proc standin_group {slews mode} {
+    set context [dict create header {vdd 1.2 slew_lower 20 slew_upper 80} \
+        recipe [ixora::char::recipe sg13g2_dlhq_1] session standin output Q]
+    rename ::ixora::char::shared_reference ::ixora::char::Saved_shared_reference
+    rename ::ixora::char::constraint_trial ::ixora::char::Saved_constraint_trial
+    proc ::ixora::char::shared_reference {args} { return 0.1 }
+    proc ::ixora::char::constraint_trial {context constraint edge x y reference offset} {
+        expr {$offset >= [::standin_value [dict get $constraint history] $x $y]}
+    }
+    set status [catch {
+        ixora::char::constraint_group $context {pin D related GATE kind setup} $slews $slews $mode rise
+    } result]
+    rename ::ixora::char::shared_reference {}
+    rename ::ixora::char::constraint_trial {}
+    rename ::ixora::char::Saved_shared_reference ::ixora::char::shared_reference
+    rename ::ixora::char::Saved_constraint_trial ::ixora::char::constraint_trial
+    return -code $status $result
+}
+
+test history-2.1 {the screen runs four histories at the corners and the centre} -body {
+    set result [standin_group {0.0186 0.174 0.51636 1.263 2.5074} full]
+    set table [dict get $result edges rise]
+    list [llength [dict get $table screen_log]] [lsort [dict keys [dict get $table screen]]] \
+        [dict get $table histories]
+} -output {*} -match glob -result {20 {0.5 2.0 5.0 held} {0.5 held}}
+
+test history-2.2 {the table holds the larger value of the histories run in full} -body {
+    set result [standin_group {0.0186 0.174 0.51636 1.263 2.5074} full]
+    set table [dict get $result edges rise]
+    set worst 0.0
+    foreach x [dict get $table index_1] row [dict get $table value] {
+        foreach y [dict get $table index_2] value $row {
+            set expected [expr {max([standin_value 0.5 $x $y], [standin_value held $x $y])}]
+            set worst [expr {max($worst, abs($value - $expected))}]
+        }
+    }
+    expr {$worst <= 0.0005}
+} -output {*} -match glob -result 1
+
+test history-2.3 {screened points are not searched again on the grid} -body {
+    set result [standin_group {0.0186 0.174 0.51636 1.263 2.5074} full]
+    set table [dict get $result edges rise]
+    set screened [lmap entry [dict get $table screen_log] {lrange $entry 0 1}]
+    set again 0
+    foreach entry [dict get $table points] {
+        if {[lrange $entry 0 1] in $screened} { incr again }
+    }
+    list $again [lindex [dict get $table points] 0 5]
+} -output {*} -match glob -result {0 {0.5 held}}
+
+# screen of two points, values in ns by history
+proc screen_of {args} {
+    set screen {}
+    foreach {history first second} $args {
+        dict set screen $history {0.0186 0.0186} $first
+        dict set screen $history {2.5074 2.5074} $second
+    }
+    return $screen
+}
+
+test history-3.1 {the most cautious history at the most points is chosen, in either order} -body {
+    list [ixora::char::choose_histories [screen_of 0.5 0.100 0.200 held 0.099 0.1995] 0.0005] \
+         [ixora::char::choose_histories [screen_of held 0.099 0.1995 0.5 0.100 0.200] 0.0005]
+} -result {0.5 0.5}
+
+test history-3.2 {a history more cautious by just over 0.5 ps at one point runs too} -body {
+    list [ixora::char::choose_histories [screen_of 0.5 0.100 0.200 held 0.09 0.2005001] 0.0005] \
+         [ixora::char::choose_histories [screen_of held 0.09 0.2005001 0.5 0.100 0.200] 0.0005] \
+         [ixora::char::choose_histories [screen_of 0.5 0.100 0.200 held 0.09 0.2004999] 0.0005]
+} -result {{0.5 held} {0.5 held} 0.5}
+
+test history-3.3 {a tie of points goes to the larger sum, in either order} -body {
+    list [ixora::char::choose_histories [screen_of 2.0 0.100 0.150 5.0 0.098 0.151] 0.01] \
+         [ixora::char::choose_histories [screen_of 5.0 0.098 0.151 2.0 0.100 0.150] 0.01]
+} -result {2.0 2.0}
+
+test history-3.4 {a screened value that is no number is an error} -body {
+    ixora::char::choose_histories [screen_of 0.5 0.100 {} held 0.09 0.2] 0.0005
+} -returnCodes error -match glob -result {screened value '' at * is not a number}
+
+test history-3.5 {histories screened at other points are an error} -body {
+    set screen [screen_of 0.5 0.100 0.2 held 0.09 0.2]
+    dict unset screen held {2.5074 2.5074}
+    ixora::char::choose_histories $screen 0.0005
+} -returnCodes error -result {history held was screened at other points than 0.5}
+
+# held and 0.5 ns cross; 2.0 exceeds held by 0.7 ps but lies below 0.5,
+# and 5.0 exceeds both by just over the margin at one point
+test history-3.8 {a history joins only above the envelope of those chosen, in either order} -body {
+    set rows {
+        held 0.0500 0.1620 -0.0380
+        0.5  0.0490 0.1590 -0.0366
+        2.0  0.0495 0.1595 -0.0373
+        5.0  0.0485 0.16250011 -0.0390
+    }
+    set result {}
+    set forward [lmap {history a b c} $rows {list $history $a $b $c}]
+    foreach entries [list $forward [lreverse $forward]] {
+        set screen {}
+        foreach entry $entries {
+            lassign $entry history a b c
+            dict set screen $history p1 $a
+            dict set screen $history p2 $b
+            dict set screen $history p3 $c
+        }
+        lappend result [ixora::char::choose_histories $screen 0.0005]
+    }
+    set result
+} -result {{held 0.5 5.0} {held 0.5 5.0}}
+
+test history-3.9 {just under the margin above the envelope, no history joins} -body {
+    set screen {}
+    foreach {history a b} {held 0.0500 0.1620 0.5 0.0490 0.16249989} {
+        dict set screen $history p1 $a
+        dict set screen $history p2 $b
+    }
+    ixora::char::choose_histories $screen 0.0005
+} -result held
+
+test history-3.6 {no screen is an error} -body {
+    ixora::char::choose_histories {} 0.0005
+} -returnCodes error -result {no history was screened}
+
+test history-3.7 {screened points of a start grid} -body {
+    list [ixora::char::screen_points {0.0186 0.174 0.51636 1.263 2.5074} {0.0186 0.174 0.51636 1.263 2.5074}] \
+        [ixora::char::screen_points {0.0186 0.51636} {0.0186 0.51636}]
+} -result {{{0.0186 0.0186} {0.0186 2.5074} {0.51636 0.51636} {2.5074 0.0186} {2.5074 2.5074}} {{0.0186 0.0186} {0.0186 0.51636} {0.51636 0.0186} {0.51636 0.51636}}}
+
 cleanupTests

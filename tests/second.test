@@ -171,6 +171,82 @@ test second-1.3 {clock gate GATE setup by the independent deck, 2 ps either side
 } -result {pass fail}
 
 # ----------------------------------------------------------------------
+# Clock gate hold under two histories
+# ----------------------------------------------------------------------
+
+# Runs the hold deck at OFFSET ns with GATE held low from the start or
+# coming low GAP ns before, and returns the peak of GCLK in the window.
+proc hold_peak {name offset history} {
+    set folder [file join $::scratch lgcp_hold_rise $name]
+    file mkdir $folder
+    set init [slurp [file join $::kit libs.tech ngspice .spiceinit]]
+    spit [file join $folder .spiceinit] "$init\nset num_threads=1\n"
+    set text [slurp [file join $::cases second lgcp_hold_rise.sp]]
+    set held [expr {$history eq "held"}]
+    set gap [expr {$held ? "0.5n" : "${history}n"}]
+    foreach {param value} [list offset [format %.4fp [expr {$offset * 1e3}]] held $held gap $gap] {
+        if {[regsub -all -line "^\\.param\\s+$param\\s*=\\s*\\S+\\s*\$" $text ".param $param = $value" text] != 1} {
+            error "lgcp_hold_rise.sp: no single .param $param line"
+        }
+    }
+    spit [file join $folder deck.sp] $text
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1} output]
+    cd $here
+    spit [file join $folder deck.log] $output
+    if {$status} {
+        error "ngspice stopped on lgcp_hold_rise $name:\n[join [lrange [split $output \n] end-15 end] \n]"
+    }
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error|failed} $line]} {
+            error "ngspice on lgcp_hold_rise $name: $line"
+        }
+        if {[regexp {^(v_start|v_peak)\s*=\s*(\S+)} $line -> key number]} {
+            dict set values $key $number
+        }
+    }
+    foreach key {v_start v_peak} {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            error "ngspice on lgcp_hold_rise $name: no number for $key"
+        }
+    }
+    if {[dict get $values v_start] > 0.1 * $::vdd} {
+        error "lgcp_hold_rise $name: GCLK does not start low ([dict get $values v_start] V)"
+    }
+    return [dict get $values v_peak]
+}
+
+# Design review H2: the table holds the most cautious history a design
+# can present. Held from the start and moved low 0.5 ns before, GATE
+# must keep GCLK low 0.5 ps above the table, and the 0.5 ns gap, the
+# most cautious at this point in the screen, must let it pulse 2 ps
+# below.
+test second-3.1 {clock gate hold with GATE held and with a 0.5 ns gap} -body {
+    set cell [ixora::liberty::find_first [written_library] cell sg13g2_lgcp_1]
+    set hold {}
+    foreach timing [ixora::liberty::find [ixora::liberty::find_first $cell pin GATE] timing] {
+        if {[ixora::liberty::attr_get $timing timing_type {}] eq "hold_rising"} {
+            set table [ixora::liberty::find_first $timing rise_constraint]
+            set row [on_index [ixora::liberty::index $table 1] 0.0186]
+            set column [on_index [ixora::liberty::index $table 2] 0.51636]
+            set hold [lindex [ixora::liberty::table_values $table] $row $column]
+        }
+    }
+    if {![string is double -strict $hold]} {
+        error "$::library: sg13g2_lgcp_1 has no hold_rising rise_constraint at 0.0186, 0.51636"
+    }
+    set band [expr {0.1 * $::vdd}]
+    set verdicts {}
+    foreach {name offset history} [list held_above [expr {$hold + 0.0005}] held \
+            gap_above [expr {$hold + 0.0005}] 0.5 gap_below [expr {$hold - 0.002}] 0.5] {
+        lappend verdicts $name [expr {[hold_peak $name $offset $history] <= $band ? "pass" : "fail"}]
+    }
+    set verdicts
+} -result {held_above pass gap_above pass gap_below fail}
+
+# ----------------------------------------------------------------------
 # Input capacitance by hand
 # ----------------------------------------------------------------------
 

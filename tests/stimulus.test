@@ -36,7 +36,7 @@ test ramp-1.4 {pwl points in seconds} -body {
 
 test latch-1.1 {high-enable setup: D rises 0.1 ns before GATE falls} -body {
     set recipe [ixora::char::recipe sg13g2_dlhq_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind setup history held} \
         rise 0.0186 0.5 0.1]
     list [format %.4f [expr {[edge_mid $layout GATE 0] - [edge_mid $layout D 1]}]] \
         [lindex [dict get $layout stimulus GATE] 0] [lindex [dict get $layout stimulus D] 0] \
@@ -45,33 +45,33 @@ test latch-1.1 {high-enable setup: D rises 0.1 ns before GATE falls} -body {
 
 test latch-1.2 {low-enable setup: D falls 0.2 ns before GATE_N rises, RESET_B high} -body {
     set recipe [ixora::char::recipe sg13g2_dllrq_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE_N kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE_N kind setup history held} \
         fall 0.5 0.0186 0.2]
     list [format %.4f [expr {[edge_mid $layout GATE_N 1] - [edge_mid $layout D 0]}]] \
         [lindex [dict get $layout stimulus GATE_N] 0] [lindex [dict get $layout stimulus RESET_B] 0] \
         [dict get $layout captured]
 } -result {0.2000 0 1 0}
 
-test latch-1.3 {hold: the late D edge comes 0.05 ns after closing, the early one before} -body {
+test latch-1.3 {hold: the late D edge comes 0.05 ns after closing, with no output edge} -body {
     set recipe [ixora::char::recipe sg13g2_dlhq_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind hold} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind hold history 2.0} \
         rise 0.0186 0.0186 0.05]
     set close [edge_mid $layout GATE 0]
     list [format %.4f [expr {[edge_mid $layout D 1] - $close}]] \
         [expr {[edge_mid $layout D 0] < $close - 1.0}] [dict get $layout captured] \
         [dict get $layout initial]
-} -result {0.0500 1 0 1}
+} -result {0.0500 1 0 0}
 
 test latch-1.4 {hold with a negative offset keeps the early edge ahead of the late one} -body {
     set recipe [ixora::char::recipe sg13g2_dlhq_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind hold} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind hold history 2.0} \
         fall 2.5074 2.5074 -1.5]
     expr {[edge_mid $layout D 1] < [edge_mid $layout D 0]}
 } -result 1
 
 test latch-1.5 {window reaches past the last data ramp} -body {
     set recipe [ixora::char::recipe sg13g2_dlhq_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind hold} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind hold history 2.0} \
         rise 2.5074 0.0186 0.3]
     lassign [dict get $layout stimulus D] initial edges
     set last [lindex [lsort -real -index 0 $edges] end]
@@ -82,7 +82,7 @@ test latch-1.5 {window reaches past the last data ramp} -body {
 
 test ff-1.1 {flip-flop setup: clock pulse writes the old state, then D and CLK} -body {
     set recipe [ixora::char::recipe sg13g2_dfrbp_2]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related CLK kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related CLK kind setup history held} \
         rise 0.0186 0.0186 0.12]
     set clock [edge_mid $layout CLK 1 1]
     list [format %.4f [expr {$clock - [edge_mid $layout D 1]}]] \
@@ -93,7 +93,7 @@ test ff-1.1 {flip-flop setup: clock pulse writes the old state, then D and CLK} 
 
 test ff-1.2 {flip-flop hold: D leaves the captured value 0.03 ns after CLK} -body {
     set recipe [ixora::char::recipe sg13g2_dfrbp_2]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related CLK kind hold} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related CLK kind hold history 2.0} \
         fall 0.0186 0.0186 0.03]
     list [format %.4f [expr {[edge_mid $layout D 0] - [edge_mid $layout CLK 1 1]}]] \
         [dict get $layout captured] [dict get $layout initial]
@@ -103,7 +103,7 @@ test ff-1.2 {flip-flop hold: D leaves the captured value 0.03 ns after CLK} -bod
 
 test gate-1.1 {clock gate setup: GATE rises before CLK, GCLK starts low and ends high} -body {
     set recipe [ixora::char::recipe sg13g2_lgcp_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup history held} \
         rise 0.0186 0.5 0.1]
     list [format %.4f [expr {[edge_mid $layout CLK 1] - [edge_mid $layout GATE 1]}]] \
         [lindex [dict get $layout stimulus CLK] 0] [dict get $layout initial] \
@@ -113,14 +113,14 @@ test gate-1.1 {clock gate setup: GATE rises before CLK, GCLK starts low and ends
 
 test gate-1.2 {clock gate setup with GATE falling has no output edge} -body {
     set recipe [ixora::char::recipe sg13g2_lgcp_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup history held} \
         fall 0.0186 0.0186 0.05]
     list [dict get $layout initial] [dict get $layout captured]
 } -result {0 0}
 
 test gate-1.3 {clock gate hold: GATE falls after CLK rises, the old enable is kept} -body {
     set recipe [ixora::char::recipe sg13g2_lgcp_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind hold} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind hold history 2.0} \
         fall 0.0186 0.0186 0.03]
     list [format %.4f [expr {[edge_mid $layout GATE 0] - [edge_mid $layout CLK 1]}]] \
         [dict get $layout initial] [dict get $layout captured]
@@ -128,15 +128,15 @@ test gate-1.3 {clock gate hold: GATE falls after CLK rises, the old enable is ke
 
 test gate-1.4 {a latch transfer is timed from the data edge} -body {
     set recipe [ixora::char::recipe sg13g2_dlhq_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin D related GATE kind setup history held} \
         rise 0.0186 0.0186 0.1]
     list [dict get $layout timed_from] \
         [format %.4f [expr {[dict get $layout transfer_mid] - [edge_mid $layout D 1]}]]
 } -result {data 0.0000}
 
-test gate-1.5 {the first edge starts 0.5 ns after the check of the start state} -body {
+test gate-1.5 {the first edge starts 0.5 ns after the settled start} -body {
     set recipe [ixora::char::recipe sg13g2_lgcp_1]
-    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup} \
+    set layout [ixora::char::constraint_stimulus $header $recipe {pin GATE related CLK kind setup history 2.0} \
         rise 0.0186 0.0186 0.1]
     set first 1e9
     dict for {pin entry} [dict get $layout stimulus] {
@@ -144,8 +144,8 @@ test gate-1.5 {the first edge starts 0.5 ns after the check of the start state} 
             set first [expr {min($first, [lindex $edge 0])}]
         }
     }
-    format %.4f [expr {$first - [dict get $layout t_check]}]
-} -result 0.5000
+    format %.4f $first
+} -result 1.0000
 
 test gate-2.1 {a low output that stays in its band passes, one just past fails} -body {
     list [ixora::char::stays_in_band 1.2 0 0.119 0.0] [ixora::char::stays_in_band 1.2 0 0.121 0.0]
@@ -164,5 +164,106 @@ test side-1.1 {no side state for a pin that the storage cannot see} -body {
         function {Q IQ} latch {names {IQ IQN} data_in D enable E clear R preset !R}]
     ixora::char::Constraint_side $recipe D E fall 0
 } -returnCodes error -match glob -result {no side state lets D reach the storage through E}
+
+# ---- trial history ---------------------------------------------------
+
+# Edges of PIN as {start duration value}, sorted
+proc pin_edges {layout pin} {
+    lsort -real -index 0 [lindex [dict get $layout stimulus $pin] 1]
+}
+
+# Start of the earlier of the related edge and the new-value edge, the
+# end of the old-value edge, and whether any ramps of one pin overlap.
+proc history_layout {cell constraint edge slew offset} {
+    set layout [ixora::char::constraint_stimulus $::header [ixora::char::recipe $cell] $constraint \
+        $edge $slew $slew $offset]
+    set pin [dict get $constraint pin]
+    set edges [pin_edges $layout $pin]
+    set related [lindex [pin_edges $layout [dict get $constraint related]] end]
+    set measured [expr {min([lindex $related 0], [lindex $edges end 0])}]
+    set old [lindex $edges end-1]
+    set overlap [catch {
+        dict for {name entry} [dict get $layout stimulus] {
+            ixora::char::pwl 1.2 {*}$entry
+        }
+    }]
+    list $measured [expr {[lindex $old 0] + [lindex $old 1]}] [lindex $old 2] $overlap \
+        [dict get $layout t_check] [lindex $related 0] $layout
+}
+
+# Design review H1: at the largest slew, the shortest gap and a zero
+# separation the old-value edge ends 0.5 ns before the earlier of the
+# related edge and the new-value edge, and no ramps of a pin overlap.
+test history-1.1 {the gap runs to the earlier of the related and the new-value edge} -body {
+    set failures {}
+    foreach {cell pin related} {sg13g2_dlhq_1 D GATE sg13g2_dllrq_1 D GATE_N sg13g2_lgcp_1 GATE CLK} {
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                set constraint [dict create pin $pin related $related kind $kind history 0.5]
+                lassign [history_layout $cell $constraint $edge 2.5074 0.0] \
+                    measured old_end old_value overlap t_check related_start
+                set gap [expr {$measured - $old_end}]
+                if {abs($gap - 0.5) > 1e-9 || $old_value != ($edge ne "rise") || $overlap
+                        || abs($t_check - $measured) > 1e-9 || $old_end > $related_start} {
+                    lappend failures "$cell $kind $edge: gap $gap, old value $old_value, overlap $overlap"
+                }
+            }
+        }
+    }
+    set failures
+} -result {}
+
+test history-1.2 {a late hold edge leaves the gap measured to the related edge} -body {
+    lassign [history_layout sg13g2_lgcp_1 {pin GATE related CLK kind hold history 2.0} rise 0.0186 0.3] \
+        measured old_end - - - related_start
+    list [format %.4f [expr {$measured - $related_start}]] [format %.4f [expr {$measured - $old_end}]]
+} -result {0.0000 2.0000}
+
+test history-1.3 {a held pin has no old-value edge} -body {
+    set result {}
+    foreach kind {setup hold} {
+        set layout [ixora::char::constraint_stimulus $header [ixora::char::recipe sg13g2_dlhq_1] \
+            [dict create pin D related GATE kind $kind history held] rise 2.5074 2.5074 0.0]
+        lappend result [llength [pin_edges $layout D]] [lindex [dict get $layout stimulus D] 0]
+    }
+    set result
+} -result {1 0 1 0}
+
+test history-1.4 {a latch hold starts at the captured level under every history} -body {
+    lmap history {0.5 5.0 held} {
+        set layout [ixora::char::constraint_stimulus $header [ixora::char::recipe sg13g2_dllrq_1] \
+            [dict create pin D related GATE_N kind hold history $history] fall 0.0186 0.0186 0.02]
+        ixora::char::quiet_transfer $layout
+    }
+} -result {1 1 1}
+
+# A flip-flop's write needs the old value, so a setup gap first leaves
+# it after the write pulse; a hold gap writes the other level and
+# toggles the output, a held pin keeps it.
+test history-1.5 {flip-flop histories} -body {
+    set recipe [ixora::char::recipe sg13g2_dfrbp_2]
+    set result {}
+    foreach {kind history} {setup 0.5 hold 0.5 hold held} {
+        set layout [ixora::char::constraint_stimulus $header $recipe \
+            [dict create pin D related CLK kind $kind history $history] rise 0.0186 0.0186 0.05]
+        set write_end [expr {[lindex [pin_edges $layout CLK] 1 0] + [lindex [pin_edges $layout CLK] 1 1]}]
+        set edges [pin_edges $layout D]
+        lappend result [llength $edges] [lindex [dict get $layout stimulus D] 0] \
+            [expr {[lindex $edges 0 0] > $write_end}] [ixora::char::quiet_transfer $layout]
+    }
+    set result
+} -result {3 0 1 0 2 1 1 0 1 0 1 1}
+
+test history-1.6 {a trial needs exactly one valid history} -body {
+    set recipe [ixora::char::recipe sg13g2_dlhq_1]
+    lmap history {none {0.5 held} -1 abc 0} {
+        set constraint [dict create pin D related GATE kind setup]
+        if {$history ne "none"} {
+            dict set constraint history $history
+        }
+        catch {ixora::char::constraint_stimulus $header $recipe $constraint rise 0.0186 0.0186 0.1} message
+        set message
+    }
+} -result {{setup of D has no history} {one trial takes one history, not 0.5 and held} {history '-1' is neither a positive gap in ns nor held} {history 'abc' is neither a positive gap in ns nor held} {history '0' is neither a positive gap in ns nor held}}
 
 cleanupTests

@@ -44,8 +44,13 @@ proc delay_edge {misses} {
 proc constraint_edge {misses} {
     dict create index_1 $::constraint_slews index_2 $::constraint_slews \
         value {{0.099 0.101} {0.213 0.193}} misses $misses \
-        points {{0.0186 0.0186 0.099 14 0.2} {0.0186 0.51636 0.101 6 0.2}} \
-        checks {{0.267 0.267 0.15 1} {0.267 0.0186 0.16 0}}
+        points {{0.0186 0.0186 0.099 14 0.2 0.5} {0.0186 0.51636 0.101 6 0.2 0.5}} \
+        checks {{0.267 0.267 0.15 1} {0.267 0.0186 0.16 0}} \
+        screen {0.5 {{0.0186 0.0186} 0.099 {0.0186 0.51636} 0.101}
+                held {{0.0186 0.0186} 0.0952 {0.0186 0.51636} 0.1013}} \
+        screen_log {{0.0186 0.0186 0.099 13 0.2 0.5} {0.0186 0.51636 0.101 14 0.2 0.5}
+                    {0.0186 0.0186 0.0952 12 0.2 held} {0.0186 0.51636 0.1013 13 0.2 held}} \
+        histories {0.5}
 }
 
 proc run_info {kind} {
@@ -587,6 +592,16 @@ test report-1.1 {a cell's loads, runs, times and runs a value} -body {
         [lsearch -inline -glob $lines {*runs by kind*}] \
         [lsearch -inline -glob $lines {    rise 2x2*}]
 } -result {{sg13g2_dlhq_1    model loads 1, runs 40, wall 5.0 s, analysis 4.5 s, wall over analysis 1.111} {sg13g2_dlhq_1    setup_D_GATE                 runs     8  wall     1.0 s  analysis     0.9 s  8 values, 1.0 runs a value  searches 4  check points 4} {    runs by kind: reference 1, bracket 2, bisection 3, probe 1, check 1} {    rise 2x2: 2 searches, 10.0 runs each; 2 check points, 1 within the aim by two trials}}
+
+# 0.0952 lies 3.8 ps below 0.099, the largest spread of the two points
+test report-1.3 {screened values, the histories of the grid and the screen cost} -body {
+    set folder [file join $scratch report_history]
+    write_results $folder {}
+    set lines [ixora::char::Cell_report sg13g2_dlhq_1 $folder \
+        [ixora::char::groups [ixora::char::recipe sg13g2_dlhq_1]] 1]
+    set at [lsearch -glob $lines {    rise history*}]
+    lrange $lines $at $at+2
+} -result {{    rise history: 4 screen searches, 52 runs; full grid with 0.5; spread over the histories up to 3.80 ps} {      0.0186  0.0186   0.5    99.00  held    95.20 ps} {      0.0186  0.51636  0.5   101.00  held   101.30 ps}}
 
 test report-1.2 {a group without its result stops the report} -body {
     set folder [file join $scratch report_missing]

@@ -26,6 +26,7 @@ foreach part {
     char/delay.tcl
     char/constraint.tcl
     char/capacitance.tcl
+    char/keys.tcl
     char/run.tcl
     char/tabulate.tcl
     char/compare.tcl

@@ -17,6 +17,11 @@ namespace eval ixora::char {
     variable constraint_load 0.001
     variable constraint_max_step 50e-12
     variable constraint_rounds   4
+
+    # trial histories screened a table, and the margin by which another
+    # must be more cautious than the chosen one to run in full too
+    variable histories      {0.5 2.0 5.0 held}
+    variable history_margin 0.0005
 }
 
 # Reference time of a transfer: from the 50 % point of the edge that it
@@ -314,11 +319,23 @@ proc ixora::char::constraint_point {context constraint data_edge data_slew relat
     set command [Trial_command $context $constraint $data_edge $data_slew $related_slew]
     set half [expr {$first ? $bracket_first : $bracket_next}]
     lassign [bisect $command $guess $half] value count
+    set reference [expr {[lindex $command 0] eq "::ixora::char::All_pass"
+        ? [lmap part [lindex $command 1] {lindex $part end}] : [lindex $command end]}]
     return [dict create value $value trials [expr {$::ixora::char::trials - $before}] \
-        reference [lindex $command end]]
+        reference $reference]
 }
 
+# Trial command of one constraint. A constraint with several histories
+# passes only where every one of them passes, so its least passing
+# separation is the largest of theirs.
 proc ixora::char::Trial_command {context constraint data_edge data_slew related_slew} {
+    set histories [trial_history $constraint]
+    if {[llength $histories] > 1} {
+        return [list ::ixora::char::All_pass [lmap history $histories {
+            Trial_command $context [dict replace $constraint history $history] \
+                $data_edge $data_slew $related_slew
+        }]]
+    }
     if {[dict get $constraint kind] eq "setup"} {
         set reference_edge $data_edge
     } else {
@@ -338,11 +355,6 @@ proc ixora::char::Trial_command {context constraint data_edge data_slew related_
 # value plus the aim and fail at the predicted value less the aim, so
 # the least passing separation lies within the aim of the prediction.
 # Returns 1 when both hold; the point is then not searched.
-proc ixora::char::check_point {context constraint data_edge data_slew related_slew predicted aim} {
-    set command [Trial_command $context $constraint $data_edge $data_slew $related_slew]
-    return [within_aim $command $predicted $aim]
-}
-
 proc ixora::char::within_aim {try predicted aim} {
     foreach name {predicted aim} {
         if {![string is double -strict [set $name]]} {
@@ -355,51 +367,231 @@ proc ixora::char::within_aim {try predicted aim} {
     return [expr {![as_kind check {{*}$try [expr {$predicted - $aim}]}]}]
 }
 
+# ----------------------------------------------------------------------
+# Tables with a screened history
+# ----------------------------------------------------------------------
+
 # Builds the rise and fall constraint tables of one pin against its
 # related pin. Index 1 is the constrained pin's slew, index 2 the
-# related pin's.
+# related pin's. Each table first searches every history at the four
+# corners and the centre of the start grid; the histories chosen from
+# that screen then run on the whole grid, and the table holds the
+# largest of their values at each point.
 proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edges {rise fall}}} {
+    variable histories
+    variable history_margin
     set result [dict create constraint $constraint]
     foreach edge $edges {
-        set state [dict create done {} log {} checks {}]
         set stateVar [namespace current]::constraint_state_$edge
-        set $stateVar $state
-        set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar]
-        set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar]
+        set $stateVar [dict create done {} log {} checks {} screen {} screen_log {}]
+        foreach history $histories {
+            dict set $stateVar done $history {}
+        }
+        Screen $context $constraint $edge $stateVar [screen_points $slews_1 $slews_2]
+        set screen [dict get [set $stateVar] screen]
+        set chosen [choose_histories $screen $history_margin]
+        puts "  [dict get $constraint kind] [dict get $constraint pin] $edge: full grid with\
+            history [join $chosen { and }]"
+        set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar $chosen]
+        set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar $chosen]
         lassign [refine $evaluate ::ixora::char::constraint_aim \
             $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds $check] \
             index_1 index_2 tables misses
         set state [set $stateVar]
         dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \
             value [dict get $tables value] misses $misses points [dict get $state log] \
-            checks [dict get $state checks]]
+            checks [dict get $state checks] screen $screen screen_log [dict get $state screen_log] \
+            histories $chosen]
     }
     return $result
 }
 
-proc ixora::char::Constraint_eval {context constraint edge stateVar x y} {
-    upvar #0 $stateVar state
-    set done [dict get $state done]
-    set guess [extrapolate $done $x $y]
-    set first [expr {$guess eq ""}]
-    if {$first} {
-        set guess [Initial_guess $constraint]
+# Corners and centre of a start grid; an axis of even length has no
+# centre point.
+proc ixora::char::screen_points {index_1 index_2} {
+    set points {}
+    foreach x [list [lindex $index_1 0] [lindex $index_1 end]] {
+        foreach y [list [lindex $index_2 0] [lindex $index_2 end]] {
+            lappend points [list $x $y]
+        }
     }
-    set point [constraint_point $context $constraint $edge $x $y $guess $first]
-    set value [dict get $point value]
-    dict lappend state done [list $x $y $value]
-    dict lappend state log [list $x $y $value [dict get $point trials] [dict get $point reference]]
-    puts [format "  %s %s %s at %.5g, %.5g ns: %.4f ns after %d runs" [dict get $constraint kind] \
-        [dict get $constraint pin] $edge $x $y $value [dict get $point trials]]
-    return [dict create value $value]
+    set count_1 [llength $index_1]
+    set count_2 [llength $index_2]
+    if {$count_1 % 2 && $count_2 % 2} {
+        lappend points [list [lindex $index_1 [expr {$count_1 / 2}]] [lindex $index_2 [expr {$count_2 / 2}]]]
+    }
+    return [lsort -unique $points]
 }
 
-proc ixora::char::Constraint_check {context constraint edge stateVar x y predicted} {
+# Searches every history at every screened point. A later history starts
+# its bracket at the first history's value at the same point.
+proc ixora::char::Screen {context constraint edge stateVar points} {
+    variable histories
+    upvar #0 $stateVar state
+    set first_history [lindex $histories 0]
+    foreach history $histories {
+        foreach point $points {
+            lassign $point x y
+            set guess {}
+            if {$history ne $first_history} {
+                set guess [Screened $state $first_history $x $y]
+            }
+            Search $context $constraint $edge $stateVar $history $x $y $guess screen
+        }
+    }
+}
+
+proc ixora::char::Screened {state history x y} {
+    set key [key $x $y]
+    if {[dict exists $state screen $history $key]} {
+        return [dict get $state screen $history $key]
+    }
+    return {}
+}
+
+# The history that is the most cautious (the largest value) at the most
+# screened points, the larger sum over the points breaking a tie and
+# then the order given. Another history joins it while one is more
+# cautious than every history chosen so far by more than MARGIN at some
+# point, the one with the largest such excess first, so the table comes
+# within MARGIN of every screened history at every screened point.
+proc ixora::char::choose_histories {screen margin} {
+    set names [dict keys $screen]
+    if {![llength $names]} {
+        error "no history was screened"
+    }
+    set keys [dict keys [dict get $screen [lindex $names 0]]]
+    foreach name $names {
+        if {[lsort [dict keys [dict get $screen $name]]] ne [lsort $keys]} {
+            error "history $name was screened at other points than [lindex $names 0]"
+        }
+    }
+    set wins {}
+    set sums {}
+    foreach name $names {
+        dict set wins $name 0
+        dict set sums $name 0.0
+    }
+    foreach key $keys {
+        set values [lmap name $names {dict get $screen $name $key}]
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "screened value '$value' at $key is not a number"
+            }
+        }
+        set largest [max_list $values]
+        foreach name $names value $values {
+            if {$value == $largest} {
+                dict incr wins $name
+            }
+            dict set sums $name [expr {[dict get $sums $name] + $value}]
+        }
+    }
+    set primary [lindex $names 0]
+    foreach name $names {
+        set win [dict get $wins $name]
+        set best [dict get $wins $primary]
+        if {$win > $best || ($win == $best && [dict get $sums $name] > [dict get $sums $primary])} {
+            set primary $name
+        }
+    }
+
+    # envelope of the chosen histories, grown by the largest excess
+    set chosen [list $primary]
+    while 1 {
+        set next {}
+        set excess $margin
+        foreach name $names {
+            if {$name in $chosen} continue
+            foreach key $keys {
+                set envelope [max_list [lmap done $chosen {dict get $screen $done $key}]]
+                set over [expr {[dict get $screen $name $key] - $envelope}]
+                if {$over > $excess} {
+                    set next $name
+                    set excess $over
+                }
+            }
+        }
+        if {$next eq ""} break
+        lappend chosen $next
+    }
+    return $chosen
+}
+
+# One search of one history, started from GUESS or else extrapolated
+# from the finished points of that history. Screened points keep their
+# value for the whole grid.
+proc ixora::char::Search {context constraint edge stateVar histories x y {guess {}} {into grid}} {
+    upvar #0 $stateVar state
+    set key [key $x $y]
+    set first 0
+    if {$guess eq ""} {
+        set guess [extrapolate [dict get $state done $histories] $x $y]
+    }
+    if {$guess eq ""} {
+        set guess [Initial_guess $constraint]
+        set first 1
+    }
+    set point [constraint_point $context [dict replace $constraint history $histories] \
+        $edge $x $y $guess $first]
+    set value [dict get $point value]
+    dict set state done $histories [concat [dict get $state done $histories] [list [list $x $y $value]]]
+    set entry [list $x $y $value [dict get $point trials] [dict get $point reference] $histories]
+    if {$into eq "screen"} {
+        dict set state screen $histories $key $value
+        dict lappend state screen_log $entry
+    } else {
+        dict lappend state log $entry
+    }
+    puts [format "  %s %s %s at %.5g, %.5g ns, history %s: %.4f ns after %d runs" \
+        [dict get $constraint kind] [dict get $constraint pin] $edge $x $y [join $histories +] \
+        $value [dict get $point trials]]
+    return $value
+}
+
+# A point screened under every chosen history takes the largest of
+# those values; any other point is searched once under all of them.
+proc ixora::char::Constraint_eval {context constraint edge stateVar histories x y} {
+    upvar #0 $stateVar state
+    set screened [lmap history $histories {Screened $state $history $x $y}]
+    if {"" ni $screened} {
+        return [dict create value [max_list $screened]]
+    }
+    if {![dict exists $state done $histories]} {
+        dict set state done $histories [Finished $state $histories]
+    }
+    return [dict create value [Search $context $constraint $edge $stateVar $histories $x $y]]
+}
+
+# Screened points as the start of the extrapolation of a history set.
+proc ixora::char::Finished {state histories} {
+    set points {}
+    dict for {key value} [dict get $state screen [lindex $histories 0]] {
+        set values [lmap history $histories {dict get $state screen $history $key}]
+        lappend points [list {*}$key [max_list $values]]
+    }
+    return $points
+}
+
+# With several histories the largest least passing separation lies
+# within the aim of the prediction when every history passes above it
+# and at least one fails below it.
+proc ixora::char::Constraint_check {context constraint edge stateVar histories x y predicted} {
     upvar #0 $stateVar state
     set value [dict get $predicted value]
-    set within [check_point $context $constraint $edge $x $y $value [constraint_aim value $value]]
+    set command [Trial_command $context [dict replace $constraint history $histories] $edge $x $y]
+    set within [within_aim $command $value [constraint_aim value $value]]
     dict lappend state checks [list $x $y $value $within]
     return $within
+}
+
+proc ixora::char::All_pass {commands offset} {
+    foreach command $commands {
+        if {![{*}$command $offset]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ixora::char::Initial_guess {constraint} {

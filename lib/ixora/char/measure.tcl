@@ -65,10 +65,11 @@ proc ixora::char::open_cell {header recipe corner folder} {
         }
     }
     set session [ixora::spice::start $folder]
-    Record_load $folder $corner [ixora::spice::process $session]
+    set process [Record_load $folder $corner [ixora::spice::process $session]]
     ixora::spice::send $session [list "source cell.sp"]
     return [dict create session $session header $header recipe $recipe \
-        corner $corner folder $folder output [lindex $outputs 0] outputs $outputs]
+        corner $corner folder $folder output [lindex $outputs 0] outputs $outputs \
+        process $process]
 }
 
 proc ixora::char::close_cell {context} {
@@ -76,31 +77,56 @@ proc ixora::char::close_cell {context} {
     ixora::spice::stop [dict get $context session]
 }
 
-# Every process start is one model load, recorded in the run folder.
+# Every process start is one model load, recorded in the run folder by
+# time, host and process number. Each saved group names the record of
+# the process that made it.
 proc ixora::char::Record_load {folder corner process} {
+    set record [list [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1] \
+        [info hostname]:$process [dict get $corner name]]
     set channel [open [file join $folder loads] a]
-    puts $channel [list [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1] \
-        $process [dict get $corner name]]
+    puts $channel $record
     close $channel
+    return $record
 }
 
-proc ixora::char::model_loads {folder} {
+proc ixora::char::load_records {folder} {
     set path [file join $folder loads]
     if {![file exists $path]} {
         error "$folder has no record of its ngspice processes"
     }
-    set count 0
+    set records {}
     foreach line [split [read_text $path] \n] {
         if {[string trim $line] eq ""} continue
         if {[catch {llength $line} words] || $words != 3} {
             error "$path: cannot read the record line '$line'"
         }
-        incr count
+        lappend records $line
     }
-    if {!$count} {
+    if {![llength $records]} {
         error "$path records no ngspice process"
     }
-    return $count
+    return $records
+}
+
+# Model loads of a cell: the processes that made the groups in use. A
+# group that names no recorded process is an error.
+proc ixora::char::model_loads {folder names} {
+    set records [load_records $folder]
+    set made {}
+    foreach name $names {
+        set result [group_result $folder $name]
+        if {![dict exists $result process]} {
+            error "$folder: $name names no ngspice process"
+        }
+        set process [dict get $result process]
+        if {$process ni $records} {
+            error "$folder: $name names a process that the record does not hold"
+        }
+        if {$process ni $made} {
+            lappend made $process
+        }
+    }
+    return [llength $made]
 }
 
 # One transient run: every input source and every output load are set,

@@ -13,6 +13,8 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
     set corner [corner $corner_name]
     set header [corner_header $corner]
     lassign [read_models $library] arguments header_nodes models
+    set report [file rootname $library].report
+    lassign [report_keys $report] - histories
     set lines {}
     set misses 0
     set known [lmap model $models {dict get $model cell}]
@@ -31,9 +33,13 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
         if {![llength $entries]} continue
         set context [open_cell $header [recipe $cell] $corner [file join $folder $cell]]
         foreach entry $entries {
-            set constraint [dict create pin [dict get $entry pin] related [dict get $entry related] \
-                kind [dict get $entry kind]]
+            set group [dict get $entry kind]_[dict get $entry pin]_[dict get $entry related]
             foreach edge {rise fall} {
+                if {![dict exists $histories $cell $group $edge]} {
+                    error "[file tail $report] gives no history of $cell $group $edge"
+                }
+                set constraint [dict create pin [dict get $entry pin] related [dict get $entry related] \
+                    kind [dict get $entry kind] history [dict get $histories $cell $group $edge]]
                 lassign [dict get $entry tables ${edge}_constraint] index_1 index_2 rows
                 foreach point [dict get $settings points] {
                     lassign $point x y
@@ -50,10 +56,11 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
                     set error [expr {$sta - $direct}]
                     set verdict [expr {abs($error) <= $bound ? "pass" : "MISS"}]
                     if {$verdict ne "pass"} { incr misses }
-                    lappend lines [format "%-4s %-15s %-5s %-4s %-7s %-4s  %6.4f %6.4f  sta %8.2f ps  direct %8.2f ps  error %+6.2f ps" \
+                    lappend lines [format "%-4s %-15s %-5s %-4s %-7s %-4s  %6.4f %6.4f  sta %8.2f ps  direct %8.2f ps  error %+6.2f ps  history %s" \
                         $verdict $cell [dict get $entry kind] [dict get $entry pin] \
                         [dict get $entry related] $edge $x $y [expr {$sta * 1e3}] \
-                        [expr {$direct * 1e3}] [expr {$error * 1e3}]]
+                        [expr {$direct * 1e3}] [expr {$error * 1e3}] \
+                        [join [dict get $constraint history] +]]
                 }
             }
         }

@@ -172,10 +172,36 @@ proc ixora::char::profile_groups {corner profile cell} {
     error "corner [dict get $corner name]: $cell is not in the sample"
 }
 
-# Runs every group of the cell that has no saved result yet, in one
-# ngspice process, so the models are loaded once a cell. ONLY limits the
-# run to the named groups. A run that stops resumes at the first missing
-# group in a new process, which the run folder records as a second load.
+# Saved groups of a cell with the parts of their key that changed: a
+# dict of group name to the changed parts, empty for a group that is
+# current, "missing" for one with no saved result.
+proc ixora::char::group_plan {cell corner_name profile} {
+    set recipe [recipe $cell]
+    set corner [corner $corner_name]
+    set header [corner_header $corner]
+    set grids [grids $header $profile]
+    set folder [run_folder $profile $corner_name $cell]
+    set plan {}
+    foreach group [profile_groups $corner $profile $cell] {
+        set name [lindex $group 0]
+        set path [file join $folder $name.result]
+        set current [group_key $corner $header $grids $recipe $group]
+        if {![file exists $path]} {
+            dict set plan $name [dict create changed missing key $current]
+            continue
+        }
+        set saved [load_dict $path]
+        set key [expr {[dict exists $saved key] ? [dict get $saved key] : ""}]
+        dict set plan $name [dict create key $current \
+            changed [changed_parts $key $current "$cell $name"]]
+    }
+    return $plan
+}
+
+# Runs every group of the cell whose saved result is missing or has
+# another key, in one ngspice process, so the models are loaded once a
+# cell. ONLY limits the run to the named groups. A run that stops
+# resumes at the first missing group in a new process.
 proc ixora::char::run_cell {cell corner_name profile {only {}}} {
     variable trials
     variable run_counts
@@ -191,14 +217,19 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
             error "$cell has no table group $name"
         }
     }
+    set plan [group_plan $cell $corner_name $profile]
     set context {}
     foreach group [profile_groups $corner $profile $cell] {
         lassign $group name kind spec
         set path [file join $folder $name.result]
         if {[llength $only] && $name ni $only} continue
-        if {[file exists $path]} {
-            puts "$cell $name: saved, skipped"
+        set changed [dict get $plan $name changed]
+        if {![llength $changed]} {
+            puts "$cell $name: saved with the current key, skipped"
             continue
+        }
+        if {$changed ne "missing"} {
+            puts "$cell $name: run again, key parts changed: [join $changed {, }]"
         }
         if {$context eq ""} {
             set context [open_cell $header $recipe $corner $folder]
@@ -223,6 +254,11 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
             }
         }
         dict set result kind $kind
+        dict set result key [dict get $plan $name key]
+        dict set result process [dict get $context process]
+        if {$changed ne "missing"} {
+            dict set result replaced $changed
+        }
         dict set result trials [expr {$trials - $start_trials}]
         dict set result runs [count_difference $start_counts $run_counts]
         dict set result seconds [expr {([clock milliseconds] - $start_time) / 1000.0}]

@@ -84,23 +84,41 @@ proc ixora::char::delay_stimulus {header recipe related state slew} {
 }
 
 # ----------------------------------------------------------------------
-# Latch constraint trial
+# Constraint trial
 # ----------------------------------------------------------------------
+
+# History of the constrained pin before a trial: the gap in ns from the
+# end of its old-value edge to the start of the earlier of the related
+# edge and its new-value edge, or "held" for a pin that keeps its old
+# value from the start-state write on. A table run under several
+# histories gives their list.
+proc ixora::char::trial_history {constraint} {
+    if {![dict exists $constraint history] || ![llength [dict get $constraint history]]} {
+        error "[dict get $constraint kind] of [dict get $constraint pin] has no history"
+    }
+    set histories [dict get $constraint history]
+    foreach history $histories {
+        if {$history ne "held" && (![string is double -strict $history] || $history <= 0.0)} {
+            error "history '$history' is neither a positive gap in ns nor held"
+        }
+    }
+    return $histories
+}
 
 # Lays out one setup or hold trial. All times are first taken relative
 # to the 50 % point of the related edge (a latch's closing edge, a
 # flip-flop's clock edge), then shifted so that the earliest ramp starts
 # after the settled start.
-#   setup: the data moves from old to new `offset` before the edge
-#   hold:  the data moves to the captured value well before the edge,
-#          then away from it `offset` after the edge
+#   setup: the pin moves from old to new `offset` before the edge
+#   hold:  the pin moves away from the captured value `offset` after it
 #   reference: the setup edge ends a fixed gap before the edge begins
-# A latch is open from the start, so its old state is written through
-# the open latch. A flip-flop's old state is written by a clock pulse
-# first. The transfer is timed from the data edge where the output
-# follows the data while the storage is open (a latch), else from the
-# related edge (a flip-flop, a clock gate). Initial and captured are
-# output levels; where they are equal the output has no edge.
+# A latch is open from the start, so its stored value follows the pin
+# until the closing edge. A flip-flop's old state is written by a clock
+# pulse first, with the pin at that value. The transfer is timed from
+# the data edge where the output follows the data while the storage is
+# open (a latch), else from the related edge (a flip-flop, a clock
+# gate). Initial and captured are output levels at the start check and
+# after the related edge; where they are equal the output has no edge.
 proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         data_slew related_slew offset} {
     variable first_move
@@ -118,41 +136,58 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         ff    { set edge [active_edge [dict get $storage clocked_on] $related] }
         default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
     }
+    set history [expr {$mode eq "reference" ? "held" : [trial_history $constraint]}]
+    if {[llength $history] != 1} {
+        error "one trial takes one history, not [join $history { and }]"
+    }
     set data_ramp [ramp $header $data_slew]
     set clock_ramp [ramp $header $related_slew]
     set new [expr {$data_edge eq "rise"}]
+    set before [expr {!$new}]
 
     # edges relative to the related edge
-    set edges {}
-    lappend edges [list $related [expr {-$clock_ramp / 2.0}] $clock_ramp [expr {$edge eq "rise"}]]
-    set early_end [expr {-$clock_ramp / 2.0 - $edge_gap - 1.0}]
+    set related_start [expr {-$clock_ramp / 2.0}]
+    set edges [list [list $related $related_start $clock_ramp [expr {$edge eq "rise"}]]]
     switch -- $mode {
         setup {
-            set old [expr {!$new}]
             set stored $new
             set data_start [expr {-$offset - $data_ramp / 2.0}]
-            lappend edges [list $pin $data_start $data_ramp $new]
             set transfer_mid [expr {-$offset}]
         }
         reference {
-            set old [expr {!$new}]
             set stored $new
-            set data_start [expr {$early_end - $data_ramp}]
-            lappend edges [list $pin $data_start $data_ramp $new]
+            set data_start [expr {$related_start - $edge_gap - 1.0 - $data_ramp}]
             set transfer_mid [expr {$data_start + $data_ramp / 2.0}]
         }
         hold {
-            # the late edge leaves the captured value
-            set stored [expr {!$new}]
-            set old $new
-            set late_start [expr {$offset - $data_ramp / 2.0}]
-            set early_end [expr {min($early_end, $late_start - $edge_gap - 1.0)}]
-            set early_start [expr {$early_end - $data_ramp}]
-            lappend edges [list $pin $early_start $data_ramp $stored]
-            lappend edges [list $pin $late_start $data_ramp $new]
-            set transfer_mid [expr {$early_start + $data_ramp / 2.0}]
+            set stored $before
+            set data_start [expr {$offset - $data_ramp / 2.0}]
+            set transfer_mid 0.0
         }
         default { error "unknown constraint kind $mode" }
+    }
+    lappend edges [list $pin $data_start $data_ramp $new]
+    set measured [expr {min($related_start, $data_start)}]
+
+    # Stored value at the start check. A latch holds the pin's value. A
+    # flip-flop's hold trial toggles the output when the pin came in by
+    # an edge, and keeps it when the pin was held.
+    set old $before
+    if {$kind eq "ff" && $mode eq "hold" && $history ne "held"} {
+        set old $new
+    }
+
+    # old-value edge, and for a flip-flop whose write needs the old
+    # value first, the edge that leaves it
+    set pin_start $before
+    if {$history ne "held"} {
+        set old_start [expr {$measured - $history - $data_ramp}]
+        lappend edges [list $pin $old_start $data_ramp $before]
+        set pin_start $new
+        if {$kind eq "ff" && $old != $pin_start} {
+            lappend edges [list $pin [expr {$old_start - $edge_gap - $data_ramp}] $data_ramp $new]
+            set pin_start $old
+        }
     }
     lassign [Output_levels $recipe $constraint $kind $edge $old $stored] \
         initial captured timed_from
@@ -168,7 +203,6 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         set latest [expr {max($latest, [lindex $item 1] + [lindex $item 2])}]
     }
     set settled [expr {$first_move + $settle}]
-    set t_check $first_move
     set write {}
     if {$kind eq "ff"} {
         set move_ramp [ramp $header $move_slew]
@@ -176,13 +210,13 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         set write_fall [expr {$write_rise + $move_ramp + $move_gap}]
         set write [list [list $related $write_rise $move_ramp [expr {$edge eq "rise"}]] \
                         [list $related $write_fall $move_ramp [expr {$edge ne "rise"}]]]
-        set t_check [expr {$write_fall + $move_ramp + $move_gap}]
-        set settled [expr {$t_check + $settle}]
+        set settled [expr {$write_fall + $move_ramp + $move_gap + $settle}]
     }
     set shift [expr {$settled - $earliest}]
 
     # side pins hold the storage under control of the related pin
     set values [Constraint_side $recipe $pin $related $edge $old]
+    dict set values $pin $pin_start
     set stimulus [empty_stimulus $values]
     foreach item $write {
         add_edge stimulus {*}$item
@@ -194,15 +228,15 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set stop [expr {max($shift + $window, $latest + $shift + $edge_gap)}]
     return [dict create stimulus $stimulus \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
-        captured $captured initial $initial t_check $t_check timed_from $timed_from]
+        captured $captured initial $initial t_check [expr {$measured + $shift}] \
+        timed_from $timed_from]
 }
 
-# A clock gate that stays off has no output edge to time, so its trial
-# judges the output's excursion and needs no reference. A latch hold has
-# its edge at the early data move, which the reference times.
+# A trial whose correct output has no edge after the start check (a
+# clock gate that stays off, a latch or flip-flop that keeps its value)
+# judges the output's excursion and needs no reference.
 proc ixora::char::quiet_transfer {layout} {
-    return [expr {[dict get $layout captured] == [dict get $layout initial]
-                  && [dict get $layout timed_from] eq "related"}]
+    return [expr {[dict get $layout captured] == [dict get $layout initial]}]
 }
 
 # Output levels before the related edge and after it, from the cell's

@@ -582,7 +582,7 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
         set groups [profile_groups $corner $profile $cell]
         set model [cell_model $cell $folder $corner $header $groups]
         lappend models $model
-        dict set loads $cell [model_loads $folder]
+        dict set loads $cell [model_loads $folder [lmap group $groups {lindex $group 0}]]
         lappend report {*}[Cell_report $cell $folder $groups [dict get $loads $cell]]
         foreach {key label} {omitted omitted near "near   "} {
             foreach entry [dict get $model $key] {
@@ -595,6 +595,11 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
             }
         }
     }
+    lappend report "" "Keys of the saved table groups, histories of the constraint tables and attribute digests of the cells"
+    foreach cell [profile_cells $corner $profile] {
+        set folder [run_folder $profile $corner_name $cell]
+        lappend report {*}[Key_lines $corner $header $cell $folder [profile_groups $corner $profile $cell]]
+    }
     file mkdir [file dirname $output]
     write_library $output $name $header $models $comment
     if {$before ne ""} {
@@ -604,8 +609,78 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     write_atomic [file rootname $output].report "[join $report \n]\n"
     if {$pending ne ""} {
         update_load_rows $pending $corner_name $loads
+        lassign [report_keys [file rootname $output].report] keys - attributes
+        update_stale_rows $pending $corner_name [stale_groups $corner_name $keys $attributes]
     }
     puts "wrote $output"
+}
+
+# One line a saved group with its key, and one a constraint table with
+# the histories of its full grid. bin/ixora stale and the constraint
+# proof read them back.
+proc ixora::char::Key_lines {corner header cell folder groups} {
+    set lines [list [list attributes $cell [attribute_digest $corner $header [recipe $cell]]]]
+    foreach group $groups {
+        set name [lindex $group 0]
+        set result [group_result $folder $name]
+        if {![dict exists $result key]} {
+            error "$cell $name: the saved result has no key"
+        }
+        lappend lines [list key $cell $name [dict create {*}[check_key [dict get $result key] "$cell $name"]]]
+        if {[dict get $result kind] ne "constraint"} continue
+        dict for {edge tables} [dict get $result edges] {
+            lappend lines [list history $cell $name $edge [trial_history \
+                [dict create kind [dict get $result kind] pin $name history [dict get $tables histories]]]]
+        }
+    }
+    return $lines
+}
+
+# Keys and histories of a corner report, as dicts by cell and group,
+# and the attribute digest of each cell. A report without them, or with
+# a line that cannot be read, is an error.
+proc ixora::char::report_keys {path} {
+    set keys {}
+    set histories {}
+    set attributes {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {![regexp {^(key|history|attributes)\s} $line -> kind]} continue
+        if {[catch {llength $line} words]} {
+            error "$path:$number: cannot read the $kind line"
+        }
+        switch -- $kind {
+            key {
+                if {$words != 4} {
+                    error "$path:$number: a key line holds the cell, the group and the key"
+                }
+                lassign $line - cell group key
+                if {[dict exists $keys $cell $group]} {
+                    error "$path:$number: a second key of $cell $group"
+                }
+                dict set keys $cell $group [check_key $key "$path:$number"]
+            }
+            attributes {
+                if {$words != 3 || ![regexp {^[0-9a-f]{12}$} [lindex $line 2]]} {
+                    error "$path:$number: an attributes line holds the cell and a digest"
+                }
+                dict set attributes [lindex $line 1] [lindex $line 2]
+            }
+            history {
+                if {$words != 5 || [lindex $line 3] ni {rise fall}} {
+                    error "$path:$number: a history line holds the cell, the group, the edge and the histories"
+                }
+                lassign $line - cell group edge list
+                trial_history [dict create kind history pin "$cell $group" history $list]
+                dict set histories $cell $group $edge $list
+            }
+        }
+    }
+    if {![dict size $keys]} {
+        error "$path holds no keys of saved table groups"
+    }
+    return [list $keys $histories $attributes]
 }
 
 # The list of unmet figures holds a row for every cell of the corner
@@ -633,6 +708,29 @@ proc ixora::char::update_load_rows {path corner_name loads} {
         }
     }
     write_atomic $path "[join $kept \n]\n"
+}
+
+# Screened values of every history at every screened point, the
+# histories run on the full grid and what the screen cost.
+proc ixora::char::History_lines {edge tables} {
+    set screen [dict get $tables screen]
+    set names [dict keys $screen]
+    set runs 0
+    foreach entry [dict get $tables screen_log] {
+        incr runs [lindex $entry 3]
+    }
+    set spread 0.0
+    set rows {}
+    foreach key [lsort -real -index 1 [lsort -real -index 0 [dict keys [dict get $screen [lindex $names 0]]]]] {
+        set values [lmap name $names {dict get $screen $name $key}]
+        set spread [expr {max($spread, [max_list $values] - [min_list $values])}]
+        set cells [lmap name $names value $values {format "%s %8.2f" $name [expr {$value * 1e3}]}]
+        lappend rows [format "      %-7.5g %-7.5g  %s ps" {*}$key [join $cells "  "]]
+    }
+    set lines [list [format "    %s history: %d screen searches, %d runs; full grid with %s;\
+        spread over the histories up to %.2f ps" $edge [llength [dict get $tables screen_log]] \
+        $runs [join [dict get $tables histories] " and "] [expr {$spread * 1e3}]]]
+    return [concat $lines $rows]
 }
 
 proc ixora::char::Cell_report {cell folder groups loads} {
@@ -667,6 +765,9 @@ proc ixora::char::Cell_report {cell folder groups loads} {
             append line [format "  searches %d  check points %d" $searches $checks]
         }
         lappend lines $line
+        if {[dict exists $result replaced]} {
+            lappend lines "    run again, key parts changed: [join [dict get $result replaced] {, }]"
+        }
         if {[dict size $runs] > 1 || [dict get $result kind] eq "constraint"} {
             set kinds {}
             foreach kind {reference bracket bisection probe check delay capacitance other} {
@@ -690,6 +791,9 @@ proc ixora::char::Cell_report {cell folder groups loads} {
                         [llength [dict get $tables points]] \
                         [expr {double($total) / max(1, [llength [dict get $tables points]])}] \
                         [llength [dict get $tables checks]] $within]
+                }
+                if {[dict get $result kind] eq "constraint"} {
+                    lappend lines {*}[History_lines $edge $tables]
                 }
                 if {[dict exists $tables step_check]} {
                     foreach check [dict get $tables step_check] {

@@ -4,8 +4,12 @@
 
 namespace eval ixora::spice {}
 
+proc ixora::spice::template_path {name} {
+    return [file join $::ixora::root templates $name]
+}
+
 proc ixora::spice::template {name} {
-    return [ixora::char::read_text [file join $::ixora::root templates $name]]
+    return [ixora::char::read_text [template_path $name]]
 }
 
 # Every {field} of the text must be given.

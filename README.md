@@ -25,12 +25,12 @@ The steps and their outputs are listed in the table below.
 |---|---|---|
 | header | read by the first cell run of a corner | `build/run/CORNER/header.tcl` |
 | simulate and tabulate | `bin/ixora char CELL CORNER` | one `build/run/CORNER/CELL/GROUP.result` a table group |
-| write | `bin/ixora write CORNER` | `liberty/ixora_CORNER.lib` and its `.report` |
-| prove | `bin/ixora check`, `bin/ixora roundtrip`, `bin/ixora proof`, `bin/ixora paths`, `bin/ixora gate`, `signoff run` | reports under `build/` |
+| write | `bin/ixora write CORNER -out liberty/ixora_CORNER.lib` (`make lib`) | `liberty/ixora_CORNER.lib` and its `.report` |
+| prove | `bin/ixora check`, `bin/ixora stale`, `bin/ixora roundtrip`, `bin/ixora proof`, `bin/ixora paths`, `bin/ixora gate`, `signoff run` | reports under `build/` |
 
 Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The centre and edge midpoints of every cell of a table are simulated, and an axis gains the midpoint of an interval where interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses the sign-off bound is left out of the library and listed in `signoff/pending` with its measured error.
 
-The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. The method and its figures are given in *ixora-latch characterisation method*.
+The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. It also depends on how long before the trial the constrained pin last moved, so every constraint table first screens four histories of that pin (its old-value edge ending 0.5, 2 or 5 ns before the trial, or the pin held from the start) and is written with the most cautious. The method and its figures are given in *ixora-latch characterisation method*.
 
 ## 2. Commands
 
@@ -49,7 +49,7 @@ bin/ixora eval 'ixora::write_lib [ixora::merge -replace ixora_typ_1p20V_25C -nam
 
 This writes the kit's typical library with the seven written cells in place of the kit's. The commands, their rules and proofs are given in *ixora-latch Liberty toolkit*, and `bin/ixora bench` compares the CPU time of the Tcl reader with OpenSTA's `read_liberty`.
 
-`make lib` runs one ngspice process a cell, so the models are loaded once a cell, and resumes at the first missing table group after an interruption. `make -j N lib` shares N cores among the cells. Every process start is recorded in the cell's run folder, and a cell served by more than one process stands in `signoff/pending` with its count of model loads until one process serves it. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `make build/run/CORNER/CELL/GROUP.result` runs one table group in a process of its own, which counts as a model load.
+`make lib` runs one ngspice process a cell, so the models are loaded once a cell. A saved table group carries a key of what made it (its part of the recipe, the corner, the kit's netlist, models and `.spiceinit`, the ngspice version, the templates and a method version), and it is run again when its key no longer matches, so a changed recipe never keeps a stale table. After an interruption the run resumes at the first missing group. `bin/ixora stale CORNER` recomputes the keys of a committed library without simulating and checks that every stale group stands in `signoff/pending`. `make -j N lib` shares N cores among the cells. Every process start is recorded in the cell's run folder, and a cell served by more than one process stands in `signoff/pending` with its count of model loads until one process serves it. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `make build/run/CORNER/CELL/GROUP.result` runs one table group in a process of its own, which counts as a model load.
 
 ## 3. Tools
 

@@ -175,23 +175,44 @@ The reader refuses a library that holds a garbled number, and its error names th
 7. Figures
 ==========
 
-The figures below come from the run of ``make -j4 lib`` at ``typ_1p20V_25C`` that wrote ``liberty/ixora_typ_1p20V_25C.lib`` and its report ``liberty/ixora_typ_1p20V_25C.report``, and from the ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on that library. Every cell was served by one ngspice process. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
+The figures below come from the run of ``bin/ixora char`` on every cell of ``typ_1p20V_25C``, seven processes at once on eight cores, with the screened history, and from the ``bin/ixora write``, ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on the library that it wrote (``liberty/ixora_typ_1p20V_25C.lib`` and its report). Every cell was served by one ngspice process. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
 
 ================  ==========  ================  =============  ====================
 cell              runs        analysis time     wall/analysis  table groups
 ================  ==========  ================  =============  ====================
-sg13g2_dlhq_1     7,479       35.3 min          1.053          2 delay, 2 constraint
-sg13g2_dllrq_1    9,262       47.3 min          1.063          4 delay, 2 constraint
-sg13g2_lgcp_1     7,975       41.6 min          1.065          1 delay, 2 constraint
-sg13g2_dfrbp_2    2,960       51.9 min          1.015          3 delay
-sg13g2_inv_1      1,067       0.3 min           1.376          1 delay
-sg13g2_buf_1      693         0.4 min           1.164          1 delay
-sg13g2_nand2_1    1,712       0.8 min           1.228          2 delay
+sg13g2_dlhq_1     8,271       40.2 min          1.045          2 delay, 2 constraint
+sg13g2_dllrq_1    10,274      53.6 min          1.059          4 delay, 2 constraint
+sg13g2_lgcp_1     10,970      56.8 min          1.079          1 delay, 2 constraint
+sg13g2_dfrbp_2    2,960       53.5 min          1.015          3 delay
+sg13g2_inv_1      1,067       0.3 min           1.353          1 delay
+sg13g2_buf_1      693         0.4 min           1.165          1 delay
+sg13g2_nand2_1    1,712       0.9 min           1.240          2 delay
 ================  ==========  ================  =============  ====================
 
-The corner took 178 minutes of analysis time and 54 minutes of wall time on four cores. The support cells exceed 1.1 times their analysis time, because a run of theirs takes 13 to 23 ms of analysis and every run costs about 4.5 ms outside it (the pipe round trip, the source alters and four measurements, measured on sg13g2_inv_1). That figure stands in ``signoff/pending``.
+The corner took 206 minutes of analysis time and 61 minutes of wall time, set by sg13g2_lgcp_1. The support cells exceed 1.1 times their analysis time, because a run of theirs takes 13 to 23 ms of analysis and every run costs about 4.5 ms outside it (the pipe round trip, the source alters and four measurements, measured on sg13g2_inv_1). That figure stands in ``signoff/pending``.
 
-The 1,032 constraint searches of the run took 13.4 runs each on average. Of the 3,056 check points, 2,428 were settled by their two trials and the rest were searched. A constraint group took 22 to 23 runs a written value, against about 65 before the check points, the probe ladder and the shared reference. Each latch constraint group now takes 0.27 to 0.31 of the analysis time of the former search, and the tables ended on the same grids as before (9 x 6 to 9 x 9 points). At the grid points that the new tables share with the library written before, no value moved by more than 0.23 ps, and no delay or slew moved. The report lists the largest move of each table. No table was left out. Two points of the clock gate's GATE-fall setup miss the refinement aim by up to 3.0 ps at a CLK slew of 57 ps, and eight slew points of its CLK-to-GCLK fall table miss it by up to 2.9 ps where the slowest side state changes, as do the RESET_B to Q ``clear`` slews of sg13g2_dllrq_1 and sg13g2_dfrbp_2. They lie within the whole bound, so they are written, and the report names each miss.
+The screen chose the histories listed in the table below. A pin held at its old value is the most cautious history of every latch setup, and a 0.5 ns gap of every latch hold. The clock gate needs both on its GATE-rise setup and its GATE-fall hold, because the two cross between the grid corners.
+
+================  ======================  ==================  ====================================
+cell              table                   histories in full   largest spread at a screened point
+================  ======================  ==================  ====================================
+sg13g2_dlhq_1     setup, D rise           held                37.8 ps (0.0186, 2.5074 ns)
+sg13g2_dlhq_1     setup, D fall           held                8.8 ps
+sg13g2_dlhq_1     hold, D rise            0.5                 10.6 ps
+sg13g2_dlhq_1     hold, D fall            0.5                 7.8 ps
+sg13g2_dllrq_1    setup, D rise           held                8.4 ps
+sg13g2_dllrq_1    setup, D fall           held                36.3 ps (0.0186, 2.5074 ns)
+sg13g2_dllrq_1    hold, D rise            0.5                 7.8 ps
+sg13g2_dllrq_1    hold, D fall            0.5                 9.4 ps
+sg13g2_lgcp_1     setup, GATE rise        held and 0.5        7.8 ps
+sg13g2_lgcp_1     setup, GATE fall        held                4.7 ps
+sg13g2_lgcp_1     hold, GATE rise         0.5                 8.1 ps
+sg13g2_lgcp_1     hold, GATE fall         0.5 and held        5.9 ps
+================  ======================  ==================  ====================================
+
+The spread is largest for a latch setup at the slowest closing edge. At an 18.6 ps D slew and a 2.5074 ns GATE slew, the D-rise setup of sg13g2_dlhq_1 is 221.9 ps after a 0.5 ns gap and 259.7 ps for a D held from the start. Against the library written before, which held the pin in every setup trial and gave every hold trial a 2 ns gap, no latch setup value moved by more than 0.45 ps and no latch hold value by more than 1.05 ps. The clock gate moved most, by up to +8.65 ps in its GATE-rise setup (at 2.5074 ns GATE and 57.45 ps CLK slew) and +2.97 ps in its GATE-fall hold. No delay or slew moved. The report lists the largest move of each table.
+
+The screen took 20 searches and 271 to 279 runs a table. With it, a latch constraint group took 24.6 to 26.1 runs a written value and a clock-gate group 31.7 to 32.5, against 22 to 23 before, because a search under two histories took 22.3 to 23.4 runs against 13.2 to 13.5. The 980 searches of the grids took 15.0 runs each on average. Of the 3,096 check points, 2,472 were settled by their two trials and the rest were searched. No table was left out. Two points of the clock gate's GATE-fall setup miss the refinement aim by up to 3.1 ps at a CLK slew of 57 ps, and eight slew points of its CLK-to-GCLK fall table miss it by up to 2.9 ps where the slowest side state changes, as do the RESET_B to Q ``clear`` slews of sg13g2_dllrq_1 and sg13g2_dfrbp_2. They lie within the whole bound, so they are written, and the report names each miss.
 
 The accuracy figures are listed in the table below.
 
@@ -199,12 +220,10 @@ The accuracy figures are listed in the table below.
 figure                                        value                                       bound
 ============================================  ==========================================  ============
 ``signoff`` arcs items                        126 of 126 passed                           all
-worst delay against ``signoff``'s ngspice     +4.18 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
+worst delay against ``signoff``'s ngspice     +4.19 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
                                               Q rise at 135 ps and 144 fF
-worst slew against ``signoff``'s ngspice      +1.45 % (0.38 ps), sg13g2_dlhq_1 GATE to    5 % or 2 ps
-                                              Q rise
 kit median, delays and slews                  2.5 %                                       25 %
-kit median, constraints                       9.1 %                                       25 %
+kit median, constraints                       9.2 %                                       25 %
 worst constraint at unseen points             2.19 ps, sg13g2_lgcp_1 GATE setup fall      5 ps
 worst timed path                              1.08 %, CLK to latch D, fall                10 %
 clock gate mapping and checks                 one sg13g2_lgcp_1, setup and hold at GATE   no warning
@@ -215,7 +234,7 @@ The worst delay comes from a difference of load convention. ``signoff`` loads bo
 8. Budgets
 ==========
 
-The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 67 to 101 searches of about 13.4 runs and 170 to 287 check points of two trials, and takes 6 to 10 minutes of analysis time. The working set built so far took 178 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_dfrbp_2, 52 minutes, so a corner of it fits a development run of about 90 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial, so its twelve first-release constraint tables would take 5 to 8 hours of one core at this cost, and its search needs a further cut before one process can serve it.
+The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 62 to 95 searches and 168 to 291 check points of two trials after its screen of 20 searches, and takes 8 to 12 minutes of analysis time, the larger where two histories run in full. The working set built so far took 206 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_lgcp_1, 57 minutes, so a corner of it fits a development run of about 110 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial, so its twelve first-release constraint tables would take 6 to 10 hours of one core at this cost with the screen, and its search needs a further cut before one process can serve it.
 
 The CI steps and their wall times are listed in the table below, as measured by ``.ci/run`` on a clean clone on this machine, held to two cores (``taskset -c 0,1``). The whole run took 8.4 minutes. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with the CLK to GCLK delay, the GATE setup and the capacitance of sg13g2_lgcp_1 on the same subset, and no refinement.
 

@@ -86,7 +86,7 @@ proc library_setup {cell pin related type constrained_slew related_slew} {
 # Runs DECK with its offset set to OFFSET ns in a folder of its own
 # and returns the printed values. A run that errors, a failed
 # measurement or a value printed twice stops the test.
-proc run_deck {deck name offset} {
+proc run_deck {deck name offset {parameters {}}} {
     set label "[file rootname [file tail $deck]] $name"
     set folder [file join $::scratch [file rootname [file tail $deck]] $name]
     file mkdir $folder
@@ -94,9 +94,11 @@ proc run_deck {deck name offset} {
     spit [file join $folder .spiceinit] "$init\nset num_threads=1\n"
 
     set text [slurp $deck]
-    set value [format %.4fp [expr {$offset * 1e3}]]
-    if {[regsub -all -line {^\.param\s+offset\s*=\s*\S+\s*$} $text ".param offset  = $value" text] != 1} {
-        error "$deck: no single .param offset line"
+    dict set parameters offset [format %.4fp [expr {$offset * 1e3}]]
+    dict for {param value} $parameters {
+        if {[regsub -all -line "^\\.param\\s+$param\\s*=\\s*\\S+\\s*\$" $text ".param $param = $value" text] != 1} {
+            error "$deck: no single .param $param line"
+        }
     }
     spit [file join $folder deck.sp] $text
 
@@ -140,11 +142,11 @@ proc run_deck {deck name offset} {
 }
 
 # Runs DECK 2 ps after and 2 ps before SETUP ns and returns the verdicts
-proc setup_verdicts {deck setup} {
+proc setup_verdicts {deck setup {parameters {}}} {
     set verdicts {}
     set report {}
     foreach {name offset} [list later [expr {$setup + 0.002}] earlier [expr {$setup - 0.002}]] {
-        set values [run_deck $deck $name $offset]
+        set values [run_deck $deck $name $offset $parameters]
         lappend verdicts [expr {[dict get $values out_low] >= $::band ? "pass" : "fail"}]
         lappend report [format "%s %.4f ns: reference %.2f ps, output minimum %.4f V" $name $offset \
             [expr {[dict get $values reference] * 1e12}] [dict get $values out_low]]
@@ -164,11 +166,17 @@ test second-1.1 {setup by the independent deck, 2 ps either side} -body {
 
 # Same definition for the clock gate, whose latch closes on the CLK rise.
 # Its reference runs from the CLK 50 % point, as the output can only
-# rise with CLK.
+# rise with CLK. At this point GATE coming low 0.5 ns before is the most
+# cautious history of the screen, so the table is held to it within
+# 2 ps either side, and a GATE held low from the start must pass 2 ps
+# above the table as well.
 test second-1.3 {clock gate GATE setup by the independent deck, 2 ps either side} -body {
     set setup [library_setup sg13g2_lgcp_1 GATE CLK setup_rising 0.0186 0.0186]
-    setup_verdicts [file join $::cases second lgcp_setup_rise.sp] $setup
-} -result {pass fail}
+    set deck [file join $::cases second lgcp_setup_rise.sp]
+    set held [run_deck $deck held_later [expr {$setup + 0.002}] {held 1}]
+    list [setup_verdicts $deck $setup {held 0 gap 0.5n}] \
+        [expr {[dict get $held out_low] >= $::band ? "pass" : "fail"}]
+} -result {{pass fail} pass}
 
 # ----------------------------------------------------------------------
 # Clock gate hold under two histories

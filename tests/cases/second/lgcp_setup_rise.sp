@@ -14,6 +14,8 @@ sg13g2_lgcp_1 setup of a rising GATE against the CLK rise
 .param t_clock = 3n
 .param offset  = 100p
 .param early   = 0
+.param gap     = 0.5n
+.param held    = 1
 
 * The trial puts the GATE 50 % point OFFSET before the CLK 50 % point.
 * The reference ends the GATE ramp 2 ns before CLK starts to rise.
@@ -21,12 +23,19 @@ sg13g2_lgcp_1 setup of a rising GATE against the CLK rise
 .param gate_early = {t_clock - ramp / 2 - 2n - ramp}
 .param gate_start = {early * gate_early + (1 - early) * gate_trial}
 
+* Unless GATE is held low from the start, a trial starts it high and
+* brings it low GAP before the earlier of the CLK and GATE edges. The
+* reference run holds it low.
+.param old_end    = {min(t_clock - ramp / 2, gate_start) - gap}
+.param old_start  = {old_end - ramp}
+.param gate_high  = {vdd * (1 - held) * (1 - early)}
+
 * CLK low from the start, so the latch is open and follows GATE
 xdut gclk clk gate vdd vss sg13g2_lgcp_1
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vclk clk 0 pwl(0 0 {t_clock - ramp / 2} 0 {t_clock + ramp / 2} {vdd})
-vgate gate 0 pwl(0 0 {gate_start} 0 {gate_start + ramp} {vdd})
+vgate gate 0 pwl(0 {gate_high} {old_start} {gate_high} {old_end} 0 {gate_start} 0 {gate_start + ramp} {vdd})
 cgclk gclk 0 1f
 
 * band edge 1.08 V is 90 % of VDD, the window ends at 5 ns, 2 ns after

@@ -518,9 +518,9 @@ proc ixora::char::choose_histories {screen margin} {
     return $chosen
 }
 
-# One search of one history, started from GUESS or else extrapolated
-# from the finished points of that history. Screened points keep their
-# value for the whole grid.
+# One search under a history or a set of them, started from GUESS or
+# else extrapolated from the finished points of the same set. INTO
+# names where the value goes: the screen or the grid.
 proc ixora::char::Search {context constraint edge stateVar histories x y {guess {}} {into grid}} {
     upvar #0 $stateVar state
     set key [key $x $y]

@@ -16,7 +16,7 @@ namespace eval ixora::char {
     # Recipe entries left out of a group's key: the lists of the other
     # groups, and attributes that only the writer reads. Every other
     # entry, present or added later, is part of the key.
-    variable recipe_groups    {arcs constraints capacitance}
+    variable recipe_groups     {arcs constraints capacitance}
     variable recipe_attributes {clock_pins clock_gate}
 
     variable key_parts {recipe corner header grid netlist models spiceinit osdi ngspice templates method}

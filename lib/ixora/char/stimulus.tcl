@@ -93,10 +93,17 @@ proc ixora::char::delay_stimulus {header recipe related state slew} {
 # value from the start-state write on. A table run under several
 # histories gives their list.
 proc ixora::char::trial_history {constraint} {
-    if {![dict exists $constraint history] || ![llength [dict get $constraint history]]} {
-        error "[dict get $constraint kind] of [dict get $constraint pin] has no history"
+    set where "[dict get $constraint kind] of [dict get $constraint pin]"
+    if {![dict exists $constraint history]} {
+        error "$where has no history"
     }
-    set histories [dict get $constraint history]
+    return [check_histories [dict get $constraint history] $where]
+}
+
+proc ixora::char::check_histories {histories where} {
+    if {![llength $histories]} {
+        error "$where has no history"
+    }
     foreach history $histories {
         if {$history ne "held" && (![string is double -strict $history] || $history <= 0.0)} {
             error "history '$history' is neither a positive gap in ns nor held"

@@ -629,8 +629,8 @@ proc ixora::char::Key_lines {corner header cell folder groups} {
         lappend lines [list key $cell $name [dict create {*}[check_key [dict get $result key] "$cell $name"]]]
         if {[dict get $result kind] ne "constraint"} continue
         dict for {edge tables} [dict get $result edges] {
-            lappend lines [list history $cell $name $edge [trial_history \
-                [dict create kind [dict get $result kind] pin $name history [dict get $tables histories]]]]
+            lappend lines [list history $cell $name $edge \
+                [check_histories [dict get $tables histories] "$cell $name $edge"]]
         }
     }
     return $lines
@@ -672,8 +672,7 @@ proc ixora::char::report_keys {path} {
                     error "$path:$number: a history line holds the cell, the group, the edge and the histories"
                 }
                 lassign $line - cell group edge list
-                trial_history [dict create kind history pin "$cell $group" history $list]
-                dict set histories $cell $group $edge $list
+                dict set histories $cell $group $edge [check_histories $list "$path:$number"]
             }
         }
     }

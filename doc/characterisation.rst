@@ -236,19 +236,21 @@ The worst delay comes from a difference of load convention. ``signoff`` loads bo
 
 The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 62 to 95 searches and 168 to 291 check points of two trials after its screen of 20 searches, and takes 8 to 12 minutes of analysis time, the larger where two histories run in full. The working set built so far took 206 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_lgcp_1, 57 minutes, so a corner of it fits a development run of about 110 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial, so its twelve first-release constraint tables would take 6 to 10 hours of one core at this cost with the screen, and its search needs a further cut before one process can serve it.
 
-The CI steps and their wall times are listed in the table below, as measured by ``.ci/run`` on a clean clone on this machine, held to two cores (``taskset -c 0,1``). The whole run took 8.4 minutes. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with the CLK to GCLK delay, the GATE setup and the capacitance of sg13g2_lgcp_1 on the same subset, and no refinement.
+The CI steps and their wall times are listed in the table below, as measured by ``.ci/run`` on a clean clone of the commit that added the screened history, on this machine held to two cores (``taskset -c 0,1``). The whole run took 13.4 minutes. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with the CLK to GCLK delay, the GATE setup and the capacitance of sg13g2_lgcp_1 on the same subset, and no refinement. Every point of its 2 x 2 constraint tables is screened under the four histories, so the sample's constraint searches grew from 24 to 96.
 
 ================  ====================================================  ==============
 step              content                                               wall time
 ================  ====================================================  ==============
-tests             tcltest suite                                         126 s
-sample            sg13g2_dlhq_1 and part of sg13g2_lgcp_1, 24 delay     66 s
-                  points, 24 constraint searches
-round trip        six kit libraries, the written library, the sample    19 s
+tests             tcltest suite                                         155 s
+sample            sg13g2_dlhq_1 and part of sg13g2_lgcp_1, 24 delay     319 s
+                  points, 96 constraint searches
+stale             keys of the committed library against the sources     2 s
+round trip        six kit libraries, the written library, the sample    21 s
                   and its rebuild, two OpenSTA runs each
-constraint proof  24 searches at unseen points                          94 s
-paths             synthesis, timing, two exported decks, one pipeline   31 s
+constraint proof  24 searches at unseen points, under the histories     105 s
+                  of each table
+paths             synthesis, timing, two exported decks, one pipeline   32 s
                   deck
-gate              clock-gate mapping and its two checks in OpenSTA      1 s
-signoff           the corner library, the sample and three faults       164 s
+gate              clock-gate mapping and its two checks in OpenSTA      0 s
+signoff           the corner library, the sample and three faults       169 s
 ================  ====================================================  ==============

@@ -69,4 +69,4 @@ The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_RO
 
 `bin/ixora roundtrip` parses and writes each of the kit's six Liberty files and every written library, and times the original and the copy on one test netlist, each in its own OpenSTA process. Every `report_dcalc` and `report_checks` line must be the same for both. The method and its figures are given in *ixora-latch Liberty toolkit*, section 8.
 
-`.ci/run` runs the tests, rebuilds the CI sample, runs the project's own proofs and the whole sign-off, and prints `signoff/pending`.
+`.ci/run` runs the tests, rebuilds the CI sample, checks the keys of the committed library against the sources (`bin/ixora stale`), runs the project's own proofs and the whole sign-off, and prints `signoff/pending`.

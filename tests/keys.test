@@ -48,6 +48,36 @@ proc with_root {root script} {
     return -options $options $result
 }
 
+# The kit laid out again from links in a scratch folder NAME, with the
+# files of the ngspice folder SUBFOLDER (models or osdi) linked one by
+# one, so that a test can replace one of them. Returns the kit folder.
+proc linked_kit {name subfolder} {
+    set kit [file join [scratch_dir $name] ihp-sg13g2]
+    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
+    file mkdir [file join $kit libs.tech ngspice $subfolder]
+    file link -symbolic [file join $kit libs.ref] [file join $real libs.ref]
+    file link -symbolic [file join $kit libs.tech ngspice .spiceinit] [file join $real libs.tech ngspice .spiceinit]
+    foreach folder {models osdi} {
+        if {$folder eq $subfolder} continue
+        file link -symbolic [file join $kit libs.tech ngspice $folder] [file join $real libs.tech ngspice $folder]
+    }
+    foreach path [glob -directory [file join $real libs.tech ngspice $subfolder] *] {
+        file link -symbolic [file join $kit libs.tech ngspice $subfolder [file tail $path]] $path
+    }
+    return $kit
+}
+
+# Replaces the link PATH by a copy of its file with TEXT appended.
+proc append_copy {path text} {
+    set channel [open $path rb]
+    set original [read $channel]
+    close $channel
+    file delete $path
+    set channel [open $path wb]
+    puts -nonewline $channel $original$text
+    close $channel
+}
+
 proc edit_file {path from to} {
     set text [ixora::char::read_text $path]
     if {[string first $from $text] < 0} {
@@ -149,25 +179,14 @@ test key-1.5 {a raised constraint version reruns the constraint groups alone} -s
 # model file that differs by one comment line.
 test key-1.6 {a changed model file reruns every group of the corner} -setup {
     set root [key_root key_models]
-    set kit [file join [scratch_dir key_kit] ihp-sg13g2]
-    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
-    file mkdir [file join $kit libs.tech ngspice models]
-    file link -symbolic [file join $kit libs.ref] [file join $real libs.ref]
-    file link -symbolic [file join $kit libs.tech ngspice .spiceinit] [file join $real libs.tech ngspice .spiceinit]
-    file link -symbolic [file join $kit libs.tech ngspice osdi] [file join $real libs.tech ngspice osdi]
-    foreach path [glob -directory [file join $real libs.tech ngspice models] *] {
-        file link -symbolic [file join $kit libs.tech ngspice models [file tail $path]] $path
-    }
+    set kit [linked_kit key_kit models]
     set saved_pdk $::env(PDK_ROOT)
 } -body {
     with_root $root {
         set ::env(PDK_ROOT) [file dirname $kit]
         save_current sg13g2_inv_1
         save_current sg13g2_lgcp_1
-        set model [file join $kit libs.tech ngspice models cornerMOSlv.lib]
-        set text [ixora::char::read_text $model]
-        file delete $model
-        ixora::char::write_atomic $model "$text\n* nokit edit\n"
+        append_copy [file join $kit libs.tech ngspice models cornerMOSlv.lib] "\n* nokit edit\n"
         list [changed sg13g2_inv_1] [changed sg13g2_lgcp_1]
     }
 } -cleanup {
@@ -371,24 +390,13 @@ test key-1.15 {a new recipe entry reruns every group of its cell} -setup {
 # rebuilt model changes the key with the text files all the same.
 test key-1.16 {a changed compiled device model reruns every group} -setup {
     set root [key_root key_osdi]
-    set kit [file join [scratch_dir key_osdi_kit] ihp-sg13g2]
-    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
-    file mkdir [file join $kit libs.tech ngspice osdi]
-    file link -symbolic [file join $kit libs.ref] [file join $real libs.ref]
-    file link -symbolic [file join $kit libs.tech ngspice models] [file join $real libs.tech ngspice models]
-    file link -symbolic [file join $kit libs.tech ngspice .spiceinit] [file join $real libs.tech ngspice .spiceinit]
-    foreach path [glob -directory [file join $real libs.tech ngspice osdi] *] {
-        file link -symbolic [file join $kit libs.tech ngspice osdi [file tail $path]] $path
-    }
+    set kit [linked_kit key_osdi_kit osdi]
     set saved_pdk $::env(PDK_ROOT)
 } -body {
     with_root $root {
         set ::env(PDK_ROOT) [file dirname $kit]
         save_current sg13g2_inv_1
-        set model [file join $kit libs.tech ngspice osdi psp103.osdi]
-        set text [ixora::char::read_text $model]
-        file delete $model
-        ixora::char::write_atomic $model "$text\n"
+        append_copy [file join $kit libs.tech ngspice osdi psp103.osdi] "\n"
         changed sg13g2_inv_1
     }
 } -cleanup {

@@ -83,10 +83,11 @@ proc library_setup {cell pin related type constrained_slew related_slew} {
 # Independent setup decks
 # ----------------------------------------------------------------------
 
-# Runs DECK with its offset set to OFFSET ns in a folder of its own
-# and returns the printed values. A run that errors, a failed
-# measurement or a value printed twice stops the test.
-proc run_deck {deck name offset {parameters {}}} {
+# Runs DECK with its .param lines set from PARAMETERS in a folder NAME
+# of its own and returns the values of KEYS that it prints. A run that
+# errors, a failed measurement, a missing value or a value printed twice
+# stops the test.
+proc deck_values {deck name parameters keys} {
     set label "[file rootname [file tail $deck]] $name"
     set folder [file join $::scratch [file rootname [file tail $deck]] $name]
     file mkdir $folder
@@ -94,7 +95,6 @@ proc run_deck {deck name offset {parameters {}}} {
     spit [file join $folder .spiceinit] "$init\nset num_threads=1\n"
 
     set text [slurp $deck]
-    dict set parameters offset [format %.4fp [expr {$offset * 1e3}]]
     dict for {param value} $parameters {
         if {[regsub -all -line "^\\.param\\s+$param\\s*=\\s*\\S+\\s*\$" $text ".param $param = $value" text] != 1} {
             error "$deck: no single .param $param line"
@@ -116,18 +116,27 @@ proc run_deck {deck name offset {parameters {}}} {
         if {[regexp {^\s*Error|failed} $line]} {
             error "ngspice on $label: $line"
         }
-        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key number] && $key in $::printed} {
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> key number] && $key in $keys} {
             if {[dict exists $values $key]} {
                 error "ngspice on $label: $key printed twice"
             }
             dict set values $key $number
         }
     }
-    foreach key $::printed {
+    foreach key $keys {
         if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
             error "ngspice on $label: no number for $key, see [file join $folder deck.log]"
         }
     }
+    return $values
+}
+
+# Runs a setup deck with its offset set to OFFSET ns and returns the
+# printed values of its reference run and its trial.
+proc run_deck {deck name offset {parameters {}}} {
+    set label "[file rootname [file tail $deck]] $name"
+    dict set parameters offset [format %.4fp [expr {$offset * 1e3}]]
+    set values [deck_values $deck $name $parameters $::printed]
 
     # both runs start low, the reference ends in the band
     dict with values {
@@ -185,41 +194,11 @@ test second-1.3 {clock gate GATE setup by the independent deck, 2 ps either side
 # Runs the hold deck at OFFSET ns with GATE held low from the start or
 # coming low GAP ns before, and returns the peak of GCLK in the window.
 proc hold_peak {name offset history} {
-    set folder [file join $::scratch lgcp_hold_rise $name]
-    file mkdir $folder
-    set init [slurp [file join $::kit libs.tech ngspice .spiceinit]]
-    spit [file join $folder .spiceinit] "$init\nset num_threads=1\n"
-    set text [slurp [file join $::cases second lgcp_hold_rise.sp]]
     set held [expr {$history eq "held"}]
-    set gap [expr {$held ? "0.5n" : "${history}n"}]
-    foreach {param value} [list offset [format %.4fp [expr {$offset * 1e3}]] held $held gap $gap] {
-        if {[regsub -all -line "^\\.param\\s+$param\\s*=\\s*\\S+\\s*\$" $text ".param $param = $value" text] != 1} {
-            error "lgcp_hold_rise.sp: no single .param $param line"
-        }
-    }
-    spit [file join $folder deck.sp] $text
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1} output]
-    cd $here
-    spit [file join $folder deck.log] $output
-    if {$status} {
-        error "ngspice stopped on lgcp_hold_rise $name:\n[join [lrange [split $output \n] end-15 end] \n]"
-    }
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*Error|failed} $line]} {
-            error "ngspice on lgcp_hold_rise $name: $line"
-        }
-        if {[regexp {^(v_start|v_peak)\s*=\s*(\S+)} $line -> key number]} {
-            dict set values $key $number
-        }
-    }
-    foreach key {v_start v_peak} {
-        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-            error "ngspice on lgcp_hold_rise $name: no number for $key"
-        }
-    }
+    set parameters [list offset [format %.4fp [expr {$offset * 1e3}]] held $held \
+        gap [expr {$held ? "0.5n" : "${history}n"}]]
+    set values [deck_values [file join $::cases second lgcp_hold_rise.sp] $name $parameters \
+        {v_start v_peak}]
     if {[dict get $values v_start] > 0.1 * $::vdd} {
         error "lgcp_hold_rise $name: GCLK does not start low ([dict get $values v_start] V)"
     }

@@ -167,6 +167,126 @@ test search-1.16 {a fail window between the 4 and 8 ps probes is passed over} -b
 } -result 1
 
 # ----------------------------------------------------------------------
+# Secant step on the trial measure
+# ----------------------------------------------------------------------
+
+# A trial that passes from THRESHOLD up and leaves a measure that is
+# linear in the offset (SLOPE ns a ns) below a knee and flat above it,
+# as the band entry of a setup trial bends near the failing side.
+proc measured_try {threshold slope offset} {
+    lappend ::tried $offset
+    set ::ixora::char::trial_measure [expr {$slope * ($threshold - $offset)}]
+    expr {$offset >= $threshold}
+}
+
+proc measured_search {threshold slope centre half} {
+    set ::tried {}
+    lassign [ixora::char::bisect [list measured_try $threshold $slope] $centre $half] value count
+    list [expr {$value >= $threshold}] [expr {$value - $threshold <= 0.0005}] \
+        [expr {$count == [llength $::tried]}] $count
+}
+
+# The same bracket guarantee as the bisection, with fewer trials.
+test secant-1.1 {a linear measure finds the threshold within 0.5 ps in fewer trials} -body {
+    set secant [measured_search 0.1373 2.0 0.1 0.1]
+    set plain [search 0.1373 0.1 0.1]
+    list [lrange $secant 0 2] [expr {[lindex $secant 3] < [lindex $plain 2]}]
+} -result {{1 1 1} 1}
+
+# Trials without a measure are bisected as before.
+test secant-1.2 {no measure, plain bisection} -body {
+    set ::tried {}
+    lassign [ixora::char::bisect {threshold_try 0.1373} 0.1 0.1] value count
+    set ::ixora::char::trial_measure {}
+    set count
+} -result [lindex [search 0.1373 0.1 0.1] 2]
+
+# Root of the line through the two ends, and the limits: a root within
+# one resolution of either end tests a resolution inside that end.
+test secant-1.3 {next trial from the measures of the ends} -body {
+    set r 0.0005
+    list [format %.5f [ixora::char::secant_point 0.120 0.100 -0.010 0.010 $r]] \
+        [format %.5f [ixora::char::secant_point 0.120 0.100 -0.001 0.039 $r]] \
+        [format %.5f [ixora::char::secant_point 0.120 0.100 -0.00099 0.03901 $r]] \
+        [format %.5f [ixora::char::secant_point 0.120 0.100 -0.039 0.001 $r]] \
+        [format %.5f [ixora::char::secant_point 0.120 0.100 -0.03901 0.00099 $r]]
+} -result {0.11000 0.11950 0.11950 0.10050 0.10050}
+
+test secant-1.4 {a root just outside one resolution of an end is tried as it is} -body {
+    set r 0.0005
+    list [format %.6f [ixora::char::secant_point 0.120 0.100 -0.0011 0.0389 $r]] \
+        [format %.6f [ixora::char::secant_point 0.120 0.100 -0.0389 0.0011 $r]]
+} -result {0.119450 0.100550}
+
+# No secant where a measure is missing, where the measures do not order
+# the ends, or where the bracket is already at the resolution.
+test secant-1.5 {cases without a secant step} -body {
+    set r 0.0005
+    list [ixora::char::secant_point 0.120 0.100 {} 0.01 $r] [ixora::char::secant_point 0.120 0.100 -0.01 {} $r] \
+        [ixora::char::secant_point 0.120 0.100 0.001 0.01 $r] [ixora::char::secant_point 0.120 0.100 -0.01 0.0 $r] \
+        [ixora::char::secant_point 0.1005 0.100 -0.01 0.01 $r]
+} -result {{} {} {} {} {}}
+
+test secant-1.6 {a garbled measure or bracket is an error} -body {
+    list [catch {ixora::char::secant_point 0.120 0.100 abc 0.01 0.0005} message] $message \
+        [catch {ixora::char::secant_point 0.120 x -0.01 0.01 0.0005} message] $message
+} -result {1 {trial measure 'abc' is not a number} 1 {bracket value 'x' is not a number}}
+
+# The measure of a combined trial is the largest of its parts', in both
+# orders, that of the first failing part, and none where a part has none.
+proc part_try {verdict measure offset {unit ns}} {
+    set ::ixora::char::trial_measure $measure
+    set ::ixora::char::measure_unit $unit
+    return $verdict
+}
+
+test secant-1.7 {measure of a combined trial} -body {
+    set result {}
+    foreach parts {
+        {{part_try 1 -0.003} {part_try 1 -0.001}}
+        {{part_try 1 -0.001} {part_try 1 -0.003}}
+        {{part_try 1 -0.003} {part_try 0 0.002} {part_try 1 -0.004}}
+        {{part_try 1 {}} {part_try 1 -0.001}}
+        {{part_try 0 {}} {part_try 1 -0.001}}
+    } {
+        set verdict [ixora::char::All_pass $parts 0.1]
+        lappend result $verdict $::ixora::char::trial_measure
+    }
+    set result
+} -result {1 -0.001 1 -0.001 0 0.002 1 {} 0 {}}
+
+# Design review S4: a held hold measures its excursion in V and a hold
+# under a gap its band entry in ns, so their largest is no measure of a
+# combined trial.
+test secant-1.9 {parts measured in other units give a combined trial no measure} -body {
+    set result {}
+    foreach parts {
+        {{part_try 1 -0.003} {part_try 1 -0.001 V}}
+        {{part_try 1 -0.001 V} {part_try 0 0.002}}
+    } {
+        set verdict [ixora::char::All_pass $parts 0.1]
+        lappend result $verdict $::ixora::char::trial_measure
+    }
+    set result
+} -result {1 {} 0 {}}
+
+# A measure that bends hard near the threshold (a setup near its
+# failing side) still ends at a passing value with no failing probe
+# above it and within 0.5 ps of the threshold.
+proc bent_try {threshold offset} {
+    lappend ::tried $offset
+    set gap [expr {$offset - $threshold}]
+    set ::ixora::char::trial_measure [expr {$gap >= 0 ? -0.2 * $gap / (0.002 + $gap) : 0.02 - $gap}]
+    expr {$offset >= $threshold}
+}
+
+test secant-1.8 {a bent measure ends within 0.5 ps above the threshold} -body {
+    set ::tried {}
+    lassign [ixora::char::bisect {bent_try 0.1412} 0.15 0.02] value count
+    list [expr {$value >= 0.1412}] [expr {$value - 0.1412 <= 0.0005}] [expr {$count <= 24}]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------
 # Check points by two trials
 # ----------------------------------------------------------------------
 

@@ -162,7 +162,7 @@ test gate-2.3 {a missing excursion is an error} -body {
 test side-1.1 {no side state for a pin that the storage cannot see} -body {
     set recipe [dict create cell nokit_latch pins {Q output D input E input R input} \
         function {Q IQ} latch {names {IQ IQN} data_in D enable E clear R preset !R}]
-    ixora::char::Constraint_side $recipe D E fall 0
+    ixora::char::constraint_sides $recipe D E fall 0
 } -returnCodes error -match glob -result {no side state lets D reach the storage through E}
 
 # ---- trial history ---------------------------------------------------
@@ -265,5 +265,95 @@ test history-1.6 {a trial needs exactly one valid history} -body {
         set message
     }
 } -result {{setup of D has no history} {one trial takes one history, not 0.5 and held} {history '-1' is neither a positive gap in ns nor held} {history 'abc' is neither a positive gap in ns nor held} {history '0' is neither a positive gap in ns nor held}}
+
+# ---- scan flip-flop ----------------------------------------------------
+
+# Side states of every constraint table of sg13g2_sdfbbp_1: D and SCD
+# differ, SCE selects the constrained data pin, set and reset are off.
+test scan-1.1 {side states of the scan trials} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    set result {}
+    foreach {pin capture} {D 1 D 0 SCD 1 SCD 0 SCE 1} {
+        lappend result $pin $capture [ixora::char::constraint_sides $recipe $pin CLK rise $capture]
+    }
+    set result
+} -result {D 1 {{SCD 0 SCE 0 RESET_B 1 SET_B 1}} D 0 {{SCD 1 SCE 0 RESET_B 1 SET_B 1}} SCD 1 {{D 0 SCE 1 RESET_B 1 SET_B 1}} SCD 0 {{D 1 SCE 1 RESET_B 1 SET_B 1}} SCE 1 {{D 0 SCD 1 RESET_B 1 SET_B 1} {D 1 SCD 0 RESET_B 1 SET_B 1}}}
+
+# A capture through SCE stores the pin that SCE selects.
+test scan-1.2 {the stored value that a level of SCE selects} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    set side {D 0 SCD 1 RESET_B 1 SET_B 1}
+    list [ixora::char::selected $recipe $side SCE CLK 0 0] [ixora::char::selected $recipe $side SCE CLK 0 1] \
+        [ixora::char::selected $recipe {D 1 SCD 0 RESET_B 1 SET_B 1} SCE CLK 0 1]
+} -result {0 1 0}
+
+# A scan table with two side states screens each history under each of
+# them; a table with one side state screens the histories alone.
+test scan-1.3 {conditions of the scan tables} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    list [llength [ixora::char::trial_conditions $recipe {pin SCE related CLK kind setup} rise]] \
+        [lindex [ixora::char::trial_conditions $recipe {pin SCE related CLK kind hold} fall] 0] \
+        [ixora::char::trial_conditions $recipe {pin D related CLK kind hold} rise]
+} -result {8 {0.5 {D 0 SCD 1 RESET_B 1 SET_B 1}} {0.5 2.0 5.0 held}}
+
+# Design review G7: in an SCE setup with a gap, the write pulse must
+# store the value that the old SCE selects (D), so SCE starts at its old
+# level and moves to the new one before its old-value edge. D and SCD
+# keep their levels, and Q rises from D's 0 to SCD's 1.
+test scan-1.4 {an SCE setup with a gap writes the old selection first} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe \
+        [dict create pin SCE related CLK kind setup history [list {0.5 {D 0 SCD 1 RESET_B 1 SET_B 1}}]] \
+        rise 0.0186 0.0186 0.1]
+    set write_end [expr {[lindex [pin_edges $layout CLK] 1 0] + [lindex [pin_edges $layout CLK] 1 1]}]
+    set sce [pin_edges $layout SCE]
+    list [lindex [dict get $layout stimulus SCE] 0] [lmap edge $sce {lindex $edge 2}] \
+        [expr {[lindex $sce 0 0] > $write_end}] [dict get $layout stimulus D] \
+        [dict get $layout stimulus SCD] [dict get $layout initial] [dict get $layout captured]
+} -result {0 {1 0 1} 1 {0 {}} {1 {}} 0 1}
+
+# The hold of SCE with a gap: the write stores what the new SCE selects
+# (SCD), and the correct final state is what the old SCE selects (D);
+# held, Q already holds D and has no edge.
+test scan-1.5 {an SCE hold toggles Q under a gap and keeps it when held} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    set result {}
+    foreach history {0.5 held} {
+        set layout [ixora::char::constraint_stimulus $header $recipe \
+            [dict create pin SCE related CLK kind hold history [list [list $history {D 1 SCD 0 RESET_B 1 SET_B 1}]]] \
+            rise 0.0186 0.0186 0.05]
+        lappend result [lindex [dict get $layout stimulus SCE] 0] [llength [pin_edges $layout SCE]] \
+            [dict get $layout initial] [dict get $layout captured]
+    }
+    set result
+} -result {1 2 0 1 0 1 1 1}
+
+# A table with two side states must give one to each trial.
+test scan-1.6 {an SCE trial without a side state is an error} -body {
+    ixora::char::constraint_stimulus $header [ixora::char::recipe sg13g2_sdfbbp_1] \
+        {pin SCE related CLK kind setup history held} rise 0.0186 0.0186 0.1
+} -returnCodes error -result {setup of SCE on CLK has 2 side states; its condition must name one}
+
+test scan-1.7 {a garbled condition is an error} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    lmap condition {{0.5 {D 0 SCD}} {0.5 {D 2 SCD 1}} {0.5 {D 0} x} {abc {D 0 SCD 1}}} {
+        catch {ixora::char::constraint_stimulus $header $recipe \
+            [dict create pin SCE related CLK kind setup history [list $condition]] rise 0.0186 0.0186 0.1} message
+        set message
+    }
+} -result {{side state 'D 0 SCD' of condition '0.5 {D 0 SCD}' is not a list of pins and levels} {side state 'D 2 SCD 1' gives D the level '2'} {condition '0.5 {D 0} x' is not a history with a side state} {history 'abc' is neither a positive gap in ns nor held}}
+
+# An odd differ list is an error.
+test scan-1.8 {a differ list of unpaired pins is an error} -body {
+    set recipe [dict replace [ixora::char::recipe sg13g2_sdfbbp_1] differ {D SCD SCE}]
+    ixora::char::constraint_sides $recipe D CLK rise 1
+} -returnCodes error -result {sg13g2_sdfbbp_1: differ 'D SCD SCE' is not a list of pin pairs}
+
+# The peak beyond the band is at most zero inside it, and positive just
+# past its edge, for both rails.
+test scan-1.9 {excursion beyond the band} -body {
+    list [format %.3f [ixora::char::excursion 1.2 1 1.2 1.08]] [format %.3f [ixora::char::excursion 1.2 1 1.2 1.079]] \
+        [format %.3f [ixora::char::excursion 1.2 0 0.12 0.0]] [format %.3f [ixora::char::excursion 1.2 0 0.121 0.0]]
+} -result {0.000 0.001 0.000 0.001}
 
 cleanupTests

@@ -13,6 +13,8 @@ namespace eval ixora::char {
     variable confirm_ladder  {0.001 0.002 0.004 0.008}
     variable climb_ladder    {0.008 0.016 0.032 0.064}
     variable confirm_rounds  3
+    variable secant_steps    6
+    variable trial_measure   {}
     variable constraint_aim_ns 0.0025
     variable constraint_load 0.001
     variable constraint_max_step 50e-12
@@ -63,7 +65,8 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
 # The reference depends only on the slew of the edge it is timed from,
 # on the output edge and on the side state, so one run serves every
 # point with that key: a row of a latch table, a column of a flip-flop's
-# or clock gate's. The side state follows from the pins, the output edge
+# or clock gate's. The side state is part of the key, so each side
+# state of a scan trial has its own reference; the output edge follows
 # from the data edge.
 proc ixora::char::shared_reference {context constraint data_edge data_slew related_slew} {
     variable references
@@ -71,7 +74,8 @@ proc ixora::char::shared_reference {context constraint data_edge data_slew relat
         [dict replace $constraint kind reference] $data_edge $data_slew $related_slew 0.0]
     set slew [expr {[dict get $layout timed_from] eq "data" ? $data_slew : $related_slew}]
     set key [list [dict get $context session] [dict get $constraint pin] \
-        [dict get $constraint related] $data_edge [dict get $layout timed_from] [format %.6g $slew]]
+        [dict get $constraint related] $data_edge [dict get $layout timed_from] [format %.6g $slew] \
+        [dict get $layout side]]
     if {![info exists references($key)]} {
         set references($key) [reference_time $context $constraint $data_edge $data_slew $related_slew]
     }
@@ -113,6 +117,7 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
     if {![in_band $vdd $captured [dict get $result v_end]]} {
         return 0
     }
+    variable trial_measure
 
     # last entry into the band, from the waveform just simulated
     set band [expr {$captured ? (1.0 - $band_share) * $vdd : $band_share * $vdd}]
@@ -120,7 +125,9 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
         v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]]
     set entry [ixora::spice::values \
         [ixora::spice::send [dict get $context session] $commands] t_enter]
-    return [judge_entry [expr {[dict get $entry t_enter] * 1e9}] $judge]
+    set verdict [judge_entry [expr {[dict get $entry t_enter] * 1e9}] $judge]
+    set trial_measure [expr {[dict get $entry t_enter] * 1e9 - $judge}]
+    return $verdict
 }
 
 # A transfer whose correct output has no edge at the related edge (a
@@ -137,8 +144,20 @@ proc ixora::char::Quiet_trial {context layout output} {
     set initial [dict get $layout initial]
     assert_rail $context "[dict get $context output] at the start of a trial" \
         [dict get $result v_start] $initial
-    return [stays_in_band [dict get $context header vdd] $initial \
-        [dict get $result v_high] [dict get $result v_low]]
+    set vdd [dict get $context header vdd]
+    set verdict [stays_in_band $vdd $initial [dict get $result v_high] [dict get $result v_low]]
+    variable trial_measure [excursion $vdd $initial [dict get $result v_high] [dict get $result v_low]]
+    return $verdict
+}
+
+# How far the output's peak lies beyond the band of its rail, in V: at
+# most zero where it stays in the band.
+proc ixora::char::excursion {vdd level high low} {
+    variable band_share
+    if {$level} {
+        return [expr {(1.0 - $band_share) * $vdd - $low}]
+    }
+    return [expr {$high - $band_share * $vdd}]
 }
 
 proc ixora::char::stays_in_band {vdd level high low} {
@@ -184,6 +203,7 @@ proc ixora::char::bisect {try centre first_half} {
     variable confirm_ladder
     variable confirm_rounds
     set count 0
+    set measures {}
     set halves [list $first_half]
     foreach half $bracket_ladder {
         if {$half > $first_half} { lappend halves $half }
@@ -195,7 +215,7 @@ proc ixora::char::bisect {try centre first_half} {
         set high [expr {$centre + $half}]
         if {$pass eq "" || $high < $pass} {
             incr count
-            if {[as_kind bracket {{*}$try $high}]} {
+            if {[Run_try $try $high bracket measures]} {
                 set pass $high
             } else {
                 set fail [expr {$fail eq "" ? $high : max($fail, $high)}]
@@ -204,7 +224,7 @@ proc ixora::char::bisect {try centre first_half} {
         if {$fail eq "" || $low > $fail} {
             if {$pass eq "" || $low < $pass} {
                 incr count
-                if {[as_kind bracket {{*}$try $low}]} {
+                if {[Run_try $try $low bracket measures]} {
                     set pass $low
                 } else {
                     set fail [expr {$fail eq "" ? $low : max($fail, $low)}]
@@ -218,7 +238,7 @@ proc ixora::char::bisect {try centre first_half} {
             around [format %.4f $centre] ns"
     }
     for {set round 0} {1} {incr round} {
-        lassign [Narrow $try $pass $fail] pass steps
+        lassign [Narrow $try $pass $fail measures] pass steps
         incr count $steps
         set failed {}
         foreach step $confirm_ladder {
@@ -256,24 +276,112 @@ proc ixora::char::Climb {try failed} {
         above a failing probe at [format %.4f $failed] ns"
 }
 
-# Bisection of one bracket down to the resolution, within the trial cap.
-proc ixora::char::Narrow {try pass fail} {
+# Narrows one bracket down to the resolution, within the trial cap. A
+# trial may leave a measure of its margin in trial_measure: the band
+# entry less the allotted time, or the peak excursion beyond the band,
+# at most zero where it passes. Where both ends of the bracket have one,
+# the next trial goes to the root of the line through them (regula
+# falsi with the Illinois step, up to secant_steps times), or a
+# resolution inside the end that the root lies within a resolution of;
+# else to the middle. Every trial is still
+# judged pass or fail, so the bracket ends as before, 0.5 ps wide with
+# a pass above a fail.
+proc ixora::char::Narrow {try pass fail measuresVar} {
     variable resolution
     variable trial_cap
+    variable secant_steps
+    upvar 1 $measuresVar measures
     set count 0
-    while {$pass - $fail > $resolution} {
+    set secants 0
+    set kept {}
+    set weight_pass 1.0
+    set weight_fail 1.0
+    while {$pass - $fail > $resolution * (1.0 + 1e-9)} {
         if {$count >= $trial_cap} {
             error "no result after $trial_cap trials: [format %.4f $fail] to [format %.4f $pass] ns"
         }
-        set middle [expr {($pass + $fail) / 2.0}]
-        incr count
-        if {[as_kind bisection {{*}$try $middle}]} {
-            set pass $middle
+        set next {}
+        if {$secants < $secant_steps} {
+            set next [secant_point $pass $fail \
+                [Weighted [Measure $measures $pass] $weight_pass] \
+                [Weighted [Measure $measures $fail] $weight_fail] $resolution]
+        }
+        if {$next eq ""} {
+            set next [expr {($pass + $fail) / 2.0}]
+            set kind bisection
         } else {
-            set fail $middle
+            incr secants
+            set kind secant
+        }
+        incr count
+        if {[Run_try $try $next $kind measures]} {
+            set pass $next
+            set weight_pass 1.0
+            set weight_fail [expr {$kept eq "fail" ? $weight_fail / 2.0 : 1.0}]
+            set kept fail
+        } else {
+            set fail $next
+            set weight_fail 1.0
+            set weight_pass [expr {$kept eq "pass" ? $weight_pass / 2.0 : 1.0}]
+            set kept pass
         }
     }
     return [list $pass $count]
+}
+
+# Next trial of a bracket from the measures of its ends, or "" where a
+# measure is missing or does not order the ends (MP at most zero at the
+# passing end, MF above zero at the failing one).
+proc ixora::char::secant_point {pass fail mp mf resolution} {
+    foreach value [list $pass $fail $resolution] {
+        if {![string is double -strict $value]} {
+            error "bracket value '$value' is not a number"
+        }
+    }
+    if {$mp eq "" || $mf eq ""} {
+        return {}
+    }
+    foreach value [list $mp $mf] {
+        if {![string is double -strict $value]} {
+            error "trial measure '$value' is not a number"
+        }
+    }
+    if {$mp > 0.0 || $mf <= 0.0 || $pass - $fail <= $resolution * (1.0 + 1e-9)} {
+        return {}
+    }
+    set root [expr {$pass - $mp * ($fail - $pass) / ($mf - $mp)}]
+    if {$pass - $root <= $resolution} {
+        return [expr {$pass - $resolution}]
+    }
+    if {$root - $fail <= $resolution} {
+        return [expr {$fail + $resolution}]
+    }
+    return $root
+}
+
+proc ixora::char::Measure {measures offset} {
+    if {[dict exists $measures $offset]} {
+        return [dict get $measures $offset]
+    }
+    return {}
+}
+
+proc ixora::char::Weighted {measure weight} {
+    if {$measure eq ""} {
+        return {}
+    }
+    return [expr {$measure * $weight}]
+}
+
+# One trial of a search, counted as KIND, with its measure kept by
+# offset.
+proc ixora::char::Run_try {try offset kind measuresVar} {
+    variable trial_measure
+    upvar 1 $measuresVar measures
+    set trial_measure {}
+    set verdict [as_kind $kind [list {*}$try $offset]]
+    dict set measures $offset $trial_measure
+    return $verdict
 }
 
 proc ixora::char::Show {value} {
@@ -332,7 +440,7 @@ proc ixora::char::Trial_command {context constraint data_edge data_slew related_
     set histories [trial_history $constraint]
     if {[llength $histories] > 1} {
         return [list ::ixora::char::All_pass [lmap history $histories {
-            Trial_command $context [dict replace $constraint history $history] \
+            Trial_command $context [dict replace $constraint history [list $history]] \
                 $data_edge $data_slew $related_slew
         }]]
     }
@@ -382,16 +490,17 @@ proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edg
     variable history_margin
     set result [dict create constraint $constraint]
     foreach edge $edges {
+        set conditions [trial_conditions [dict get $context recipe] $constraint $edge]
         set stateVar [namespace current]::constraint_state_$edge
         set $stateVar [dict create done {} log {} checks {} screen {} screen_log {}]
-        foreach history $histories {
-            dict set $stateVar done $history {}
+        foreach condition $conditions {
+            dict set $stateVar done [list $condition] {}
         }
-        Screen $context $constraint $edge $stateVar [screen_points $slews_1 $slews_2]
+        Screen $context $constraint $edge $stateVar [screen_points $slews_1 $slews_2] $conditions
         set screen [dict get [set $stateVar] screen]
         set chosen [choose_histories $screen $history_margin]
         puts "  [dict get $constraint kind] [dict get $constraint pin] $edge: full grid with\
-            history [join $chosen { and }]"
+            [join $chosen { and }]"
         set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar $chosen]
         set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar $chosen]
         lassign [refine $evaluate ::ixora::char::constraint_aim \
@@ -423,20 +532,54 @@ proc ixora::char::screen_points {index_1 index_2} {
     return [lsort -unique $points]
 }
 
-# Searches every history at every screened point. A later history starts
-# its bracket at the first history's value at the same point.
-proc ixora::char::Screen {context constraint edge stateVar points} {
+# Conditions screened for one edge of a table: the histories, each with
+# every side state where the table has several.
+proc ixora::char::trial_conditions {recipe constraint edge} {
     variable histories
+    lassign [storage $recipe] kind storage
+    set pin [dict get $constraint pin]
+    set related [dict get $constraint related]
+    switch -- $kind {
+        latch { set closing [closing_edge $storage $related] }
+        ff    { set closing [active_edge [dict get $storage clocked_on] $related] }
+        default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
+    }
+    set new [expr {$edge eq "rise"}]
+    set capture [expr {[dict get $constraint kind] eq "hold" ? !$new : $new}]
+    set sides [constraint_sides $recipe $pin $related $closing $capture]
+    if {[llength $sides] == 1} {
+        return $histories
+    }
+    set conditions {}
+    foreach side $sides {
+        foreach history $histories {
+            lappend conditions [list $history $side]
+        }
+    }
+    return $conditions
+}
+
+# Searches every condition at every screened point. A later history
+# starts its bracket at the value of the first history of the same side
+# state at the same point.
+proc ixora::char::Screen {context constraint edge stateVar points conditions} {
     upvar #0 $stateVar state
-    set first_history [lindex $histories 0]
-    foreach history $histories {
+    set firsts {}
+    foreach condition $conditions {
+        set side [lindex $condition 1]
+        if {![dict exists $firsts $side]} {
+            dict set firsts $side $condition
+        }
+    }
+    foreach condition $conditions {
+        set first [dict get $firsts [lindex $condition 1]]
         foreach point $points {
             lassign $point x y
             set guess {}
-            if {$history ne $first_history} {
-                set guess [Screened $state $first_history $x $y]
+            if {$condition ne $first} {
+                set guess [Screened $state $first $x $y]
             }
-            Search $context $constraint $edge $stateVar $history $x $y $guess screen
+            Search $context $constraint $edge $stateVar [list $condition] $x $y $guess screen
         }
     }
 }
@@ -538,7 +681,7 @@ proc ixora::char::Search {context constraint edge stateVar histories x y {guess 
     dict set state done $histories [concat [dict get $state done $histories] [list [list $x $y $value]]]
     set entry [list $x $y $value [dict get $point trials] [dict get $point reference] $histories]
     if {$into eq "screen"} {
-        dict set state screen $histories $key $value
+        dict set state screen [lindex $histories 0] $key $value
         dict lappend state screen_log $entry
     } else {
         dict lappend state log $entry
@@ -585,12 +728,22 @@ proc ixora::char::Constraint_check {context constraint edge stateVar histories x
     return $within
 }
 
+# The measure of a combined trial is the largest of its parts', and
+# that of the first failing part where one fails; none where a part that
+# ran has none.
 proc ixora::char::All_pass {commands offset} {
+    variable trial_measure
+    set measures {}
     foreach command $commands {
-        if {![{*}$command $offset]} {
+        set trial_measure {}
+        set verdict [{*}$command $offset]
+        lappend measures $trial_measure
+        if {!$verdict} {
+            set trial_measure [expr {"" in $measures ? "" : $trial_measure}]
             return 0
         }
     }
+    set trial_measure [expr {"" in $measures ? "" : [max_list $measures]}]
     return 1
 }
 
@@ -599,4 +752,70 @@ proc ixora::char::Initial_guess {constraint} {
         return 0.1
     }
     return -0.1
+}
+
+# ----------------------------------------------------------------------
+# The secant step against the full bisection
+# ----------------------------------------------------------------------
+
+# Searches one constraint table of a saved group again at POINTS, once
+# with the secant step and once by bisection alone, each under the
+# conditions that the table ran on its full grid and from the same
+# start (the table interpolated at the point). Returns one entry a
+# point: {x y secant runs bisection runs}.
+proc ixora::char::search_comparison {context constraint edge tables points} {
+    variable secant_steps
+    set saved $secant_steps
+    set constraint [dict replace $constraint history [dict get $tables histories]]
+    set entries {}
+    foreach point $points {
+        lassign $point x y
+        set guess [lookup [dict get $tables index_1] [dict get $tables index_2] \
+            [dict get $tables value] $x $y]
+        set entry [list $x $y]
+        foreach steps [list $saved 0] {
+            set secant_steps $steps
+            if {[catch {constraint_point $context $constraint $edge $x $y $guess 0} point_result options]} {
+                set secant_steps $saved
+                return -options $options $point_result
+            }
+            lappend entry [dict get $point_result value] [dict get $point_result trials]
+        }
+        set secant_steps $saved
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# Report lines of a comparison, with the largest difference.
+proc ixora::char::search_comparison_lines {cell group edge entries} {
+    if {![llength $entries]} {
+        error "$cell $group: the search comparison holds no point"
+    }
+    set lines {}
+    set largest 0.0
+    set runs_secant 0
+    set runs_plain 0
+    foreach entry $entries {
+        if {[llength $entry] != 6} {
+            error "$cell $group: search comparison entry '$entry' is not x, y and two values with their runs"
+        }
+        lassign $entry x y secant secant_runs plain plain_runs
+        foreach value [list $x $y $secant $plain] {
+            if {![string is double -strict $value]} {
+                error "$cell $group: search comparison value '$value' is not a number"
+            }
+        }
+        set difference [expr {$secant - $plain}]
+        if {abs($difference) > abs($largest)} {
+            set largest $difference
+        }
+        incr runs_secant $secant_runs
+        incr runs_plain $plain_runs
+        lappend lines [format "      %-7.5g %-7.5g  secant %8.2f ps in %2d runs  bisection %8.2f ps in %2d runs  difference %+.2f ps" \
+            $x $y [expr {$secant * 1e3}] $secant_runs [expr {$plain * 1e3}] $plain_runs [expr {$difference * 1e3}]]
+    }
+    set head [format "    %s secant step against the full bisection at %d fixed points: largest difference %+.2f ps, %d runs against %d" \
+        $edge [llength $entries] [expr {$largest * 1e3}] $runs_secant $runs_plain]
+    return [linsert $lines 0 $head]
 }

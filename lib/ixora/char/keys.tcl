@@ -4,8 +4,9 @@
 
 namespace eval ixora::char {
     # Raised with every change of the code that can move a value of the
-    # kind. The constraint method is at 2 since the screened history.
-    variable method_versions {delay 1 constraint 2 capacitance 1}
+    # kind. The constraint method is at 3 since the secant step of the
+    # search and the side states of the scan trials.
+    variable method_versions {delay 1 constraint 3 capacitance 1}
 
     variable kind_templates {
         delay       {cell.sp delay.cmd}

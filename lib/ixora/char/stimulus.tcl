@@ -100,13 +100,28 @@ proc ixora::char::trial_history {constraint} {
     return [check_histories [dict get $constraint history] $where]
 }
 
+# A condition of a trial is a history, or a history with the side state
+# that the trial takes where a table has several (a scan flip-flop's
+# SCE trials, where D and SCD differ either way).
 proc ixora::char::check_histories {histories where} {
     if {![llength $histories]} {
         error "$where has no history"
     }
-    foreach history $histories {
+    foreach condition $histories {
+        if {[llength $condition] > 2} {
+            error "condition '$condition' is not a history with a side state"
+        }
+        lassign $condition history side
         if {$history ne "held" && (![string is double -strict $history] || $history <= 0.0)} {
             error "history '$history' is neither a positive gap in ns nor held"
+        }
+        if {[llength $condition] == 2 && ([llength $side] == 0 || [llength $side] % 2)} {
+            error "side state '$side' of condition '$condition' is not a list of pins and levels"
+        }
+        foreach {pin level} $side {
+            if {$level ni {0 1}} {
+                error "side state '$side' gives $pin the level '$level'"
+            }
         }
     }
     return $histories
@@ -143,31 +158,52 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         ff    { set edge [active_edge [dict get $storage clocked_on] $related] }
         default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
     }
-    set history [expr {$mode eq "reference" ? "held" : [trial_history $constraint]}]
-    if {[llength $history] != 1} {
-        error "one trial takes one history, not [join $history { and }]"
+    set side {}
+    if {$mode eq "reference" && ![dict exists $constraint history]} {
+        set history held
+    } else {
+        set conditions [trial_history $constraint]
+        if {[llength $conditions] != 1} {
+            error "one trial takes one history, not [join $conditions { and }]"
+        }
+        lassign [lindex $conditions 0] history side
+        if {$mode eq "reference"} {
+            set history held
+        }
     }
     set data_ramp [ramp $header $data_slew]
     set clock_ramp [ramp $header $related_slew]
     set new [expr {$data_edge eq "rise"}]
     set before [expr {!$new}]
+    if {$side eq ""} {
+        set capture [expr {$mode eq "hold" ? $before : $new}]
+        set sides [constraint_sides $recipe $pin $related $edge $capture]
+        if {[llength $sides] != 1} {
+            error "$mode of $pin on $related has [llength $sides] side states;\
+                its condition must name one"
+        }
+        set side [lindex $sides 0]
+    }
+    set start [expr {$edge eq "fall"}]
+    set sel_new [selected $recipe $side $pin $related $start $new]
+    set sel_before [selected $recipe $side $pin $related $start $before]
 
     # edges relative to the related edge
     set related_start [expr {-$clock_ramp / 2.0}]
     set edges [list [list $related $related_start $clock_ramp [expr {$edge eq "rise"}]]]
     switch -- $mode {
         setup {
-            set stored $new
+            set stored $sel_new
             set data_start [expr {-$offset - $data_ramp / 2.0}]
             set transfer_mid [expr {-$offset}]
         }
         reference {
-            set stored $new
+            set stored $sel_new
             set data_start [expr {$related_start - $edge_gap - 1.0 - $data_ramp}]
             set transfer_mid [expr {$data_start + $data_ramp / 2.0}]
         }
         hold {
-            set stored $before
+            set stored $sel_before
             set data_start [expr {$offset - $data_ramp / 2.0}]
             set transfer_mid 0.0
         }
@@ -176,27 +212,30 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     lappend edges [list $pin $data_start $data_ramp $new]
     set measured [expr {min($related_start, $data_start)}]
 
-    # Stored value at the start check. A latch holds the pin's value. A
-    # flip-flop's hold trial toggles the output when the pin came in by
-    # an edge, and keeps it when the pin was held.
-    set old $before
+    # Stored value at the start check: the value that the pin's old
+    # level selects. A latch holds it. A flip-flop's hold trial toggles
+    # the output when the pin came in by an edge, and keeps it when the
+    # pin was held.
+    set old $sel_before
     if {$kind eq "ff" && $mode eq "hold" && $history ne "held"} {
-        set old $new
+        set old $sel_new
     }
 
     # old-value edge, and for a flip-flop whose write needs the old
-    # value first, the edge that leaves it
+    # stored value first, the edge of the pin from the level that
+    # selects that value (the data level for D and SCD, the selection
+    # for SCE)
     set pin_start $before
     if {$history ne "held"} {
         set old_start [expr {$measured - $history - $data_ramp}]
         lappend edges [list $pin $old_start $data_ramp $before]
         set pin_start $new
-        if {$kind eq "ff" && $old != $pin_start} {
+        if {$kind eq "ff" && $old != [selected $recipe $side $pin $related $start $pin_start]} {
             lappend edges [list $pin [expr {$old_start - $edge_gap - $data_ramp}] $data_ramp $new]
-            set pin_start $old
+            set pin_start $before
         }
     }
-    lassign [Output_levels $recipe $constraint $kind $edge $old $stored] \
+    lassign [Output_levels $recipe $side $constraint $kind $edge $old $stored] \
         initial captured timed_from
     if {$timed_from eq "related"} {
         set transfer_mid 0.0
@@ -222,8 +261,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set shift [expr {$settled - $earliest}]
 
     # side pins hold the storage under control of the related pin
-    set values [Constraint_side $recipe $pin $related $edge $old]
-    dict set values $pin $pin_start
+    set values [dict merge $side [dict create $pin $pin_start $related $start]]
     set stimulus [empty_stimulus $values]
     foreach item $write {
         add_edge stimulus {*}$item
@@ -236,7 +274,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     return [dict create stimulus $stimulus \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
         captured $captured initial $initial t_check [expr {$measured + $shift}] \
-        timed_from $timed_from]
+        timed_from $timed_from side $side]
 }
 
 # A trial whose correct output has no edge after the start check (a
@@ -249,14 +287,13 @@ proc ixora::char::quiet_transfer {layout} {
 # Output levels before the related edge and after it, from the cell's
 # function with the stored value OLD before and STORED after, and the
 # edge that the transfer is timed from.
-proc ixora::char::Output_levels {recipe constraint kind edge old stored} {
+proc ixora::char::Output_levels {recipe side constraint kind edge old stored} {
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
     set output [lindex [outputs $recipe] 0]
     set open [expr {$edge eq "fall"}]
-    set side [Constraint_side $recipe $pin $related $edge $old]
-    set before [dict replace $side $related $open]
-    set after [dict replace $side $related [expr {!$open}]]
+    set before [dict merge $side [dict create $pin $old $related $open]]
+    set after [dict replace $before $related [expr {!$open}]]
     set initial [output $recipe $output $before $old]
     set captured [output $recipe $output $after $stored]
     set follows [expr {[output $recipe $output $before 0] != [output $recipe $output $before 1]}]
@@ -264,16 +301,45 @@ proc ixora::char::Output_levels {recipe constraint kind edge old stored} {
     return [list $initial $captured $timed_from]
 }
 
-# The other inputs take values at which no clear or preset is active, so
-# the related pin alone controls the storage. The related pin starts where
-# a latch is open, or before a flip-flop's active edge.
-proc ixora::char::Constraint_side {recipe pin related edge initial} {
+# The stored value that a capture through RELATED takes with PIN at
+# LEVEL and the other inputs at SIDE: the data for D, the pin that SCE
+# selects for SCE. START is the related pin's level before its edge.
+proc ixora::char::selected {recipe side pin related start level} {
+    lassign [storage $recipe] kind storage
+    set values [dict merge $side [dict create $pin $level $related $start]]
+    set moved [dict replace $values $related [expr {!$start}]]
+    if {$kind eq "latch"} {
+        set value [latch_next $storage $values]
+    } else {
+        set value [next_state $recipe $values $moved x]
+    }
+    if {$value ni {0 1}} {
+        error "$pin at $level selects no stored value at [list $side]"
+    }
+    return $value
+}
+
+# Side states of a constraint trial: levels of the other inputs at
+# which no clear or preset is active, the related pin alone controls the
+# storage, and the constrained pin decides the stored value. Each pair
+# of the recipe's `differ` list takes opposite levels; where the
+# constrained pin is one of a pair, the other takes the level opposite
+# to the pin's level at capture (CAPTURE), so a capture of the wrong
+# pin is visible. The related pin starts where a latch is open, or
+# before a flip-flop's active edge.
+proc ixora::char::constraint_sides {recipe pin related edge capture} {
     lassign [storage $recipe] kind storage
     set others [lsearch -all -inline -not -exact [inputs $recipe] $related]
     set others [lsearch -all -inline -not -exact $others $pin]
+    set pairs [expr {[dict exists $recipe differ] ? [dict get $recipe differ] : {}}]
+    if {[llength $pairs] % 2} {
+        error "[dict get $recipe cell]: differ '$pairs' is not a list of pin pairs"
+    }
     set start [expr {$edge eq "fall"}]
+    set result {}
     foreach side [vectors $others] {
         set good 1
+        set stored {}
         foreach data {0 1} {
             set values [dict merge $side [dict create $pin $data $related $start]]
             set moved [dict replace $values $related [expr {!$start}]]
@@ -282,14 +348,29 @@ proc ixora::char::Constraint_side {recipe pin related edge initial} {
                 if {[latch_next $storage $moved] ne "hold"} { set good 0 }
             } else {
                 if {[forced $recipe $values] ne "hold"} { set good 0 }
-                if {[next_state $recipe $values $moved x] ne $data} { set good 0 }
+                if {[forced $recipe $moved] ne "hold"} { set good 0 }
+                lappend stored [next_state $recipe $values $moved x]
+            }
+        }
+        if {$kind ne "latch" && [lindex $stored 0] eq [lindex $stored 1]} {
+            set good 0
+        }
+        foreach {a b} $pairs {
+            if {$pin eq $a || $pin eq $b} {
+                set other [expr {$pin eq $a ? $b : $a}]
+                if {[dict get $side $other] == $capture} { set good 0 }
+            } elseif {[dict get $side $a] == [dict get $side $b]} {
+                set good 0
             }
         }
         if {$good} {
-            return [dict merge $side [dict create $pin $initial $related $start]]
+            lappend result $side
         }
     }
-    error "no side state lets $pin reach the storage through $related"
+    if {![llength $result]} {
+        error "no side state lets $pin reach the storage through $related"
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 CORNER ?= typ_1p20V_25C
 CELLS  := $(shell tclsh bin/ixora cells $(CORNER))
-SAMPLE := $(shell tclsh bin/ixora cells $(CORNER) -profile sample)
+SAMPLE_GROUPS := $(shell tclsh bin/ixora groups $(CORNER) -profile sample)
 RUN    := build/run/$(CORNER)
 
 .PHONY: lib sample test clean-run FORCE
@@ -28,15 +28,15 @@ $(RUN)/%/.done: FORCE
 build/run/%.result:
 	bin/ixora char $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
-# CI sample: fixed grid points, no refinement
+# CI sample: fixed grid points, no refinement. One process a table
+# group, so that both cores share the long scan flop tables.
 sample: build/liberty/ixora_sample_$(CORNER).lib
 
-build/liberty/ixora_sample_$(CORNER).lib: $(foreach cell,$(SAMPLE),build/run/sample_$(CORNER)/$(cell)/.done)
+build/liberty/ixora_sample_$(CORNER).lib: $(foreach group,$(SAMPLE_GROUPS),build/run/sample_$(CORNER)/$(group).result)
 	bin/ixora write $(CORNER) -profile sample -out $@
 
-build/run/sample_$(CORNER)/%/.done: FORCE
-	bin/ixora char $* $(CORNER) -profile sample
-	touch $@
+build/run/sample_$(CORNER)/%.result: FORCE
+	bin/ixora char $(word 1,$(subst /, ,$*)) $(CORNER) -profile sample $(word 2,$(subst /, ,$*))
 
 test:
 	tclsh tests/all.tcl

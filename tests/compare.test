@@ -40,4 +40,32 @@ test move-2.2 {a missing library is an error} -body {
         [file join $::project liberty ixora_sample_typ_1p20V_25C.lib]
 } -returnCodes error -match glob -result {*nokit_absent.lib*}
 
+# ---- against the kit -----------------------------------------------------
+
+proc kit_model {rows} {
+    dict create cell sg13g2_dlhq_1 storage {latch {names {IQ IQN} data_in D enable GATE}} \
+        timing [list [dict create pin D related GATE kind setup tables [dict create \
+            rise_constraint [list {0.1 0.3 0.5} {0.1 0.5} $rows] \
+            fall_constraint [list {0.1 0.5} {0.1 0.5} {{0 0} {0 0}}]]]]
+}
+
+proc kit_lines_of {kit rows} {
+    ixora::char::kit_constraint_lines $kit [list [kit_model $rows]]
+}
+
+# The largest difference by size, in both orders of the points, and a
+# table that the kit does not have.
+test kit-1.1 {largest difference of a written constraint table from the kit's} -body {
+    set kit [file join $::cases compare kit_small.lib]
+    set result {}
+    foreach rows {{{0.101 0.197} {0.3 0.3} {0.3 0.4}} {{0.103 0.199} {0.3 0.3} {0.3 0.4}}} {
+        lappend result {*}[lmap line [kit_lines_of $kit $rows] {regsub -all {\s+} $line " "}]
+    }
+    set result
+} -result {{sg13g2_dlhq_1 GATE D setup_falling rise_constraint largest difference -3.00 ps at 0.1, 0.5: written 197.00 ps, kit 200.00 ps (4 shared points)} {sg13g2_dlhq_1 GATE D setup_falling fall_constraint no kit table} {sg13g2_dlhq_1 GATE D setup_falling rise_constraint largest difference +3.00 ps at 0.1, 0.1: written 103.00 ps, kit 100.00 ps (4 shared points)} {sg13g2_dlhq_1 GATE D setup_falling fall_constraint no kit table}}
+
+test kit-1.2 {a missing kit library is an error} -body {
+    ixora::char::kit_constraint_lines [file join $::cases compare nokit.lib] [list [kit_model {{0 0} {0 0} {0 0}}]]
+} -returnCodes error -match glob -result {*nokit.lib*}
+
 cleanupTests

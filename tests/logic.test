@@ -360,4 +360,16 @@ test logic-6.6 {continued rows read as written on one line} -body {
         eq [ixora::char::statetable_rows [gate_table {L L : - : L, L H : - : H, H - : - : N}]]}
 } -result 1
 
+# The CLK to Q arc of the scan flip-flop without `when` takes every
+# selection, the one under `when : "SCE"` only SCE high.
+test scan-3.1 {side states of the scan flip-flop's clock arcs} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    set result {}
+    foreach arc [lrange [dict get $recipe arcs] 0 1] {
+        lassign [ixora::char::arc_states $recipe $arc] states
+        lappend result [llength $states] [lsort -unique [lmap state $states {dict get $state side SCE}]]
+    }
+    set result
+} -result {4 1 8 {0 1}}
+
 cleanupTests

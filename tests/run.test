@@ -44,7 +44,7 @@ test header-1.10 {kit header gives the footprint of every corner cell} -body {
     lmap cell [dict get [ixora::char::corner typ_1p20V_25C] cells] {
         dict get $header footprints $cell
     }
-} -result {dlhq dllrq lgcp dfrbp inv buf nand2}
+} -result {dlhq dllrq lgcp dfrbp sdfbbp inv buf nand2}
 
 test header-1.11 {a cached header without footprints is read again} -setup {
     set saved $::ixora::root
@@ -79,7 +79,7 @@ test recipe-1.1 {every corner cell has a recipe that loads} -body {
         ixora::char::recipe $cell
     }
     llength [dict get $corner cells]
-} -result 7
+} -result 8
 
 test recipe-1.2 {unknown cell and corner fail} -body {
     list [catch {ixora::char::recipe nokit_cell} first] $first \
@@ -115,6 +115,23 @@ test profile-1.2 {sample profile is fixed and never refined} -body {
 test groups-1.1 {table groups of the low-enable latch} -body {
     lmap group [ixora::char::groups [ixora::char::recipe sg13g2_dllrq_1]] {lindex $group 0}
 } -result {delay_D_Q_combinational delay_GATE_N_Q_falling_edge delay_RESET_B_Q_clear delay_RESET_B_Q_preset setup_D_GATE_N hold_D_GATE_N capacitance}
+
+# The scan flip-flop names its arcs under `when` after the condition and
+# its constraint groups after their edge.
+test groups-1.2 {table groups of the scan flip-flop} -body {
+    set names [lmap group [ixora::char::groups [ixora::char::recipe sg13g2_sdfbbp_1]] {lindex $group 0}]
+    list [llength $names] [lrange $names 0 1] [lindex $names 8] [lindex $names end]
+} -result {21 {delay_CLK_Q_rising_edge_when_SCE delay_CLK_Q_rising_edge} setup_D_CLK_rise capacitance}
+
+test groups-1.3 {a when condition as a group name, and one that cannot be} -body {
+    list [ixora::char::Name_part {!SCE & (D | SCD)}] [catch {ixora::char::Name_part {SCE == 1}} message] $message
+} -result {not_SCE_and_D_or_SCD 1 {when 'SCE == 1' cannot name a table group}}
+
+test groups-1.4 {two groups of one name are an error} -body {
+    set recipe [ixora::char::recipe sg13g2_dllrq_1]
+    dict set recipe constraints {{pin D related GATE_N kind setup} {pin D related GATE_N kind setup}}
+    ixora::char::groups $recipe
+} -returnCodes error -result {sg13g2_dllrq_1: two table groups have one name}
 
 # ---- resume ----------------------------------------------------------
 

@@ -610,4 +610,69 @@ test report-1.2 {a group without its result stops the report} -body {
     ixora::char::Cell_report sg13g2_dlhq_1 $folder [ixora::char::groups [ixora::char::recipe sg13g2_dlhq_1]] 1
 } -returnCodes error -match glob -result {result hold_D_GATE is missing in *}
 
+# ---- scan flip-flop ----------------------------------------------------
+
+# Constraint groups of one edge each join into one timing group, in
+# either order of the groups; an edge given twice is an error.
+test scan-2.1 {constraint groups of one edge join into one timing group} -body {
+    set rise {pin SCE related CLK kind setup tables {rise_constraint {{0.1 0.2} {0.1 0.2} {{1 2} {3 4}}}}}
+    set fall {pin SCE related CLK kind setup tables {fall_constraint {{0.1 0.2} {0.1 0.2} {{5 6} {7 8}}}}}
+    set hold {pin SCE related CLK kind hold tables {rise_constraint {{0.1 0.2} {0.1 0.2} {{0 0} {0 0}}}}}
+    set delay {pin Q related CLK type rising_edge sense non_unate tables {}}
+    set result {}
+    foreach order [list [list $rise $delay $fall $hold] [list $fall $hold $rise $delay]] {
+        set joined [ixora::char::Join_constraints $order]
+        lappend result [llength $joined] [lmap entry $joined {
+            if {[dict exists $entry type]} continue
+            list [dict get $entry kind] [lsort [dict keys [dict get $entry tables]]]
+        }]
+    }
+    lappend result [catch {ixora::char::Join_constraints [list $rise $rise]} message] $message
+} -result {3 {{setup {fall_constraint rise_constraint}} {hold rise_constraint}} 3 {{setup {fall_constraint rise_constraint}} {hold rise_constraint}} 1 {setup of SCE on CLK: rise_constraint is written by two table groups}}
+
+# A delay arc under a `when` condition is written with it and its
+# sdf_cond, and reads back with both.
+test scan-2.2 {when and sdf_cond are written and read back} -body {
+    set table {{0.0186 0.5} {0.001 0.01} {{0.1 0.2} {0.3 0.4}}}
+    set model [dict create cell sg13g2_sdfbbp_1 area 63.504 footprint sdfbbp \
+        storage {ff {names {IQ IQN} next_state {(SCE*SCD)+(!SCE*D)} clocked_on CLK}} \
+        function {Q IQ} clock_pins {CLK} statetable {} clock_gate {} omitted {} near {} \
+        timing [list [dict create pin Q related CLK type rising_edge sense non_unate \
+            when SCE sdf_cond {SCE == 1'b1} tables [dict create cell_rise $table rise_transition $table]] \
+            [dict create pin Q related CLK type rising_edge sense non_unate \
+            tables [dict create cell_rise $table rise_transition $table]]] \
+        pins [dict create Q {direction output} CLK {direction input capacitance {rise {0.002 0.003} fall {0.002 0.003}}}]]
+    set text [cell_text $model]
+    set lines [lsearch -all -inline -regexp [split $text \n] {when|sdf_cond}]
+    set path [file join [scratch_dir scan_when] x.lib]
+    ixora::char::write_library $path ixora_typ_1p20V_25C $::kit_header [list $model] "when test\nmade-up values"
+    lassign [ixora::char::read_models $path] name nodes models
+    set back [lmap entry [dict get [lindex $models 0] timing] {
+        list [expr {[dict exists $entry when] ? [dict get $entry when] : "-"}] \
+            [expr {[dict exists $entry sdf_cond] ? [dict get $entry sdf_cond] : "-"}]
+    }]
+    list [lmap line $lines {string trim $line}] $back
+} -result {{{when : "SCE";} {sdf_cond : "SCE == 1'b1";}} {{SCE {SCE == 1'b1}} {- -}}}
+
+# The largest difference of the secant search from the full bisection,
+# by size and in both orders, and a garbled or empty comparison.
+test scan-2.3 {search comparison lines} -body {
+    set a {0.0913 0.347 0.1403 11 0.1400 13}
+    set b {1.87 2.11 0.2500 10 0.2505 14}
+    set result {}
+    foreach entries [list [list $a $b] [list $b $a]] {
+        lappend result [lindex [ixora::char::search_comparison_lines x g rise $entries] 0]
+    }
+    lappend result [catch {ixora::char::search_comparison_lines x g rise {}} message] $message \
+        [catch {ixora::char::search_comparison_lines x g rise {{0.1 0.2 abc 3 0.1 4}}} message] $message \
+        [catch {ixora::char::search_comparison_lines x g rise {{0.1 0.2 0.1}}} message] $message
+} -result {{    rise secant step against the full bisection at 2 fixed points: largest difference -0.50 ps, 21 runs against 27} {    rise secant step against the full bisection at 2 fixed points: largest difference -0.50 ps, 21 runs against 27} 1 {x g: the search comparison holds no point} 1 {x g: search comparison value 'abc' is not a number} 1 {x g: search comparison entry '0.1 0.2 0.1' is not x, y and two values with their runs}}
+
+test scan-2.4 {the report gives the core-minutes of the constraint tables} -body {
+    set folder [file join $scratch report_minutes]
+    write_results $folder {}
+    set lines [ixora::char::Cell_report sg13g2_dlhq_1 $folder [ixora::char::groups [ixora::char::recipe sg13g2_dlhq_1]] 1]
+    regsub -all {[0-9.]+ (core|a table)} [lindex $lines 1] {N \1}
+} -result {sg13g2_dlhq_1    constraint tables 4 in 2 groups: N core-minutes of analysis, N a table}
+
 cleanupTests

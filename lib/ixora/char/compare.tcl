@@ -38,6 +38,9 @@ proc ixora::char::Tables_by_key {models} {
     foreach model $models {
         foreach entry [dict get $model timing] {
             set arc [expr {[dict exists $entry type] ? [dict get $entry type] : [dict get $entry kind]}]
+            if {[dict exists $entry when]} {
+                append arc " when [dict get $entry when]"
+            }
             dict for {name table} [dict get $entry tables] {
                 set key [list [dict get $model cell] [dict get $entry related] [dict get $entry pin] $arc $name]
                 if {[dict exists $result $key]} {
@@ -88,4 +91,54 @@ proc ixora::char::Common_points {old new} {
         incr j
     }
     return $pairs
+}
+
+# Largest difference of each written constraint table from the kit's
+# table of the same cell, pin, related pin and timing type, at the grid
+# points that both hold, as report lines.
+proc ixora::char::kit_constraint_lines {kit_library models} {
+    set tree [ixora::liberty::read_file $kit_library]
+    set lines {}
+    foreach model $models {
+        set cell [ixora::liberty::find_first $tree cell [dict get $model cell]]
+        if {$cell eq ""} continue
+        foreach entry [dict get $model timing] {
+            if {[dict exists $entry type]} continue
+            set type [constraint_type $model $entry]
+            set kit_timing {}
+            foreach pin [ixora::liberty::find $cell pin] {
+                if {[ixora::liberty::unquote [lindex $pin 2 0]] ne [dict get $entry pin]} continue
+                foreach timing [ixora::liberty::find $pin timing] {
+                    if {[ixora::liberty::attr_get $timing related_pin {}] eq [dict get $entry related]
+                            && [ixora::liberty::attr_get $timing timing_type {}] eq $type} {
+                        set kit_timing $timing
+                    }
+                }
+            }
+            dict for {name table} [dict get $entry tables] {
+                set label [join [list [dict get $model cell] [dict get $entry related] \
+                    [dict get $entry pin] $type $name] " "]
+                set kit_table {}
+                if {$kit_timing ne ""} {
+                    set kit_table [ixora::liberty::find_first $kit_timing $name]
+                }
+                if {$kit_table eq ""} {
+                    lappend lines [format "%-60s no kit table" $label]
+                    continue
+                }
+                set kit [list [ixora::liberty::index $kit_table 1] [ixora::liberty::index $kit_table 2] \
+                    [ixora::liberty::table_values $kit_table]]
+                lassign [table_move $kit $table] difference x y shared
+                if {!$shared} {
+                    lappend lines [format "%-60s no grid point in common with the kit" $label]
+                    continue
+                }
+                set written [lookup {*}$table $x $y]
+                lappend lines [format "%-60s largest difference %+8.2f ps at %.5g, %.5g: written %8.2f ps, kit %8.2f ps (%d shared points)" \
+                    $label [expr {$difference * 1e3}] $x $y [expr {$written * 1e3}] \
+                    [expr {($written - $difference) * 1e3}] $shared]
+            }
+        }
+    }
+    return $lines
 }

@@ -102,12 +102,26 @@ proc ixora::char::within_slowest {states delays} {
     return $keep
 }
 
-# Builds the tables of one arc for every output edge it has. MODE is
+# Side states of an arc in which its `when` condition holds, and those
+# excluded because the output cannot switch.
+proc ixora::char::arc_states {recipe arc} {
+    lassign [side_states $recipe [dict get $arc related] [dict get $arc pin] \
+        [dict get $arc type] [dict get $arc sense]] states excluded
+    if {[dict exists $arc when]} {
+        set states [lmap state $states {
+            if {![evaluate [dict get $arc when] [dict get $state side]]} continue
+            set state
+        }]
+    }
+    return [list $states $excluded]
+}
+
+# Builds the tables of one arc for every output edge it has, over the
+# side states in which its `when` condition holds. MODE is
 # "full" (start grid with refinement) or "fixed" (the given grid only).
 proc ixora::char::delay_group {context arc slews loads mode} {
     set recipe [dict get $context recipe]
-    lassign [side_states $recipe [dict get $arc related] [dict get $arc pin] \
-        [dict get $arc type] [dict get $arc sense]] states excluded
+    lassign [arc_states $recipe $arc] states excluded
     if {![llength $states]} {
         error "[dict get $recipe cell] [dict get $arc related] to [dict get $arc pin]:\
             no side state switches the output"

@@ -33,10 +33,15 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
         if {![llength $entries]} continue
         set context [open_cell $header [recipe $cell] $corner [file join $folder $cell]]
         foreach entry $entries {
-            set group [dict get $entry kind]_[dict get $entry pin]_[dict get $entry related]
+            set base [dict get $entry kind]_[dict get $entry pin]_[dict get $entry related]
             foreach edge {rise fall} {
+                # a table group of both edges, or one of this edge alone
+                set group $base
                 if {![dict exists $histories $cell $group $edge]} {
-                    error "[file tail $report] gives no history of $cell $group $edge"
+                    set group ${base}_$edge
+                }
+                if {![dict exists $histories $cell $group $edge]} {
+                    error "[file tail $report] gives no history of $cell $base $edge"
                 }
                 set constraint [dict create pin [dict get $entry pin] related [dict get $entry related] \
                     kind [dict get $entry kind] history [dict get $histories $cell $group $edge]]
@@ -60,7 +65,7 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
                         $verdict $cell [dict get $entry kind] [dict get $entry pin] \
                         [dict get $entry related] $edge $x $y [expr {$sta * 1e3}] \
                         [expr {$direct * 1e3}] [expr {$error * 1e3}] \
-                        [join [dict get $constraint history] +]]
+                        [Conditions_text [dict get $constraint history]]]
                 }
             }
         }
@@ -70,6 +75,19 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
         error "$library holds no constraint table to prove"
     }
     return [list $lines $misses]
+}
+
+# Conditions in a line of text: a history, or a history with the levels
+# of its side state, as "0.5 D=0 SCD=1 RESET_B=1 SET_B=1".
+proc ixora::char::Conditions_text {conditions} {
+    return [join [lmap condition $conditions {
+        lassign $condition history side
+        set words [list $history]
+        foreach {pin level} $side {
+            lappend words $pin=$level
+        }
+        join $words " "
+    }] +]
 }
 
 proc ixora::char::Assert_unseen {cell value index} {

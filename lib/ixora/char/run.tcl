@@ -121,17 +121,40 @@ proc ixora::char::grids {header profile_name} {
     return $grids
 }
 
+# Table groups of a recipe. An arc with a `when` condition is named
+# after it; a constraint entry that names its edges is named after them.
 proc ixora::char::groups {recipe} {
     set result {}
     foreach arc [dict get $recipe arcs] {
-        lappend result [list delay_[dict get $arc related]_[dict get $arc pin]_[dict get $arc type] delay $arc]
+        set name delay_[dict get $arc related]_[dict get $arc pin]_[dict get $arc type]
+        if {[dict exists $arc when]} {
+            append name _when_[Name_part [dict get $arc when]]
+        }
+        lappend result [list $name delay $arc]
     }
     foreach constraint [dict get $recipe constraints] {
-        lappend result [list [dict get $constraint kind]_[dict get $constraint pin]_[dict get $constraint related] \
-            constraint $constraint]
+        set name [dict get $constraint kind]_[dict get $constraint pin]_[dict get $constraint related]
+        if {[dict exists $constraint edges]} {
+            append name _[join [dict get $constraint edges] _]
+        }
+        lappend result [list $name constraint $constraint]
+    }
+    set names [lmap group $result {lindex $group 0}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "[dict get $recipe cell]: two table groups have one name"
     }
     lappend result [list capacitance capacitance [dict get $recipe capacitance]]
     return $result
+}
+
+# A `when` expression as part of a file name: !A becomes not_A, & and *
+# become _and_, | and + become _or_.
+proc ixora::char::Name_part {expression} {
+    set text [string map {! not_ & _and_ * _and_ | _or_ + _or_ ( "" ) "" " " ""} $expression]
+    if {![regexp {^[A-Za-z0-9_]+$} $text]} {
+        error "when '$expression' cannot name a table group"
+    }
+    return $text
 }
 
 proc ixora::char::run_folder {profile corner_name cell} {
@@ -247,7 +270,8 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
             }
             constraint {
                 set slews [dict get $grids constraint_slews]
-                set result [constraint_group $context $spec $slews $slews $mode]
+                set edges [expr {[dict exists $spec edges] ? [dict get $spec edges] : {rise fall}}]
+                set result [constraint_group $context [dict remove $spec edges] $slews $slews $mode $edges]
             }
             capacitance {
                 set result [as_kind capacitance {capacitance_group $context $spec}]
@@ -291,4 +315,39 @@ proc ixora::char::Analysis_time {context} {
         }
     }
     error "ngspice printed no analysis time"
+}
+
+# Searches a saved constraint group again at the proof points and at
+# two corners of its start grid, with the secant step and by bisection
+# alone, and saves the comparison beside the group as GROUP.search for
+# the characterisation report.
+proc ixora::char::search_check {cell corner_name group} {
+    set recipe [recipe $cell]
+    set corner [corner $corner_name]
+    set header [corner_header $corner]
+    set folder [run_folder full $corner_name $cell]
+    set spec {}
+    foreach entry [groups $recipe] {
+        lassign $entry name kind entry_spec
+        if {$name eq $group && $kind eq "constraint"} {
+            set spec $entry_spec
+        }
+    }
+    if {$spec eq ""} {
+        error "$cell has no constraint group $group"
+    }
+    set result [group_result $folder $group]
+    set settings [load_data_file [file join $::ixora::root cells proof_points.tcl]]
+    set context [open_cell $header $recipe $corner [file join $folder search_check]]
+    set saved {}
+    dict for {edge tables} [dict get $result edges] {
+        set index_1 [dict get $tables index_1]
+        set points [concat [dict get $settings points] [list \
+            [list [lindex $index_1 0] [lindex $index_1 0]] [list [lindex $index_1 end] [lindex $index_1 end]]]]
+        set entries [search_comparison $context [dict remove $spec edges] $edge $tables $points]
+        dict set saved $edge $entries
+        puts [join [search_comparison_lines $cell $group $edge $entries] \n]
+    }
+    close_cell $context
+    save_dict [file join $folder $group.search] $saved
 }

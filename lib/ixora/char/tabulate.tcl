@@ -62,6 +62,11 @@ proc ixora::char::cell_model {cell folder corner header {groups {}}} {
             delay {
                 set entry [dict create pin [dict get $spec pin] related [dict get $spec related] \
                     type [dict get $spec type] sense [dict get $spec sense] tables {}]
+                foreach key {when sdf_cond} {
+                    if {[dict exists $spec $key]} {
+                        dict set entry $key [dict get $spec $key]
+                    }
+                }
                 dict for {edge tables} [dict get $result edges] {
                     set index [list [dict get $tables index_1] [dict get $tables index_2]]
                     dict set entry tables cell_$edge [list {*}$index [dict get $tables delay]]
@@ -96,8 +101,46 @@ proc ixora::char::cell_model {cell folder corner header {groups {}}} {
         }
         dict lappend model timing $entry
     }
+    dict set model timing [Join_constraints [dict get $model timing]]
     dict set model pins $pins
     return $model
+}
+
+# Constraint entries of one pin, related pin and kind, written by table
+# groups of one edge each, become one timing group. An edge given twice
+# is an error.
+proc ixora::char::Join_constraints {entries} {
+    set joined {}
+    foreach entry $entries {
+        if {[dict exists $entry type]} {
+            lappend joined $entry
+            continue
+        }
+        set found -1
+        set index 0
+        foreach done $joined {
+            if {![dict exists $done type] && [dict get $done pin] eq [dict get $entry pin]
+                    && [dict get $done related] eq [dict get $entry related]
+                    && [dict get $done kind] eq [dict get $entry kind]} {
+                set found $index
+            }
+            incr index
+        }
+        if {$found < 0} {
+            lappend joined $entry
+            continue
+        }
+        set done [lindex $joined $found]
+        dict for {table spec} [dict get $entry tables] {
+            if {[dict exists $done tables $table]} {
+                error "[dict get $entry kind] of [dict get $entry pin] on [dict get $entry related]:\
+                    $table is written by two table groups"
+            }
+            dict set done tables $table $spec
+        }
+        lset joined $found $done
+    }
+    return $joined
 }
 
 # ----------------------------------------------------------------------
@@ -304,6 +347,11 @@ proc ixora::char::cell_node {model templates} {
             if {[dict exists $entry type]} {
                 lappend timing [ixora::liberty::attr timing_sense [dict get $entry sense]]
                 lappend timing [ixora::liberty::attr timing_type [dict get $entry type]]
+                foreach key {when sdf_cond} {
+                    if {[dict exists $entry $key]} {
+                        lappend timing [ixora::liberty::attr $key [$q [dict get $entry $key]]]
+                    }
+                }
                 set family delay
                 set order {cell_rise rise_transition cell_fall fall_transition}
             } else {
@@ -504,6 +552,12 @@ proc ixora::char::Model_from_cell {cell} {
             } else {
                 dict set entry type $type
                 dict set entry sense [ixora::liberty::attr_value $timing timing_sense]
+                foreach key {when sdf_cond} {
+                    set value [ixora::liberty::attr_get $timing $key {}]
+                    if {$value ne ""} {
+                        dict set entry $key $value
+                    }
+                }
             }
             dict set entry tables {}
             foreach table [ixora::liberty::children $timing] {
@@ -602,6 +656,10 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     }
     file mkdir [file dirname $output]
     write_library $output $name $header $models $comment
+    if {$profile eq "full"} {
+        lappend report "" "Constraint tables against the kit's tables of the corner, at the grid points that both hold"
+        lappend report {*}[kit_constraint_lines [kit_file $corner liberty] $models]
+    }
     if {$before ne ""} {
         lappend report "" "Moves at the grid points shared with [file tail $before] as it was before this run"
         lappend report {*}[compare_libraries $before $output]
@@ -723,12 +781,15 @@ proc ixora::char::History_lines {edge tables} {
     foreach key [lsort -real -index 1 [lsort -real -index 0 [dict keys [dict get $screen [lindex $names 0]]]]] {
         set values [lmap name $names {dict get $screen $name $key}]
         set spread [expr {max($spread, [max_list $values] - [min_list $values])}]
-        set cells [lmap name $names value $values {format "%s %8.2f" $name [expr {$value * 1e3}]}]
+        set cells [lmap name $names value $values {
+            format "%s %8.2f" [Conditions_text [list $name]] [expr {$value * 1e3}]
+        }]
         lappend rows [format "      %-7.5g %-7.5g  %s ps" {*}$key [join $cells "  "]]
     }
     set lines [list [format "    %s history: %d screen searches, %d runs; full grid with %s;\
         spread over the histories up to %.2f ps" $edge [llength [dict get $tables screen_log]] \
-        $runs [join [dict get $tables histories] " and "] [expr {$spread * 1e3}]]]
+        $runs [join [lmap condition [dict get $tables histories] {Conditions_text [list $condition]}] " and "] \
+        [expr {$spread * 1e3}]]]
     return [concat $lines $rows]
 }
 
@@ -737,9 +798,17 @@ proc ixora::char::Cell_report {cell folder groups loads} {
     set total_runs 0
     set total_wall 0.0
     set total_analysis 0.0
+    set table_count 0
+    set constraint_groups 0
+    set constraint_analysis 0.0
     foreach group $groups {
         set name [lindex $group 0]
         set result [group_result $folder $name]
+        if {[dict get $result kind] eq "constraint"} {
+            incr constraint_groups
+            incr table_count [dict size [dict get $result edges]]
+            set constraint_analysis [expr {$constraint_analysis + [dict get $result analysis_seconds]}]
+        }
         incr total_runs [dict get $result trials]
         set total_wall [expr {$total_wall + [dict get $result seconds]}]
         set total_analysis [expr {$total_analysis + [dict get $result analysis_seconds]}]
@@ -807,6 +876,12 @@ proc ixora::char::Cell_report {cell folder groups loads} {
                         [llength [dict get $tables kept]] run on the full grid"
                 }
             }
+            set search [file join $folder $name.search]
+            if {[file exists $search]} {
+                dict for {edge entries} [load_dict $search] {
+                    lappend lines {*}[search_comparison_lines $cell $name $edge $entries]
+                }
+            }
             if {[dict exists $result excluded] && [llength [dict get $result excluded]]} {
                 foreach excluded [dict get $result excluded] {
                     lappend lines "    excluded: [dict get $excluded side] with\
@@ -818,5 +893,11 @@ proc ixora::char::Cell_report {cell folder groups loads} {
     set summary [format "%-16s model loads %d, runs %d, wall %.1f s, analysis %.1f s, wall over analysis %.3f" \
         $cell $loads $total_runs $total_wall $total_analysis \
         [expr {$total_analysis > 0.0 ? $total_wall / $total_analysis : 0.0}]]
-    return [linsert $lines 0 $summary]
+    set summaries [list $summary]
+    if {$table_count > 0} {
+        lappend summaries [format "%-16s constraint tables %d in %d groups: %.1f core-minutes of analysis, %.1f a table" \
+            $cell $table_count $constraint_groups [expr {$constraint_analysis / 60.0}] \
+            [expr {$constraint_analysis / 60.0 / $table_count}]]
+    }
+    return [concat $summaries $lines]
 }

@@ -39,6 +39,7 @@ foreach part {
     sta/export.tcl
     sta/pipeline.tcl
     sta/gating.tcl
+    sta/scan.tcl
     sta/benchmark.tcl
     sta/roundtrip.tcl
 } {

@@ -187,6 +187,35 @@ test second-1.3 {clock gate GATE setup by the independent deck, 2 ps either side
         [expr {[dict get $held out_low] >= $::band ? "pass" : "fail"}]
 } -result {{pass fail} pass}
 
+# The scan flop's SCE setup at the first grid point, under each condition
+# of its full grid as the characterisation report gives it: SCE rises
+# from held low or after a gap, with D low and SCD high (Q rises) or the
+# other way round (Q falls). Every condition must pass 2 ps above the
+# table, and the table is the largest of them, so one must fail 2 ps
+# below it.
+test second-1.4 {scan SCE setup by the independent deck, 2 ps either side} -body {
+    set setup [library_setup sg13g2_sdfbbp_1 SCE CLK setup_rising 0.0186 0.0186]
+    lassign [ixora::char::report_keys [file rootname $::library].report] - histories
+    set conditions [dict get $histories sg13g2_sdfbbp_1 setup_SCE_CLK_rise rise]
+    set deck [file join $::cases second sdfbbp_sce_setup_rise.sp]
+    set later {}
+    set earlier {}
+    foreach condition $conditions {
+        lassign $condition history side
+        if {![dict exists $side D]} {
+            error "condition '$condition' gives no level of D"
+        }
+        set held [expr {$history eq "held"}]
+        set parameters [list held $held gap [expr {$held ? "0.5n" : "${history}n"}] dlevel [dict get $side D]]
+        set name [string map {. p} "${history}_d[dict get $side D]"]
+        foreach {list offset} [list later [expr {$setup + 0.002}] earlier [expr {$setup - 0.002}]] {
+            set values [run_deck $deck ${name}_$list $offset $parameters]
+            lappend $list [expr {[dict get $values out_low] >= $::band ? "pass" : "fail"}]
+        }
+    }
+    list [lsort -unique $later] [expr {"fail" in $earlier}]
+} -result {pass 1}
+
 # ----------------------------------------------------------------------
 # Clock gate hold under two histories
 # ----------------------------------------------------------------------

@@ -71,6 +71,11 @@ setup, flip-flop           D moves ``s`` before the clock    D leaves the value 
                            edge                              pulse and returns, or is held
 hold, flip-flop            D moves ``h`` after the clock     D goes to the captured value after  value before the move
                            edge                              the write pulse, or is held there
+setup, scan flip-flop      D, SCD or SCE moves ``s`` before  the pin leaves the level that       value that the new level
+                           the clock edge                    selects the written value and       selects, from the clock edge
+                                                             returns, or is held
+hold, scan flip-flop       D, SCD or SCE moves ``h`` after   the pin goes to its old level       value that the old level
+                           the clock edge                    after the write pulse, or is held   selects
 setup, clock gate, rise    GATE rises ``s`` before CLK       GATE goes low while CLK is low, or  GCLK high from the CLK edge
                            rises                             is held low
 setup, clock gate, fall    GATE falls ``s`` before CLK       GATE goes high while CLK is low,    GCLK never leaves its low band
@@ -85,12 +90,24 @@ A transfer is timed from the data edge where the output follows the data while t
 
 Where the correct output has no edge after the start check, the trial passes only when the output stays in the band of its rail from the start check to the end of the window. This covers a disabled clock gate, every latch hold and a flip-flop hold whose output already holds the captured value. A GCLK pulse that starts and ends before the allotted time would pass the rule of the other trials, and it would clock the flops behind the gate. A latch output that leaves its band after the closing edge and returns is a disturbance that the next stage sees, so it fails as well. Such a trial needs no reference. In an enabled clock-gate trial CLK stays high to the end of the window, so GCLK must enter its high band within the allotted time and stay there while CLK is high.
 
-A latch or clock gate is open from the start of a trial, so its stored value follows the constrained pin until the closing edge. A flip-flop's old state is written by a clock pulse, with D at that value. The first edge of a trial comes 0.5 ns after the settled start, and the start state is checked at the start of the earlier of the related edge and the new-value edge, after the history. Other inputs take values at which no clear or preset is active (RESET_B high).
+A latch or clock gate is open from the start of a trial, so its stored value follows the constrained pin until the closing edge. A flip-flop's old state is written by a clock pulse, with D at that value. The first edge of a trial comes 0.5 ns after the settled start, and the start state is checked at the start of the earlier of the related edge and the new-value edge, after the history. Other inputs take values at which no clear or preset is active (RESET_B high, and SET_B high on sg13g2_sdfbbp_1).
+
+The side states of a constraint trial are derived from the ``ff`` or ``latch`` group. They are the levels of the other inputs at which no clear or preset is active, the related pin alone controls the storage, and the constrained pin decides the stored value. The recipe of sg13g2_sdfbbp_1 adds ``differ {D SCD}``, so D and SCD take opposite levels in every trial and a capture of the pin that SCE does not select shows at Q. The states are listed in the table below, where the level at capture is the pin's new level for a setup and its old level for a hold.
+
+=============  ==============================================  ============================================
+pin            side state                                      stored value at a level of the pin
+=============  ==============================================  ============================================
+D              SCE low, SCD opposite to D's level at capture   D
+SCD            SCE high, D opposite to SCD's level at capture  SCD
+SCE            D low and SCD high, or D high and SCD low       D while SCE is low, SCD while it is high
+=============  ==============================================  ============================================
+
+So both selections of SCE are run, and Q moves one way in one side state and the other way in the other. Each side state has a reference run of its own, timed from CLK and shared along the constrained-slew axis. The stored value that a level of the constrained pin gives is read from ``next_state``. A setup starts from the value that the old level selects and must reach the value that the new level selects, and a hold must keep the value that the old level selects.
 
 4.2 History
 -----------
 
-The internal nodes of a latch keep charge from the last edge of its data pin, so the least passing separation depends on how long before the trial that pin last moved. The history of a trial is the gap from the end of the constrained pin's old-value edge to the start of the earlier of the related edge and the pin's new-value edge, or a pin held at its old value from the start. No two edges of a trial overlap at any slew of the grid, because the gap is measured to the earlier edge. In a flip-flop trial the write pulse needs D at the stored value. Where the old-value edge would start from that same level, D first leaves it by an extra edge that ends 1 ns before the old-value edge begins. A flip-flop hold with a gap therefore toggles its output at the clock edge, while a held D finds the output already at the captured value.
+The internal nodes of a latch keep charge from the last edge of its data pin, so the least passing separation depends on how long before the trial that pin last moved. The history of a trial is the gap from the end of the constrained pin's old-value edge to the start of the earlier of the related edge and the pin's new-value edge, or a pin held at its old value from the start. No two edges of a trial overlap at any slew of the grid, because the gap is measured to the earlier edge. In a flip-flop trial the write pulse needs the constrained pin at a level that selects the old stored value. Where the old-value edge would start from a level that selects the other value, the pin first starts at its old level and leaves it by an extra edge that ends 1 ns before the old-value edge begins. For D and SCD this is the data level itself. For SCE it is the selection, so in an SCE setup under a gap SCE starts low, rises, falls as its old-value edge and rises again as the constrained edge, while D and SCD keep their levels. A flip-flop hold with a gap therefore toggles its output at the clock edge, while a held pin finds the output already at the captured value.
 
 The histories listed in the table below are screened on every constraint table.
 
@@ -104,19 +121,23 @@ history         constrained pin before the trial
                 write pulse (flip-flop)
 ==============  ===========================================================
 
-Each history is searched in full at the four corners and the centre of the start grid, 20 searches a table. The history that is the most cautious (the largest value) at the most screened points runs on the whole grid, a larger sum over the screened points breaking a tie. Every other history that is more cautious than it by more than 0.5 ps at some screened point runs on the whole grid too. A trial under several histories passes only when each of them passes, so one bisection finds the largest of their least passing separations, and the check points and confirmation probes use the same combined trial. A screened point takes the largest of its screened values without a new search. The characterisation report gives, for each table, the screened values under every history, the histories of the whole grid, the largest spread between histories at a screened point and the cost of the screen, and it lists the histories of each table on a line of its own, which the constraint proof reads.
+Each history is searched in full at the four corners and the centre of the start grid, 20 searches a table. A table with two side states (the SCE tables of sg13g2_sdfbbp_1) screens every history under every side state, 40 searches, and chooses among these eight conditions in the same way, so a side state runs on the whole grid only where it is the most cautious or exceeds the chosen ones by more than 0.5 ps. The history that is the most cautious (the largest value) at the most screened points runs on the whole grid, a larger sum over the screened points breaking a tie. Every other history that is more cautious than it by more than 0.5 ps at some screened point runs on the whole grid too. A trial under several histories passes only when each of them passes, so one bisection finds the largest of their least passing separations, and the check points and confirmation probes use the same combined trial. A screened point takes the largest of its screened values without a new search. The characterisation report gives, for each table, the screened values under every history, the histories of the whole grid, the largest spread between histories at a screened point and the cost of the screen, and it lists the histories of each table on a line of its own, which the constraint proof reads.
 
 4.3 Search
 ----------
 
 The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A fail window that lies wholly between the 4 ps and 8 ps probes is not seen, and no probe failed in 934 searches of the latch tables. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
 
+Each trial leaves a measure of its margin, which is at most zero where it passes. It is the last band entry less the allotted time for a trial with an output edge, and the peak of the output beyond its band in volts for a trial without one. A trial whose output ends outside the band has none. Where both ends of the bracket carry a measure, the next trial is placed at the root of the line through them instead of the middle (regula falsi, with the measure of an end that was kept twice halved), or one resolution inside the end that the root lies within a resolution of. Six such steps are taken at most, and the bisection goes on from there. Every trial is still judged pass or fail, so the search ends at the same 0.5 ps bracket and the same probes follow. The measure of a trial under several conditions is the largest of theirs, or that of the first failing one.
+
+``bin/ixora searchcheck CELL CORNER GROUP`` searches a saved table again at the two proof points and at the first and last points of its start-grid diagonal, under the conditions of its full grid and from the same start, once with the secant step and once by bisection alone. The characterisation report gives both values with their runs and the largest difference.
+
 A check point of the refinement (a cell centre or an edge midpoint) is not searched. It is tested by two trials, which must pass at the interpolated value plus the refinement aim and fail at the interpolated value less the aim, so the least passing separation lies within the aim. Only a check point that fails this test is searched in full, and every grid point is searched. The characterisation report gives, for each constraint group, the searches, the check points and how many of them the two trials settled, and the runs by kind (reference, bracket, bisection, probe, check).
 
 4.4 Processes and model loads
 -----------------------------
 
-One ngspice process runs every table group of one cell at one corner in turn, so the models are loaded once a cell. Each group's result is saved as it ends, and a run that stops resumes at the first missing group in a new process. Every process start is recorded in the cell's run folder, and each saved group names the process that made it. The model loads of a cell are the distinct processes among the groups in use, and the characterisation report gives them. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one process serves the cell. ``make lib`` depends on one target a cell, and ``make build/run/CORNER/CELL/GROUP.result`` runs a single group in a process of its own for development, which counts as a load.
+One ngspice process runs every table group of one cell at one corner in turn, so the models are loaded once a cell. Each group's result is saved as it ends, and a run that stops resumes at the first missing group in a new process. Every process start is recorded in the cell's run folder, and each saved group names the process that made it. The model loads of a cell are the distinct processes among the groups in use, and the characterisation report gives them. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one process serves the cell. ``make lib`` depends on one target a cell, and ``make build/run/CORNER/CELL/GROUP.result`` runs a single group in a process of its own for development, which counts as a load. The constraint groups of sg13g2_sdfbbp_1 hold one edge each (``setup_SCE_CLK_rise`` and so on), so its tables can run in separate processes, and the writer joins the two edges of a pin, related pin and kind into one timing group. A delay arc under a ``when`` condition is a group of its own, named after the condition (``delay_CLK_Q_rising_edge_when_SCE``), and takes the slowest side state in which the condition holds.
 
 4.5 Saved groups and their keys
 -------------------------------
@@ -156,6 +177,8 @@ The capacitance of an input is the charge that its source delivers over a full s
 
 The header of a written library takes the units, thresholds, ``nom_*`` values, operating conditions and table templates from the kit library of the same corner, and adds ``voltage_map`` entries for VDD and VSS. Each cell carries its area from the kit LEF, the ``cell_footprint`` of the kit cell of the same name (the OpenROAD resizer swaps only cells of one footprint), ``pg_pin`` groups, its ``latch``, ``ff`` or ``statetable`` group in full and every timing group with explicit indices. A latch's setup and hold name its closing edge (``setup_falling`` for the high-enable sg13g2_dlhq_1, ``setup_rising`` for the low-enable sg13g2_dllrq_1), and a flip-flop's name its clock edge.
 
+The scan flip-flop sg13g2_sdfbbp_1 carries its ``ff`` group with ``next_state : "(SCE*SCD)+(!SCE*D)"``, ``clear``, ``preset``, ``clear_preset_var1 : H`` and ``clear_preset_var2 : L``, so Q is high and Q_N low while RESET_B and SET_B are both low. Its CLK to Q and CLK to Q_N arcs are written twice, as the kit writes them. One carries ``when : "SCE"`` and ``sdf_cond : "SCE == 1'b1"`` and holds the slowest side state with SCE high, and the other has no condition and holds the slowest over every side state of D, SCD and SCE. RESET_B and SET_B give ``clear`` and ``preset`` arcs on both outputs, and a state in which the output cannot switch (RESET_B to Q with SET_B low, where Q stays high) is excluded and named in the report.
+
 The clock gate sg13g2_lgcp_1 is written in the kit's form. Its recipe gives a two-input ``statetable`` and the roles of its pins, and the cell carries ``clock_gating_integrated_cell : "latch_posedge"``, the ``statetable`` group with one row a line, an internal pin for the node ``int_GATE`` and ``state_function : "CLK * int_GATE"`` on GCLK in place of ``function``. No ``latch`` group and no ``dont_use`` are written. The pin flags are listed in the table below.
 
 =====  ==========================  ======================
@@ -175,56 +198,68 @@ The reader refuses a library that holds a garbled number, and its error names th
 7. Figures
 ==========
 
-The figures below come from the run of ``bin/ixora char`` on every cell of ``typ_1p20V_25C``, seven processes at once on eight cores, with the screened history, and from the ``bin/ixora write``, ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on the library that it wrote (``liberty/ixora_typ_1p20V_25C.lib`` and its report). Every cell was served by one ngspice process. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
+The figures below come from the run of ``bin/ixora char`` at ``typ_1p20V_25C`` that added sg13g2_sdfbbp_1 and re-ran every constraint group of the latches and the clock gate under constraint method version 3, and from the ``bin/ixora write``, ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on the library that it wrote (``liberty/ixora_typ_1p20V_25C.lib`` and its report). sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1 each ran again whole in one process. sg13g2_dfrbp_2 and the support cells kept their saved groups, whose keys had not changed. sg13g2_sdfbbp_1 ran its 21 table groups in 18 processes, so that its constraint tables could run side by side, and it stands in ``signoff/pending`` with 18 model loads. For most of the run 21 to 23 processes shared the eight cores, which inflates the analysis time of every run by about three against a run alone (a scan setup trial took 3.5 s of analysis against 1.14 s alone), so the costs below are given in runs as well. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
 
-================  ==========  ================  =============  ====================
+================  ==========  ================  =============  ==========================
 cell              runs        analysis time     wall/analysis  table groups
-================  ==========  ================  =============  ====================
-sg13g2_dlhq_1     8,271       40.2 min          1.045          2 delay, 2 constraint
-sg13g2_dllrq_1    10,274      53.6 min          1.059          4 delay, 2 constraint
-sg13g2_lgcp_1     10,970      56.8 min          1.079          1 delay, 2 constraint
-sg13g2_dfrbp_2    2,960       53.5 min          1.015          3 delay
-sg13g2_inv_1      1,067       0.3 min           1.353          1 delay
-sg13g2_buf_1      693         0.4 min           1.165          1 delay
-sg13g2_nand2_1    1,712       0.9 min           1.240          2 delay
-================  ==========  ================  =============  ====================
+================  ==========  ================  =============  ==========================
+sg13g2_dlhq_1     8,167       103.0 min         1.054          2 delay, 2 constraint
+sg13g2_dllrq_1    10,064      116.2 min         1.065          4 delay, 2 constraint
+sg13g2_lgcp_1     10,637      119.9 min         1.070          1 delay, 2 constraint
+sg13g2_dfrbp_2    2,960       53.5 min          1.015          3 delay (saved)
+sg13g2_sdfbbp_1   53,216      2,311.7 min       1.027          8 delay, 12 constraint
+sg13g2_inv_1      1,067       0.3 min           1.353          1 delay (saved)
+sg13g2_buf_1      693         0.4 min           1.165          1 delay (saved)
+sg13g2_nand2_1    1,712       0.9 min           1.240          2 delay (saved)
+================  ==========  ================  =============  ==========================
 
-The corner took 206 minutes of analysis time and 61 minutes of wall time, set by sg13g2_lgcp_1. The support cells exceed 1.1 times their analysis time, because a run of theirs takes 13 to 23 ms of analysis and every run costs about 4.5 ms outside it (the pipe round trip, the source alters and four measurements, measured on sg13g2_inv_1). That figure stands in ``signoff/pending``.
+The constraint groups of the scan flip-flop took 1,405 to 1,912 runs a table for D and SCD (22.4 to 26.0 runs a written value) and 3,512 to 4,203 for SCE (43.4 to 51.9), where both side states run on the whole grid. Its 12 constraint tables took 28,784 runs, which at the 1.14 s of a trial run alone are about 9.1 hours of one core, against an aim of 3 hours, so one process cannot yet serve the cell in a development run. The delay tables of its RESET_B and SET_B arcs took 2,848 to 7,360 runs each, because 16 of the 32 side states of SET_B to Q_N ``clear`` lie within 1 % or 0.5 ps of the slowest and every one of them runs on the whole grid.
 
-The screen chose the histories listed in the table below. A pin held at its old value is the most cautious history of every latch setup, and a 0.5 ns gap of every latch hold. The clock gate needs both on its GATE-rise setup and its GATE-fall hold, because the two cross between the grid corners.
+The secant step was compared with the full bisection on the D-rise setup table of SCD (``bin/ixora searchcheck``, in the report). At four fixed points the two searches ended at most 0.31 ps apart, within the 0.5 ps bracket, and took 49 runs against 52. Over the whole run the searches of the latch and clock-gate tables took 23.0 to 32.3 runs a written value, against 24.6 to 32.5 before, so the secant step saves little. Half of a scan trial and more goes into the write of the old state (section 8), which no change of the search can reach.
 
-================  ======================  ==================  ====================================
-cell              table                   histories in full   largest spread at a screened point
-================  ======================  ==================  ====================================
-sg13g2_dlhq_1     setup, D rise           held                37.8 ps (0.0186, 2.5074 ns)
-sg13g2_dlhq_1     setup, D fall           held                8.8 ps
-sg13g2_dlhq_1     hold, D rise            0.5                 10.6 ps
-sg13g2_dlhq_1     hold, D fall            0.5                 7.8 ps
-sg13g2_dllrq_1    setup, D rise           held                8.4 ps
-sg13g2_dllrq_1    setup, D fall           held                36.3 ps (0.0186, 2.5074 ns)
-sg13g2_dllrq_1    hold, D rise            0.5                 7.8 ps
-sg13g2_dllrq_1    hold, D fall            0.5                 9.4 ps
-sg13g2_lgcp_1     setup, GATE rise        held and 0.5        7.8 ps
-sg13g2_lgcp_1     setup, GATE fall        held                4.7 ps
-sg13g2_lgcp_1     hold, GATE rise         0.5                 8.1 ps
-sg13g2_lgcp_1     hold, GATE fall         0.5 and held        5.9 ps
-================  ======================  ==================  ====================================
+The screen chose the histories listed in the table below. A pin held at its old value is the most cautious history of every latch setup and of every D and SCD setup of the scan flip-flop, and a 0.5 ns gap of every latch hold and of most flip-flop holds. The SCE tables keep both side states on the whole grid, each under one history, and their spread is that between the two side states.
 
-The spread is largest for a latch setup at the slowest closing edge. At an 18.6 ps D slew and a 2.5074 ns GATE slew, the D-rise setup of sg13g2_dlhq_1 is 221.9 ps after a 0.5 ns gap and 259.7 ps for a D held from the start. Against the library written before, which held the pin in every setup trial and gave every hold trial a 2 ns gap, no latch setup value moved by more than 0.45 ps and no latch hold value by more than 1.05 ps. The clock gate moved most, by up to +8.65 ps in its GATE-rise setup (at 2.5074 ns GATE and 57.45 ps CLK slew) and +2.97 ps in its GATE-fall hold. No delay or slew moved. The report lists the largest move of each table.
+================  ======================  ==========================  ====================================
+cell              table                   conditions in full          largest spread at a screened point
+================  ======================  ==========================  ====================================
+sg13g2_dlhq_1     setup, D rise           held                        37.5 ps
+sg13g2_dlhq_1     setup, D fall           held                        8.4 ps
+sg13g2_dlhq_1     hold, D rise            0.5                         10.3 ps
+sg13g2_dlhq_1     hold, D fall            0.5                         7.9 ps
+sg13g2_dllrq_1    setup, D rise           held                        8.6 ps
+sg13g2_dllrq_1    setup, D fall           held                        36.0 ps
+sg13g2_dllrq_1    hold, D rise            0.5                         7.6 ps
+sg13g2_dllrq_1    hold, D fall            0.5                         9.4 ps
+sg13g2_lgcp_1     setup, GATE rise        5 and held                  7.7 ps
+sg13g2_lgcp_1     setup, GATE fall        held                        4.7 ps
+sg13g2_lgcp_1     hold, GATE rise         0.5                         7.8 ps
+sg13g2_lgcp_1     hold, GATE fall         0.5 and held                5.6 ps
+sg13g2_sdfbbp_1   setup, D rise / fall    held / held                 8.5 / 24.9 ps
+sg13g2_sdfbbp_1   hold, D rise / fall     2 / 0.5                     43.2 / 43.5 ps
+sg13g2_sdfbbp_1   setup, SCD rise / fall  held / held                 8.0 / 25.9 ps
+sg13g2_sdfbbp_1   hold, SCD rise / fall   0.5 / 0.5                   46.5 / 49.3 ps
+sg13g2_sdfbbp_1   setup, SCE rise / fall  held under both pairs       273.5 / 156.1 ps
+sg13g2_sdfbbp_1   hold, SCE rise / fall   0.5 under both pairs        297.3 / 177.8 ps
+================  ======================  ==========================  ====================================
 
-The screen took 20 searches and 271 to 279 runs a table. With it, a latch constraint group took 24.6 to 26.1 runs a written value and a clock-gate group 31.7 to 32.5, against 22 to 23 before, because a search under two histories took 22.3 to 23.4 runs against 13.2 to 13.5. The 980 searches of the grids took 15.0 runs each on average. Of the 3,096 check points, 2,472 were settled by their two trials and the rest were searched. No table was left out. Two points of the clock gate's GATE-fall setup miss the refinement aim by up to 3.1 ps at a CLK slew of 57 ps, and eight slew points of its CLK-to-GCLK fall table miss it by up to 2.9 ps where the slowest side state changes, as do the RESET_B to Q ``clear`` slews of sg13g2_dllrq_1 and sg13g2_dfrbp_2. They lie within the whole bound, so they are written, and the report names each miss.
+Against the library written before, under constraint method version 2, no latch or clock-gate constraint moved by more than 0.95 ps (sg13g2_lgcp_1 GATE-rise setup at 0.174, 0.0963 ns), within two widths of the search bracket, and no delay or slew moved. The report lists the largest move of each table.
+
+Four of the twelve constraint tables of the scan flip-flop miss the whole bound of 5 ps after the fourth round of refinement, all of them SCE tables. The largest of two side states bends where the slower one changes, and at 9 x 9 points bilinear interpolation still misses there by 5.07 ps (setup, SCE rise), 7.54 ps (setup, SCE fall, along the 96.3 ps CLK slew) and 6.79 ps (hold, SCE fall). The SCE hold rise table lies within the bound but is left out with its partner, because OpenSTA stops checking the other data edge under a lone table. So no SCE setup or hold is written, and the four groups stand in ``signoff/pending`` with these errors. The D and SCD tables are written, with misses of the refinement aim of up to 2.8 ps, which the report names. Against the kit's tables at the 16 kit grid points, the written D and SCD tables lie within 24.4 ps (SCD hold rise at 2.5074, 0.0186 ns).
+
+The kit's SCE tables are far less cautious than the pass/fail definition gives them. The computed, unwritten SCE hold of the SCE-rise table is -134.7 ps at 2.5074, 2.5074 ns, where the kit gives -374.8 ps, and the SCE-fall hold is -346.9 ps at 2.5074, 0.0186 ns against the kit's -455.2 ps. At the kit's separations the trial fails under at least one of the two side states, because Q does not keep the value that the old level of SCE selects. The kit's tables do not say which side state or which definition they were taken with. The computed SCE setup is 213.9 ps at the smallest slews against the kit's 132.0 ps, where D high and SCD low is the slower pair. ``signoff`` judges no SCE check of the written library, because none is written.
 
 The accuracy figures are listed in the table below.
 
 ============================================  ==========================================  ============
 figure                                        value                                       bound
 ============================================  ==========================================  ============
-``signoff`` arcs items                        126 of 126 passed                           all
+``signoff`` arcs items                        188 of 188 passed                           all
 worst delay against ``signoff``'s ngspice     +4.19 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
                                               Q rise at 135 ps and 144 fF
 kit median, delays and slews                  2.5 %                                       25 %
-kit median, constraints                       9.2 %                                       25 %
-worst constraint at unseen points             2.19 ps, sg13g2_lgcp_1 GATE setup fall      5 ps
+kit median, constraints                       6.4 %                                       25 %
+worst constraint at unseen points             1.94 ps, sg13g2_sdfbbp_1 D hold rise, of   5 ps
+                                              40 points of 20 tables
 worst timed path                              1.08 %, CLK to latch D, fall                10 %
 clock gate mapping and checks                 one sg13g2_lgcp_1, setup and hold at GATE   no warning
 ============================================  ==========================================  ============
@@ -234,7 +269,7 @@ The worst delay comes from a difference of load convention. ``signoff`` loads bo
 8. Budgets
 ==========
 
-The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 62 to 95 searches and 168 to 291 check points of two trials after its screen of 20 searches, and takes 8 to 12 minutes of analysis time, the larger where two histories run in full. The working set built so far took 206 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_lgcp_1, 57 minutes, so a corner of it fits a development run of about 110 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial, so its twelve first-release constraint tables would take 6 to 10 hours of one core at this cost with the screen, and its search needs a further cut before one process can serve it.
+The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 62 to 95 searches and 168 to 291 check points of two trials after its screen of 20 searches, and takes 8 to 12 minutes of analysis time, the larger where two histories run in full. The working set built so far took 206 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_lgcp_1, 57 minutes, so a corner of it fits a development run of about 110 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial. Half of it or more goes into writing the old state: the SCE setup trial of 8.2 ns at the smallest slews took 3.56 s of analysis a run, and the same stimulus stopped at 5.76 ns, before the first edge of the trial, took 1.70 s (48 %). At the largest slews the write took 1.87 s of 2.68 s (70 %). Both were measured while the characterisation runs of this cell shared the machine, so only the ratios carry over. A shorter write pulse at ``typ_1p20V_25C`` is therefore the next lever, but it moves every flip-flop table and waits for a method version of its own.
 
 The CI steps and their wall times are listed in the table below, as measured by ``.ci/run`` on a clean clone of the commit that added the screened history, on this machine held to two cores (``taskset -c 0,1``). The whole run took 13.4 minutes. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with the CLK to GCLK delay, the GATE setup and the capacitance of sg13g2_lgcp_1 on the same subset, and no refinement. Every point of its 2 x 2 constraint tables is screened under the four histories, so the sample's constraint searches grew from 24 to 96.
 

@@ -5,7 +5,7 @@ ixora-latch design review
 1. Scope
 ========
 
-The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, the cheaper constraint search and the clock gate those of section 8, the Liberty toolkit those of section 9, and the trial history and the keys of saved groups those of sections 10 and 11. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
+The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, the cheaper constraint search and the clock gate those of section 8, the Liberty toolkit those of section 9, the trial history and the keys of saved groups those of sections 10 and 11, and the scan flip-flop and the secant step of the search those of sections 12 and 13. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
 
 2. Ordinary operation
 =====================
@@ -424,8 +424,8 @@ The refined plan of section 10 (the history of every trial kind, the screen and 
    * - G7
      - low
      - The extra D edge of a flip-flop trial is worded for D. In an SCE trial of sg13g2_sdfbbp_1 the old value lies on whichever of D and SCD the old SCE selects.
-     - To be built with the scan trial: the extra edge is made by the pin whose level selects the old stored value.
-     - *open* (``open:cell/sg13g2_sdfbbp_1``)
+     - The extra edge is made by the pin whose level selects the old stored value: D or SCD by its data level, SCE by its selection.
+     - ``tests/stimulus.test`` (scan-1.4, scan-1.5)
    * - G8
      - low
      - The end of a no-edge trial's window was not stated, and the window must scale with the corner.
@@ -446,3 +446,115 @@ The refined plan of section 10 (the history of every trial kind, the screen and 
      - The plan did not say how the history screen meets a side-state screen, or which profile the stale check assumes.
      - Every constraint trial of the latches and the clock gate has one side state, so the screen is 20 searches a table. The scan flop's two side states come with its issue. The stale check recomputes keys with the full profile, the only one committed with a report, because the CI sample is rebuilt on every landing.
      - ``tests/keys.test`` (stale-1.1 to stale-1.3)
+
+12. Scan flip-flop and the search
+=================================
+
+The scan flip-flop sg13g2_sdfbbp_1 brought a trial whose constrained pin can be a selection (SCE) rather than data, two side states for one table, and a cost that the plain bisection could not serve. The cases of the scan trial and of each change of the search are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - A flip-flop side state chosen by "the captured value equals the pin" finds none for SCE, and a D trial with SCD at D's new level cannot tell a capture of SCD from one of D.
+     - A side state lets the constrained pin decide the stored value (two levels, two values), with no clear or preset active. The recipe's ``differ {D SCD}`` sets the other data pin opposite to the pin's level at capture, and gives SCE both pairs.
+     - ``tests/stimulus.test`` (scan-1.1, scan-1.8)
+   * - F2
+     - high
+     - An SCE trial that takes its old and new stored values from the levels of SCE writes and expects the wrong value wherever D is high.
+     - The stored value of a level is read from ``next_state`` with the side state, for every kind of trial.
+     - ``tests/stimulus.test`` (scan-1.2, scan-1.4, scan-1.5)
+   * - F3
+     - high
+     - The two side states of an SCE table move Q in opposite directions, and a table that holds only one of them is optimistic for the other selection. A reference shared between them gives one of them the other's allotted time.
+     - Each history is screened under each side state, and the conditions join the full grid as histories do. The side state is part of the reference key.
+     - ``tests/stimulus.test`` (scan-1.3, scan-1.6, scan-1.7); ``tests/second.test`` (second-1.4, the SCE setup under each condition of its grid by an independent deck)
+   * - F4
+     - medium
+     - The twelve constraint tables of the scan flip-flop take 6 to 10 hours of one core in one process, more than a development run.
+     - Constraint groups of one edge each, joined into one timing group by the writer, so the tables can run in parallel. The cell then has more than one model load and stands in ``signoff/pending`` with its count.
+     - ``tests/tabulate.test`` (scan-2.1); ``tests/run.test`` (groups-1.2 to groups-1.4); the model-load row of the cell
+   * - F5
+     - medium
+     - A bisection takes seven trials to narrow a 40 ps bracket although the band entry of each trial shows how far it lies from the allotted time.
+     - A secant step on the trial's measure, at most six times, with a resolution step at either end and the Illinois halving. Every trial is still judged, so the bracket, the probes and the written value keep their meaning.
+     - ``tests/search.test`` (secant-1.1 to secant-1.8); ``bin/ixora searchcheck`` against the full bisection at four fixed points, in the characterisation report
+   * - F6
+     - low
+     - A bracket end and a secant point can differ from each other by a rounding error of the resolution, so the search tried one offset twice and narrowed below 0.5 ps.
+     - The bracket is taken as closed within a relative 1e-9 of the resolution.
+     - ``tests/search.test`` (secant-1.3, secant-1.5)
+   * - F7
+     - low
+     - The kit writes the CLK arcs of the scan flip-flop twice, with and without ``when : "SCE"``, and a library that writes one of them differs from the kit's timing groups.
+     - An arc may carry ``when`` and ``sdf_cond``, is a group of its own, takes the slowest side state in which the condition holds, and is written and read back with both.
+     - ``tests/logic.test`` (scan-3.1); ``tests/tabulate.test`` (scan-2.2)
+
+The run that followed added one case, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F8
+     - high
+     - Each SCE table holds the larger of two side states, which bends where the slower one changes. After the fourth round of refinement, at 9 x 9 points, three of the four SCE tables still miss the whole bound of 5 ps (by up to 7.54 ps), and with the groups of one edge each the writer would have written the fourth as a lone table.
+     - A timing group whose table of one edge is left out is left out whole, and its other group is listed with it. The SCE setup and hold of sg13g2_sdfbbp_1 are *open*. More rounds for these tables, or a grid that places points where the side state changes, must come with a new run of them.
+     - ``tests/tabulate.test`` (scan-2.5); *open* (``open:omitted/sg13g2_sdfbbp_1/...``)
+
+13. Review of the scan plan
+===========================
+
+A fresh reviewer read the requirements and the plan of section 12 and ran short decks of sg13g2_sdfbbp_1 of their own at typ. The plan that the reviewer read stated the history gap between 50 % points and did not mention the write pulse of every flip-flop trial, and W1 to W3 follow from that wording. The built method measures the gap from the end of the old-value ramp (section 10, H1) and writes the old state in every trial. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - With the gap taken between 50 % points, a D hold at a 2.5074 ns D slew (a 4.18 ns ramp) under a 0.5 ns gap overlaps its old-value and new-value ramps, D never reaches its old level and the trial fails at every separation.
+     - None needed. The gap runs from the end of the old-value ramp to the start of the earlier of the related edge and the new-value ramp, so every ramp swings fully. A bracket that never brackets stops the run.
+     - ``tests/stimulus.test`` (history-1.1, extended to the scan flip-flop in scan-1.4)
+   * - W2
+     - high
+     - A hold whose old-value edge moves with ``h`` passes only inside a window, because that edge must meet setup itself; the reviewer's deck passed at h = 0.30 ns and failed at 0.36 ns under a 0.5 ns gap.
+     - None needed. The old-value edge ends the gap before the start of the earlier of the clock edge and the new-value edge, so its 50 % point lies at least the gap plus half its own ramp before the clock's 50 % point whatever ``h`` is, 0.53 ns at the smallest slews, where the largest setup of the cell is 0.21 ns.
+     - ``tests/stimulus.test`` (history-1.2)
+   * - W3
+     - high
+     - Without a write of the old state in a held trial the operating point gives Q low for either D, and a held D hold of a fall constraint toggles.
+     - None needed. Every flip-flop trial starts with a clock pulse that writes the old stored value, and a trial whose output is not in the old rail's band at the start check stops the run.
+     - ``tests/stimulus.test`` (history-1.5, scan-1.5)
+   * - W4
+     - medium
+     - A combined trial of a held hold (excursion in V) and a hold under a gap (band entry in ns) takes the largest of two measures in other units, which misleads the secant step.
+     - *open*. The written value still comes from a pass 0.5 ps above a fail and the four probes, so only runs are lost. The fix can move values within the bracket, so it waits for the next constraint method version and a run of every constraint table.
+     - ``tests/search.test`` (secant-1.9, a listed miss)
+   * - W5
+     - low
+     - A screened value carries up to 0.5 ps of bracket width, so the 0.5 ps rule can leave out a history that is up to 1 ps more cautious.
+     - None. The margin is the plan's figure (section 10, H2, and G5), and the table holds the largest of the histories it runs.
+     - the screen lines of the characterisation report
+   * - W6
+     - low
+     - The kit's ``.spiceinit`` sets no temperature, so a deck without ``.temp`` runs at 27 °C.
+     - None needed. The characterisation deck and every independent deck set ``.temp`` from the corner.
+     - ``templates/cell.sp``; ``tests/cases/second/``

@@ -312,7 +312,7 @@ Each operation is proved by the tests listed in the table below. The tests run i
      - a cell in two inputs is refused, and the input named as the replacement wins
      - ``toolkit-2.8`` to ``toolkit-2.10``
    * - merge
-     - the seven written cells merged into the kit's typical library read in ``sta`` (*sta*)
+     - the eight written cells merged into the kit's typical library read in ``sta`` (*sta*)
      - ``toolkit-3.4``
    * - merge
      - a later input's default that differs from or is absent in the first input is refused, and the first input's default is kept

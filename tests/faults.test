@@ -32,7 +32,7 @@ proc plant {name library} {
 
 test faults-1.1 {latch_edge_high names the high-enable setup on the opening edge} -body {
     plant latch_edge_high liberty/ixora_sample_typ_1p20V_25C.lib
-} -result {{sg13g2_dlhq_1 setup_rising sg13g2_lgcp_1 setup_rising} 1}
+} -result {{sg13g2_sdfbbp_1 setup_rising sg13g2_dlhq_1 setup_rising sg13g2_lgcp_1 setup_rising} 1}
 
 test faults-1.2 {latch_edge_low names the low-enable setup on the opening edge} -body {
     plant latch_edge_low liberty/ixora_typ_1p20V_25C.lib

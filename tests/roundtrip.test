@@ -91,7 +91,7 @@ test roundtrip-1.1 {the working cells keep the borrowing pipeline and the clock 
         [expr {[lsort [concat $kept [dict keys $dropped]]] eq [lsort $names]}]
 } -result {{u_launch u_chain_1 u_chain_2 u_chain_3 u_chain_4 u_chain_5 u_chain_6\
     u_chain_7 u_chain_8 u_chain_9 u_chain_10 u_borrow_low u_merge u_merge_inv u_capture\
-    u_borrow_high u_enable u_gate u_gated} 96 77 {} 1}
+    u_borrow_high u_enable u_gate u_gated u_scan_5} 96 76 {} 1}
 
 test roundtrip-1.2 {only the instance lines of unknown cells are left out} -body {
     set text [join {
@@ -140,7 +140,7 @@ test roundtrip-1.6 {the rebuild of every committed sample is expected} -body {
 test roundtrip-2.1 {a whole report has no problems} -body {
     set found [ixora::sta::report_problems $working_text]
     list [dict get $found problems] [llength [dict get $found kept]] [dict get $found arcs]
-} -result {{} 19 59}
+} -result {{} 20 77}
 
 test roundtrip-2.2 {a report missing a section fails} -body {
     regsub {#### checks min\n.*?(?=#### width)} $working_text {} cut

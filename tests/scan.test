@@ -22,7 +22,7 @@ test scan-4.1 {a setup and a hold check at D, SCD and SCE of each flop} -body {
 
 test scan-4.2 {a library without the scan flop fails} -body {
     set folder [file join $scratch no_cell]
-    set library [file join $::project liberty ixora_sample_typ_1p20V_25C.lib]
+    set library [file join $::cases compare kit_small.lib]
     set failures [ixora::sta::prove_scan $::typ_corner $library $folder]
     list [llength $failures] [lindex $failures 0]
 } -result {1 {library: the library has no scan flop sg13g2_sdfbbp_1}}

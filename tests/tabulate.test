@@ -675,4 +675,23 @@ test scan-2.4 {the report gives the core-minutes of the constraint tables} -body
     regsub -all {[0-9.]+ (core|a table)} [lindex $lines 1] {N \1}
 } -result {sg13g2_dlhq_1    constraint tables 4 in 2 groups: N core-minutes of analysis, N a table}
 
+# A constraint group of one edge that misses the whole bound takes the
+# group of the other edge out with it, whichever edge missed.
+test scan-2.5 {the other edge of a left-out constraint group is left out too} -body {
+    set groups [lmap edge {rise fall} {
+        list setup_SCE_CLK_$edge constraint [dict create pin SCE related CLK kind setup edges $edge]
+    }]
+    set result {}
+    foreach {missed kept} {rise fall fall rise} {
+        set model [dict create timing [list [dict create pin Q related CLK type rising_edge tables {}] \
+            [dict create pin SCE related CLK kind setup tables [dict create ${kept}_constraint {}]]] \
+            omitted [list [dict create group setup_SCE_CLK_$missed misses {x} \
+                entry [dict create pin SCE related CLK kind setup tables {}]]]]
+        set model [ixora::char::Omit_partners $model $groups]
+        lappend result [llength [dict get $model timing]] \
+            [lmap entry [dict get $model omitted] {dict get $entry group}]
+    }
+    set result
+} -result {1 {setup_SCE_CLK_rise setup_SCE_CLK_fall} 1 {setup_SCE_CLK_fall setup_SCE_CLK_rise}}
+
 cleanupTests

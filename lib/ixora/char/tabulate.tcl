@@ -93,7 +93,7 @@ proc ixora::char::cell_model {cell folder corner header {groups {}}} {
             }
         }
         if {$beyond} {
-            dict lappend model omitted [dict create group $name misses $misses]
+            dict lappend model omitted [dict create group $name misses $misses entry $entry]
             continue
         }
         if {[llength $misses]} {
@@ -102,7 +102,42 @@ proc ixora::char::cell_model {cell folder corner header {groups {}}} {
         dict lappend model timing $entry
     }
     dict set model timing [Join_constraints [dict get $model timing]]
+    set model [Omit_partners $model $groups]
     dict set model pins $pins
+    return $model
+}
+
+# A constraint timing group whose table of one edge is left out is left
+# out whole, because OpenSTA stops checking the other data edge under a
+# lone table. Its other groups are listed with the one that missed.
+proc ixora::char::Omit_partners {model groups} {
+    set kept {}
+    foreach entry [dict get $model timing] {
+        set left {}
+        if {![dict exists $entry type]} {
+            foreach omitted [dict get $model omitted] {
+                set other [dict get $omitted entry]
+                if {![dict exists $other type] && [dict get $other pin] eq [dict get $entry pin]
+                        && [dict get $other related] eq [dict get $entry related]
+                        && [dict get $other kind] eq [dict get $entry kind]} {
+                    set left [dict get $omitted group]
+                }
+            }
+        }
+        if {$left eq ""} {
+            lappend kept $entry
+            continue
+        }
+        foreach group $groups {
+            lassign $group name kind spec
+            if {$kind ne "constraint" || $name eq $left} continue
+            if {[dict get $spec pin] eq [dict get $entry pin] && [dict get $spec related] eq [dict get $entry related]
+                    && [dict get $spec kind] eq [dict get $entry kind]} {
+                dict lappend model omitted [dict create group $name misses {} with $left entry $entry]
+            }
+        }
+    }
+    dict set model timing $kept
     return $model
 }
 
@@ -638,6 +673,12 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
         lappend models $model
         dict set loads $cell [model_loads $folder [lmap group $groups {lindex $group 0}]]
         lappend report {*}[Cell_report $cell $folder $groups [dict get $loads $cell]]
+        foreach entry [dict get $model omitted] {
+            if {[dict exists $entry with]} {
+                lappend report [format "omitted  %s %s left out with %s, the other edge of its timing group" \
+                    $cell [dict get $entry group] [dict get $entry with]]
+            }
+        }
         foreach {key label} {omitted omitted near "near   "} {
             foreach entry [dict get $model $key] {
                 foreach miss [dict get $entry misses] {

@@ -13,10 +13,10 @@ The source tree is laid out by step, as listed in the table below.
 | `lib/ixora/liberty/` | Liberty reader, writer, tree access, library checks and the operations subset, merge, scale and edit |
 | `lib/ixora/spice/` | deck templates, ramps and PWL sources, subcircuit ports, the ngspice pipe and batch runs and their complaint scan |
 | `lib/ixora/char/` | side states, stimulus, measurements, search, grid refinement, tabulation |
-| `lib/ixora/sta/` | OpenSTA lookups, the timed-path proof (synthesis, timing, export, pipeline deck), the clock gate proof, the Liberty round trip, the toolkit commands for the `sta` prompt and the reader benchmark |
+| `lib/ixora/sta/` | OpenSTA lookups, the timed-path proof (synthesis, timing, export, pipeline deck), the clock gate proof, the scan chain checks, the Liberty round trip, the toolkit commands for the `sta` prompt and the reader benchmark |
 | `cells/` | one recipe a cell, the corner list and the proof points |
 | `templates/` | SPICE deck and command templates |
-| `designs/` | the latch pipeline, its SDC and latch map, read by `bin/ixora paths`, and the gated register bank and its SDC, read by `bin/ixora gate` |
+| `designs/` | the latch pipeline, its SDC and latch map, read by `bin/ixora paths`, the gated register bank and its SDC, read by `bin/ixora gate`, and the scan chain and its SDC, read by `bin/ixora scan` |
 | `liberty/` | the written library of each corner with its report, and the CI sample library |
 
 The steps and their outputs are listed in the table below.
@@ -26,11 +26,11 @@ The steps and their outputs are listed in the table below.
 | header | read by the first cell run of a corner | `build/run/CORNER/header.tcl` |
 | simulate and tabulate | `bin/ixora char CELL CORNER` | one `build/run/CORNER/CELL/GROUP.result` a table group |
 | write | `bin/ixora write CORNER -out liberty/ixora_CORNER.lib` (`make lib`) | `liberty/ixora_CORNER.lib` and its `.report` |
-| prove | `bin/ixora check`, `bin/ixora stale`, `bin/ixora roundtrip`, `bin/ixora proof`, `bin/ixora paths`, `bin/ixora gate`, `signoff run` | reports under `build/` |
+| prove | `bin/ixora check`, `bin/ixora stale`, `bin/ixora roundtrip`, `bin/ixora proof`, `bin/ixora paths`, `bin/ixora gate`, `bin/ixora scan`, `signoff run` | reports under `build/` |
 
 Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The centre and edge midpoints of every cell of a table are simulated, and an axis gains the midpoint of an interval where interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses the sign-off bound is left out of the library and listed in `signoff/pending` with its measured error.
 
-The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps. It also depends on how long before the trial the constrained pin last moved, so every constraint table first screens four histories of that pin (its old-value edge ending 0.5, 2 or 5 ns before the trial, or the pin held from the start) and is written with the most cautious. The method and its figures are given in *ixora-latch characterisation method*.
+The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps, with secant steps on the margin of each trial where both ends of the bracket have one. It also depends on how long before the trial the constrained pin last moved, so every constraint table first screens four histories of that pin (its old-value edge ending 0.5, 2 or 5 ns before the trial, or the pin held from the start) and is written with the most cautious. The method and its figures are given in *ixora-latch characterisation method*.
 
 ## 2. Commands
 
@@ -47,9 +47,9 @@ The Liberty toolkit runs in OpenSTA. With the package loaded in `sta` (`lappend 
 bin/ixora eval 'ixora::write_lib [ixora::merge -replace ixora_typ_1p20V_25C -name sg13g2_ixora_typ_1p20V_25C [ixora::read_lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib] [ixora::read_lib liberty/ixora_typ_1p20V_25C.lib]] build/merged.lib'
 ```
 
-This writes the kit's typical library with the seven written cells in place of the kit's. The commands, their rules and proofs are given in *ixora-latch Liberty toolkit*, and `bin/ixora bench` compares the CPU time of the Tcl reader with OpenSTA's `read_liberty`.
+This writes the kit's typical library with the eight written cells in place of the kit's. The commands, their rules and proofs are given in *ixora-latch Liberty toolkit*, and `bin/ixora bench` compares the CPU time of the Tcl reader with OpenSTA's `read_liberty`.
 
-`make lib` runs one ngspice process a cell, so the models are loaded once a cell. A saved table group carries a key of what made it (its part of the recipe, the corner, the kit's netlist, models and `.spiceinit`, the ngspice version, the templates and a method version), and it is run again when its key no longer matches, so a changed recipe never keeps a stale table. After an interruption the run resumes at the first missing group. `bin/ixora stale CORNER` recomputes the keys of a committed library without simulating and checks that every stale group stands in `signoff/pending`. `make -j N lib` shares N cores among the cells. Every process start is recorded in the cell's run folder, and a cell served by more than one process stands in `signoff/pending` with its count of model loads until one process serves it. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `make build/run/CORNER/CELL/GROUP.result` runs one table group in a process of its own, which counts as a model load.
+`make lib` runs one ngspice process a cell, so the models are loaded once a cell. A saved table group carries a key of what made it (its part of the recipe, the corner, the kit's netlist, models and `.spiceinit`, the ngspice version, the templates and a method version), and it is run again when its key no longer matches, so a changed recipe never keeps a stale table. After an interruption the run resumes at the first missing group. `bin/ixora stale CORNER` recomputes the keys of a committed library without simulating and checks that every stale group stands in `signoff/pending`. `make -j N lib` shares N cores among the cells. Every process start is recorded in the cell's run folder, and a cell served by more than one process stands in `signoff/pending` with its count of model loads until one process serves it. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `make build/run/CORNER/CELL/GROUP.result` runs one table group in a process of its own, which counts as a model load, and `bin/ixora groups CORNER` lists the groups. The sample runs one process a group, so two cores share its scan flip-flop tables. `bin/ixora searchcheck CELL CORNER GROUP` searches a saved constraint table again at four fixed points with the secant step of the search and by bisection alone, for the characterisation report.
 
 ## 3. Tools
 
@@ -64,6 +64,8 @@ The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_RO
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/ixora.toml` is the sign-off. It reads every written library in OpenSTA and Yosys, simulates delays, slews and constraints again, and compares them with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. It judges what the libraries hold. The cells, arcs, corners and proofs that are not built yet are listed in `signoff/pending`, and no release is made while that list holds a row.
+
+The scan flip-flop sg13g2_sdfbbp_1 is characterised on D, SCD and SCE. D and SCD take opposite levels in every trial, and both selections of SCE are run, so a capture of the wrong pin shows at Q. Its SCE setup and hold tables still miss the whole bound after four rounds of refinement, so they are left out of the written library and stand in `signoff/pending`. `bin/ixora scan CORNER` times a chain of three sg13g2_sdfbbp_1 (`designs/scan_chain.v`, SCE and the first SCD from ports, each later SCD from the Q before it) with the written library in OpenSTA and reads one setup and one hold check at D, SCD and SCE of each flop into `build/scan/CORNER/scan.report`. Any warning or error from OpenSTA, an instance that links elsewhere or a pin without both checks fails it, so it joins CI when the SCE checks are written.
 
 `bin/ixora gate CORNER` maps the four-bit register bank of `designs/gated.v` with the written library alone. Yosys `clockgate` must turn its load enable into exactly one sg13g2_lgcp_1, and every flop must be clocked from the gate's GCLK. OpenSTA must then report one setup check and one hold check at the gate's GATE pin, and their slacks are written to `build/gate/CORNER/gate.report`. OpenSTA 3.1 reports both as a clock gating check on the gate instance, with the setup and hold times looked up in the cell's `setup_rising` and `hold_rising` tables on CLK. It has no `report_clock_gating_check` command. Any warning or error from Yosys or OpenSTA fails the proof, and a violated check is reported but does not fail it.
 

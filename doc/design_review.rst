@@ -517,7 +517,7 @@ The run that followed added one case, listed in the table below.
 13. Review of the scan plan
 ===========================
 
-A fresh reviewer read the requirements and the plan of section 12 and ran short decks of sg13g2_sdfbbp_1 of their own at typ. The plan that the reviewer read stated the history gap between 50 % points and did not mention the write pulse of every flip-flop trial, and W1 to W3 follow from that wording. The built method measures the gap from the end of the old-value ramp (section 10, H1) and writes the old state in every trial. The cases are listed in the table below.
+The plan of section 12 was reviewed afresh from the requirements and that plan alone, with short decks of sg13g2_sdfbbp_1 at typ written for the review. The plan as reviewed stated the history gap between 50 % points and did not mention the write pulse of every flip-flop trial, and W1 to W3 follow from that wording. The built method measures the gap from the end of the old-value ramp (section 10, H1) and writes the old state in every trial. The cases are listed in the table below.
 
 .. list-table::
    :header-rows: 1

@@ -536,14 +536,9 @@ proc ixora::char::screen_points {index_1 index_2} {
 # every side state where the table has several.
 proc ixora::char::trial_conditions {recipe constraint edge} {
     variable histories
-    lassign [storage $recipe] kind storage
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
-    switch -- $kind {
-        latch { set closing [closing_edge $storage $related] }
-        ff    { set closing [active_edge [dict get $storage clocked_on] $related] }
-        default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
-    }
+    set closing [capture_edge $recipe $related]
     set new [expr {$edge eq "rise"}]
     set capture [expr {[dict get $constraint kind] eq "hold" ? !$new : $new}]
     set sides [constraint_sides $recipe $pin $related $closing $capture]

@@ -153,11 +153,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
     set mode [dict get $constraint kind]
-    switch -- $kind {
-        latch { set edge [closing_edge $storage $related] }
-        ff    { set edge [active_edge [dict get $storage clocked_on] $related] }
-        default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
-    }
+    set edge [capture_edge $recipe $related]
     set side {}
     if {$mode eq "reference" && ![dict exists $constraint history]} {
         set history held
@@ -275,6 +271,17 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
         transfer_mid [expr {$transfer_mid + $shift}] stop $stop \
         captured $captured initial $initial t_check [expr {$measured + $shift}] \
         timed_from $timed_from side $side]
+}
+
+# The edge of RELATED that ends a transfer: a latch's closing edge, a
+# flip-flop's clock edge.
+proc ixora::char::capture_edge {recipe related} {
+    lassign [storage $recipe] kind storage
+    switch -- $kind {
+        latch { return [closing_edge $storage $related] }
+        ff    { return [active_edge [dict get $storage clocked_on] $related] }
+        default { error "[dict get $recipe cell] has no latch, ff or statetable group" }
+    }
 }
 
 # A trial whose correct output has no edge after the start check (a

@@ -325,7 +325,7 @@ test tabulate-3.4 {footprints read back from the written library} -body {
         arguments header_nodes models
     lmap model $models {list [dict get $model cell] [dict get $model footprint]}
 } -result {{sg13g2_dlhq_1 dlhq} {sg13g2_dllrq_1 dllrq} {sg13g2_lgcp_1 lgcp} {sg13g2_dfrbp_2 dfrbp}\
-    {sg13g2_inv_1 inv} {sg13g2_buf_1 buf} {sg13g2_nand2_1 nand2}}
+    {sg13g2_sdfbbp_1 sdfbbp} {sg13g2_inv_1 inv} {sg13g2_buf_1 buf} {sg13g2_nand2_1 nand2}}
 
 # ----------------------------------------------------------------------
 # Clock gate

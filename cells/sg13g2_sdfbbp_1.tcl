@@ -25,7 +25,11 @@ arcs {
 }
 
 # one table group an edge, so the edges of a pin can run in separate
-# processes; the writer joins them into one timing group
+# processes; the writer joins them into one timing group.
+# An SCE table is the larger of its two side states (D low and SCD high,
+# or the reverse), and it bends where the slower one changes; four
+# rounds of refinement left it past the whole bound of 5 ps there, so
+# its tables refine for up to eight rounds
 constraints {
     {pin D   related CLK kind setup edges rise}
     {pin D   related CLK kind setup edges fall}
@@ -35,10 +39,10 @@ constraints {
     {pin SCD related CLK kind setup edges fall}
     {pin SCD related CLK kind hold  edges rise}
     {pin SCD related CLK kind hold  edges fall}
-    {pin SCE related CLK kind setup edges rise}
-    {pin SCE related CLK kind setup edges fall}
-    {pin SCE related CLK kind hold  edges rise}
-    {pin SCE related CLK kind hold  edges fall}
+    {pin SCE related CLK kind setup edges rise rounds 8}
+    {pin SCE related CLK kind setup edges fall rounds 8}
+    {pin SCE related CLK kind hold  edges rise rounds 8}
+    {pin SCE related CLK kind hold  edges fall rounds 8}
 }
 
 capacitance {D SCD SCE CLK RESET_B SET_B}

@@ -43,7 +43,7 @@ delay and slew         2.5 % or 1 ps, the larger       5 % or 2 ps, the larger
 constraint             2.5 ps                          5 ps
 =====================  ==============================  ==============================
 
-Each round adds at most one point an axis, at the interval with the worst miss. An axis holds at most 12 points, and the growth of a constraint table stops after 4 rounds, because each of its points is a whole search. A table that still misses the whole bound when growth stops is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge. A table that misses only the refinement aim is written, and its misses are named in the characterisation report.
+Each round adds at most one point an axis, at the interval with the worst miss. An axis holds at most 12 points, and the growth of a constraint table stops after 4 rounds, because each of its points is a whole search. A recipe entry may give its table more rounds. The SCE tables of sg13g2_sdfbbp_1 take 8, because each holds the larger of two side states and bends where the slower one changes. A table that still misses the whole bound when growth stops is not written. Its whole timing group is left out of the library and listed in ``signoff/pending`` with the miss, because OpenSTA either warns about a lone table or stops checking the other data edge. A table that misses only the refinement aim is written, and its misses are named in the characterisation report.
 
 4. Constraints
 ==============

@@ -68,4 +68,39 @@ test kit-1.2 {a missing kit library is an error} -body {
     ixora::char::kit_constraint_lines [file join $::cases compare nokit.lib] [list [kit_model {{0 0} {0 0} {0 0}}]]
 } -returnCodes error -match glob -result {*nokit.lib*}
 
+# A named point off both grids of the written table and on the kit's:
+# both values, the difference and the reason. At 0.4, 0.3 the written
+# table interpolates to (0.3 + 0.4 + 0.5 + 0.7) / 4 = 0.475 ns between
+# its rows at 0.3 and 0.5, and the kit's 2 x 2 table, with weights 1/4
+# and 3/4 on the first axis and 1/2 on the second, to 0.3 ns.
+test kit-2.1 {a written table against the kit's at a named point} -body {
+    set kit [file join $::cases compare kit_small.lib]
+    set point {cell sg13g2_dlhq_1 pin D related GATE type setup_falling table rise_constraint
+        x 0.4 y 0.3 why {a made-up reason}}
+    ixora::char::kit_point_lines $kit [list [kit_model {{0.1 0.2} {0.3 0.4} {0.5 0.7}}]] [list $point]
+} -result [list [format "%-60s at 0.4, 0.3: written %8.2f ps, kit %8.2f ps, difference %+8.2f ps" \
+    "sg13g2_dlhq_1 GATE D setup_falling rise_constraint" 475.0 300.0 175.0] "    a made-up reason"]
+
+test kit-2.2 {a named point of a table that the kit or the written library lacks fails} -body {
+    set kit [file join $::cases compare kit_small.lib]
+    set point {cell sg13g2_dlhq_1 pin D related GATE type setup_falling table fall_constraint
+        x 0.4 y 0.3 why {a made-up reason}}
+    set model [kit_model {{0.1 0.2} {0.3 0.4} {0.3 0.4}}]
+    list [catch {ixora::char::kit_point_lines $kit [list $model] [list $point]} first] $first \
+        [catch {ixora::char::kit_point_lines $kit [list $model] \
+            [list [dict replace $point type hold_falling]]} second] $second
+} -result {1 {kit point sg13g2_dlhq_1 GATE D setup_falling fall_constraint: kit_small.lib has no such table} 1 {kit point sg13g2_dlhq_1 GATE D hold_falling fall_constraint: the written library has no such table}}
+
+test kit-2.3 {a garbled named point fails} -body {
+    set kit [file join $::cases compare kit_small.lib]
+    set model [kit_model {{0.1 0.2} {0.3 0.4} {0.3 0.4}}]
+    list [catch {ixora::char::kit_point_lines $kit [list $model] {{cell sg13g2_dlhq_1 pin D}}} first] $first \
+        [catch {ixora::char::kit_point_lines $kit [list $model] \
+            {{cell sg13g2_dlhq_1 pin D related GATE type setup_falling table rise_constraint x 0.4 y high why no}}} second] \
+        [string match {*y is not a number} $second] \
+        [catch {ixora::char::kit_point_lines $kit [list $model] \
+            {{cell sg13g2_dlhq_1 pin D related GATE type setup_falling table rise_constraint x 0.6 y 0.3 why no}}} third] \
+        [string match {*outside the index*} $third]
+} -result {1 {kit point 'cell sg13g2_dlhq_1 pin D' has no related} 1 1 1 1}
+
 cleanupTests

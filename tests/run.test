@@ -133,6 +133,25 @@ test groups-1.4 {two groups of one name are an error} -body {
     ixora::char::groups $recipe
 } -returnCodes error -result {sg13g2_dllrq_1: two table groups have one name}
 
+# An entry's own rounds of refinement, else the method's; the group name
+# and the constraint of the trial carry neither the rounds nor the edges.
+test rounds-1.1 {rounds of refinement of a constraint entry} -body {
+    set recipe [ixora::char::recipe sg13g2_sdfbbp_1]
+    set entries [dict get $recipe constraints]
+    list [ixora::char::refine_rounds [lindex $entries 0]] \
+        [ixora::char::refine_rounds [lindex $entries 8]] \
+        [ixora::char::constraint_spec [lindex $entries 8]] \
+        [lindex [lindex [ixora::char::groups $recipe] 16] 0]
+} -result {4 8 {pin SCE related CLK kind setup} setup_SCE_CLK_rise}
+
+test rounds-1.2 {one round is allowed, none or a fraction fails} -body {
+    set entry {pin D related CLK kind setup}
+    list [ixora::char::refine_rounds [dict replace $entry rounds 1]] \
+        [catch {ixora::char::refine_rounds [dict replace $entry rounds 0]} first] $first \
+        [catch {ixora::char::refine_rounds [dict replace $entry rounds 2.5]} second] \
+        [catch {ixora::char::refine_rounds [dict replace $entry rounds {}]} third]
+} -result {1 1 {constraint setup of D: rounds '0' is not a whole number of one or more} 1 1}
+
 # ---- resume ----------------------------------------------------------
 
 # A run whose groups are all saved with the current key starts no

@@ -142,3 +142,75 @@ proc ixora::char::kit_constraint_lines {kit_library models} {
     }
     return $lines
 }
+
+# Report lines at named points of the kit's tables. Each entry of POINTS
+# names a cell, pin, related pin, timing type, table and point, and says
+# why the written value differs from the kit's there. The line gives
+# both values, each interpolated where the point is off a grid. A point
+# whose table is missing from the written library or the kit's stops
+# the report.
+proc ixora::char::kit_point_lines {kit_library models points} {
+    set tree [ixora::liberty::read_file $kit_library]
+    set lines {}
+    foreach point $points {
+        foreach key {cell pin related type table x y why} {
+            if {![dict exists $point $key]} {
+                error "kit point '$point' has no $key"
+            }
+        }
+        foreach key {x y} {
+            if {![string is double -strict [dict get $point $key]]} {
+                error "kit point '$point': $key is not a number"
+            }
+        }
+        set label [join [lmap key {cell related pin type table} {dict get $point $key}] " "]
+        set written {}
+        foreach model $models {
+            if {[dict get $model cell] ne [dict get $point cell]} continue
+            foreach entry [dict get $model timing] {
+                if {[dict exists $entry type]} continue
+                if {[dict get $entry pin] ne [dict get $point pin]
+                        || [dict get $entry related] ne [dict get $point related]
+                        || [constraint_type $model $entry] ne [dict get $point type]
+                        || ![dict exists $entry tables [dict get $point table]]} continue
+                set written [dict get $entry tables [dict get $point table]]
+            }
+        }
+        if {$written eq ""} {
+            error "kit point $label: the written library has no such table"
+        }
+        set kit_table [Kit_table $tree $point]
+        if {$kit_table eq ""} {
+            error "kit point $label: [file tail $kit_library] has no such table"
+        }
+        set x [dict get $point x]
+        set y [dict get $point y]
+        set written_value [lookup {*}$written $x $y]
+        set kit_value [lookup [ixora::liberty::index $kit_table 1] [ixora::liberty::index $kit_table 2] \
+            [ixora::liberty::table_values $kit_table] $x $y]
+        lappend lines [format "%-60s at %.5g, %.5g: written %8.2f ps, kit %8.2f ps, difference %+8.2f ps" \
+            $label $x $y [expr {$written_value * 1e3}] [expr {$kit_value * 1e3}] \
+            [expr {($written_value - $kit_value) * 1e3}]]
+        lappend lines "    [dict get $point why]"
+    }
+    return $lines
+}
+
+proc ixora::char::Kit_table {tree point} {
+    set cell [ixora::liberty::find_first $tree cell [dict get $point cell]]
+    if {$cell eq ""} {
+        return {}
+    }
+    set found {}
+    foreach pin [ixora::liberty::find $cell pin] {
+        if {[ixora::liberty::unquote [lindex $pin 2 0]] ne [dict get $point pin]} continue
+        foreach timing [ixora::liberty::find $pin timing] {
+            if {[ixora::liberty::attr_get $timing related_pin {}] eq [dict get $point related]
+                    && [ixora::liberty::attr_get $timing timing_type {}] eq [dict get $point type]} {
+                set found [ixora::liberty::find_first $timing [dict get $point table]]
+            }
+        }
+    }
+    return $found
+}
+

@@ -484,11 +484,15 @@ proc ixora::char::within_aim {try predicted aim} {
 # related pin's. Each table first searches every history at the four
 # corners and the centre of the start grid; the histories chosen from
 # that screen then run on the whole grid, and the table holds the
-# largest of their values at each point.
-proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edges {rise fall}}} {
+# largest of their values at each point. ROUNDS caps the rounds of
+# refinement, the method's where it is not given.
+proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edges {rise fall}} {rounds {}}} {
     variable histories
     variable history_margin
-    set result [dict create constraint $constraint]
+    if {$rounds eq ""} {
+        set rounds $::ixora::char::constraint_rounds
+    }
+    set result [dict create constraint $constraint rounds $rounds]
     foreach edge $edges {
         set conditions [trial_conditions [dict get $context recipe] $constraint $edge]
         set stateVar [namespace current]::constraint_state_$edge
@@ -504,7 +508,7 @@ proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edg
         set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar $chosen]
         set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar $chosen]
         lassign [refine $evaluate ::ixora::char::constraint_aim \
-            $slews_1 $slews_2 [expr {$mode eq "full"}] $::ixora::char::constraint_rounds $check] \
+            $slews_1 $slews_2 [expr {$mode eq "full"}] $rounds $check] \
             index_1 index_2 tables misses
         set state [set $stateVar]
         dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \

@@ -157,6 +157,27 @@ proc ixora::char::Name_part {expression} {
     return $text
 }
 
+# The constraint of a recipe entry without the entries that shape its
+# table group: the edges it covers and its rounds of refinement.
+proc ixora::char::constraint_spec {spec} {
+    return [dict remove $spec edges rounds]
+}
+
+# Rounds of refinement of a constraint table: the entry's own `rounds`
+# where it gives one, else the method's. A table whose value is the
+# larger of two side states bends where the slower one changes, and may
+# need more rounds than a table of one.
+proc ixora::char::refine_rounds {spec} {
+    if {![dict exists $spec rounds]} {
+        return $::ixora::char::constraint_rounds
+    }
+    set rounds [dict get $spec rounds]
+    if {![string is integer -strict $rounds] || $rounds < 1} {
+        error "constraint [dict get $spec kind] of [dict get $spec pin]: rounds '$rounds' is not a whole number of one or more"
+    }
+    return $rounds
+}
+
 proc ixora::char::run_folder {profile corner_name cell} {
     set name [expr {$profile eq "full" ? $corner_name : "${profile}_$corner_name"}]
     return [file join [run_root] $name $cell]
@@ -271,7 +292,8 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
             constraint {
                 set slews [dict get $grids constraint_slews]
                 set edges [expr {[dict exists $spec edges] ? [dict get $spec edges] : {rise fall}}]
-                set result [constraint_group $context [dict remove $spec edges] $slews $slews $mode $edges]
+                set result [constraint_group $context [constraint_spec $spec] $slews $slews $mode $edges \
+                    [refine_rounds $spec]]
             }
             capacitance {
                 set result [as_kind capacitance {capacitance_group $context $spec}]
@@ -344,7 +366,7 @@ proc ixora::char::search_check {cell corner_name group} {
         set index_1 [dict get $tables index_1]
         set points [concat [dict get $settings points] [list \
             [list [lindex $index_1 0] [lindex $index_1 0]] [list [lindex $index_1 end] [lindex $index_1 end]]]]
-        set entries [search_comparison $context [dict remove $spec edges] $edge $tables $points]
+        set entries [search_comparison $context [constraint_spec $spec] $edge $tables $points]
         dict set saved $edge $entries
         puts [join [search_comparison_lines $cell $group $edge $entries] \n]
     }

@@ -700,6 +700,12 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     if {$profile eq "full"} {
         lappend report "" "Constraint tables against the kit's tables of the corner, at the grid points that both hold"
         lappend report {*}[kit_constraint_lines [kit_file $corner liberty] $models]
+        set notes [load_data_file [file join $::ixora::root cells kit_points.tcl]]
+        if {[dict exists $notes $corner_name]} {
+            lappend report "" "Constraint tables against the kit's tables at named points"
+            lappend report {*}[kit_point_lines [kit_file $corner liberty] $models \
+                [dict get $notes $corner_name]]
+        }
     }
     if {$before ne ""} {
         lappend report "" "Moves at the grid points shared with [file tail $before] as it was before this run"

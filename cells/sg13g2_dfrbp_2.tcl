@@ -12,8 +12,18 @@ arcs {
     {related CLK     pin Q   type rising_edge sense non_unate}
     {related CLK     pin Q_N type rising_edge sense non_unate}
     {related RESET_B pin Q   type clear       sense positive_unate}
+    {related RESET_B pin Q_N type preset      sense negative_unate}
 }
 
-constraints {}
+# The release of RESET_B is its rise, so recovery and removal have a
+# rise table alone, as the kit writes them. The D hold runs one group an
+# edge, so its two tables can run side by side.
+constraints {
+    {pin D       related CLK kind setup}
+    {pin D       related CLK kind hold     edges rise}
+    {pin D       related CLK kind hold     edges fall}
+    {pin RESET_B related CLK kind recovery edges rise}
+    {pin RESET_B related CLK kind removal  edges rise}
+}
 
 capacitance {D CLK RESET_B}

@@ -15,9 +15,13 @@ arcs {
     {related RESET_B pin Q type preset        sense positive_unate}
 }
 
+# The release of RESET_B is its rise, so recovery and removal have a
+# rise table alone, as the kit writes them
 constraints {
-    {pin D related GATE_N kind setup}
-    {pin D related GATE_N kind hold}
+    {pin D       related GATE_N kind setup}
+    {pin D       related GATE_N kind hold}
+    {pin RESET_B related GATE_N kind recovery edges rise}
+    {pin RESET_B related GATE_N kind removal  edges rise}
 }
 
 capacitance {D GATE_N RESET_B}

@@ -18,6 +18,8 @@ set_input_transition 0.05 [get_ports {clk din enable rst_n}]
 set_case_analysis 1 [get_ports {rst_n enable}]
 
 # boundary
-set_input_delay  0     -clock clk [get_ports din]
+# rst_n has a delay too, so that the recovery and removal of the launch
+# flop are timed once its constant is lifted
+set_input_delay  0     -clock clk [get_ports {din rst_n}]
 set_output_delay 0     -clock clk [get_ports dout]
 set_load         0.005            [get_ports dout]

@@ -104,6 +104,28 @@ SCE            D low and SCD high, or D high and SCD low       D while SCE is lo
 
 So both selections of SCE are run, and Q moves one way in one side state and the other way in the other. Each side state has a reference run of its own, timed from CLK and shared along the constrained-slew axis. The stored value that a level of the constrained pin gives is read from ``next_state``. A setup starts from the value that the old level selects and must reach the value that the new level selects, and a hold must keep the value that the old level selects.
 
+Recovery and removal are the setup and hold of a release. A clear or preset pin releases the storage on the edge that leaves its forcing level, the rise of RESET_B on sg13g2_dfrbp_2 and sg13g2_dllrq_1. Recovery is the least time from the release to the related edge at which that edge still stores the data within the allotted time. Removal is the least time from the related edge to the release at which the storage keeps the forced state, the related edge having had no effect. Each is a ``rise_constraint`` of ``recovery_rising`` or ``removal_rising``, as the kit writes them, on CLK of the flip-flop and on GATE_N, the closing edge, of the latch. A recovery trial is laid out as a setup with RESET_B in place of D, and a removal trial as a hold, so the bracket, the probes, the histories and the refinement are those of section 4.3 and the same pass/fail definition holds. The trials and the rule that each part adds are listed in the table below, with the failing case that each rule guards against.
+
+=========================  =====================================  ==========================================  ==========================================
+constraint                 trial                                  correct final state                         failing case without the rule
+=========================  =====================================  ==========================================  ==========================================
+recovery, flip-flop        RESET_B rises ``s`` before the clock   D, from the clock edge, within the          with D low the clock edge stores the
+                           edge, with D high                      allotted time; the reference holds RESET_B  reset value again, so every separation
+                                                                  low from the start and releases it 2 ns     passes and the bracket never closes;
+                                                                  before the clock edge begins                D high is the one side state
+removal, flip-flop         RESET_B rises ``h`` after the clock    the reset value, output never leaves its    a start check that expects the value of
+                           edge, with D high                      band                                        the write pulse stops every trial under a
+                                                                                                              gap, because the old-value edge of
+                                                                                                              RESET_B clears the flop before the trial
+recovery, latch            RESET_B rises ``s`` before GATE_N      D, from the RESET_B edge, within the        timed from the closing edge, the transfer
+                           rises, with D high                     allotted time and held after closing        of an open latch would be measured from an
+                                                                                                              edge that it does not wait for
+removal, latch             RESET_B rises ``h`` after GATE_N       the reset value, output never leaves its    as for the flip-flop
+                           rises, with D high                     band
+=========================  =====================================  ==========================================  ==========================================
+
+The side states of a release are those of section 4.1 with one change: one level of the constrained pin may clear or preset the storage on both sides of the related edge, while at its other level the related pin alone controls the storage, and the two stored values must differ. Where the pin's old level forces the storage, the stored value at the start check is the forced one, whatever the write pulse stored. A recovery or removal table of the edge that asserts the pin is refused before any run. A latch has no write pulse, so under a gap RESET_B starts high with the latch open and D high, and its old-value edge clears Q before the trial. The trials of D, SCD and SCE are unchanged by these rules, because at their side states no clear or preset is active at either level of the pin.
+
 4.2 History
 -----------
 

@@ -558,3 +558,80 @@ The plan of section 12 was reviewed afresh from the requirements and that plan a
      - The kit's ``.spiceinit`` sets no temperature, so a deck without ``.temp`` runs at 27 °C.
      - None needed. The characterisation deck and every independent deck set ``.temp`` from the corner.
      - ``templates/cell.sp``; ``tests/cases/second/``
+
+14. Recovery and removal
+========================
+
+Recovery and removal of RESET_B on sg13g2_dfrbp_2 and sg13g2_dllrq_1 reuse the setup and hold trials with the release in place of the data edge (the method document, section 4.1). The cases of the release trial are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - The side states of section 12 (F1) exclude every state in which a clear or preset is active, so a trial of RESET_B finds none, and with D low a release and a capture store the same value, so every separation passes and the bracket never closes.
+     - One level of the constrained pin may force the storage on both sides of the related edge while the other leaves it to the related pin, and the two stored values must differ, which leaves D high.
+     - ``tests/stimulus.test`` (release-1.1)
+   * - K2
+     - high
+     - A removal under a gap expects at its start check the value that the write pulse stored, but the old-value edge of RESET_B has cleared the flop by then, so every trial stops the run.
+     - Where the pin's old level forces the storage, the start check expects the forced value.
+     - ``tests/stimulus.test`` (release-1.3)
+   * - K3
+     - medium
+     - A recovery table of the edge that asserts RESET_B runs as a setup of the clear and is written under ``recovery_rising`` with the wrong meaning.
+     - A recovery or removal is refused before any run unless its edge leaves the forcing level.
+     - ``tests/stimulus.test`` (release-1.6)
+   * - K4
+     - medium
+     - OpenSTA prints a latch's setup in its time-borrowing block, and the lookup took that line for any kind, so a recovery asked of a latch D returned its setup.
+     - The borrowing-block setup is read only for a setup lookup.
+     - ``tests/sta_lookup.test`` (sta_lookup-8.7)
+
+The plan of this section was reviewed afresh from the requirements and the plan alone, with short decks of sg13g2_dfrbp_2 and sg13g2_dllrq_1 at typ written for the review. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - medium
+     - With an ideal clock and only ``set_input_transition`` on the clock port, OpenSTA takes a zero CLK slew, and at a 0.347 ns related slew the library recovery time read is -0.1426 ns instead of -0.0929 ns.
+     - None needed. The lookup sets ``set_clock_transition``, and the proof stops where OpenSTA's value differs from the table's own interpolation by more than 1e-5 ns.
+     - ``tests/sta_lookup.test`` (sta_lookup-8.1 to 8.6)
+   * - R2
+     - medium
+     - Near zero, as for the sg13g2_dllrq_1 recovery at the smallest slews (between -25 and 0 ps), a flat 5 ps bound is wider than 5 % or 2 ps.
+     - None. The specification gives constraint arcs their own bound of 5 ps against direct runs, and every constraint table of the library is held to it.
+     - the constraint proof
+   * - R3
+     - medium
+     - Only the flip-flop recovery has an independent deck, so a removal searched with its sign flipped or a latch recovery timed against the opening edge passes every proof.
+     - The sg13g2_dfrbp_2 recovery and removal are each compared with an independent deck 2 ps either side, the removal at -100 ps, well away from zero. *open* for the latch tables, which signoff's arcs check runs at one grid point, but only roughly.
+     - ``tests/second.test`` (second-1.5, second-1.6)
+   * - R4
+     - low
+     - The fixed proof point at 1.87 ns can leave the last interval once refinement adds 1.8852 ns, and then lies 15 ps from a grid point.
+     - None. A proof point on an index stops the proof, and the interpolation itself is tested off the grid in both axes and in the last interval by the lookup tests.
+     - ``tests/sta_lookup.test``
+   * - R5
+     - low
+     - Lifting the constant on rst_n alone leaves OpenSTA with no path to RESET_B.
+     - The pipeline's SDC gives rst_n an input delay and an input transition, and a missing recovery or removal check fails the timed-path proof.
+     - ``bin/ixora paths``; ``tests/gate.test`` (gate-3.12)
+   * - R6
+     - low
+     - The latch has no write pulse, so the plan left the RESET_B history of sg13g2_dllrq_1 undefined.
+     - None needed. A latch trial under a gap starts with RESET_B high, the latch open and D high, so Q starts high, the old-value edge clears it and the start check expects Q low.
+     - ``tests/stimulus.test`` (release-1.7)

@@ -172,6 +172,25 @@ test gate-3.10 {a path without its library time fails} -body {
     ixora::sta::gate_checks [join $lines \n] icg GATE bare.rpt
 } -returnCodes error -result {a path to icg/GATE in bare.rpt has no library setup or hold time}
 
+# The recovery and removal of a release, read from the report of the
+# made-up flop interp_dfr (tests/cases/sta/interp.lib) at its grid corner
+# of 0.05 ns RESET_B and 0.08 ns CLK slew: recovery 0.150 ns, printed
+# negated, and removal -0.060 ns, printed as it is.
+test gate-3.11 {recovery and removal checks of a release} -body {
+    set checks [ixora::sta::gate_checks [case_text recovery_removal.rpt] u1 RESET_B \
+        recovery.rpt {recovery removal}]
+    list [dict get $checks recovery margin] [dict get $checks recovery slack] \
+        [dict get $checks recovery type] [dict get $checks removal margin] \
+        [dict get $checks removal slack] [dict get $checks removal type]
+} -result {0.15 3.350000 max -0.060000 0.560000 min}
+
+test gate-3.12 {a release read as a setup and a hold fails, and so does a lone recovery} -body {
+    set text [case_text recovery_removal.rpt]
+    set recovery [string range $text 0 [string last Startpoint: $text]-1]
+    list [catch {ixora::sta::gate_checks $text u1 RESET_B recovery.rpt} first] $first \
+        [catch {ixora::sta::gate_checks $recovery u1 RESET_B lone.rpt {recovery removal}} second] $second
+} -result {1 {a path to u1/RESET_B in recovery.rpt has no library setup or hold time} 1 {no removal check at u1/RESET_B in lone.rpt}}
+
 # ----------------------------------------------------------------------
 # Yosys and OpenSTA on the case library
 # ----------------------------------------------------------------------

@@ -114,7 +114,7 @@ test profile-1.2 {sample profile is fixed and never refined} -body {
 
 test groups-1.1 {table groups of the low-enable latch} -body {
     lmap group [ixora::char::groups [ixora::char::recipe sg13g2_dllrq_1]] {lindex $group 0}
-} -result {delay_D_Q_combinational delay_GATE_N_Q_falling_edge delay_RESET_B_Q_clear delay_RESET_B_Q_preset setup_D_GATE_N hold_D_GATE_N capacitance}
+} -result {delay_D_Q_combinational delay_GATE_N_Q_falling_edge delay_RESET_B_Q_clear delay_RESET_B_Q_preset setup_D_GATE_N hold_D_GATE_N recovery_RESET_B_GATE_N_rise removal_RESET_B_GATE_N_rise capacitance}
 
 # The scan flip-flop names its arcs under `when` after the condition and
 # its constraint groups after their edge.

@@ -216,6 +216,58 @@ test second-1.4 {scan SCE setup by the independent deck, 2 ps either side} -body
     list [lsort -unique $later] [expr {"fail" in $earlier}]
 } -result {pass 1}
 
+# Recovery of sg13g2_dfrbp_2 at the first grid point, under the
+# histories of its full grid as the characterisation report gives them:
+# RESET_B held low from the start, or pulsed high and low again a gap
+# before the trial. Every history must pass 2 ps above the table, and
+# the table is the largest of them, so one must fail 2 ps below it.
+test second-1.5 {flip-flop recovery by the independent deck, 2 ps either side} -body {
+    set recovery [library_setup sg13g2_dfrbp_2 RESET_B CLK recovery_rising 0.0186 0.0186]
+    lassign [ixora::char::report_keys [file rootname $::library].report] - histories
+    set conditions [dict get $histories sg13g2_dfrbp_2 recovery_RESET_B_CLK_rise rise]
+    set deck [file join $::cases second dfrbp_recovery_rise.sp]
+    set later {}
+    set earlier {}
+    foreach condition $conditions {
+        lassign $condition history
+        set held [expr {$history eq "held"}]
+        set parameters [list held $held gap [expr {$held ? "0.5n" : "${history}n"}]]
+        set name [string map {. p} $history]
+        foreach {list offset} [list later [expr {$recovery + 0.002}] earlier [expr {$recovery - 0.002}]] {
+            set values [run_deck $deck ${name}_$list $offset $parameters]
+            lappend $list [expr {[dict get $values out_low] >= $::band ? "pass" : "fail"}]
+        }
+    }
+    list [lsort -unique $later] [expr {"fail" in $earlier}]
+} -result {pass 1}
+
+# Removal of sg13g2_dfrbp_2 at the first grid point, under the histories
+# of its full grid: Q must stay low 2 ps after the table's separation
+# under every history, and leave its band 2 ps before it under one.
+test second-1.6 {flip-flop removal by the independent deck, 2 ps either side} -body {
+    set removal [library_setup sg13g2_dfrbp_2 RESET_B CLK removal_rising 0.0186 0.0186]
+    lassign [ixora::char::report_keys [file rootname $::library].report] - histories
+    set conditions [dict get $histories sg13g2_dfrbp_2 removal_RESET_B_CLK_rise rise]
+    set deck [file join $::cases second dfrbp_removal_rise.sp]
+    set later {}
+    set earlier {}
+    foreach condition $conditions {
+        lassign $condition history
+        set held [expr {$history eq "held"}]
+        set parameters [list held $held gap [expr {$held ? "0.5n" : "${history}n"}]]
+        set name [string map {. p} $history]
+        foreach {list offset} [list later [expr {$removal + 0.002}] earlier [expr {$removal - 0.002}]] {
+            dict set parameters offset [format %.4fp [expr {$offset * 1e3}]]
+            set values [deck_values $deck ${name}_$list $parameters {out_start out_high out_end}]
+            if {[dict get $values out_start] > 0.1 * $::vdd} {
+                error "removal deck ${name}_$list: Q does not start low"
+            }
+            lappend $list [expr {[dict get $values out_high] <= 0.1 * $::vdd ? "pass" : "fail"}]
+        }
+    }
+    list [lsort -unique $later] [expr {"fail" in $earlier}]
+} -result {pass 1}
+
 # ----------------------------------------------------------------------
 # Clock gate hold under two histories
 # ----------------------------------------------------------------------

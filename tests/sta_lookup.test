@@ -230,6 +230,43 @@ test sta_lookup-5.2 {exchanging two latch setup corners moves the setup} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------
+# Flip-flop release, recovery and removal at the rising CLK edge
+# ----------------------------------------------------------------------
+
+proc dfr {kind dataslew clockslew} {
+    ixora::sta::constraint $::library interp_dfr RESET_B CLK $kind rise \
+        $dataslew $clockslew $::scratch
+}
+
+test sta_lookup-8.1 {interp_dfr recovery, first intervals} -body {
+    dfr recovery 0.12 0.135
+} -match near -result [expr {0.8*0.75*0.150 + 0.8*0.25*0.135 + 0.2*0.75*0.210 + 0.2*0.25*0.190}]
+
+test sta_lookup-8.2 {interp_dfr recovery, last intervals} -body {
+    dfr recovery 1.0 0.58
+} -match near -result [expr {0.25*0.6*0.190 + 0.25*0.4*0.160 + 0.75*0.6*0.305 + 0.75*0.4*0.270}]
+
+test sta_lookup-8.3 {interp_dfr recovery on a grid corner} -body {
+    dfr recovery 1.2 0.08
+} -match near -result 0.330
+
+test sta_lookup-8.4 {interp_dfr removal, first intervals} -body {
+    dfr removal 0.12 0.135
+} -match near -result [expr {0.8*0.75*-0.060 + 0.8*0.25*-0.030 + 0.2*0.75*-0.110 + 0.2*0.25*-0.075}]
+
+test sta_lookup-8.5 {interp_dfr removal, last intervals} -body {
+    dfr removal 1.0 0.58
+} -match near -result [expr {0.25*0.6*-0.075 + 0.25*0.4*-0.020 + 0.75*0.6*-0.150 + 0.75*0.4*-0.090}]
+
+test sta_lookup-8.6 {interp_dfr removal on a grid corner} -body {
+    dfr removal 0.05 1.0
+} -match near -result 0.020
+
+test sta_lookup-8.7 {a recovery asked of a pin with none is an error} -body {
+    ixora::sta::constraint $::library interp_dlh D GATE recovery rise 0.12 0.135 $::scratch
+} -returnCodes error -match glob -result {*recovery of D (rise) against GATE*}
+
+# ----------------------------------------------------------------------
 # Flip-flop report format on the kit library
 # ----------------------------------------------------------------------
 

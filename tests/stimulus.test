@@ -356,4 +356,90 @@ test scan-1.9 {excursion beyond the band} -body {
         [format %.3f [ixora::char::excursion 1.2 0 0.12 0.0]] [format %.3f [ixora::char::excursion 1.2 0 0.121 0.0]]
 } -result {0.000 0.001 0.000 0.001}
 
+# ---- recovery and removal ---------------------------------------------
+
+# The release of RESET_B captures D only where D is high, because with D
+# low the clock edge stores the reset value again and no separation can
+# fail. The D trials still exclude RESET_B low, where both levels of D
+# find the storage cleared.
+test release-1.1 {side states of a release and of D} -body {
+    set flop [ixora::char::recipe sg13g2_dfrbp_2]
+    set latch [ixora::char::recipe sg13g2_dllrq_1]
+    list [ixora::char::constraint_sides $flop RESET_B CLK rise 1] \
+        [ixora::char::constraint_sides $flop D CLK rise 1] \
+        [ixora::char::constraint_sides $latch RESET_B GATE_N rise 1] \
+        [ixora::char::selected $flop {D 1} RESET_B CLK 0 0] \
+        [ixora::char::selected $flop {D 1} RESET_B CLK 0 1]
+} -result {{{D 1}} {{RESET_B 1}} {{D 1}} 0 1}
+
+# Recovery: RESET_B is low through the write pulse and rises 0.15 ns
+# before CLK; Q must go from the reset value to D, timed from CLK.
+test release-1.2 {flip-flop recovery: the release before the clock edge} -body {
+    set recipe [ixora::char::recipe sg13g2_dfrbp_2]
+    set layout [ixora::char::constraint_stimulus $header $recipe \
+        {pin RESET_B related CLK kind recovery history held} rise 0.0186 0.0186 0.15]
+    set clock [edge_mid $layout CLK 1 1]
+    list [format %.4f [expr {$clock - [edge_mid $layout RESET_B 1]}]] \
+        [lindex [dict get $layout stimulus RESET_B] 0] [llength [pin_edges $layout RESET_B]] \
+        [dict get $layout initial] [dict get $layout captured] [dict get $layout timed_from] \
+        [format %.4f [expr {[dict get $layout transfer_mid] - $clock}]] [dict get $layout side]
+} -result {0.1500 0 1 0 1 related 0.0000 {D 1}}
+
+# Removal under a 0.5 ns gap: the write pulse runs with RESET_B low, so
+# RESET_B rises once, falls as its old-value edge and rises 0.04 ns after
+# CLK. Q holds the reset value throughout, so the trial is judged by its
+# excursion and needs no reference.
+test release-1.3 {flip-flop removal: the release after the clock edge} -body {
+    set recipe [ixora::char::recipe sg13g2_dfrbp_2]
+    set layout [ixora::char::constraint_stimulus $header $recipe \
+        {pin RESET_B related CLK kind removal history 0.5} rise 0.0186 0.0186 0.04]
+    set write_end [expr {[lindex [pin_edges $layout CLK] 1 0] + [lindex [pin_edges $layout CLK] 1 1]}]
+    set reset [pin_edges $layout RESET_B]
+    list [format %.4f [expr {[edge_mid $layout RESET_B 1 1] - [edge_mid $layout CLK 1 1]}]] \
+        [lindex [dict get $layout stimulus RESET_B] 0] [lmap edge $reset {lindex $edge 2}] \
+        [expr {[lindex $reset 0 0] > $write_end}] [dict get $layout initial] \
+        [dict get $layout captured] [ixora::char::quiet_transfer $layout]
+} -result {0.0400 0 {1 0 1} 1 0 0 1}
+
+# A latch passes the release to Q while it is open, so its recovery is
+# timed from the RESET_B edge, as a latch setup is from D.
+test release-1.4 {latch recovery is timed from the release} -body {
+    set recipe [ixora::char::recipe sg13g2_dllrq_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe \
+        {pin RESET_B related GATE_N kind recovery history held} rise 0.0186 0.0186 0.2]
+    list [format %.4f [expr {[edge_mid $layout GATE_N 1] - [edge_mid $layout RESET_B 1]}]] \
+        [dict get $layout timed_from] \
+        [format %.4f [expr {[dict get $layout transfer_mid] - [edge_mid $layout RESET_B 1]}]] \
+        [dict get $layout initial] [dict get $layout captured]
+} -result {0.2000 data 0.0000 0 1}
+
+# The rise of RESET_B releases the storage; a recovery table of its fall
+# is refused before any run.
+test release-1.6 {the release edge of a recovery} -body {
+    set recipe [ixora::char::recipe sg13g2_dfrbp_2]
+    list [ixora::char::release_edge $recipe RESET_B {D 1 CLK 0}] \
+        [llength [ixora::char::trial_conditions $recipe {pin RESET_B related CLK kind removal} rise]] \
+        [catch {ixora::char::trial_conditions $recipe {pin RESET_B related CLK kind recovery} fall} message] \
+        $message [catch {ixora::char::release_edge $recipe D {RESET_B 1 CLK 0}} second] $second
+} -result {rise 4 1 {recovery of RESET_B: the fall edge does not release the storage} 1 {D is no clear or preset that one level releases at {RESET_B 1 CLK 0}}}
+
+# A latch has no write pulse: under a gap RESET_B starts high with the
+# latch open and D high, falls as its old-value edge and rises again
+# after the closing edge, so the start check expects Q cleared.
+test release-1.7 {latch removal under a gap} -body {
+    set recipe [ixora::char::recipe sg13g2_dllrq_1]
+    set layout [ixora::char::constraint_stimulus $header $recipe \
+        {pin RESET_B related GATE_N kind removal history 0.5} rise 0.0186 0.0186 0.03]
+    list [lindex [dict get $layout stimulus RESET_B] 0] \
+        [lmap edge [pin_edges $layout RESET_B] {lindex $edge 2}] \
+        [lindex [dict get $layout stimulus GATE_N] 0] [dict get $layout stimulus D] \
+        [dict get $layout initial] [dict get $layout captured] \
+        [format %.4f [expr {[edge_mid $layout RESET_B 1] - [edge_mid $layout GATE_N 1]}]]
+} -result {1 {0 1} 0 {1 {}} 0 0 0.0300}
+
+test release-1.5 {layouts of the constraint kinds} -body {
+    list [lmap kind {setup recovery hold removal reference} {ixora::char::trial_mode $kind}] \
+        [catch {ixora::char::trial_mode non_seq_setup} message] $message
+} -result {{setup setup hold hold reference} 1 {unknown constraint kind non_seq_setup}}
+
 cleanupTests

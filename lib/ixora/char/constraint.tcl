@@ -444,7 +444,7 @@ proc ixora::char::Trial_command {context constraint data_edge data_slew related_
                 $data_edge $data_slew $related_slew
         }]]
     }
-    if {[dict get $constraint kind] eq "setup"} {
+    if {[trial_mode [dict get $constraint kind]] eq "setup"} {
         set reference_edge $data_edge
     } else {
         set reference_edge [expr {$data_edge eq "rise" ? "fall" : "rise"}]
@@ -544,8 +544,15 @@ proc ixora::char::trial_conditions {recipe constraint edge} {
     set related [dict get $constraint related]
     set closing [capture_edge $recipe $related]
     set new [expr {$edge eq "rise"}]
-    set capture [expr {[dict get $constraint kind] eq "hold" ? !$new : $new}]
+    set capture [expr {[trial_mode [dict get $constraint kind]] eq "hold" ? !$new : $new}]
     set sides [constraint_sides $recipe $pin $related $closing $capture]
+    if {[dict get $constraint kind] in {recovery removal}} {
+        foreach side $sides {
+            if {[release_edge $recipe $pin $side] ne $edge} {
+                error "[dict get $constraint kind] of $pin: the $edge edge does not release the storage"
+            }
+        }
+    }
     if {[llength $sides] == 1} {
         return $histories
     }
@@ -747,7 +754,7 @@ proc ixora::char::All_pass {commands offset} {
 }
 
 proc ixora::char::Initial_guess {constraint} {
-    if {[dict get $constraint kind] eq "setup"} {
+    if {[trial_mode [dict get $constraint kind]] eq "setup"} {
         return 0.1
     }
     return -0.1

@@ -34,7 +34,20 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
         set context [open_cell $header [recipe $cell] $corner [file join $folder $cell]]
         foreach entry $entries {
             set base [dict get $entry kind]_[dict get $entry pin]_[dict get $entry related]
+            # a setup or hold has both tables, a recovery or removal the
+            # table of its release edge alone
+            set edges {}
             foreach edge {rise fall} {
+                if {[dict exists $entry tables ${edge}_constraint]} {
+                    lappend edges $edge
+                }
+            }
+            set kind [dict get $entry kind]
+            if {![llength $edges] || ($kind in {setup hold} && [llength $edges] != 2)} {
+                error "$cell $kind of [dict get $entry pin] on [dict get $entry related]\
+                    has the tables of [expr {[llength $edges] ? $edges : {no edge}}]"
+            }
+            foreach edge $edges {
                 # a table group of both edges, or one of this edge alone
                 set group $base
                 if {![dict exists $histories $cell $group $edge]} {

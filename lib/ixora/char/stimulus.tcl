@@ -127,6 +127,35 @@ proc ixora::char::check_histories {histories where} {
     return $histories
 }
 
+# The edge of a clear or preset pin that releases the storage: from the
+# level at which it clears or presets, with the other inputs at SIDE
+# (the rise of an active-low RESET_B). Where neither or both levels force
+# the storage, the pin is no release in that state.
+proc ixora::char::release_edge {recipe pin side} {
+    lassign [storage $recipe] kind storage
+    set forcing {}
+    foreach level {0 1} {
+        if {[Clear_preset $storage [dict merge $side [dict create $pin $level]]] ne "hold"} {
+            lappend forcing $level
+        }
+    }
+    if {[llength $forcing] != 1} {
+        error "$pin is no clear or preset that one level releases at [list $side]"
+    }
+    return [expr {$forcing == 0 ? "rise" : "fall"}]
+}
+
+# The layout that a constraint kind takes: a recovery is the setup of a
+# release and a removal its hold.
+proc ixora::char::trial_mode {kind} {
+    switch -- $kind {
+        setup - recovery { return setup }
+        hold - removal   { return hold }
+        reference        { return reference }
+        default          { error "unknown constraint kind $kind" }
+    }
+}
+
 # Lays out one setup or hold trial. All times are first taken relative
 # to the 50 % point of the related edge (a latch's closing edge, a
 # flip-flop's clock edge), then shifted so that the earliest ramp starts
@@ -152,7 +181,7 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     lassign [storage $recipe] kind storage
     set pin [dict get $constraint pin]
     set related [dict get $constraint related]
-    set mode [dict get $constraint kind]
+    set mode [trial_mode [dict get $constraint kind]]
     set edge [capture_edge $recipe $related]
     set side {}
     if {$mode eq "reference" && ![dict exists $constraint history]} {
@@ -215,6 +244,13 @@ proc ixora::char::constraint_stimulus {header recipe constraint data_edge \
     set old $sel_before
     if {$kind eq "ff" && $mode eq "hold" && $history ne "held"} {
         set old $sel_new
+    }
+    # A pin whose old level clears or presets the storage (the release of
+    # a recovery or removal trial) holds the forced value at the start
+    # check, whatever the write pulse stored before its old-value edge.
+    set force [Clear_preset $storage [dict merge $side [dict create $pin $before $related $start]]]
+    if {$force ne "hold"} {
+        set old $force
     }
 
     # old-value edge, and for a flip-flop whose write needs the old
@@ -328,7 +364,12 @@ proc ixora::char::selected {recipe side pin related start level} {
 
 # Side states of a constraint trial: levels of the other inputs at
 # which no clear or preset is active, the related pin alone controls the
-# storage, and the constrained pin decides the stored value. Each pair
+# storage, and the constrained pin decides the stored value. The
+# constrained pin of a recovery or removal is itself a clear or preset:
+# one of its levels may force the storage on both sides of the related
+# edge, while at the other the related pin alone controls it, and the
+# two stored values must differ (D high for the release of RESET_B), so
+# a release that changes nothing cannot pass at any separation. Each pair
 # of the recipe's `differ` list takes opposite levels; where the
 # constrained pin is one of a pair, the other takes the level opposite
 # to the pin's level at capture (CAPTURE), so a capture of the wrong
@@ -347,19 +388,31 @@ proc ixora::char::constraint_sides {recipe pin related edge capture} {
     foreach side [vectors $others] {
         set good 1
         set stored {}
+        set forcing 0
         foreach data {0 1} {
             set values [dict merge $side [dict create $pin $data $related $start]]
             set moved [dict replace $values $related [expr {!$start}]]
+            set before_force [Clear_preset $storage $values]
+            set after_force [Clear_preset $storage $moved]
+            if {$before_force ne "hold" || $after_force ne "hold"} {
+                # a level that clears or presets the storage on both
+                # sides of the related edge: the active level of a
+                # release
+                if {$before_force ne $after_force} { set good 0 }
+                incr forcing
+                lappend stored $before_force
+                continue
+            }
             if {$kind eq "latch"} {
-                if {[latch_next $storage $values] ne $data} { set good 0 }
+                set value [latch_next $storage $values]
+                if {$value ni {0 1}} { set good 0 }
                 if {[latch_next $storage $moved] ne "hold"} { set good 0 }
+                lappend stored $value
             } else {
-                if {[forced $recipe $values] ne "hold"} { set good 0 }
-                if {[forced $recipe $moved] ne "hold"} { set good 0 }
                 lappend stored [next_state $recipe $values $moved x]
             }
         }
-        if {$kind ne "latch" && [lindex $stored 0] eq [lindex $stored 1]} {
+        if {$forcing > 1 || [lindex $stored 0] eq [lindex $stored 1]} {
             set good 0
         }
         foreach {a b} $pairs {

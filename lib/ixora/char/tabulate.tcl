@@ -582,7 +582,7 @@ proc ixora::char::Model_from_cell {cell} {
         foreach timing [ixora::liberty::find $pin timing] {
             set type [ixora::liberty::attr_value $timing timing_type]
             set entry [dict create pin $pin_name related [ixora::liberty::attr_value $timing related_pin]]
-            if {[regexp {^(setup|hold)_(rising|falling)$} $type -> kind]} {
+            if {[regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $type -> kind]} {
                 dict set entry kind $kind
             } else {
                 dict set entry type $type

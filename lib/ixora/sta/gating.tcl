@@ -255,9 +255,10 @@ proc ixora::sta::time_gate {library netlist instances gate enable folder} {
 }
 
 # Reads the report_checks paths to the gate's enable pin. Exactly one
-# setup and one hold check must end there, in either order. A report
-# without a path prints "No paths found." in its place.
-proc ixora::sta::gate_checks {text gate enable {name report}} {
+# check of each of KINDS (a setup and a hold, or a recovery and a
+# removal) must end there, in either order. A report without a path
+# prints "No paths found." in its place.
+proc ixora::sta::gate_checks {text gate enable {name report} {kinds {setup hold}}} {
     set chunks {}
     set chunk {}
     foreach line [split $text \n] {
@@ -285,10 +286,10 @@ proc ixora::sta::gate_checks {text gate enable {name report}} {
             error "a path in $name ends at $last, not at $gate/$enable"
         }
         set check [dict get $path check]
-        if {$check eq ""} {
-            error "a path to $gate/$enable in $name has no library setup or hold time"
+        if {$check ni $kinds} {
+            error "a path to $gate/$enable in $name has no library [join $kinds { or }] time"
         }
-        set type [expr {$check eq "setup" ? "max" : "min"}]
+        set type [expr {$check in {setup recovery} ? "max" : "min"}]
         if {[dict get $path type] ne $type} {
             error "the $check check at $gate/$enable in $name is on a\
                 [dict get $path type] path, not a $type path"
@@ -303,9 +304,10 @@ proc ixora::sta::gate_checks {text gate enable {name report}} {
             error "more than one $check check at $gate/$enable in $name"
         }
 
-        # sta prints the setup time negated, as it is taken off the required time
+        # sta prints the setup and recovery times negated, as they are
+        # taken off the required time
         set margin [dict get $path margin]
-        if {$check eq "setup"} {
+        if {$check in {setup recovery}} {
             set margin [expr {-$margin}]
         }
         dict set checks $check [dict create \
@@ -321,12 +323,14 @@ proc ixora::sta::gate_checks {text gate enable {name report}} {
     if {![dict size $checks]} {
         error "no path in $name"
     }
-    foreach check {setup hold} {
+    set result {}
+    foreach check $kinds {
         if {![dict exists $checks $check]} {
             error "no $check check at $gate/$enable in $name"
         }
+        dict set result $check [dict get $checks $check]
     }
-    return [dict create setup [dict get $checks setup] hold [dict get $checks hold]]
+    return $result
 }
 
 # ----------------------------------------------------------------------

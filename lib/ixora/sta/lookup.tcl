@@ -105,14 +105,14 @@ proc ixora::sta::constraint {libfile cell pin related kind dataedge dataslew clo
     variable digits
     variable period
 
-    check_choice "check kind" $kind {setup hold}
+    check_choice "check kind" $kind {setup hold recovery removal}
     check_choice "data edge" $dataedge {rise fall}
     check_number "data slew" $dataslew
     check_number "clock slew" $clockslew
 
     # An ideal clock takes its slew from set_clock_transition only. Without
     # it sta uses a zero clock slew and extrapolates below the table.
-    set path_delay [expr {$kind eq "setup" ? "max" : "min"}]
+    set path_delay [expr {$kind in {setup recovery} ? "max" : "min"}]
     set commands [list \
         [format {create_clock -name lookup_clock -period %s [get_ports %s]} \
              $period [list $related]] \
@@ -138,7 +138,7 @@ proc ixora::sta::read_check {pin related kind dataedge log text} {
         if {[regexp "^(\\S+)\\s+\\S+\\s+library $kind time\$" $line -> value]} {
             lappend margins $value
         }
-        if {[regexp {^library setup time\s+(\S+)$} $line -> value]} {
+        if {$kind eq "setup" && [regexp {^library setup time\s+(\S+)$} $line -> value]} {
             lappend margins $value
             dict set latch setup $value
         }
@@ -179,8 +179,9 @@ proc ixora::sta::read_check {pin related kind dataedge log text} {
         }
     }
 
-    # sta prints every setup margin negated, hold as it is
-    if {$kind eq "setup"} {
+    # sta prints every setup and recovery margin negated, hold and
+    # removal as they are
+    if {$kind in {setup recovery}} {
         return [expr {-double($value)}]
     }
     return [expr {double($value)}]

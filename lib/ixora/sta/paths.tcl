@@ -16,6 +16,7 @@ namespace eval ixora::sta {
     variable data_pin   D
     variable latch_cell sg13g2_dllrq_1
     variable reset_pin  RESET_B
+    variable reset_port rst_n
     variable port_load  dout
     variable power      VDD
     variable ground     VSS
@@ -68,6 +69,13 @@ proc ixora::sta::prove {corner library folder} {
                   [format "%-16s %s" "borrowing latch" [dict get $timing latch]]
     foreach edge {rise fall} {
         lappend notes [format "%-16s %.4f ns" "borrow ($edge)" [dict get $timing d $edge borrowed]]
+    }
+    dict for {pin checks} [dict get $timing checks] {
+        dict for {check figures} $checks {
+            lappend notes [format "%-16s %s %s %.4f ns, slack %.4f ns, from %s" "launch flop" \
+                $pin $check [dict get $figures margin] [dict get $figures slack] \
+                [dict get $figures startpoint]]
+        }
     }
 
     # exported paths

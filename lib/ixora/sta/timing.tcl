@@ -12,6 +12,8 @@ proc ixora::sta::time_paths {library netlist instances folder} {
     variable clock
     variable designs
     variable port_load
+    variable reset_pin
+    variable reset_port
 
     set failures {}
     if {[catch {roles $instances} found]} {
@@ -45,6 +47,24 @@ proc ixora::sta::time_paths {library netlist instances folder} {
     dict for {name selection} $reports {
         file delete -force [file join $dir $name.rpt]
         lappend lines "report_checks $selection $fields > [list [file join $dir $name.rpt]]"
+    }
+
+    # The launch flop's own checks: setup and hold at D, then recovery
+    # and removal at RESET_B with rst_n driven from its port instead of
+    # the constant that the exported deck needs.
+    set check_fields {-format full -fields {fanout cap slew} -digits 6}
+    set flop_checks [dict create \
+        flop_d     [list $flop/D {setup hold}] \
+        flop_reset [list $flop/$reset_pin {recovery removal}]]
+    dict for {name entry} $flop_checks {
+        lassign $entry endpoint kinds
+        set path [file join $dir $name.rpt]
+        file delete -force $path
+        if {$name eq "flop_reset"} {
+            lappend lines "unset_case_analysis \[get_ports [list $reset_port]\]"
+        }
+        lappend lines "report_checks -to [list $endpoint] -path_delay max $check_fields > [list $path]" \
+            "report_checks -to [list $endpoint] -path_delay min $check_fields >> [list $path]"
     }
     file delete -force $links $period
     set script [file join $dir timing.tcl]
@@ -80,6 +100,20 @@ proc ixora::sta::time_paths {library netlist instances folder} {
             dict set timing report $name [read_report [ixora::char::read_text $path] $path]
         }
         set timing [path_figures $timing]
+        dict for {name entry} $flop_checks {
+            lassign $entry endpoint kinds
+            set path [file join $dir $name.rpt]
+            if {![file isfile $path]} {
+                error "no report $path"
+            }
+            set text [ixora::char::read_text $path]
+            set found [complaints $text]
+            if {[llength $found]} {
+                error "sta complained: [lindex $found 0], see $path"
+            }
+            lassign [split $endpoint /] instance pin
+            dict set timing checks $pin [gate_checks $text $instance $pin $path $kinds]
+        }
     } message]} {
         return [dict create failures [list "sta: $message"]]
     }
@@ -240,7 +274,7 @@ proc ixora::sta::read_report {text {name report}} {
             dict set report borrowed $delay
         } elseif {$rest eq "time given to startpoint"} {
             dict set report given $delay
-        } elseif {[regexp {^library (setup|hold) time$} $rest -> check]} {
+        } elseif {[regexp {^library (setup|hold|recovery|removal) time$} $rest -> check]} {
             dict set report check $check
             dict set report margin $delay
         } elseif {[regexp {^slack \((MET|VIOLATED)\)$} $rest -> state]} {

@@ -302,4 +302,88 @@ library (interp) {
       }
     }
   }
+  cell (interp_dfr) {
+    area : 6;
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0024;
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.0022;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.150, 0.135, 0.110", \
+                  "0.210, 0.190, 0.160", \
+                  "0.330, 0.305, 0.270");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          values ("-0.060, -0.030, 0.020", \
+                  "-0.110, -0.075, -0.020", \
+                  "-0.190, -0.150, -0.090");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ("0.185, 0.265, 0.515", \
+                  "0.235, 0.330, 0.605", \
+                  "0.315, 0.425, 0.745");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.045, 0.125, 0.405", \
+                  "0.080, 0.165, 0.450", \
+                  "0.145, 0.240, 0.535");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.175, 0.245, 0.475", \
+                  "0.220, 0.305, 0.555", \
+                  "0.290, 0.390, 0.685");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.040, 0.105, 0.335", \
+                  "0.070, 0.140, 0.375", \
+                  "0.125, 0.205, 0.450");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_3x3) {
+          values ("0.165, 0.235, 0.465", \
+                  "0.210, 0.295, 0.545", \
+                  "0.280, 0.380, 0.675");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.040, 0.105, 0.335", \
+                  "0.070, 0.140, 0.375", \
+                  "0.125, 0.205, 0.450");
+        }
+      }
+    }
+  }
 }

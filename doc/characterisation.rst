@@ -201,6 +201,8 @@ The header of a written library takes the units, thresholds, ``nom_*`` values, o
 
 The scan flip-flop sg13g2_sdfbbp_1 carries its ``ff`` group with ``next_state : "(SCE*SCD)+(!SCE*D)"``, ``clear``, ``preset``, ``clear_preset_var1 : H`` and ``clear_preset_var2 : L``, so Q is high and Q_N low while RESET_B and SET_B are both low. Its CLK to Q and CLK to Q_N arcs are written twice, as the kit writes them. One carries ``when : "SCE"`` and ``sdf_cond : "SCE == 1'b1"`` and holds the slowest side state with SCE high, and the other has no condition and holds the slowest over every side state of D, SCD and SCE. RESET_B and SET_B give ``clear`` and ``preset`` arcs on both outputs, and a state in which the output cannot switch (RESET_B to Q with SET_B low, where Q stays high) is excluded and named in the report.
 
+The flip-flop sg13g2_dfrbp_2 and the latch sg13g2_dllrq_1 carry ``recovery_rising`` and ``removal_rising`` groups on pin RESET_B, related to CLK and to GATE_N, each with a ``rise_constraint`` table alone, as the kit writes them, because only the release of RESET_B is timed. sg13g2_dfrbp_2 also carries the D ``setup_rising`` and ``hold_rising`` groups and the RESET_B to Q_N ``preset`` arc, which takes the slowest of its four side states of CLK and D.
+
 The clock gate sg13g2_lgcp_1 is written in the kit's form. Its recipe gives a two-input ``statetable`` and the roles of its pins, and the cell carries ``clock_gating_integrated_cell : "latch_posedge"``, the ``statetable`` group with one row a line, an internal pin for the node ``int_GATE`` and ``state_function : "CLK * int_GATE"`` on GCLK in place of ``function``. No ``latch`` group and no ``dont_use`` are written. The pin flags are listed in the table below.
 
 =====  ==========================  ======================
@@ -220,26 +222,26 @@ The reader refuses a library that holds a garbled number, and its error names th
 7. Figures
 ==========
 
-The figures below come from the run of ``bin/ixora char`` at ``typ_1p20V_25C`` that added sg13g2_sdfbbp_1 and re-ran every constraint group of the latches and the clock gate under constraint method version 3, and from the ``bin/ixora write``, ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on the library that it wrote (``liberty/ixora_typ_1p20V_25C.lib`` and its report). sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1 each ran again whole in one process. sg13g2_dfrbp_2 and the support cells kept their saved groups, whose keys had not changed. sg13g2_sdfbbp_1 ran its 21 table groups in 18 processes, so that its constraint tables could run side by side, and it stands in ``signoff/pending`` with 18 model loads. For most of the run 21 to 23 processes shared the eight cores, which inflates the analysis time of every run by about three against a run alone (a scan setup trial took 3.5 s of analysis against 1.14 s alone), so the costs below are given in runs as well. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
+The figures below come from the runs of ``bin/ixora char`` at ``typ_1p20V_25C`` that ran the four SCE groups of sg13g2_sdfbbp_1 again with eight rounds of refinement, ran sg13g2_dllrq_1 again whole in one process with its recovery and removal, and gave sg13g2_dfrbp_2 its preset arc, its D setup and hold and its recovery and removal, and from the ``bin/ixora write``, ``signoff run``, ``bin/ixora proof``, ``bin/ixora paths`` and ``bin/ixora gate`` runs on the library that they wrote (``liberty/ixora_typ_1p20V_25C.lib`` and its report). Every other group kept its saved result, whose key had not changed, and every table that sg13g2_dllrq_1 had before came out the same to the last digit in the new process. sg13g2_dfrbp_2 ran its delay groups and its D setup in one process and its other constraint groups and its capacitance in five more, so that they could run side by side, and it stands in ``signoff/pending`` with its count of model loads, as sg13g2_sdfbbp_1 does with 18. Up to seven processes shared the eight cores, and the analysis time of the sg13g2_sdfbbp_1 groups of the earlier run, when 21 to 23 did, is about three times that of a run alone (a scan setup trial took 3.5 s of analysis against 1.14 s alone), so the costs below are given in runs as well. The cost of each cell is listed in the table below, as ngspice's analysis time summed over its table groups, with the wall time of the process over that analysis time.
 
 ================  ==========  ================  =============  ==========================
 cell              runs        analysis time     wall/analysis  table groups
 ================  ==========  ================  =============  ==========================
 sg13g2_dlhq_1     8,167       103.0 min         1.054          2 delay, 2 constraint
-sg13g2_dllrq_1    10,064      116.2 min         1.065          4 delay, 2 constraint
+sg13g2_dllrq_1    13,478      66.0 min          1.083          4 delay, 4 constraint
 sg13g2_lgcp_1     10,637      119.9 min         1.070          1 delay, 2 constraint
-sg13g2_dfrbp_2    2,960       53.5 min          1.015          3 delay (saved)
-sg13g2_sdfbbp_1   53,216      2,311.7 min       1.027          8 delay, 12 constraint
+sg13g2_dfrbp_2    17,162      278.5 min         1.019          4 delay, 5 constraint
+sg13g2_sdfbbp_1   60,837      2,192.6 min       1.029          8 delay, 12 constraint
 sg13g2_inv_1      1,067       0.3 min           1.353          1 delay (saved)
 sg13g2_buf_1      693         0.4 min           1.165          1 delay (saved)
 sg13g2_nand2_1    1,712       0.9 min           1.240          2 delay (saved)
 ================  ==========  ================  =============  ==========================
 
-The constraint groups of the scan flip-flop took 1,405 to 1,912 runs a table for D and SCD (22.4 to 26.0 runs a written value) and 3,512 to 4,203 for SCE (43.4 to 51.9), where both side states run on the whole grid. Its 12 constraint tables took 28,784 runs, which at the 1.14 s of a trial run alone are about 9.1 hours of one core, against an aim of 3 hours, so one process cannot yet serve the cell in a development run. The delay tables of its RESET_B and SET_B arcs took 2,848 to 7,360 runs each, because 16 of the 32 side states of SET_B to Q_N ``clear`` lie within 1 % or 0.5 ps of the slowest and every one of them runs on the whole grid.
+The constraint groups of the scan flip-flop took 1,405 to 1,912 runs a table for D and SCD (22.4 to 26.0 runs a written value) and 5,411 to 6,061 for SCE (37.6 to 42.1 on 12 x 12 points), where both side states run on the whole grid. Its 12 constraint tables took 36,405 runs, which at the 1.14 s of a trial run alone are about 11.5 hours of one core, against an aim of 3 hours, so one process cannot yet serve the cell in a development run. The recovery and removal tables took 1,481 to 1,933 runs each (23.4 to 28.6 runs a written value), as a setup or hold table of the same cell does, and the hold fall table of D on sg13g2_dfrbp_2 took 2,961, because a 5 ns gap runs on its whole grid beside the 0.5 ns one. The delay tables of its RESET_B and SET_B arcs took 2,848 to 7,360 runs each, because 16 of the 32 side states of SET_B to Q_N ``clear`` lie within 1 % or 0.5 ps of the slowest and every one of them runs on the whole grid.
 
 The secant step was compared with the full bisection on the D-rise setup table of SCD (``bin/ixora searchcheck``, in the report). At four fixed points the two searches ended at most 0.31 ps apart, within the 0.5 ps bracket, and took 49 runs against 52. Over the whole run the searches of the latch and clock-gate tables took 23.0 to 32.3 runs a written value, against 24.6 to 32.5 before, so the secant step saves little. Half of a scan trial and more goes into the write of the old state (section 8), which no change of the search can reach.
 
-The screen chose the histories listed in the table below. A pin held at its old value is the most cautious history of every latch setup and of every D and SCD setup of the scan flip-flop, and a 0.5 ns gap of every latch hold and of most flip-flop holds. The SCE tables keep both side states on the whole grid, each under one history, and their spread is that between the two side states.
+The screen chose the histories listed in the table below. A pin held at its old value is the most cautious history of every latch setup, of every flip-flop D and SCD setup and of every recovery, and a 0.5 ns gap of every latch hold, of most flip-flop holds and of every removal. A held D in a hold trial of sg13g2_dfrbp_2 finds Q already at the captured value, so its least passing separation lies up to 247 ps below that of a D that came in by an edge, and the 0.5 ns gap runs on the whole grid. The SCE tables keep both side states on the whole grid, each under one history, and their spread is that between the two side states.
 
 ================  ======================  ==========================  ====================================
 cell              table                   conditions in full          largest spread at a screened point
@@ -252,10 +254,16 @@ sg13g2_dllrq_1    setup, D rise           held                        8.6 ps
 sg13g2_dllrq_1    setup, D fall           held                        36.0 ps
 sg13g2_dllrq_1    hold, D rise            0.5                         7.6 ps
 sg13g2_dllrq_1    hold, D fall            0.5                         9.4 ps
+sg13g2_dllrq_1    recovery, RESET_B rise  held                        7.6 ps
+sg13g2_dllrq_1    removal, RESET_B rise   0.5                         4.6 ps
 sg13g2_lgcp_1     setup, GATE rise        5 and held                  7.7 ps
 sg13g2_lgcp_1     setup, GATE fall        held                        4.7 ps
 sg13g2_lgcp_1     hold, GATE rise         0.5                         7.8 ps
 sg13g2_lgcp_1     hold, GATE fall         0.5 and held                5.6 ps
+sg13g2_dfrbp_2    setup, D rise / fall    held / held                 0.8 / 9.8 ps
+sg13g2_dfrbp_2    hold, D rise / fall     0.5 / 0.5 and 5             221.5 / 246.7 ps
+sg13g2_dfrbp_2    recovery, RESET_B rise  held                        2.4 ps
+sg13g2_dfrbp_2    removal, RESET_B rise   0.5                         5.9 ps
 sg13g2_sdfbbp_1   setup, D rise / fall    held / held                 8.5 / 24.9 ps
 sg13g2_sdfbbp_1   hold, D rise / fall     2 / 0.5                     43.2 / 43.5 ps
 sg13g2_sdfbbp_1   setup, SCD rise / fall  held / held                 8.0 / 25.9 ps
@@ -266,22 +274,22 @@ sg13g2_sdfbbp_1   hold, SCE rise / fall   0.5 under both pairs        297.3 / 17
 
 Against the library written before, under constraint method version 2, no latch or clock-gate constraint moved by more than 0.95 ps (sg13g2_lgcp_1 GATE-rise setup at 0.174, 0.0963 ns), within two widths of the search bracket, and no delay or slew moved. The report lists the largest move of each table.
 
-Four of the twelve constraint tables of the scan flip-flop miss the whole bound of 5 ps after the fourth round of refinement, all of them SCE tables. The largest of two side states bends where the slower one changes, and at 9 x 9 points bilinear interpolation still misses there by 5.07 ps (setup, SCE rise), 7.54 ps (setup, SCE fall, along the 96.3 ps CLK slew) and 6.79 ps (hold, SCE fall). The SCE hold rise table lies within the bound but is left out with its partner, because OpenSTA stops checking the other data edge under a lone table. So no SCE setup or hold is written, and the four groups stand in ``signoff/pending`` with these errors. The D and SCD tables are written, with misses of the refinement aim of up to 2.8 ps, which the report names. Against the kit's tables at the 16 kit grid points, the written D and SCD tables lie within 24.4 ps (SCD hold rise at 2.5074, 0.0186 ns).
+Each SCE table holds the larger of two side states, which bends where the slower one changes. After four rounds of refinement, at 9 x 9 points, three of the four SCE tables still missed the whole bound of 5 ps, by up to 7.54 ps (setup, SCE fall, along the 96.3 ps CLK slew). With eight rounds all four reach the axis cap of 12 x 12 points. The SCE hold tables then lie within the bound, the rise table with no miss of the aim and the fall table with misses of the aim of up to 3.88 ps, and they are written. The SCE setup rise table lies within the bound as well (4.14 ps at 0.25959, 0.43077 ns). The SCE setup fall table still misses it by 6.83 ps at 1.72965, 1.5741 ns, the centre of the interval from 1.263 to 1.8852 ns of CLK slew, where both axes are at the cap. The table bends along the CLK slew there by about 3.5 ps at the edge midpoints, and the refinement spent the points of that axis on the bend at small slews first. So the SCE setup group is left out of the written library, with its rise table, and stands in ``signoff/pending`` with this error. The D and SCD tables are written, with misses of the refinement aim of up to 2.8 ps, which the report names. Against the kit's tables at the 16 kit grid points, the written D and SCD tables lie within 24.4 ps (SCD hold rise at 2.5074, 0.0186 ns).
 
-The kit's SCE tables are far less cautious than the pass/fail definition gives them. The computed, unwritten SCE hold of the SCE-rise table is -134.7 ps at 2.5074, 2.5074 ns, where the kit gives -374.8 ps, and the SCE-fall hold is -346.9 ps at 2.5074, 0.0186 ns against the kit's -455.2 ps. At the kit's separations the trial fails under at least one of the two side states, because Q does not keep the value that the old level of SCE selects. The kit's tables do not say which side state or which definition they were taken with. The computed SCE setup is 213.9 ps at the smallest slews against the kit's 132.0 ps, where D high and SCD low is the slower pair. ``signoff`` judges no SCE check of the written library, because none is written.
+The kit's SCE tables are far less cautious than the pass/fail definition gives them. ``signoff``'s arcs check of the kit's own library fails its SCE hold rise table at 1.263, 0.0186 ns, where the kit gives -386.8 ps and the cell still fails at -367.4 ps in ``signoff``'s ngspice run (signoff 1.6c, arcs only, on the kit's typical library with sg13g2_sdfbbp_1 alone). The written table gives -318.1 ps there, the least separation at which Q keeps the value that SCE selected before its rise under both pairs of D and SCD after a 0.5 ns gap. The characterisation report gives both values at that point, and the reason, from the named points of ``cells/kit_points.tcl``. The computed SCE setup, which is not written, is 213.9 ps at the smallest slews against the kit's 132.0 ps, where D high and SCD low is the slower pair.
 
 The accuracy figures are listed in the table below.
 
 ============================================  ==========================================  ============
 figure                                        value                                       bound
 ============================================  ==========================================  ============
-``signoff`` arcs items                        188 of 188 passed                           all
+``signoff`` arcs items                        198 of 198 passed                           all
 worst delay against ``signoff``'s ngspice     +4.19 % (19.0 ps), sg13g2_dfrbp_2 CLK to    5 % or 2 ps
                                               Q rise at 135 ps and 144 fF
 kit median, delays and slews                  2.5 %                                       25 %
-kit median, constraints                       6.4 %                                       25 %
+kit median, constraints                       7.4 %                                       25 %
 worst constraint at unseen points             1.94 ps, sg13g2_sdfbbp_1 D hold rise, of   5 ps
-                                              40 points of 20 tables
+                                              60 points of 30 tables
 worst timed path                              1.08 %, CLK to latch D, fall                10 %
 clock gate mapping and checks                 one sg13g2_lgcp_1, setup and hold at GATE   no warning
 ============================================  ==========================================  ============

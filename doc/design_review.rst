@@ -511,8 +511,8 @@ The run that followed added one case, listed in the table below.
    * - F8
      - high
      - Each SCE table holds the larger of two side states, which bends where the slower one changes. After the fourth round of refinement, at 9 x 9 points, three of the four SCE tables still miss the whole bound of 5 ps (by up to 7.54 ps), and with the groups of one edge each the writer would have written the fourth as a lone table.
-     - A timing group whose table of one edge is left out is left out whole, and its other group is listed with it. The SCE setup and hold of sg13g2_sdfbbp_1 are *open*. More rounds for these tables, or a grid that places points where the side state changes, must come with a new run of them.
-     - ``tests/tabulate.test`` (scan-2.5); *open* (``open:omitted/sg13g2_sdfbbp_1/...``)
+     - A timing group whose table of one edge is left out is left out whole, and its other group is listed with it. A recipe entry may give its table more rounds of refinement, and the four SCE tables ran again with eight. All four then reach the axis cap of 12 x 12. The SCE hold tables and the SCE setup rise table lie within the bound, and the hold group is written. The SCE setup fall table still misses by 6.83 ps at 1.72965, 1.5741 ns, where it bends along the CLK slew at large slews, so the SCE setup group stays *open*. A larger axis cap for these tables, or a first point placed where the side state changes, must come with a new run of them.
+     - ``tests/tabulate.test`` (scan-2.5); ``tests/run.test`` (rounds-1.1, rounds-1.2); *open* (``open:omitted/sg13g2_sdfbbp_1/setup_SCE_CLK_fall``)
 
 13. Review of the scan plan
 ===========================
@@ -593,6 +593,11 @@ Recovery and removal of RESET_B on sg13g2_dfrbp_2 and sg13g2_dllrq_1 reuse the s
      - OpenSTA prints a latch's setup in its time-borrowing block, and the lookup took that line for any kind, so a recovery asked of a latch D returned its setup.
      - The borrowing-block setup is read only for a setup lookup.
      - ``tests/sta_lookup.test`` (sta_lookup-8.7)
+   * - K5
+     - medium
+     - The RESET_B to Q_N ``preset`` arc of sg13g2_dfrbp_2 keeps all four side states of CLK and D on the whole grid, because each lies within 1 % or 0.5 ps of the slowest at some screened point. Its transition table takes the slew of the state that gave the slowest delay, and where that state changes, near a RESET_B slew of 0.25 ns, the slew jumps by up to 8.33 ps, so the table misses the whole bound at the axis cap and the arc is left out.
+     - *open*. A transition table that takes the largest slew of the kept states would be continuous there, but it moves every delay table that keeps more than one state, so it waits for a delay method version of its own and a run of those tables.
+     - ``open:omitted/sg13g2_dfrbp_2/delay_RESET_B_Q_N_preset``
 
 The plan of this section was reviewed afresh from the requirements and the plan alone, with short decks of sg13g2_dfrbp_2 and sg13g2_dllrq_1 at typ written for the review. The cases are listed in the table below.
 

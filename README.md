@@ -65,7 +65,9 @@ The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_RO
 
 `signoff run signoff/ixora.toml` is the sign-off. It reads every written library in OpenSTA and Yosys, simulates delays, slews and constraints again, and compares them with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. It judges what the libraries hold. The cells, arcs, corners and proofs that are not built yet are listed in `signoff/pending`, and no release is made while that list holds a row.
 
-The scan flip-flop sg13g2_sdfbbp_1 is characterised on D, SCD and SCE. D and SCD take opposite levels in every trial, and both selections of SCE are run, so a capture of the wrong pin shows at Q. Its SCE setup and hold tables still miss the whole bound after four rounds of refinement, so they are left out of the written library and stand in `signoff/pending`. `bin/ixora scan CORNER` times a chain of three sg13g2_sdfbbp_1 (`designs/scan_chain.v`, SCE and the first SCD from ports, each later SCD from the Q before it) with the written library in OpenSTA and reads one setup and one hold check at D, SCD and SCE of each flop into `build/scan/CORNER/scan.report`. Any warning or error from OpenSTA, an instance that links elsewhere or a pin without both checks fails it, so it joins CI when the SCE checks are written.
+The scan flip-flop sg13g2_sdfbbp_1 is characterised on D, SCD and SCE. D and SCD take opposite levels in every trial, and both selections of SCE are run, so a capture of the wrong pin shows at Q. Its SCE tables refine for up to eight rounds. The SCE hold tables are written, while the SCE setup fall table still misses the whole bound with both axes at the cap of 12 points, so the SCE setup group is left out of the written library and stands in `signoff/pending`. `bin/ixora scan CORNER` times a chain of three sg13g2_sdfbbp_1 (`designs/scan_chain.v`, SCE and the first SCD from ports, each later SCD from the Q before it) with the written library in OpenSTA and reads one setup and one hold check at D, SCD and SCE of each flop into `build/scan/CORNER/scan.report`. Any warning or error from OpenSTA, an instance that links elsewhere or a pin without both checks fails it, so it joins CI when the SCE setup is written.
+
+The flip-flop sg13g2_dfrbp_2 and the latch sg13g2_dllrq_1 carry the recovery and removal of RESET_B, the setup and hold of its release, found by the same pass/fail trials with RESET_B in place of D. `bin/ixora paths` reads a setup and a hold check at the launch flop's D and, with the pipeline's rst_n driven from its port, a recovery and a removal check at its RESET_B.
 
 `bin/ixora gate CORNER` maps the four-bit register bank of `designs/gated.v` with the written library alone. Yosys `clockgate` must turn its load enable into exactly one sg13g2_lgcp_1, and every flop must be clocked from the gate's GCLK. OpenSTA must then report one setup check and one hold check at the gate's GATE pin, and their slacks are written to `build/gate/CORNER/gate.report`. OpenSTA 3.1 reports both as a clock gating check on the gate instance, with the setup and hold times looked up in the cell's `setup_rising` and `hold_rising` tables on CLK. It has no `report_clock_gating_check` command. Any warning or error from Yosys or OpenSTA fails the proof, and a violated check is reported but does not fail it.
 

@@ -2,43 +2,48 @@
 # Makefile    Characterisation targets a cell, corner and group
 # ----------------------------------------------------------------------
 
-CORNER ?= typ_1p20V_25C
-CELLS  := $(shell tclsh bin/ixora cells $(CORNER))
-SAMPLE_GROUPS := $(shell tclsh bin/ixora groups $(CORNER) -profile sample)
-RUN    := build/run/$(CORNER)
+CORNER  ?= typ_1p20V_25C
+WORKERS ?= $(shell nproc)
+CELLS   := $(shell tclsh bin/ixora cells $(CORNER) -order cost)
+SAMPLE_CELLS := $(shell tclsh bin/ixora cells $(CORNER) -profile sample)
+PROGRAM := build/bin/ixora_workers
+NGSPICE_INCLUDE ?= /usr/local/include/ngspice
 
 .PHONY: lib sample test clean-run FORCE
 .DELETE_ON_ERROR:
 
-# library of a corner, committed under liberty/
-lib: liberty/ixora_$(CORNER).lib
+# Library of a corner, written to liberty/. The cells run one after
+# another, costliest first, each from one model load with WORKERS
+# workers; a cell whose groups are saved with the current key is
+# skipped without a load.
+lib: $(PROGRAM)
+	for cell in $(CELLS); do \
+	    bin/ixora char $$cell $(CORNER) -workers $(WORKERS) || exit 1; \
+	done
+	bin/ixora write $(CORNER) -out liberty/ixora_$(CORNER).lib
 
-liberty/ixora_$(CORNER).lib: $(foreach cell,$(CELLS),$(RUN)/$(cell)/.done)
-	bin/ixora write $(CORNER) -out $@
-
-# One cell, one ngspice process. The target always runs, because a saved
-# group is reused only while its key matches the sources and the kit.
-$(RUN)/%/.done: FORCE
-	bin/ixora char $* $(CORNER)
+# One cell, e.g. make build/run/typ_1p20V_25C/sg13g2_dlhq_1/.done
+$(foreach cell,$(CELLS),build/run/$(CORNER)/$(cell)/.done): build/run/$(CORNER)/%/.done: $(PROGRAM) FORCE
+	bin/ixora char $* $(CORNER) -workers $(WORKERS)
 	touch $@
 
-# one table group in a process of its own, for development; it counts
-# as a model load of the cell, e.g.
-#   make build/run/typ_1p20V_25C/sg13g2_dlhq_1/setup_D_GATE.result
-build/run/%.result:
-	bin/ixora char $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
+# The worker program links libngspice at run time. No -march=native:
+# the system compiler miscompiles under it on this machine.
+$(PROGRAM): lib/ixora/spice/workers.c
+	@mkdir -p $(dir $@)
+	cc -O2 -Wall -Wextra -I$(NGSPICE_INCLUDE) -o $@ $< -ldl
 
-# CI sample: fixed grid points, no refinement. One process a table
-# group, so that both cores share the long scan flop tables.
+# CI sample: fixed grid points, no refinement, each cell from one load
+# with two workers.
 sample: build/liberty/ixora_sample_$(CORNER).lib
 
-build/liberty/ixora_sample_$(CORNER).lib: $(foreach group,$(SAMPLE_GROUPS),build/run/sample_$(CORNER)/$(group).result)
+build/liberty/ixora_sample_$(CORNER).lib: $(PROGRAM) FORCE
+	for cell in $(SAMPLE_CELLS); do \
+	    bin/ixora char $$cell $(CORNER) -profile sample -workers 2 || exit 1; \
+	done
 	bin/ixora write $(CORNER) -profile sample -out $@
 
-build/run/sample_$(CORNER)/%.result: FORCE
-	bin/ixora char $(word 1,$(subst /, ,$*)) $(CORNER) -profile sample $(word 2,$(subst /, ,$*))
-
-test:
+test: $(PROGRAM)
 	tclsh tests/all.tcl
 
 clean-run:

@@ -5,7 +5,7 @@ ixora-latch characterisation method
 1. Simulation set-up
 ====================
 
-Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The kit, model file, section, temperature, supply, kit Liberty and cell list of each corner are read from ``cells/corners.tcl`` and from nowhere else, and the supply and temperature of an entry must equal those of its kit Liberty. The same entry serves the characterisation decks and the decks of the timed-path proof. The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK`` set to the kit of the corner. One ngspice 45 process serves one cell at one corner. It runs in pipe mode, and Tcl sends it the source waveforms, the output load and the measurements of each run, so the models are loaded once a cell. ngspice keeps the vectors of every run it has made, and each later command walks them, so every run is preceded by ``destroy all``. Without it the time outside the analysis grew from 4 ms at the first run to 127 ms at the 877th on sg13g2_dlhq_1.
+Every cell is simulated from the kit netlist ``sg13g2_stdcell.spice`` with the kit's device models (``cornerMOSlv.lib``, section ``mos_tt`` at ``typ_1p20V_25C``). The kit, model file, section, temperature, supply, kit Liberty and cell list of each corner are read from ``cells/corners.tcl`` and from nowhere else, and the supply and temperature of an entry must equal those of its kit Liberty. The same entry serves the characterisation decks and the decks of the timed-path proof. The run folder of each cell holds a copy of the kit's ``.spiceinit`` with ``set num_threads=1`` added, and ngspice reads it with ``PDK`` set to the kit of the corner. One model load serves one cell at one corner (section 4.4). The worker program loads libngspice of ngspice 45, which reads the run folder's ``.spiceinit``, sources the cell deck once and forks its workers from that load. Tcl sends a worker the source waveforms, the output load and the measurements of each run, with the same commands and the same scan of the output that a pipe session of ``ngspice -p`` takes. ngspice keeps the vectors of every run it has made, and each later command walks them, so every run is preceded by ``destroy all``. Without it the time outside the analysis grew from 4 ms at the first run to 127 ms at the 877th on sg13g2_dlhq_1.
 
 The simulator options follow the sign-off runs, as listed in the table below.
 
@@ -148,7 +148,7 @@ Each history is searched in full at the four corners and the centre of the start
 4.3 Search
 ----------
 
-The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest finished points of the table, with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A fail window that lies wholly between the 4 ps and 8 ps probes is not seen, and no probe failed in 934 searches of the latch tables. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
+The search is a bisection. Both ends of the first bracket are simulated, and one must pass while the other fails. The bracket is centred on the value extrapolated from the two nearest points of the table that were finished before the search's stage began (section 4.4), with a half-width of 20 ps (100 ps for the first point of a table, starting at 0.1 ns for setup and -0.1 ns for hold). It widens to 0.1, 0.5, 1 and 2 ns while it does not bracket, and a bracket that never brackets stops the run. The search ends when the bracket is 0.5 ps wide, or stops the run after 24 trials of bisection. The passing end is then confirmed by trials 1, 2, 4 and 8 ps above it. A fail window that lies wholly between the 4 ps and 8 ps probes is not seen, and no probe failed in 934 searches of the latch tables. A failing probe means that a pass lay below a fail, so a pass is sought 8, 16, 32 and 64 ps above that probe, the bisection is run again between them, and its result is confirmed in turn. After three rounds that still alternate, the run stops. The value written passes, and no probe above it fails.
 
 Each trial leaves a measure of its margin, which is at most zero where it passes. It is the last band entry less the allotted time for a trial with an output edge, and the peak of the output beyond its band in volts for a trial without one. A trial whose output ends outside the band has none. Where both ends of the bracket carry a measure, the next trial is placed at the root of the line through them instead of the middle (regula falsi, with the measure of an end that was kept twice halved), or one resolution inside the end that the root lies within a resolution of. Six such steps are taken at most, and the bisection goes on from there. Every trial is still judged pass or fail, so the search ends at the same 0.5 ps bracket and the same probes follow. The measure of a trial under several conditions is the largest of theirs, or that of the first failing one.
 
@@ -159,7 +159,24 @@ A check point of the refinement (a cell centre or an edge midpoint) is not searc
 4.4 Processes and model loads
 -----------------------------
 
-One ngspice process runs every table group of one cell at one corner in turn, so the models are loaded once a cell. Each group's result is saved as it ends, and a run that stops resumes at the first missing group in a new process. Every process start is recorded in the cell's run folder, and each saved group names the process that made it. The model loads of a cell are the distinct processes among the groups in use, and the characterisation report gives them. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one process serves the cell. ``make lib`` depends on one target a cell, and ``make build/run/CORNER/CELL/GROUP.result`` runs a single group in a process of its own for development, which counts as a load. The constraint groups of sg13g2_sdfbbp_1 hold one edge each (``setup_SCE_CLK_rise`` and so on), so its tables can run in separate processes, and the writer joins the two edges of a pin, related pin and kind into one timing group. A delay arc under a ``when`` condition is a group of its own, named after the condition (``delay_CLK_Q_rising_edge_when_SCE``), and takes the slowest side state in which the condition holds.
+A cell at a corner is served by one model load. The worker program (``lib/ixora/spice/workers.c``, built by make with the system compiler) loads libngspice with the kit's ``.spiceinit``, sources the cell deck in its loading process and forks ``N`` single-threaded workers, each holding the loaded circuit in copy-on-write memory. Its lines on standard input and output are listed in the table below. Every output line leaves the program in one write, so the lines of the workers never mix, and anything that libngspice writes around the protocol goes to ``stray.log`` in the run folder, which must be empty when the cell ends.
+
+==================  ============================================  ==========================================
+line in             meaning                                       line out
+==================  ============================================  ==========================================
+``@ COMMAND``       run in the loading process, before the fork   its output as ``0 TEXT``, then ``0 @@done``
+``fork N``          fork ``N`` workers                            ``0 @@forked K PID`` for each worker
+``K COMMAND``       run in worker ``K``                           its output as ``K TEXT``
+``refork K``        kill worker ``K`` and fork it again           ``0 @@forked K PID``
+``quit``            stop every worker and the program             none
+(worker ends)                                                     ``K @@died signal S`` or ``K @@died exit S``
+==================  ============================================  ==========================================
+
+The cell's table groups run side by side as Tcl coroutines, each edge of a group as one of its own. Within an edge a refinement round has two stages, its grid points and then its check points, and the points of a stage are independent, so each is a task. A task that needs a trial takes the next free worker, sends the trial's commands followed by ``rusage time`` and an echo of a fresh marker, and yields until the marker comes back. The driver waits in Tcl's event loop and hands each reply to the task that waits for it. Every command of one trial goes to one worker, because the band entry is read from the waveform that the worker has just simulated. A reference run that another task has started is awaited rather than run twice. A search starts its bracket only from points finished before its stage began, the screen's first condition of each side state from the method's first guess (its first stage) and every other condition from that condition's value at the same point (its second stage). So a table does not depend on the order in which the trials end, and one worker gives the same table as eight.
+
+A worker that dies, or answers with a marker other than the one it was sent, is killed and forked again from the loaded parent, and its trial runs once more on the next free worker. A second loss in the same trial stops the cell with the group, the edge and the trial named. Every edge saves its progress at the end of each round (its screen, its finished points and checks, its logs and its runs) in ``GROUP.progress`` under the group's key. A run that stops resumes every group at its last saved round, and nothing of an unfinished round is kept, so the resumed table equals the one that an uninterrupted run gives.
+
+Every model load is recorded in the cell's run folder with its time, host and process, and each saved group names the load that made it. The model loads of a cell are the distinct loads among the groups in use, and the characterisation report gives them with the workers of each load. A resume, and a group run again after its key changed, count as loads of their own. While a cell's count exceeds one, ``bin/ixora write`` keeps a row ``open:model_loads/CORNER/CELL`` in ``signoff/pending``, and it removes the row once one load serves the cell. ``bin/ixora char CELL CORNER -workers N`` runs a cell, every core of the machine where ``-workers`` is not given, and ``make lib WORKERS=N`` runs the cells of a corner one after another, the costliest first. The report gives, for a cell, its workers, its wall time from the start of its run to its last group, its analysis time summed over the workers and the ratio of the wall time times the workers to that analysis time. A group's own wall time overlaps the others'. The constraint groups of sg13g2_sdfbbp_1 hold one edge each (``setup_SCE_CLK_rise`` and so on), and the writer joins the two edges of a pin, related pin and kind into one timing group. A delay arc under a ``when`` condition is a group of its own, named after the condition (``delay_CLK_Q_rising_edge_when_SCE``), and takes the slowest side state in which the condition holds.
 
 4.5 Saved groups and their keys
 -------------------------------
@@ -181,6 +198,12 @@ part            digest of
 ``spiceinit``   the kit's ``.spiceinit``
 ``osdi``        the compiled device models that the ``.spiceinit`` loads
 ``ngspice``     the output of ``ngspice -v``
+``program``     the version that the worker program declares, raised with
+                every change of it that can move a value, so a comment or a
+                rebuild of it runs nothing again (a whole number, not a
+                digest)
+``libngspice``  the ngspice version line of the libngspice that the worker
+                program loads, without its build date
 ``templates``   the deck template and the command templates of the group's kind
 ``method``      the method version of the group's kind (delay, constraint,
                 capacitance), raised with every change of the code that can
@@ -295,6 +318,23 @@ clock gate mapping and checks                 one sg13g2_lgcp_1, setup and hold 
 ============================================  ==========================================  ============
 
 The worst delay comes from a difference of load convention. ``signoff`` loads both outputs of sg13g2_dfrbp_2 with the measured load, while the project loads the output that is not measured with 1 fF. At 135 ps and 144 fF the project's own run gives 473.9 ps, as the table does, and ``signoff``'s 454.1 ps.
+
+7.1 One load with workers
+-------------------------
+
+The run of the model-load change ran sg13g2_dlhq_1 again whole, from one load with 8 workers on the machine's 8 cores, and then the three support cells, each from one load with 6 workers while the CI sample ran on the other two cores. The library was written with ``bin/ixora write typ_1p20V_25C -carry``, which took every other cell from the library before with its report lines and keys. The figures of the run are listed in the table below, from the characterisation report.
+
+================  =======  ======  =======  =========  ======================  =======================
+cell              workers  runs    wall     analysis   wall times workers      runs a written value
+                                                       over analysis
+================  =======  ======  =======  =========  ======================  =======================
+sg13g2_dlhq_1     8        8,104   177.0 s  1,298.3 s  1.091                   22.8 (setup), 28.4 (hold)
+sg13g2_inv_1      6        1,067   3.2 s    11.9 s     1.608                   3.7
+sg13g2_buf_1      6        693     3.0 s    14.6 s     1.253                   3.6
+sg13g2_nand2_1    6        1,712   8.0 s    34.2 s     1.395                   3.7
+================  =======  ======  =======  =========  ======================  =======================
+
+The same cell took 6,509.8 s of wall time in one pipe process before, while other cells shared the cores, so the two analysis times are not comparable. Against the library before, no delay or slew of the four cells moved at any shared grid point, and the four constraint tables of sg13g2_dlhq_1 moved by at most 0.448 ps (setup, D rise, at 0.174, 0.51636 ns), within the 0.5 ps bracket of the search, on grids of the same shapes. The report lists the largest move of each table. The support cells spend a few ms a run outside the analysis, in the round trip through the worker program, against 10 to 20 ms of analysis, so they stay above 1.1 and stand in ``signoff/pending``. Every other group of the corner keeps its committed table under its old key and stands in ``signoff/pending`` as stale, because its key lacks the program and libngspice parts and the constraint method is now at version 4.
 
 8. Budgets
 ==========

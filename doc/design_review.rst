@@ -640,3 +640,34 @@ The plan of this section was reviewed afresh from the requirements and the plan 
      - The latch has no write pulse, so the plan left the RESET_B history of sg13g2_dllrq_1 undefined.
      - None needed. A latch trial under a gap starts with RESET_B high, the latch open and D high, so Q starts high, the old-value edge clears it and the start check expects Q low.
      - ``tests/stimulus.test`` (release-1.7)
+
+15. One model load with workers
+===============================
+
+A cell at a corner is served by one load of libngspice, forked into workers that take trials (the method document, section 4.4). The cases of section 7 of the plan's review that this change covers are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - A table group is serial work. The SCE setup fall table of sg13g2_sdfbbp_1 needs about 10,800 runs at 16 x 16, 3.4 hours of one worker at typ, and a group saved only whole loses everything at an interruption.
+     - Workers take trials. The points of a stage run as tasks, each trial goes to the next free worker, a search starts its bracket only from points finished before its stage, and every edge saves its progress at the end of each round.
+     - ``tests/workers.test`` (workers-1.1, one worker against four; workers-4.1, a resumed group); the run of sg13g2_dlhq_1 on 8 workers, one load
+   * - P3
+     - medium
+     - A worker killed after hours stops the whole cell, and its restart is a second load.
+     - A worker that dies or breaks the protocol is forked again from the loaded parent and its trial runs once more. A second loss in the same trial stops the cell with the group and the trial named. Every load is recorded and counted.
+     - ``tests/workers.test`` (workers-2.1, workers-2.2, workers-3.4)
+   * - P5
+     - medium
+     - Keys that hold the contents of the worker program and of libngspice make a comment edit or a rebuild of the same ngspice stale every committed group.
+     - Keys hold the version that the program declares and the version line of libngspice.
+     - ``tests/keys.test`` (key-1.18 to key-1.20)
+

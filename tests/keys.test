@@ -252,6 +252,72 @@ test key-1.14 {a simulator that is not there gives no key} -setup {
 } -returnCodes error -result {nokit-ngspice-absent not found on PATH}
 
 # ----------------------------------------------------------------------
+# The worker program in the key
+# ----------------------------------------------------------------------
+
+# A copy of the program's source, edited and built in a scratch folder.
+proc built_copy {name from to} {
+    set folder [scratch_dir $name]
+    set source [file join $folder workers.c]
+    set text [ixora::char::read_text [file join $::project lib ixora spice workers.c]]
+    if {[string first $from $text] < 0} {
+        error "workers.c does not hold '$from'"
+    }
+    ixora::char::write_atomic $source [string map [list $from $to] $text]
+    set program [file join $folder ixora_workers]
+    exec cc -O2 -I/usr/local/include/ngspice -o $program $source -ldl
+    return $program
+}
+
+proc with_program {program script} {
+    set saved $::ixora::spice::worker_program
+    set ::ixora::spice::worker_program $program
+    unset -nocomplain ::ixora::spice::worker_versions
+    set status [catch {uplevel 1 $script} result options]
+    set ::ixora::spice::worker_program $saved
+    unset -nocomplain ::ixora::spice::worker_versions
+    return -options $options $result
+}
+
+test key-1.18 {a comment in the worker program keeps every key, a raised version changes them} -setup {
+    set root [key_root key_program]
+    set commented [built_copy key_program_comment "#define MAX_WORKERS" "/* nokit comment */\n#define MAX_WORKERS"]
+    set raised [built_copy key_program_raised "#define PROGRAM_VERSION 1" "#define PROGRAM_VERSION 2"]
+} -body {
+    with_root $root {
+        save_current sg13g2_inv_1
+        list [with_program $commented {changed sg13g2_inv_1}] \
+            [with_program $raised {changed sg13g2_inv_1}]
+    }
+} -result {{} {delay_A_Y_combinational program capacitance program}}
+
+test key-1.19 {a key saved before the worker program reads as changed in its parts} -setup {
+    set root [key_root key_before_program]
+} -body {
+    with_root $root {
+        save_current sg13g2_inv_1
+        set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
+        set saved [ixora::char::load_dict [file join $folder capacitance.result]]
+        dict set saved key [dict remove [dict get $saved key] program libngspice]
+        ixora::char::save_dict [file join $folder capacitance.result] $saved
+        changed sg13g2_inv_1
+    }
+} -result {capacitance {program libngspice}}
+
+test key-1.20 {a program version that is not a whole number is an error} -setup {
+    set root [key_root key_program_garbled]
+} -body {
+    with_root $root {
+        save_current sg13g2_inv_1
+        set folder [ixora::char::run_folder full typ_1p20V_25C sg13g2_inv_1]
+        set saved [ixora::char::load_dict [file join $folder capacitance.result]]
+        dict set saved key program 1a
+        ixora::char::save_dict [file join $folder capacitance.result] $saved
+        changed sg13g2_inv_1
+    }
+} -returnCodes error -match glob -result {*program version '1a' is not a whole number}
+
+# ----------------------------------------------------------------------
 # Stale groups of a committed corner
 # ----------------------------------------------------------------------
 

@@ -176,18 +176,18 @@ test resume-1.1 {groups saved with the current key are skipped without a simulat
 
 test resume-1.2 {a missing group starts the simulator, which fails here} -setup {
     set saved_root $::ixora::root
-    set saved_program $::ixora::spice::program
+    set saved_program $::ixora::spice::worker_program
     set root [scratch_dir resume2]
     file copy [file join $::project cells] [file join $root cells]
     file copy [file join $::project templates] [file join $root templates]
     set ::ixora::root $root
-    set ::ixora::spice::program nokit-ngspice-absent
+    set ::ixora::spice::worker_program nokit-workers-absent
 } -body {
     ixora::char::run_cell sg13g2_inv_1 typ_1p20V_25C full
 } -cleanup {
     set ::ixora::root $saved_root
-    set ::ixora::spice::program $saved_program
-} -returnCodes error -match glob -result {*cannot start nokit-ngspice-absent*}
+    set ::ixora::spice::worker_program $saved_program
+} -returnCodes error -match glob -result {*cannot start nokit-workers-absent*}
 
 test resume-1.3 {a group the cell does not have is refused} -setup {
     set saved_root $::ixora::root

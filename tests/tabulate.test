@@ -591,7 +591,29 @@ test report-1.1 {a cell's loads, runs, times and runs a value} -body {
         [lsearch -inline -glob $lines {sg13g2_dlhq_1    setup_D_GATE*}] \
         [lsearch -inline -glob $lines {*runs by kind*}] \
         [lsearch -inline -glob $lines {    rise 2x2*}]
-} -result {{sg13g2_dlhq_1    model loads 1, runs 40, wall 5.0 s, analysis 4.5 s, wall over analysis 1.111} {sg13g2_dlhq_1    setup_D_GATE                 runs     8  wall     1.0 s  analysis     0.9 s  8 values, 1.0 runs a value  searches 4  check points 4} {    runs by kind: reference 1, bracket 2, bisection 3, probe 1, check 1} {    rise 2x2: 2 searches, 10.0 runs each; 2 check points, 1 within the aim by two trials}}
+} -result {{sg13g2_dlhq_1    model loads 1, workers 1, runs 40, wall 5.0 s, analysis 4.5 s, wall times workers over analysis 1.111} {sg13g2_dlhq_1    setup_D_GATE                 runs     8  wall     1.0 s  analysis     0.9 s  8 values, 1.0 runs a value  searches 4  check points 4} {    runs by kind: reference 1, bracket 2, bisection 3, probe 1, check 1} {    rise 2x2: 2 searches, 10.0 runs each; 2 check points, 1 within the aim by two trials}}
+
+# A run with workers is timed from its start to the last group that
+# ended, wherever that group stands in the list.
+foreach {name ends} {
+    1.6 {10000 20000 30000 40000 50000}
+    1.7 {50000 40000 30000 20000 10000}
+} {
+    test report-$name "a run with workers is timed to its last group, ends $ends" -body {
+        set folder [file join $scratch report_workers]
+        write_results $folder {}
+        set groups [ixora::char::groups [ixora::char::recipe sg13g2_dlhq_1]]
+        foreach group $groups end $ends {
+            set path [file join $folder [lindex $group 0].result]
+            set result [ixora::char::load_dict $path]
+            dict set result run_started 2000
+            dict set result ended $end
+            dict set result workers 4
+            ixora::char::save_dict $path $result
+        }
+        lindex [ixora::char::Cell_report sg13g2_dlhq_1 $folder $groups 1] 0
+    } -result {sg13g2_dlhq_1    model loads 1, workers 4, runs 40, wall 48.0 s, analysis 4.5 s, wall times workers over analysis 42.667}
+}
 
 # 0.0952 lies 3.8 ps below 0.099, the largest spread of the two points
 test report-1.3 {screened values, the histories of the grid and the screen cost} -body {

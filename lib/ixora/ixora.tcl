@@ -15,9 +15,11 @@ foreach part {
     liberty/operations.tcl
     liberty/edit.tcl
     char/util.tcl
+    char/tasks.tcl
     spice/deck.tcl
     spice/source.tcl
     spice/session.tcl
+    spice/pool.tcl
     char/header.tcl
     char/logic.tcl
     char/stimulus.tcl

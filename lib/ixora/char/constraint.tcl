@@ -76,15 +76,30 @@ proc ixora::char::shared_reference {context constraint data_edge data_slew relat
     set key [list [dict get $context session] [dict get $constraint pin] \
         [dict get $constraint related] $data_edge [dict get $layout timed_from] [format %.6g $slew] \
         [dict get $layout side]]
-    if {![info exists references($key)]} {
-        set references($key) [reference_time $context $constraint $data_edge $data_slew $related_slew]
+    if {[info exists references($key)]} {
+        return $references($key)
     }
-    return $references($key)
+
+    # a reference under way in another task is awaited, not run twice
+    if {[info exists references(waiting,$key)]} {
+        lappend references(waiting,$key) [info coroutine]
+        yield
+        return $references($key)
+    }
+    set references(waiting,$key) {}
+    set reference [reference_time $context $constraint $data_edge $data_slew $related_slew]
+    set references($key) $reference
+    foreach task $references(waiting,$key) {
+        after 0 [list $task]
+    }
+    unset references(waiting,$key)
+    return $reference
 }
 
 proc ixora::char::forget_references {context} {
     variable references
     array unset references [list [dict get $context session] *]
+    array unset references [list waiting,[dict get $context session] *]
 }
 
 # One trial: passes when the output enters the band of the correct final
@@ -110,23 +125,30 @@ proc ixora::char::constraint_trial {context constraint data_edge data_slew relat
     set judge [expr {[dict get $layout transfer_mid] + $allotted_factor * $reference}]
     set stop [expr {max([dict get $layout stop], $judge + 0.2)}]
     set values [dict create output $output t_check [dict get $layout t_check] stop $stop]
-    set result [simulate $context [dict get $layout stimulus] $constraint_load \
-        trial.cmd $values {v_start v_end} $constraint_max_step]
-    assert_rail $context "[dict get $context output] at the start of a trial" \
-        [dict get $result v_start] [dict get $layout initial]
-    if {![in_band $vdd $captured [dict get $result v_end]]} {
-        return 0
-    }
-    variable trial_measure
-
-    # last entry into the band, from the waveform just simulated
     set band [expr {$captured ? (1.0 - $band_share) * $vdd : $band_share * $vdd}]
     set commands [ixora::spice::commands entry.cmd [dict create output $output \
         v_band $band output_edge [expr {$captured ? "rise" : "fall"}]]]
-    set entry [ixora::spice::values \
-        [ixora::spice::send [dict get $context session] $commands] t_enter]
+    set what [format "%s %s %s at %.5g, %.5g ns, offset %.4f ns" [dict get $constraint kind] \
+        [dict get $constraint pin] $data_edge $data_slew $related_slew $offset]
+
+    # the band entry is read from the waveform just simulated, so both
+    # commands go to one worker
+    lassign [with_worker $context $what {
+        set result [simulate $context [dict get $layout stimulus] $constraint_load \
+            trial.cmd $values {v_start v_end} $constraint_max_step]
+        set entry {}
+        if {[in_band $vdd $captured [dict get $result v_end]]} {
+            set entry [ixora::spice::values [send_lines $context $commands] t_enter]
+        }
+        list $result $entry
+    }] result entry
+    assert_rail $context "[dict get $context output] at the start of a trial" \
+        [dict get $result v_start] [dict get $layout initial]
+    if {$entry eq ""} {
+        return 0
+    }
     set verdict [judge_entry [expr {[dict get $entry t_enter] * 1e9}] $judge]
-    set trial_measure [expr {[dict get $entry t_enter] * 1e9 - $judge}]
+    set [local trial_measure] [expr {[dict get $entry t_enter] * 1e9 - $judge}]
     return $verdict
 }
 
@@ -146,7 +168,7 @@ proc ixora::char::Quiet_trial {context layout output} {
         [dict get $result v_start] $initial
     set vdd [dict get $context header vdd]
     set verdict [stays_in_band $vdd $initial [dict get $result v_high] [dict get $result v_low]]
-    variable trial_measure [excursion $vdd $initial [dict get $result v_high] [dict get $result v_low]]
+    set [local trial_measure] [excursion $vdd $initial [dict get $result v_high] [dict get $result v_low]]
     return $verdict
 }
 
@@ -376,11 +398,10 @@ proc ixora::char::Weighted {measure weight} {
 # One trial of a search, counted as KIND, with its measure kept by
 # offset.
 proc ixora::char::Run_try {try offset kind measuresVar} {
-    variable trial_measure
     upvar 1 $measuresVar measures
-    set trial_measure {}
+    set [local trial_measure] {}
     set verdict [as_kind $kind [list {*}$try $offset]]
-    dict set measures $offset $trial_measure
+    dict set measures $offset [local_value trial_measure]
     return $verdict
 }
 
@@ -400,10 +421,11 @@ proc ixora::char::extrapolate {done x y} {
     if {![llength $done]} {
         return {}
     }
-    set sorted [lsort -real -index 0 [lmap entry $done {
+    # equal distances are ordered by the points, not by when they ended
+    set sorted [lsort -real -index 0 [lsort -real -index 1 [lsort -real -index 2 [lmap entry $done {
         lassign $entry dx dy value
         list [expr {hypot(log($dx / $x), log($dy / $y))}] $dx $dy $value
-    }]]
+    }]]]]
     lassign [lindex $sorted 0] d1 x1 y1 v1
     if {[llength $sorted] < 2} {
         return $v1
@@ -423,13 +445,13 @@ proc ixora::char::extrapolate {done x y} {
 proc ixora::char::constraint_point {context constraint data_edge data_slew related_slew guess first} {
     variable bracket_first
     variable bracket_next
-    set before $::ixora::char::trials
+    set before [task_trials]
     set command [Trial_command $context $constraint $data_edge $data_slew $related_slew]
     set half [expr {$first ? $bracket_first : $bracket_next}]
     lassign [bisect $command $guess $half] value count
     set reference [expr {[lindex $command 0] eq "::ixora::char::All_pass"
         ? [lmap part [lindex $command 1] {lindex $part end}] : [lindex $command end]}]
-    return [dict create value $value trials [expr {$::ixora::char::trials - $before}] \
+    return [dict create value $value trials [expr {[task_trials] - $before}] \
         reference $reference]
 }
 
@@ -480,43 +502,97 @@ proc ixora::char::within_aim {try predicted aim} {
 # ----------------------------------------------------------------------
 
 # Builds the rise and fall constraint tables of one pin against its
-# related pin. Index 1 is the constrained pin's slew, index 2 the
-# related pin's. Each table first searches every history at the four
-# corners and the centre of the start grid; the histories chosen from
-# that screen then run on the whole grid, and the table holds the
-# largest of their values at each point. ROUNDS caps the rounds of
-# refinement, the method's where it is not given.
+# related pin, each edge a task of its own. Index 1 is the constrained
+# pin's slew, index 2 the related pin's. Each table first searches
+# every history at the four corners and the centre of the start grid;
+# the histories chosen from that screen then run on the whole grid, and
+# the table holds the largest of their values at each point. ROUNDS
+# caps the rounds of refinement, the method's where it is not given.
 proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edges {rise fall}} {rounds {}}} {
-    variable histories
-    variable history_margin
     if {$rounds eq ""} {
         set rounds $::ixora::char::constraint_rounds
     }
     set result [dict create constraint $constraint rounds $rounds]
-    foreach edge $edges {
-        set conditions [trial_conditions [dict get $context recipe] $constraint $edge]
-        set stateVar [namespace current]::constraint_state_$edge
-        set $stateVar [dict create done {} log {} checks {} screen {} screen_log {}]
-        foreach condition $conditions {
-            dict set $stateVar done [list $condition] {}
-        }
-        Screen $context $constraint $edge $stateVar [screen_points $slews_1 $slews_2] $conditions
-        set screen [dict get [set $stateVar] screen]
-        set chosen [choose_histories $screen $history_margin]
-        puts "  [dict get $constraint kind] [dict get $constraint pin] $edge: full grid with\
-            [join $chosen { and }]"
-        set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar $chosen]
-        set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar $chosen]
-        lassign [refine $evaluate ::ixora::char::constraint_aim \
-            $slews_1 $slews_2 [expr {$mode eq "full"}] $rounds $check] \
-            index_1 index_2 tables misses
-        set state [set $stateVar]
-        dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \
-            value [dict get $tables value] misses $misses points [dict get $state log] \
-            checks [dict get $state checks] screen $screen screen_log [dict get $state screen_log] \
-            histories $chosen]
+    set tables [run_tasks [lmap edge $edges {
+        list ::ixora::char::Constraint_edge $context $constraint $edge $slews_1 $slews_2 $mode $rounds
+    }]]
+    foreach edge $edges table $tables {
+        dict set result edges $edge $table
     }
     return $result
+}
+
+# One edge of a constraint group. A search starts its bracket only from
+# values finished before its stage began, so the table does not depend
+# on the order in which trials end, and a round saved as progress
+# resumes to the same table.
+proc ixora::char::Constraint_edge {context constraint edge slews_1 slews_2 mode rounds} {
+    variable history_margin
+    variable tasks
+    set name [lindex [local_value group] 0]
+    set [local group] [list $name $edge]
+    set conditions [trial_conditions [dict get $context recipe] $constraint $edge]
+    set stateVar ::ixora::char::edge[incr tasks]
+    upvar #0 $stateVar state
+    set saved [edge_progress $edge]
+    set hooks [dict create \
+        stage [list ::ixora::char::Constraint_stage $stateVar $name $edge] \
+        round [list ::ixora::char::Constraint_round $stateVar $edge]]
+    if {[dict size $saved]} {
+        set state [dict get $saved state]
+        if {[dict size [dict get $saved memory]]} {
+            dict set hooks memory [dict get $saved memory]
+        }
+    } else {
+        set state [dict create done {} log {} checks {} screen {} screen_log {}]
+        foreach condition $conditions {
+            dict set state done [list $condition] {}
+        }
+    }
+    Screen $context $constraint $edge $stateVar [screen_points $slews_1 $slews_2] $conditions
+    save_edge_progress $edge [dict create state $state memory {}]
+
+    # the screen in the order of the conditions, which breaks a tie
+    set screen {}
+    foreach condition $conditions {
+        if {[dict exists $state screen $condition]} {
+            dict set screen $condition [dict get $state screen $condition]
+        }
+    }
+    set chosen [choose_histories $screen $history_margin]
+    dict set state chosen $chosen
+    say "  [dict get $constraint kind] [dict get $constraint pin] $edge: full grid with\
+        [join $chosen { and }]"
+    set evaluate [list ::ixora::char::Constraint_eval $context $constraint $edge $stateVar $chosen]
+    set check [list ::ixora::char::Constraint_check $context $constraint $edge $stateVar $chosen]
+    lassign [refine $evaluate ::ixora::char::constraint_aim \
+        $slews_1 $slews_2 [expr {$mode eq "full"}] $rounds $check $hooks] \
+        index_1 index_2 tables misses
+    progress_done
+    set table [dict create index_1 $index_1 index_2 $index_2 \
+        value [dict get $tables value] misses $misses \
+        points [lsort -dictionary [dict get $state log]] \
+        checks [lsort -dictionary [dict get $state checks]] screen $screen \
+        screen_log [lsort -dictionary [dict get $state screen_log]] histories $chosen]
+    unset state
+    return $table
+}
+
+# Before a stage: the values finished so far are frozen as the starts
+# of its searches, and the progress line names the stage.
+proc ixora::char::Constraint_stage {stateVar name edge stage round count} {
+    upvar #0 $stateVar state
+    set chosen [dict get $state chosen]
+    if {![dict exists $state done $chosen]} {
+        dict set state done $chosen [Finished $state $chosen]
+    }
+    dict set state frozen [dict get $state done]
+    progress_stage $stage $round $count
+}
+
+proc ixora::char::Constraint_round {stateVar edge round memory} {
+    upvar #0 $stateVar state
+    save_edge_progress $edge [dict create state [dict remove $state frozen] memory $memory]
 }
 
 # Corners and centre of a start grid; an axis of even length has no
@@ -565,9 +641,10 @@ proc ixora::char::trial_conditions {recipe constraint edge} {
     return $conditions
 }
 
-# Searches every condition at every screened point. A later history
-# starts its bracket at the value of the first history of the same side
-# state at the same point.
+# Searches every condition at every screened point, in two stages: the
+# first condition of each side state from the method's first guess, then
+# every other condition from the first one's value at the same point.
+# A point screened before an interruption is not searched again.
 proc ixora::char::Screen {context constraint edge stateVar points conditions} {
     upvar #0 $stateVar state
     set firsts {}
@@ -577,17 +654,27 @@ proc ixora::char::Screen {context constraint edge stateVar points conditions} {
             dict set firsts $side $condition
         }
     }
-    foreach condition $conditions {
-        set first [dict get $firsts [lindex $condition 1]]
-        foreach point $points {
-            lassign $point x y
-            set guess {}
-            if {$condition ne $first} {
-                set guess [Screened $state $first $x $y]
+    foreach stage {first others} {
+        set commands {}
+        foreach condition $conditions {
+            set first [dict get $firsts [lindex $condition 1]]
+            if {($condition eq $first) != ($stage eq "first")} continue
+            foreach point $points {
+                lassign $point x y
+                if {[Screened $state $condition $x $y] ne ""} continue
+                set guess {}
+                if {$condition ne $first} {
+                    set guess [Screened $state $first $x $y]
+                }
+                lappend commands [list ::ixora::char::Search $context $constraint $edge $stateVar \
+                    [list $condition] $x $y $guess screen]
             }
-            Search $context $constraint $edge $stateVar [list $condition] $x $y $guess screen
         }
+        dict set state frozen [dict get $state done]
+        progress_stage screen [expr {$stage eq "first" ? 0 : 1}] [llength $commands]
+        run_tasks [lmap command $commands {linsert $command 0 ::ixora::char::counted}]
     }
+    dict unset state frozen
 }
 
 proc ixora::char::Screened {state history x y} {
@@ -674,8 +761,8 @@ proc ixora::char::Search {context constraint edge stateVar histories x y {guess 
     upvar #0 $stateVar state
     set key [key $x $y]
     set first 0
-    if {$guess eq ""} {
-        set guess [extrapolate [dict get $state done $histories] $x $y]
+    if {$guess eq "" && [dict exists $state frozen $histories]} {
+        set guess [extrapolate [dict get $state frozen $histories] $x $y]
     }
     if {$guess eq ""} {
         set guess [Initial_guess $constraint]
@@ -692,7 +779,7 @@ proc ixora::char::Search {context constraint edge stateVar histories x y {guess 
     } else {
         dict lappend state log $entry
     }
-    puts [format "  %s %s %s at %.5g, %.5g ns, history %s: %.4f ns after %d runs" \
+    say [format "  %s %s %s at %.5g, %.5g ns, history %s: %.4f ns after %d runs" \
         [dict get $constraint kind] [dict get $constraint pin] $edge $x $y [join $histories +] \
         $value [dict get $point trials]]
     return $value
@@ -706,16 +793,13 @@ proc ixora::char::Constraint_eval {context constraint edge stateVar histories x 
     if {"" ni $screened} {
         return [dict create value [max_list $screened]]
     }
-    if {![dict exists $state done $histories]} {
-        dict set state done $histories [Finished $state $histories]
-    }
     return [dict create value [Search $context $constraint $edge $stateVar $histories $x $y]]
 }
 
 # Screened points as the start of the extrapolation of a history set.
 proc ixora::char::Finished {state histories} {
     set points {}
-    dict for {key value} [dict get $state screen [lindex $histories 0]] {
+    foreach key [lsort -dictionary [dict keys [dict get $state screen [lindex $histories 0]]]] {
         set values [lmap history $histories {dict get $state screen $history $key}]
         lappend points [list {*}$key [max_list $values]]
     }
@@ -738,18 +822,18 @@ proc ixora::char::Constraint_check {context constraint edge stateVar histories x
 # that of the first failing part where one fails; none where a part that
 # ran has none.
 proc ixora::char::All_pass {commands offset} {
-    variable trial_measure
+    set measure [local trial_measure]
     set measures {}
     foreach command $commands {
-        set trial_measure {}
+        set $measure {}
         set verdict [{*}$command $offset]
-        lappend measures $trial_measure
+        lappend measures [set $measure]
         if {!$verdict} {
-            set trial_measure [expr {"" in $measures ? "" : $trial_measure}]
+            set $measure [expr {"" in $measures ? "" : [set $measure]}]
             return 0
         }
     }
-    set trial_measure [expr {"" in $measures ? "" : [max_list $measures]}]
+    set $measure [expr {"" in $measures ? "" : [max_list $measures]}]
     return 1
 }
 

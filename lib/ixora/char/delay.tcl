@@ -72,12 +72,22 @@ proc ixora::char::screen_states {context arc states slews loads reportVar} {
         [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews 0] [lindex $loads end]] \
         [list [lindex $slews end] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads end]] \
         [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]]
+    set commands {}
+    foreach point $points {
+        foreach state $states {
+            lappend commands [list ::ixora::char::delay_point $context $arc $state {*}$point]
+        }
+    }
+    progress_stage screen 0 [llength $commands]
+    set results [run_tasks [lmap command $commands {linsert $command 0 ::ixora::char::counted}]]
     set keep {}
+    set index 0
     foreach point $points {
         lassign $point slew load
         set delays {}
         foreach state $states {
-            lappend delays [dict get [delay_point $context $arc $state $slew $load] delay]
+            lappend delays [dict get [lindex $results $index] delay]
+            incr index
         }
         foreach state [within_slowest $states $delays] {
             if {$state ni $keep} {
@@ -127,6 +137,7 @@ proc ixora::char::delay_group {context arc slews loads mode} {
             no side state switches the output"
     }
     set result [dict create arc $arc excluded $excluded]
+    set edges {}
     foreach edge {rise fall} {
         set edge_states {}
         foreach state $states {
@@ -134,18 +145,46 @@ proc ixora::char::delay_group {context arc slews loads mode} {
                 lappend edge_states $state
             }
         }
-        if {![llength $edge_states]} continue
-        set report {}
-        set kept [screen_states $context $arc $edge_states $slews $loads report]
-        set evaluate [list ::ixora::char::Delay_state_max $context $arc $kept]
-        lassign [refine $evaluate ::ixora::char::delay_aim \
-            $slews $loads [expr {$mode eq "full"}]] index_1 index_2 tables misses
-        set check [step_check $context $arc $kept $index_1 $index_2]
-        dict set result edges $edge [dict create index_1 $index_1 index_2 $index_2 \
-            delay [dict get $tables delay] slew [dict get $tables slew] \
-            states $edge_states kept $kept screen $report misses $misses step_check $check]
+        if {[llength $edge_states]} {
+            lappend edges $edge $edge_states
+        }
+    }
+    set tables [run_tasks [lmap {edge edge_states} $edges {
+        list ::ixora::char::Delay_edge $context $arc $edge $edge_states $slews $loads $mode
+    }]]
+    foreach {edge edge_states} $edges table $tables {
+        dict set result edges $edge $table
     }
     return $result
+}
+
+# One output edge of a delay group. Its values depend on nothing but
+# the point, so the points of a stage run as tasks in any order.
+proc ixora::char::Delay_edge {context arc edge edge_states slews loads mode} {
+    set name [lindex [local_value group] 0]
+    set [local group] [list $name $edge]
+    set saved [edge_progress $edge]
+    set hooks [dict create stage ::ixora::char::progress_stage]
+    if {[dict size $saved]} {
+        lassign [dict get $saved screen] kept report
+        dict set hooks memory [dict get $saved memory]
+    } else {
+        set report {}
+        set kept [screen_states $context $arc $edge_states $slews $loads report]
+    }
+    dict set hooks round [list ::ixora::char::Delay_round $edge [list $kept $report]]
+    set evaluate [list ::ixora::char::Delay_state_max $context $arc $kept]
+    lassign [refine $evaluate ::ixora::char::delay_aim \
+        $slews $loads [expr {$mode eq "full"}] {} {} $hooks] index_1 index_2 tables misses
+    set check [step_check $context $arc $kept $index_1 $index_2]
+    progress_done
+    return [dict create index_1 $index_1 index_2 $index_2 \
+        delay [dict get $tables delay] slew [dict get $tables slew] \
+        states $edge_states kept $kept screen $report misses $misses step_check $check]
+}
+
+proc ixora::char::Delay_round {edge screen round memory} {
+    save_edge_progress $edge [dict create screen $screen memory $memory]
 }
 
 proc ixora::char::Delay_state_max {context arc states slew load} {
@@ -168,20 +207,32 @@ proc ixora::char::step_moved {coarse fine} {
 proc ixora::char::step_check {context arc states index_1 index_2} {
     variable step_check_pct
     variable max_step
-    set report {}
+    set runs {}
     foreach point [list [list [lindex $index_1 0] [lindex $index_2 0]] \
                         [list [lindex $index_1 end] [lindex $index_2 end]]] {
         lassign $point slew load
         foreach state $states {
-            set coarse [dict get [delay_point $context $arc $state $slew $load] delay]
-            set fine [dict get [delay_point $context $arc $state $slew $load [expr {$max_step / 2.0}]] delay]
-            set moved [step_moved $coarse $fine]
-            lappend report [list $slew $load $coarse $fine $moved]
-            if {$moved > $step_check_pct} {
-                error "[dict get $context recipe cell] [dict get $arc related] to [dict get $arc pin]:\
-                    halving the time step moves the delay by [format %.3f $moved] %\
-                    at slew $slew ns, load $load pF"
-            }
+            lappend runs [list $slew $load $state]
+        }
+    }
+    set commands {}
+    foreach run $runs {
+        lassign $run slew load state
+        lappend commands [list ::ixora::char::delay_point $context $arc $state $slew $load] \
+            [list ::ixora::char::delay_point $context $arc $state $slew $load [expr {$max_step / 2.0}]]
+    }
+    set results [run_tasks $commands]
+    set report {}
+    foreach run $runs {coarse fine} $results {
+        lassign $run slew load state
+        set coarse [dict get $coarse delay]
+        set fine [dict get $fine delay]
+        set moved [step_moved $coarse $fine]
+        lappend report [list $slew $load $coarse $fine $moved]
+        if {$moved > $step_check_pct} {
+            error "[dict get $context recipe cell] [dict get $arc related] to [dict get $arc pin]:\
+                halving the time step moves the delay by [format %.3f $moved] %\
+                at slew $slew ns, load $load pF"
         }
     }
     return $report

@@ -65,26 +65,46 @@ proc ixora::char::insert {index value} {
 #   check:    command taking x y and the predicted dict, returning 1 where
 #             the point is shown to lie within the aim without a value
 #             (two constraint trials); such a point is not evaluated
-proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}} {check {}}} {
+#   hooks:    dict of optional commands and data: stage (called with the
+#             stage name, round and count before the points of a stage
+#             start), round (called with the round and the memory at the
+#             end of each round) and memory (values and checks of an
+#             earlier run, which are not simulated again)
+#
+# A round has two stages, its grid points and then its check points.
+# The points of a stage are independent and run as tasks of their own,
+# so every value depends only on the stages before it.
+proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}} {check {}} {hooks {}}} {
     variable axis_cap
     set cache {}
     set confirmed {}
+    if {[dict exists $hooks memory]} {
+        set cache [dict get $hooks memory cache]
+        set confirmed [dict get $hooks memory confirmed]
+    }
     set rounds 0
     while 1 {
         # grid points
+        set missing {}
         foreach x $index_1 {
             foreach y $index_2 {
-                Value cache $evaluate $x $y
+                if {![dict exists $cache [key $x $y]]} {
+                    lappend missing [list $x $y]
+                }
             }
+        }
+        Hook $hooks stage grid $rounds [llength $missing]
+        foreach point $missing value [run_tasks [lmap point $missing {
+            list ::ixora::char::counted {*}$evaluate {*}$point
+        }]] {
+            dict set cache [key {*}$point] $value
         }
         if {!$refine} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
         }
 
         # centres and edge midpoints
-        set score_1 {}
-        set score_2 {}
-        set misses {}
+        set tuples {}
         for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
             for {set j 0} {$j < [llength $index_2] - 1} {incr j} {
                 set x0 [lindex $index_1 $i]
@@ -93,38 +113,66 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
                 set y1 [lindex $index_2 $j+1]
                 set xm [midpoint $x0 $x1]
                 set ym [midpoint $y0 $y1]
-                set corners [list [Value cache $evaluate $x0 $y0] [Value cache $evaluate $x0 $y1] \
-                    [Value cache $evaluate $x1 $y0] [Value cache $evaluate $x1 $y1]]
-                set checks [list \
+                set corners [list [dict get $cache [key $x0 $y0]] [dict get $cache [key $x0 $y1]] \
+                    [dict get $cache [key $x1 $y0]] [dict get $cache [key $x1 $y1]]]
+                lappend tuples [list $xm $ym [list \
                     1 $xm $y0 [list [lindex $corners 0] [lindex $corners 2]] \
                     1 $xm $y1 [list [lindex $corners 1] [lindex $corners 3]] \
                     2 $x0 $ym [list [lindex $corners 0] [lindex $corners 1]] \
                     2 $x1 $ym [list [lindex $corners 2] [lindex $corners 3]] \
-                    0 $xm $ym $corners]
-                set bent {}
-                foreach {axis x y around} $checks {
-                    if {$check ne "" && ![dict exists $cache [key $x $y]]
-                            && [Confirmed confirmed $check $x $y $around]} {
-                        continue
-                    }
-                    set worst [Miss $aim [Value cache $evaluate $x $y] $around]
-                    if {$worst eq ""} continue
-                    lappend misses [dict create x $x y $y {*}$worst]
-                    set ratio [expr {abs([dict get $worst simulated] - [dict get $worst predicted])
-                                     / [dict get $worst allowed]}]
-                    switch -- $axis {
-                        1 { Score score_1 $xm $ratio; lappend bent 1 }
-                        2 { Score score_2 $ym $ratio; lappend bent 2 }
-                        0 {
-                            if {![llength $bent]} {
-                                Score score_1 $xm $ratio
-                                Score score_2 $ym $ratio
-                            }
+                    0 $xm $ym $corners]]
+            }
+        }
+        set before $cache
+        set points [Stage_points $tuples $cache $check $confirmed]
+        Hook $hooks stage check $rounds [dict size $points]
+        set commands {}
+        dict for {point predictions} $points {
+            lappend commands [list ::ixora::char::counted ::ixora::char::Check_point \
+                $evaluate $check {*}$point $predictions]
+        }
+        foreach point [dict keys $points] result [run_tasks $commands] {
+            lassign $result checked value
+            dict for {id verdict} $checked {
+                dict set confirmed $id $verdict
+            }
+            if {$value ne ""} {
+                dict set cache [key {*}$point] $value
+            }
+        }
+
+        set score_1 {}
+        set score_2 {}
+        set misses {}
+        foreach tuple $tuples {
+            lassign $tuple xm ym checks
+            set bent {}
+            foreach {axis x y around} $checks {
+                if {![dict exists $before [key $x $y]] && $check ne ""} {
+                    set id [Check_id $x $y $around]
+                    if {[dict exists $confirmed $id] && [dict get $confirmed $id]} continue
+                }
+                if {![dict exists $cache [key $x $y]]} {
+                    error "point $x, $y was neither simulated nor confirmed"
+                }
+                set worst [Miss $aim [dict get $cache [key $x $y]] $around]
+                if {$worst eq ""} continue
+                lappend misses [dict create x $x y $y {*}$worst]
+                set ratio [expr {abs([dict get $worst simulated] - [dict get $worst predicted])
+                                 / [dict get $worst allowed]}]
+                switch -- $axis {
+                    1 { Score score_1 $xm $ratio; lappend bent 1 }
+                    2 { Score score_2 $ym $ratio; lappend bent 2 }
+                    0 {
+                        if {![llength $bent]} {
+                            Score score_1 $xm $ratio
+                            Score score_2 $ym $ratio
                         }
                     }
                 }
             }
         }
+        Hook $hooks round $rounds [dict create cache $cache confirmed $confirmed]
         set misses [lsort -unique $misses]
         if {![llength $misses]} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
@@ -132,6 +180,9 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
         set grown 0
         if {$rounds_cap ne "" && [incr rounds] > $rounds_cap} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
+        }
+        if {$rounds_cap eq ""} {
+            incr rounds
         }
         if {[llength $score_1] && [llength $index_1] < $axis_cap} {
             set index_1 [insert $index_1 [Best $score_1]]
@@ -145,6 +196,59 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
         }
     }
+}
+
+proc ixora::char::Hook {hooks name args} {
+    if {[dict exists $hooks $name]} {
+        {*}[dict get $hooks $name] {*}$args
+    }
+}
+
+# Check points of a round that have no value yet, each with its
+# predictions in the order met: point -> list of corner lists.
+proc ixora::char::Stage_points {tuples cache check confirmed} {
+    set points {}
+    set known {}
+    foreach tuple $tuples {
+        foreach {axis x y around} [lindex $tuple 2] {
+            if {[dict exists $cache [key $x $y]]} continue
+            set point [key $x $y]
+            if {$check eq ""} {
+                dict set points $point {}
+                continue
+            }
+            set id [Check_id $x $y $around]
+            if {[dict exists $confirmed $id] || $id in $known} continue
+            lappend known $id
+            dict lappend points $point $around
+        }
+    }
+    return $points
+}
+
+# One check point: each prediction is tested in turn, and the first that
+# fails to confirm has the point evaluated, so a later one meets a
+# value. Returns the verdicts by check and the value or "".
+proc ixora::char::Check_point {evaluate check x y predictions} {
+    set checked {}
+    foreach corners $predictions {
+        set verdict [{*}$check $x $y [predicted $corners]]
+        dict set checked [Check_id $x $y $corners] $verdict
+        if {!$verdict} {
+            return [list $checked [{*}$evaluate $x $y]]
+        }
+    }
+    if {$check ne "" && [llength $predictions]} {
+        return [list $checked {}]
+    }
+    return [list $checked [{*}$evaluate $x $y]]
+}
+
+# A check confirmed once stays confirmed for the same prediction; after
+# the grid grows, its prediction changes and it is tested again.
+proc ixora::char::Check_id {x y corners} {
+    set expected [predicted $corners]
+    return [list {*}[key $x $y] [lmap {quantity value} $expected {format %.6g $value}]]
 }
 
 proc ixora::char::Score {scoreVar value ratio} {
@@ -180,27 +284,6 @@ proc ixora::char::predicted {corners} {
         dict set result $quantity [expr {$sum / [llength $corners]}]
     }
     return $result
-}
-
-# A check point confirmed once stays confirmed for the same prediction;
-# after the grid grows, its prediction changes and it is tested again.
-proc ixora::char::Confirmed {confirmedVar check x y corners} {
-    upvar 1 $confirmedVar confirmed
-    set expected [predicted $corners]
-    set key [list {*}[key $x $y] [lmap {quantity value} $expected {format %.6g $value}]]
-    if {![dict exists $confirmed $key]} {
-        dict set confirmed $key [{*}$check $x $y $expected]
-    }
-    return [dict get $confirmed $key]
-}
-
-proc ixora::char::Value {cacheVar evaluate x y} {
-    upvar 1 $cacheVar cache
-    set key [key $x $y]
-    if {![dict exists $cache $key]} {
-        dict set cache $key [{*}$evaluate $x $y]
-    }
-    return [dict get $cache $key]
 }
 
 # Largest miss of the linear (two corners) or bilinear (four corners)

@@ -4,9 +4,9 @@
 
 namespace eval ixora::char {
     # Raised with every change of the code that can move a value of the
-    # kind. The constraint method is at 3 since the secant step of the
-    # search and the side states of the scan trials.
-    variable method_versions {delay 1 constraint 3 capacitance 1}
+    # kind. The constraint method is at 4 since a search starts its
+    # bracket only from values finished before its stage.
+    variable method_versions {delay 1 constraint 4 capacitance 1}
 
     variable kind_templates {
         delay       {cell.sp delay.cmd}
@@ -20,7 +20,12 @@ namespace eval ixora::char {
     variable recipe_groups     {arcs constraints capacitance}
     variable recipe_attributes {clock_pins clock_gate}
 
-    variable key_parts {recipe corner header grid netlist models spiceinit osdi ngspice templates method}
+    variable key_parts {recipe corner header grid netlist models spiceinit osdi ngspice program libngspice
+                        templates method}
+
+    # parts that keys saved before the worker program lack; such a key
+    # reads as changed in them, not as garbled
+    variable later_parts {program libngspice}
 }
 
 proc ixora::char::digest_text {text} {
@@ -135,6 +140,8 @@ proc ixora::char::group_key {corner header grids recipe group} {
                       list [file tail $path] [digest_file $path]
                   }]] \
         ngspice   [digest_text [ngspice_version]] \
+        program   [dict get [ixora::spice::worker_versions] program] \
+        libngspice [digest_text [dict get [ixora::spice::worker_versions] libngspice]] \
         templates [digest_text [lmap template [dict get $kind_templates $kind] {
                       list $template [digest_file [ixora::spice::template_path $template]]
                   }]] \
@@ -156,19 +163,21 @@ proc ixora::char::attribute_digest {corner header recipe} {
 }
 
 # A saved key must hold every part, each a digest or a whole number.
-proc ixora::char::check_key {key where} {
+proc ixora::char::check_key {key where {missing_allowed 0}} {
     variable key_parts
+    variable later_parts
     if {[catch {dict size $key}]} {
         error "$where: the key '$key' is not a list of parts and digests"
     }
     foreach part $key_parts {
         if {![dict exists $key $part]} {
+            if {$part in $later_parts && $missing_allowed} continue
             error "$where: the key has no part $part"
         }
         set value [dict get $key $part]
-        if {$part eq "method"} {
+        if {$part in {method program}} {
             if {![string is integer -strict $value]} {
-                error "$where: method version '$value' is not a whole number"
+                error "$where: $part version '$value' is not a whole number"
             }
         } elseif {![regexp {^[0-9a-f]{12}$} $value]} {
             error "$where: $part digest '$value' is garbled"
@@ -189,10 +198,10 @@ proc ixora::char::changed_parts {saved current where} {
     if {$saved eq ""} {
         return key
     }
-    check_key $saved $where
+    check_key $saved $where 1
     set changed {}
     foreach part $key_parts {
-        if {[dict get $saved $part] ne [dict get $current $part]} {
+        if {![dict exists $saved $part] || [dict get $saved $part] ne [dict get $current $part]} {
             lappend changed $part
         }
     }

@@ -6,19 +6,21 @@ namespace eval ixora::char {
     variable step     1e-12
     variable max_step 50e-12
     variable trials   0
+    variable task_trials 0
 
     # runs by kind, for the report
     variable run_kind   other
     variable run_counts {}
 }
 
-# Runs SCRIPT with every simulation in it counted as KIND.
+# Runs SCRIPT with every simulation in it counted as KIND. The kind is
+# kept by the running task, so tasks that interleave count apart.
 proc ixora::char::as_kind {kind script} {
-    variable run_kind
-    set saved $run_kind
-    set run_kind $kind
+    set variable [local run_kind]
+    set saved [expr {[info exists $variable] ? [set $variable] : "other"}]
+    set $variable $kind
     set status [catch {uplevel 1 $script} result options]
-    set run_kind $saved
+    set $variable $saved
     return -options $options $result
 }
 
@@ -54,7 +56,10 @@ proc ixora::char::cell_deck {recipe corner} {
         loads [join $loads \n]]]
 }
 
-proc ixora::char::open_cell {header recipe corner folder} {
+# Opens the cell's deck in one loading process. With WORKERS it is
+# forked into that many workers, which take the trials of the run's
+# tasks; without, it is a pipe session that runs one command at a time.
+proc ixora::char::open_cell {header recipe corner folder {workers {}}} {
     set deck [cell_deck $recipe $corner]
     ixora::spice::prepare_folder $folder $corner
     write_atomic [file join $folder cell.sp] $deck
@@ -64,17 +69,34 @@ proc ixora::char::open_cell {header recipe corner folder} {
             lappend outputs $pin
         }
     }
-    set session [ixora::spice::start $folder]
-    set process [Record_load $folder $corner [ixora::spice::process $session]]
-    ixora::spice::send $session [list "source cell.sp"]
+    if {$workers eq ""} {
+        set session [ixora::spice::start $folder]
+        set process [Record_load $folder $corner [ixora::spice::process $session]]
+        ixora::spice::send $session [list "source cell.sp"]
+    } else {
+        set session [ixora::spice::pool_start $folder]
+        if {[catch {
+            set process [Record_load $folder $corner [ixora::spice::pool_process $session]]
+            ixora::spice::pool_load $session [list "source cell.sp"]
+            ixora::spice::pool_fork $session $workers
+        } message options]} {
+            catch {ixora::spice::pool_stop $session}
+            return -options $options $message
+        }
+    }
     return [dict create session $session header $header recipe $recipe \
         corner $corner folder $folder output [lindex $outputs 0] outputs $outputs \
-        process $process]
+        process $process workers $workers]
 }
 
 proc ixora::char::close_cell {context} {
     forget_references $context
-    ixora::spice::stop [dict get $context session]
+    set session [dict get $context session]
+    if {[ixora::spice::is_pool $session]} {
+        ixora::spice::pool_stop $session
+    } else {
+        ixora::spice::stop $session
+    }
 }
 
 # Every process start is one model load, recorded in the run folder by
@@ -108,8 +130,9 @@ proc ixora::char::load_records {folder} {
     return $records
 }
 
-# Model loads of a cell: the processes that made the groups in use. A
-# group that names no recorded process is an error.
+# Model loads of a cell: the processes that made the groups in use,
+# those of the rounds before a resume included. A group that names no
+# recorded process is an error.
 proc ixora::char::model_loads {folder names} {
     set records [load_records $folder]
     set made {}
@@ -118,12 +141,17 @@ proc ixora::char::model_loads {folder names} {
         if {![dict exists $result process]} {
             error "$folder: $name names no ngspice process"
         }
-        set process [dict get $result process]
-        if {$process ni $records} {
-            error "$folder: $name names a process that the record does not hold"
+        set processes [list [dict get $result process]]
+        if {[dict exists $result resumed_from]} {
+            lappend processes {*}[dict get $result resumed_from]
         }
-        if {$process ni $made} {
-            lappend made $process
+        foreach process $processes {
+            if {$process ni $records} {
+                error "$folder: $name names a process that the record does not hold"
+            }
+            if {$process ni $made} {
+                lappend made $process
+            }
         }
     }
     return [llength $made]
@@ -137,9 +165,6 @@ proc ixora::char::model_loads {folder names} {
 # them, so they are destroyed before each run; this changes no value.
 proc ixora::char::simulate {context stimulus load command values names {max_step {}}} {
     variable step
-    variable trials
-    variable run_kind
-    variable run_counts
     if {$max_step eq ""} {
         set max_step $::ixora::char::max_step
     }
@@ -164,10 +189,31 @@ proc ixora::char::simulate {context stimulus load command values names {max_step
         }
     }
     lappend lines {*}[ixora::spice::commands $command $values]
-    incr trials
-    dict incr run_counts $run_kind
-    set output [ixora::spice::send [dict get $context session] $lines]
+    set output [with_worker $context "[file rootname $command] run" {
+        Count_run
+        send_lines $context $lines
+    }]
     return [ixora::spice::values $output $names]
+}
+
+# A run counts once for the task that made it, by the task's kind.
+proc ixora::char::Count_run {} {
+    variable trials
+    variable run_counts
+    set kind [local_value run_kind other]
+    incr trials
+    dict incr run_counts $kind
+    set variable [local task_trials]
+    if {![info exists $variable]} {
+        set $variable 0
+    }
+    incr $variable
+    add_run $kind
+}
+
+# Runs of the running task so far.
+proc ixora::char::task_trials {} {
+    return [local_value task_trials 0]
 }
 
 # Start and end states are asserted within a tenth of the swing of the

@@ -7,7 +7,10 @@ namespace eval ixora::char {}
 # Repeats the bisection at points that no table holds and compares the
 # result with the value that OpenSTA interpolates from the written
 # library. Returns the report lines and the number of misses.
-proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}} {
+proc ixora::char::constraint_proof_points {corner_name library folder {cells {}} {workers {}}} {
+    if {$workers eq ""} {
+        set workers [default_workers]
+    }
     set settings [load_data_file [file join $::ixora::root cells proof_points.tcl]]
     set bound [dict get $settings bound_ns]
     set corner [corner $corner_name]
@@ -31,7 +34,9 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
             set entry
         }]
         if {![llength $entries]} continue
-        set context [open_cell $header [recipe $cell] $corner [file join $folder $cell]]
+        # OpenSTA's lookups first, then the direct searches of the cell as
+        # tasks that share the workers of one load
+        set jobs {}
         foreach entry $entries {
             set base [dict get $entry kind]_[dict get $entry pin]_[dict get $entry related]
             # a setup or hold has both tables, a recovery or removal the
@@ -70,19 +75,30 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
                         error "$cell [dict get $entry kind] $edge at $x, $y: OpenSTA gives $sta ns,\
                             the table interpolates to $table ns"
                     }
-                    set direct [dict get [constraint_point $context $constraint $edge $x $y $sta 0] value]
-                    set error [expr {$sta - $direct}]
-                    set verdict [expr {abs($error) <= $bound ? "pass" : "MISS"}]
-                    if {$verdict ne "pass"} { incr misses }
-                    lappend lines [format "%-4s %-15s %-5s %-4s %-7s %-4s  %6.4f %6.4f  sta %8.2f ps  direct %8.2f ps  error %+6.2f ps  history %s" \
-                        $verdict $cell [dict get $entry kind] [dict get $entry pin] \
-                        [dict get $entry related] $edge $x $y [expr {$sta * 1e3}] \
-                        [expr {$direct * 1e3}] [expr {$error * 1e3}] \
-                        [Conditions_text [dict get $constraint history]]]
+                    lappend jobs [list $constraint $edge $x $y $sta]
                 }
             }
         }
+        set context [open_cell $header [recipe $cell] $corner [file join $folder $cell] $workers]
+        set ::ixora::char::proof_values {}
+        set status [catch {
+            drive [list ::ixora::char::Proof_searches $context $jobs]
+        } message options]
         close_cell $context
+        if {$status} {
+            return -options $options $message
+        }
+        foreach job $jobs direct $::ixora::char::proof_values {
+            lassign $job constraint edge x y sta
+            set error [expr {$sta - $direct}]
+            set verdict [expr {abs($error) <= $bound ? "pass" : "MISS"}]
+            if {$verdict ne "pass"} { incr misses }
+            lappend lines [format "%-4s %-15s %-5s %-4s %-7s %-4s  %6.4f %6.4f  sta %8.2f ps  direct %8.2f ps  error %+6.2f ps  history %s" \
+                $verdict $cell [dict get $constraint kind] [dict get $constraint pin] \
+                [dict get $constraint related] $edge $x $y [expr {$sta * 1e3}] \
+                [expr {$direct * 1e3}] [expr {$error * 1e3}] \
+                [Conditions_text [dict get $constraint history]]]
+        }
     }
     if {![llength $lines]} {
         error "$library holds no constraint table to prove"
@@ -92,6 +108,18 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
 
 # Conditions in a line of text: a history, or a history with the levels
 # of its side state, as "0.5 D=0 SCD=1 RESET_B=1 SET_B=1".
+# Each search starts from OpenSTA's value, so none depends on another.
+proc ixora::char::Proof_searches {context jobs} {
+    set ::ixora::char::proof_values [run_tasks [lmap job $jobs {
+        list ::ixora::char::Proof_search $context {*}$job
+    }]]
+}
+
+proc ixora::char::Proof_search {context constraint edge x y sta} {
+    set [local group] [list proof [dict get $constraint kind]_[dict get $constraint pin] $edge]
+    return [dict get [constraint_point $context $constraint $edge $x $y $sta 0] value]
+}
+
 proc ixora::char::Conditions_text {conditions} {
     return [join [lmap condition $conditions {
         lassign $condition history side

@@ -12,6 +12,10 @@ namespace eval ixora::char {
     }
     variable constraint_seed 0.174
     variable corners_file [file join $::ixora::root cells corners.tcl]
+
+    # progress of the groups of the running cell, by group name
+    variable group_progress
+    array set group_progress {}
 }
 
 proc ixora::char::run_root {} {
@@ -243,12 +247,19 @@ proc ixora::char::group_plan {cell corner_name profile} {
 }
 
 # Runs every group of the cell whose saved result is missing or has
-# another key, in one ngspice process, so the models are loaded once a
-# cell. ONLY limits the run to the named groups. A run that stops
-# resumes at the first missing group in a new process.
-proc ixora::char::run_cell {cell corner_name profile {only {}}} {
-    variable trials
-    variable run_counts
+# another key, from one model load forked into WORKERS workers (every
+# core where it is not given), so the models are loaded once a cell.
+# The groups run side by side as tasks, and their trials go to the next
+# free worker. ONLY limits the run to the named groups. A group saves
+# its progress at the end of every round, and a run that stops resumes
+# there in a new process, which counts as a second load.
+proc ixora::char::run_cell {cell corner_name profile {only {}} {workers {}}} {
+    if {$workers eq ""} {
+        set workers [default_workers]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "worker count '$workers' is not a whole number of one or more"
+    }
     set recipe [recipe $cell]
     set corner [corner $corner_name]
     set header [corner_header $corner]
@@ -262,81 +273,184 @@ proc ixora::char::run_cell {cell corner_name profile {only {}}} {
         }
     }
     set plan [group_plan $cell $corner_name $profile]
-    set context {}
+    set jobs {}
     foreach group [profile_groups $corner $profile $cell] {
-        lassign $group name kind spec
-        set path [file join $folder $name.result]
+        set name [lindex $group 0]
         if {[llength $only] && $name ni $only} continue
-        set changed [dict get $plan $name changed]
-        if {![llength $changed]} {
+        if {![llength [dict get $plan $name changed]]} {
             puts "$cell $name: saved with the current key, skipped"
             continue
         }
-        if {$changed ne "missing"} {
-            puts "$cell $name: run again, key parts changed: [join $changed {, }]"
-        }
-        if {$context eq ""} {
-            set context [open_cell $header $recipe $corner $folder]
-        }
-        set start_trials $trials
-        set start_counts $run_counts
-        set start_time [clock milliseconds]
-        set start_cpu [Analysis_time $context]
-        switch -- $kind {
-            delay {
-                set result [as_kind delay {
-                    delay_group $context $spec \
-                        [dict get $grids delay_slews] [dict get $grids delay_loads] $mode
-                }]
-            }
-            constraint {
-                set slews [dict get $grids constraint_slews]
-                set edges [expr {[dict exists $spec edges] ? [dict get $spec edges] : {rise fall}}]
-                set result [constraint_group $context [constraint_spec $spec] $slews $slews $mode $edges \
-                    [refine_rounds $spec]]
-            }
-            capacitance {
-                set result [as_kind capacitance {capacitance_group $context $spec}]
-            }
-        }
-        dict set result kind $kind
-        dict set result key [dict get $plan $name key]
-        dict set result process [dict get $context process]
-        if {$changed ne "missing"} {
-            dict set result replaced $changed
-        }
-        dict set result trials [expr {$trials - $start_trials}]
-        dict set result runs [count_difference $start_counts $run_counts]
-        dict set result seconds [expr {([clock milliseconds] - $start_time) / 1000.0}]
-        dict set result analysis_seconds [expr {[Analysis_time $context] - $start_cpu}]
-        save_dict $path $result
-        puts [format "%s %s: %d runs, %.1f s" $cell $name [dict get $result trials] \
-            [dict get $result seconds]]
+        lappend jobs $group
     }
-    if {$context ne ""} {
-        close_cell $context
+    if {![llength $jobs]} return
+
+    set context [open_cell $header $recipe $corner $folder $workers]
+    dict set context started [clock milliseconds]
+    clear_tally
+    progress_begin $cell [file join $folder progress.log]
+    set status [catch {
+        drive [list ::ixora::char::Cell_groups $context $plan $mode $grids $jobs]
+    } message options]
+    progress_end
+    if {[catch {close_cell $context} closing closed] && !$status} {
+        return -options $closed $closing
+    }
+    if {$status} {
+        return -options $options $message
     }
 }
 
-proc ixora::char::count_difference {before after} {
-    set result {}
-    dict for {kind count} $after {
-        set earlier [expr {[dict exists $before $kind] ? [dict get $before $kind] : 0}]
-        if {$count > $earlier} {
-            dict set result $kind [expr {$count - $earlier}]
+# Cells in the order of their runs in a report, the most first; a cell
+# that the report does not hold goes first, because its cost is unknown.
+proc ixora::char::cells_by_cost {cells report} {
+    set runs {}
+    if {[file exists $report]} {
+        foreach line [split [read_text $report] \n] {
+            if {[regexp {^(\S+)\s+model loads \d+, (?:workers \S+, )?runs (\d+),} $line -> cell count]} {
+                dict set runs $cell $count
+            }
         }
     }
-    return $result
+    set order {}
+    foreach cell $cells {
+        lappend order [list $cell [expr {[dict exists $runs $cell] ? [dict get $runs $cell] : 1e12}]]
+    }
+    return [lmap entry [lsort -real -decreasing -index 1 $order] {lindex $entry 0}]
 }
 
-proc ixora::char::Analysis_time {context} {
-    set output [ixora::spice::send [dict get $context session] [list "rusage time"]]
-    foreach line $output {
-        if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $line -> seconds]} {
-            return $seconds
+proc ixora::char::default_workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot tell the number of cores (nproc: $count)"
+    }
+    return $count
+}
+
+proc ixora::char::Cell_groups {context plan mode grids jobs} {
+    run_tasks [lmap job $jobs {
+        list ::ixora::char::Group_task $context $plan $mode $grids {*}$job
+    }]
+}
+
+# One table group as a task of its own, resumed from its progress file
+# where that was saved with the group's current key.
+proc ixora::char::Group_task {context plan mode grids name kind spec} {
+    variable group_progress
+    set [local group] [list $name]
+    set cell [dict get $context recipe cell]
+    set folder [dict get $context folder]
+    set path [file join $folder $name.result]
+    set key [dict get $plan $name key]
+    set changed [dict get $plan $name changed]
+    if {$changed ne "missing"} {
+        say "$cell $name: run again, key parts changed: [join $changed {, }]"
+    }
+    set group_progress($name) [Load_progress [file join $folder $name.progress] $key $name]
+    dict set group_progress($name) process [dict get $context process]
+    set seconds [dict get $group_progress($name) seconds]
+    if {[dict size [dict get $group_progress($name) edges]]} {
+        say "$cell $name: resumed at the rounds saved in [file tail [dict get $group_progress($name) path]]"
+    }
+    set start [clock milliseconds]
+    dict set group_progress($name) start $start
+    switch -- $kind {
+        delay {
+            set result [as_kind delay {
+                delay_group $context $spec \
+                    [dict get $grids delay_slews] [dict get $grids delay_loads] $mode
+            }]
+        }
+        constraint {
+            set slews [dict get $grids constraint_slews]
+            set edges [expr {[dict exists $spec edges] ? [dict get $spec edges] : {rise fall}}]
+            set result [constraint_group $context [constraint_spec $spec] $slews $slews $mode $edges \
+                [refine_rounds $spec]]
+        }
+        capacitance {
+            set result [as_kind capacitance {capacitance_group $context $spec}]
         }
     }
-    error "ngspice printed no analysis time"
+    lassign [group_tally $name] runs analysis
+    set total 0
+    dict for {run_kind count} $runs {
+        incr total $count
+    }
+    dict set result kind $kind
+    dict set result key $key
+    dict set result process [dict get $context process]
+    set earlier [lsearch -all -inline -not -exact [dict get $group_progress($name) processes] \
+        [dict get $context process]]
+    if {[llength $earlier]} {
+        dict set result resumed_from $earlier
+    }
+    if {$changed ne "missing"} {
+        dict set result replaced $changed
+    }
+    dict set result trials $total
+    dict set result runs $runs
+    dict set result seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
+    dict set result analysis_seconds $analysis
+    dict set result workers [dict get $context workers]
+    dict set result run_started [dict get $context started]
+    dict set result ended [clock milliseconds]
+    save_dict $path $result
+    file delete [dict get $group_progress($name) path]
+    unset group_progress($name)
+    say [format "%s %s: %d runs, %.1f s" $cell $name $total [dict get $result seconds]]
+}
+
+# Progress of a group saved at the end of rounds: its key, the wall
+# seconds spent before, and a dict of edge -> saved data. A file with
+# another key is ignored and replaced.
+proc ixora::char::Load_progress {path key name} {
+    set progress [dict create path $path key $key seconds 0.0 edges {} processes {}]
+    if {![file exists $path]} {
+        return $progress
+    }
+    set saved [load_dict $path]
+    foreach part {key seconds edges processes} {
+        if {![dict exists $saved $part]} {
+            error "$path: the progress file has no $part"
+        }
+    }
+    if {[dict get $saved key] ne $key} {
+        return $progress
+    }
+    dict for {edge data} [dict get $saved edges] {
+        lassign [dict get $data tally] runs analysis
+        set_tally [list $name $edge] $runs $analysis
+    }
+    return [dict merge $progress [dict create seconds [dict get $saved seconds] \
+        edges [dict get $saved edges] processes [dict get $saved processes]]]
+}
+
+# Saved data of an edge of the running group, or an empty dict.
+proc ixora::char::edge_progress {edge} {
+    variable group_progress
+    set name [lindex [local_value group] 0]
+    if {![info exists group_progress($name)] || ![dict exists $group_progress($name) edges $edge]} {
+        return {}
+    }
+    return [dict remove [dict get $group_progress($name) edges $edge] tally]
+}
+
+# Saves an edge at the end of a round, with the runs it took so far.
+# Outside a cell run nothing is saved.
+proc ixora::char::save_edge_progress {edge data} {
+    variable group_progress
+    set name [lindex [local_value group] 0]
+    if {![info exists group_progress($name)]} return
+    dict set data tally [tag_tally [list $name $edge]]
+    dict set group_progress($name) edges $edge $data
+    set progress $group_progress($name)
+    set seconds [expr {[dict get $progress seconds]
+        + ([clock milliseconds] - [dict get $progress start]) / 1000.0}]
+    set processes [dict get $progress processes]
+    if {[dict get $progress process] ni $processes} {
+        lappend processes [dict get $progress process]
+    }
+    save_dict [dict get $progress path] [dict create key [dict get $progress key] \
+        seconds $seconds edges [dict get $progress edges] processes $processes]
 }
 
 # Searches a saved constraint group again at the proof points and at

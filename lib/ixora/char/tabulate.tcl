@@ -660,15 +660,27 @@ proc ixora::char::rewrite_library {path output comment corner_name} {
 # Corner library and its report
 # ----------------------------------------------------------------------
 
-proc ixora::char::write_corner {corner_name profile name output comment {pending {}} {before {}}} {
+proc ixora::char::write_corner {corner_name profile name output comment {pending {}} {before {}} {carry {}}} {
     set corner [corner $corner_name]
     set header [corner_header $corner]
     set models {}
     set report {}
     set loads {}
+    set carried {}
+    if {$carry ne ""} {
+        set carried [carried_cells $carry $corner $header]
+    }
     foreach cell [profile_cells $corner $profile] {
         set folder [run_folder $profile $corner_name $cell]
         set groups [profile_groups $corner $profile $cell]
+        if {[dict exists $carried $cell] && ![llength [Saved_groups $folder $groups]]} {
+            lappend models [dict get $carried $cell model]
+            dict set loads $cell [dict get $carried $cell loads]
+            lappend report [format "carried  %s from %s, whose saved groups are not in %s" \
+                $cell [file tail $carry] [file dirname $folder]]
+            lappend report {*}[dict get $carried $cell lines]
+            continue
+        }
         set model [cell_model $cell $folder $corner $header $groups]
         lappend models $model
         dict set loads $cell [model_loads $folder [lmap group $groups {lindex $group 0}]]
@@ -693,7 +705,12 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     lappend report "" "Keys of the saved table groups, histories of the constraint tables and attribute digests of the cells"
     foreach cell [profile_cells $corner $profile] {
         set folder [run_folder $profile $corner_name $cell]
-        lappend report {*}[Key_lines $corner $header $cell $folder [profile_groups $corner $profile $cell]]
+        set groups [profile_groups $corner $profile $cell]
+        if {[dict exists $carried $cell] && ![llength [Saved_groups $folder $groups]]} {
+            lappend report {*}[dict get $carried $cell keys]
+            continue
+        }
+        lappend report {*}[Key_lines $corner $header $cell $folder $groups]
     }
     file mkdir [file dirname $output]
     write_library $output $name $header $models $comment
@@ -720,6 +737,75 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     puts "wrote $output"
 }
 
+proc ixora::char::Saved_groups {folder groups} {
+    return [lmap group $groups {
+        if {![file exists [file join $folder [lindex $group 0].result]]} continue
+        lindex $group 0
+    }]
+}
+
+# Cells of a library written before, with their report lines, so that
+# a corner can be written again when only some cells were run again in
+# this folder: cell -> model, loads, lines (the cell's report blocks)
+# and keys (its key, history and attribute lines). The keys are the
+# ones the cell was made with, so bin/ixora stale still judges it.
+proc ixora::char::carried_cells {library corner header} {
+    set path [file rootname $library].report
+    lassign [read_models $library] - - models
+    set lines [split [read_text $path] \n]
+    set keys_at [lsearch -exact $lines "Keys of the saved table groups, histories of the constraint tables and attribute digests of the cells"]
+    if {$keys_at < 0} {
+        error "$path has no section of keys"
+    }
+    set result {}
+    foreach model $models {
+        set cell [dict get $model cell]
+        set footprint [kit_footprint $header $cell]
+        if {[dict get $model footprint] ne $footprint} {
+            error "$library: cell $cell has cell_footprint \"[dict get $model footprint]\", the kit has \"$footprint\""
+        }
+        dict set result $cell [dict create model $model loads {} lines {} keys {}]
+    }
+
+    # blocks of the cell section: a line at the margin and the indented
+    # lines after it, owned by the cell that the line names
+    set blocks {}
+    set owner {}
+    foreach line [lrange $lines 0 [expr {$keys_at - 2}]] {
+        if {[regexp {^(\S+)\s+(\S+)} $line -> first second]} {
+            set owner [expr {$first in {omitted near} ? $second : $first}]
+            if {$first eq "carried"} {
+                set owner {}
+                continue
+            }
+            if {[regexp {^\S+\s+model loads (\d+),} $line -> count] && [dict exists $result $owner]} {
+                dict set result $owner loads $count
+            }
+        }
+        if {$owner ne "" && [dict exists $result $owner]} {
+            dict lappend blocks $owner $line
+        }
+    }
+    set key_lines {}
+    foreach line [lrange $lines [expr {$keys_at + 1}] end] {
+        if {$line eq ""} break
+        if {[regexp {^(?:key|history|attributes)\s+(\S+)} $line -> cell] && [dict exists $result $cell]} {
+            dict lappend key_lines $cell $line
+        }
+    }
+    dict for {cell entry} $result {
+        if {![string is integer -strict [dict get $entry loads]]} {
+            error "$path gives no model loads of $cell"
+        }
+        if {![dict exists $key_lines $cell]} {
+            error "$path holds no keys of $cell"
+        }
+        dict set result $cell lines [expr {[dict exists $blocks $cell] ? [dict get $blocks $cell] : {}}]
+        dict set result $cell keys [dict get $key_lines $cell]
+    }
+    return $result
+}
+
 # One line a saved group with its key, and one a constraint table with
 # the histories of its full grid. bin/ixora stale and the constraint
 # proof read them back.
@@ -731,7 +817,7 @@ proc ixora::char::Key_lines {corner header cell folder groups} {
         if {![dict exists $result key]} {
             error "$cell $name: the saved result has no key"
         }
-        lappend lines [list key $cell $name [dict create {*}[check_key [dict get $result key] "$cell $name"]]]
+        lappend lines [list key $cell $name [dict create {*}[check_key [dict get $result key] "$cell $name" 1]]]
         if {[dict get $result kind] ne "constraint"} continue
         dict for {edge tables} [dict get $result edges] {
             lappend lines [list history $cell $name $edge \
@@ -764,7 +850,7 @@ proc ixora::char::report_keys {path} {
                 if {[dict exists $keys $cell $group]} {
                     error "$path:$number: a second key of $cell $group"
                 }
-                dict set keys $cell $group [check_key $key "$path:$number"]
+                dict set keys $cell $group [check_key $key "$path:$number" 1]
             }
             attributes {
                 if {$words != 3 || ![regexp {^[0-9a-f]{12}$} [lindex $line 2]]} {
@@ -848,9 +934,21 @@ proc ixora::char::Cell_report {cell folder groups loads} {
     set table_count 0
     set constraint_groups 0
     set constraint_analysis 0.0
+    set runs_of_cell {}
+    set serial_wall 0.0
     foreach group $groups {
         set name [lindex $group 0]
         set result [group_result $folder $name]
+        if {[dict exists $result run_started]} {
+            set started [dict get $result run_started]
+            set ended [dict get $result ended]
+            set workers [dict get $result workers]
+            if {![dict exists $runs_of_cell $started] || [lindex [dict get $runs_of_cell $started] 0] < $ended} {
+                dict set runs_of_cell $started [list $ended $workers]
+            }
+        } else {
+            set serial_wall [expr {$serial_wall + [dict get $result seconds]}]
+        }
         if {[dict get $result kind] eq "constraint"} {
             incr constraint_groups
             incr table_count [dict size [dict get $result edges]]
@@ -937,9 +1035,25 @@ proc ixora::char::Cell_report {cell folder groups loads} {
             }
         }
     }
-    set summary [format "%-16s model loads %d, runs %d, wall %.1f s, analysis %.1f s, wall over analysis %.3f" \
-        $cell $loads $total_runs $total_wall $total_analysis \
-        [expr {$total_analysis > 0.0 ? $total_wall / $total_analysis : 0.0}]]
+    # A run with workers is timed from its start to its last group, and
+    # its wall time counts once for each worker it held.
+    set cell_wall $serial_wall
+    set core_wall $serial_wall
+    set worker_counts {}
+    dict for {started entry} $runs_of_cell {
+        lassign $entry ended workers
+        set wall [expr {($ended - $started) / 1000.0}]
+        set cell_wall [expr {$cell_wall + $wall}]
+        set core_wall [expr {$core_wall + $wall * $workers}]
+        lappend worker_counts $workers
+    }
+    if {$serial_wall > 0.0} {
+        lappend worker_counts 1
+    }
+    set summary [format "%-16s model loads %d, workers %s, runs %d, wall %.1f s, analysis %.1f s,\
+        wall times workers over analysis %.3f" \
+        $cell $loads [join [lsort -unique -integer $worker_counts] /] $total_runs $cell_wall $total_analysis \
+        [expr {$total_analysis > 0.0 ? $core_wall / $total_analysis : 0.0}]]
     set summaries [list $summary]
     if {$table_count > 0} {
         lappend summaries [format "%-16s constraint tables %d in %d groups: %.1f core-minutes of analysis, %.1f a table" \

@@ -18,6 +18,7 @@ namespace eval ixora::spice {
         {[Ss]ingular matrix}
         {^\s*Fatal}
         {no such vector}
+        {no such command}
     }
 }
 

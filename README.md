@@ -4,15 +4,15 @@ ixora-latch characterises SG13G2 sequential cells in ngspice and writes Liberty 
 
 ## 1. Design
 
-Each cell has a recipe in `cells/` that gives its pins, function, `latch`, `ff` or `statetable` group and the arcs to be measured. Every corner fact (kit, model file and section, temperature, supply, kit Liberty and cell list) is read from `cells/corners.tcl` alone. For one cell at one corner, a single ngspice process is started in pipe mode and driven from Tcl, so the kit's device models are loaded once. The units, thresholds, operating conditions and template indices are read from the kit's Liberty header of the same corner, and each cell takes the `cell_footprint` of the kit cell of the same name. No table of a shipped library is copied.
+Each cell has a recipe in `cells/` that gives its pins, function, `latch`, `ff` or `statetable` group and the arcs to be measured. Every corner fact (kit, model file and section, temperature, supply, kit Liberty and cell list) is read from `cells/corners.tcl` alone. For one cell at one corner, a small C program (`lib/ixora/spice/workers.c`) loads libngspice, the kit's device models and the cell's netlist once, and then forks single-threaded workers from that load. The Tcl driver runs the searches of a refinement round as coroutines, and each trial goes to the next free worker, so every core works from one model load. The units, thresholds, operating conditions and template indices are read from the kit's Liberty header of the same corner, and each cell takes the `cell_footprint` of the kit cell of the same name. No table of a shipped library is copied.
 
 The source tree is laid out by step, as listed in the table below.
 
 | folder | contents |
 |---|---|
 | `lib/ixora/liberty/` | Liberty reader, writer, tree access, library checks and the operations subset, merge, scale and edit |
-| `lib/ixora/spice/` | deck templates, ramps and PWL sources, subcircuit ports, the ngspice pipe and batch runs and their complaint scan |
-| `lib/ixora/char/` | side states, stimulus, measurements, search, grid refinement, tabulation |
+| `lib/ixora/spice/` | deck templates, ramps and PWL sources, subcircuit ports, the worker program and its pool, the ngspice pipe and batch runs and their complaint scan |
+| `lib/ixora/char/` | side states, stimulus, measurements, search, grid refinement, tabulation, the tasks of a cell run |
 | `lib/ixora/sta/` | OpenSTA lookups, the timed-path proof (synthesis, timing, export, pipeline deck), the clock gate proof, the scan chain checks, the Liberty round trip, the toolkit commands for the `sta` prompt and the reader benchmark |
 | `cells/` | one recipe a cell, the corner list and the proof points |
 | `templates/` | SPICE deck and command templates |
@@ -24,7 +24,7 @@ The steps and their outputs are listed in the table below.
 | step | command | output |
 |---|---|---|
 | header | read by the first cell run of a corner | `build/run/CORNER/header.tcl` |
-| simulate and tabulate | `bin/ixora char CELL CORNER` | one `build/run/CORNER/CELL/GROUP.result` a table group |
+| simulate and tabulate | `bin/ixora char CELL CORNER -workers N` | one `build/run/CORNER/CELL/GROUP.result` a table group |
 | write | `bin/ixora write CORNER -out liberty/ixora_CORNER.lib` (`make lib`) | `liberty/ixora_CORNER.lib` and its `.report` |
 | prove | `bin/ixora check`, `bin/ixora stale`, `bin/ixora roundtrip`, `bin/ixora proof`, `bin/ixora paths`, `bin/ixora gate`, `bin/ixora scan`, `signoff run` | reports under `build/` |
 
@@ -49,7 +49,9 @@ bin/ixora eval 'ixora::write_lib [ixora::merge -replace ixora_typ_1p20V_25C -nam
 
 This writes the kit's typical library with the eight written cells in place of the kit's. The commands, their rules and proofs are given in *ixora-latch Liberty toolkit*, and `bin/ixora bench` compares the CPU time of the Tcl reader with OpenSTA's `read_liberty`.
 
-`make lib` runs one ngspice process a cell, so the models are loaded once a cell. A saved table group carries a key of what made it (its part of the recipe, the corner, the kit's netlist, models and `.spiceinit`, the ngspice version, the templates and a method version), and it is run again when its key no longer matches, so a changed recipe never keeps a stale table. After an interruption the run resumes at the first missing group. `bin/ixora stale CORNER` recomputes the keys of a committed library without simulating and checks that every stale group stands in `signoff/pending`. `make -j N lib` shares N cores among the cells. Every process start is recorded in the cell's run folder, and a cell served by more than one process stands in `signoff/pending` with its count of model loads until one process serves it. `make sample` writes the small CI sample library into `build/liberty/`; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `make build/run/CORNER/CELL/GROUP.result` runs one table group in a process of its own, which counts as a model load, and `bin/ixora groups CORNER` lists the groups. The sample runs one process a group, so two cores share its scan flip-flop tables. `bin/ixora searchcheck CELL CORNER GROUP` searches a saved constraint table again at four fixed points with the secant step of the search and by bisection alone, for the characterisation report.
+`make lib` runs the cells one after another, the costliest first by the runs of the last report, each from one model load with `WORKERS` workers (every core of the machine where it is not set, for example `make lib WORKERS=2`). The groups of a cell run side by side, and the workers take their trials, so a table comes out the same with any number of workers. While a cell runs, one progress line names the cell, each group and edge with its stage, round and points done of the stage's total, the runs so far and the time since the start. On a terminal the line is rewritten in place every second, and `build/run/CORNER/CELL/progress.log` gains it every minute. At `typ_1p20V_25C`, sg13g2_dlhq_1 took 205 s on 8 workers in the run of the model-load change (8,102 runs, 1,521 s of analysis). From the runs of the last report and the analysis time of one trial run alone (0.19 s for a latch or clock-gate trial, 0.62 s for sg13g2_dfrbp_2 and 1.14 s for sg13g2_sdfbbp_1), the whole corner is about 24 core-hours, so `make lib` takes about 3.2 hours on 8 cores and 13 hours on 2, 80 % of it in sg13g2_sdfbbp_1.
+
+A saved table group carries a key of what made it (its part of the recipe, the corner, the kit's netlist, models and `.spiceinit`, the ngspice and libngspice versions, the worker program's declared version, the templates and a method version), and it is run again when its key no longer matches, so a changed recipe never keeps a stale table. A group saves its progress at the end of every round, so a run that stops resumes at the last saved round of each group. `bin/ixora stale CORNER` recomputes the keys of a committed library without simulating and checks that every stale group stands in `signoff/pending`. Every model load is recorded in the cell's run folder, and a cell served by more than one load (a resume, or a group run apart) stands in `signoff/pending` with its count until one load serves it. `make sample` writes the small CI sample library into `build/liberty/`, each sample cell from one load with two workers; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `bin/ixora char CELL CORNER GROUP` runs one table group, which counts as a model load of the cell, and `bin/ixora groups CORNER` lists the groups. `bin/ixora write CORNER -carry FILE` takes every cell that has no saved group in `build/run/` from a library written before, with its report lines and keys, so a corner can be written again after some of its cells ran. `bin/ixora searchcheck CELL CORNER GROUP` searches a saved constraint table again at four fixed points with the secant step of the search and by bisection alone, for the characterisation report.
 
 ## 3. Tools
 
@@ -58,7 +60,8 @@ The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_RO
 | tool | use |
 |---|---|
 | tclsh 8.6 with tcltest | all project code and tests |
-| ngspice 45 | every simulation |
+| ngspice 45 and libngspice (`/usr/local/lib`, headers in `/usr/local/include/ngspice`) | every simulation; the worker program loads libngspice, and the batch decks of the proofs run `ngspice` |
+| C compiler (`cc`) and make | the worker program, built by `make build/bin/ixora_workers` without `-march=native` |
 | OpenSTA (`sta`) | table lookup, timed paths, the toolkit commands and the round trip |
 | Yosys | mapping of the timed-path pipeline and the gated register bank |
 | `signoff` | the project's sign-off |

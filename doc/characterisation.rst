@@ -328,7 +328,7 @@ The run of the model-load change ran sg13g2_dlhq_1 again whole, from one load wi
 cell              workers  runs    wall     analysis   wall times workers      runs a written value
                                                        over analysis
 ================  =======  ======  =======  =========  ======================  =======================
-sg13g2_dlhq_1     8        8,104   177.0 s  1,298.3 s  1.091                   22.8 (setup), 28.4 (hold)
+sg13g2_dlhq_1     8        8,104   192.4 s  1,437.9 s  1.071                   22.8 (setup), 28.4 (hold)
 sg13g2_inv_1      6        1,067   3.2 s    11.9 s     1.608                   3.7
 sg13g2_buf_1      6        693     3.0 s    14.6 s     1.253                   3.6
 sg13g2_nand2_1    6        1,712   8.0 s    34.2 s     1.395                   3.7

@@ -5,7 +5,7 @@ ixora-latch design review
 1. Scope
 ========
 
-The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, the cheaper constraint search and the clock gate those of section 8, the Liberty toolkit those of section 9, the trial history and the keys of saved groups those of sections 10 and 11, and the scan flip-flop and the secant step of the search those of sections 12 and 13. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
+The plan of ixora-latch was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it with figures from the kit and short runs of the installed tools. A second review of the plan added three cases (section 5). The review of what landed with the first cells added the cases of section 7, the cheaper constraint search and the clock gate those of section 8, the Liberty toolkit those of section 9, the trial history and the keys of saved groups those of sections 10 and 11, the scan flip-flop and the secant step of the search those of sections 12 and 13, recovery and removal those of section 14, and the one model load with workers those of section 15. Each case is kept below with its severity, the fix or the reason for none, and the test or run that covers it. A row marked *open* names its line in ``signoff/pending``.
 
 2. Ordinary operation
 =====================
@@ -670,4 +670,48 @@ A cell at a corner is served by one load of libngspice, forked into workers that
      - Keys that hold the contents of the worker program and of libngspice make a comment edit or a rebuild of the same ngspice stale every committed group.
      - Keys hold the version that the program declares and the version line of libngspice.
      - ``tests/keys.test`` (key-1.18 to key-1.20)
+
+The change was reviewed afresh from the requirements and the plan alone, with a description of what was built, its code and short runs of the worker program and of the refinement in Tcl. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - medium
+     - A resumed refinement started again from the start grid with every saved value, so a check point that two trials had confirmed in an earlier round and that a later round searched was scored with its searched value, up to 0.5 ps above the least passing separation. On a creased table this inserted another midpoint and ended on another grid.
+     - The progress of a round holds the grid and the round that come next, and a resume starts there instead of replaying the earlier rounds.
+     - ``tests/grid.test`` (resume-grid-1.1 to 1.3, a creased table resumed at every saved round)
+   * - M2
+     - medium
+     - A worker handed to a waiting task takes effect only when the event loop resumes that task. A worker that died idle and came back forked in that window was handed out a second time, so two tasks held it and one of them never resumed.
+     - A worker counts as held from the moment it is handed to a waiting task.
+     - ``tests/workers.test`` (workers-2.3)
+   * - M3
+     - medium
+     - ``stray.log`` was read only when the loading process stopped, after every finished group had been saved, so a warning written straight to the standard streams failed the cell while its groups kept current keys and the next run skipped them.
+     - The log must be empty before each saved round and each saved group.
+     - ``tests/workers.test`` (workers-2.4)
+   * - M4
+     - low
+     - A trial that lost its worker counted two runs of its kind, and a reference run shared by two groups was charged to whichever group asked first, so the runs of a group depended on timing.
+     - A run counts when its reply arrives, a lost attempt counts as a run of the kind ``lost``, and each group runs its own references.
+     - ``tests/workers.test`` (workers-2.1); the runs of sg13g2_dlhq_1 equal over its last two runs
+   * - M5
+     - low
+     - The variables of a finished task were never freed, because the pattern that removed them did not match their names.
+     - The pattern names the task and a comma.
+     - the cell runs of the model-load change
+   * - M6
+     - low
+     - ``bin/ixora write -carry`` took the cells of a library of another corner without a word.
+     - A carried library must have the name of the library written and the supply and temperature of the corner.
+     - ``tests/tabulate.test`` (carry-1.2, carry-1.3)
+
+Checked with no fault found: every protocol line leaves the program in one write far below the pipe's atomic size, and a worker's ``@@died`` line always follows its own lines. The loading process and each worker run one thread. ``rusage time`` is cumulative a worker and starts from zero in a new fork. A trial on a fresh worker and the same trial after another gave the same measurements to the last printed digit. Within a stage a search reads only the frozen values, the reference runs and its own task's variables. The CI sample's scan flip-flop kept its two workers busy 92 % of its time.
 

@@ -319,4 +319,72 @@ test check-grid-1.4 {every grid point of the result was searched, none only chec
     set missing
 } -result 0
 
+# ----------------------------------------------------------------------
+# Resume at a saved round
+# ----------------------------------------------------------------------
+
+# A creased surface whose searched value lies 0.49 ps above its least
+# passing separation, as a search's passing end does, so a check point
+# that two trials confirmed would miss the aim if it were scored with a
+# searched value instead.
+proc creased_value {x y} {
+    expr {0.08446302215310886 * sqrt($x) + 0.01000666365027738 * $y * $y
+          + 0.09598791063576214 * abs($x - 0.4508540704151867) * abs($y - 0.30436146804334663)
+          + 0.01 * sin(7.0 * $x + 3.0 * $y)}
+}
+proc creased_evaluate {x y} {
+    lappend ::evaluated [list $x $y]
+    dict create value [expr {[creased_value $x $y] + 0.00049}]
+}
+proc creased_check {x y predicted} {
+    set value [creased_value $x $y]
+    set expected [dict get $predicted value]
+    expr {$value <= $expected + 0.0025 && $value > $expected - 0.0025}
+}
+proc keep_round {round memory} {
+    lappend ::memories $memory
+}
+proc stop_at_round {stop round memory} {
+    lappend ::memories $memory
+    if {[llength $::memories] == $stop} {
+        error "machine stopped"
+    }
+}
+
+set creased_slews {0.1922 0.2612 0.4296 1.437 2.6814}
+
+test resume-grid-1.1 {a refinement resumed at each saved round ends on the table of the whole run} -body {
+    set ::memories {}
+    set whole [ixora::char::refine ::creased_evaluate ::ixora::char::constraint_aim \
+        $creased_slews $creased_slews 1 4 ::creased_check [dict create round ::keep_round]]
+    set saved $::memories
+    set results {}
+    foreach memory $saved {
+        set ::evaluated {}
+        set resumed [ixora::char::refine ::creased_evaluate ::ixora::char::constraint_aim \
+            $creased_slews $creased_slews 1 4 ::creased_check [dict create memory $memory]]
+        lappend results [expr {$resumed eq $whole}]
+    }
+    list [expr {[llength $saved] >= 2}] [lsort -unique $results]
+} -result {1 1}
+
+test resume-grid-1.2 {a run stopped after its second round resumes to the whole run's table} -body {
+    set ::memories {}
+    set whole [ixora::char::refine ::creased_evaluate ::ixora::char::constraint_aim \
+        $creased_slews $creased_slews 1 4 ::creased_check]
+    set ::memories {}
+    set stopped [catch {ixora::char::refine ::creased_evaluate ::ixora::char::constraint_aim \
+        $creased_slews $creased_slews 1 4 ::creased_check [dict create round {::stop_at_round 2}]} message]
+    set ::evaluated {}
+    set resumed [ixora::char::refine ::creased_evaluate ::ixora::char::constraint_aim \
+        $creased_slews $creased_slews 1 4 ::creased_check [dict create memory [lindex $::memories end]]]
+    set again [lsearch -all -inline -exact $::evaluated [lindex $::evaluated 0]]
+    list $stopped $message [expr {$resumed eq $whole}] [llength $again]
+} -result {1 {machine stopped} 1 1}
+
+test resume-grid-1.3 {saved progress without its grid is refused} -body {
+    ixora::char::refine ::creased_evaluate ::ixora::char::constraint_aim \
+        $creased_slews $creased_slews 1 4 ::creased_check [dict create memory {cache {} confirmed {}}]
+} -returnCodes error -result {saved progress of the refinement has no index_1}
+
 cleanupTests

@@ -716,4 +716,43 @@ test scan-2.5 {the other edge of a left-out constraint group is left out too} -b
     set result
 } -result {1 {setup_SCE_CLK_rise setup_SCE_CLK_fall} 1 {setup_SCE_CLK_fall setup_SCE_CLK_rise}}
 
+# ----------------------------------------------------------------------
+# Cells carried from a library written before
+# ----------------------------------------------------------------------
+
+set committed [file join $::project liberty ixora_typ_1p20V_25C.lib]
+set typ_header [ixora::char::corner_header $::typ_corner]
+
+test carry-1.1 {every cell is carried with its loads, report lines and keys} -body {
+    set carried [ixora::char::carried_cells $committed $::typ_corner $typ_header ixora_typ_1p20V_25C]
+    list [lsort [dict keys $carried]] [dict get $carried sg13g2_sdfbbp_1 loads] \
+        [string match "sg13g2_lgcp_1 *model loads*" [lindex [dict get $carried sg13g2_lgcp_1 lines] 0]] \
+        [lsort -unique [lmap line [dict get $carried sg13g2_lgcp_1 keys] {lindex $line 1}]]
+} -result {{sg13g2_buf_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_inv_1 sg13g2_lgcp_1 sg13g2_nand2_1 sg13g2_sdfbbp_1} 18 1 sg13g2_lgcp_1}
+
+test carry-1.2 {a library of another name is refused} -body {
+    ixora::char::carried_cells $committed $::typ_corner $typ_header ixora_sample_typ_1p20V_25C
+} -returnCodes error -match glob -result {*is the library ixora_typ_1p20V_25C, not ixora_sample_typ_1p20V_25C}
+
+test carry-1.3 {a library of another supply is refused} -setup {
+    set folder [scratch_dir carry_supply]
+    set path [file join $folder ixora_typ_1p20V_25C.lib]
+    ixora::char::write_atomic $path [string map {"nom_voltage : 1.2;" "nom_voltage : 1.08;"} \
+        [ixora::char::read_text $committed]]
+    file copy [file rootname $committed].report [file rootname $path].report
+} -body {
+    ixora::char::carried_cells $path $::typ_corner $typ_header ixora_typ_1p20V_25C
+} -returnCodes error -match glob -result {*has nom_voltage '1.08', the corner typ_1p20V_25C has 1.20}
+
+test carry-1.4 {a report without its keys is refused} -setup {
+    set folder [scratch_dir carry_keys]
+    set path [file join $folder ixora_typ_1p20V_25C.lib]
+    file copy $committed $path
+    set lines [split [ixora::char::read_text [file rootname $committed].report] \n]
+    set at [lsearch -glob $lines "Keys of the saved table groups*"]
+    ixora::char::write_atomic [file rootname $path].report [join [lrange $lines 0 [expr {$at - 1}]] \n]
+} -body {
+    ixora::char::carried_cells $path $::typ_corner $typ_header ixora_typ_1p20V_25C
+} -returnCodes error -match glob -result {*ixora_typ_1p20V_25C.report has no section of keys}
+
 cleanupTests

@@ -11,6 +11,7 @@ set header [ixora::char::corner_header $::typ_corner]
 # Runs SCRIPT as the first task of a cell run on a load of the latch
 # with WORKERS workers, and returns what the script leaves in ::found.
 proc with_pool {name workers script} {
+    ixora::char::clear_tally
     set folder [scratch_dir $name]
     set context [ixora::char::open_cell $::header $::dlhq $::typ_corner $folder $workers]
     set ::context $context
@@ -100,13 +101,52 @@ test workers-2.1 {a worker killed once: its trial runs again, one load, the same
     set table [with_killer {5} {with_pool workers21 4 {set ::found [small_setup]}}]
     set folder [file join $::project build tests workers21]
     list [expr {[values_of $table] eq $::one_table}] \
-        [llength [ixora::char::load_records $folder]] $::losses
-} -output {*runs once more*} -match glob -result {1 1 1}
+        [llength [ixora::char::load_records $folder]] $::losses \
+        [dict get [lindex [ixora::char::group_tally {}] 0] lost]
+} -output {*runs once more*} -match glob -result {1 1 1 1}
 
 test workers-2.2 {a worker killed twice in one trial stops the cell with the trial named} -body {
     with_killer {5 again} {with_pool workers22 4 {set ::found [small_setup]}}
 } -output {*} -returnCodes error -match glob \
     -result {*: the trial * failed twice, the second time because worker * died (signal 9)}
+
+# Worker 1 is handed to a waiting task by an event of the loop, and dies
+# idle and comes back forked before that event runs. The pool has no
+# program behind it here, so its refork line goes to /dev/null.
+proc waiting_task {pool name} {
+    lappend ::holders "$name [ixora::spice::acquire $pool]"
+    yield
+}
+
+test workers-2.3 {a worker lost while handed to a waiting task goes to that task alone} -setup {
+    set handover ::ixora::spice::pool_handover
+    array set $handover [list channel [open /dev/null w] folder [scratch_dir handover] type pool \
+        count 1 free {} queue {} failure {} marker 0 program 1 held,1 1]
+    set ::holders {}
+} -body {
+    coroutine ::waiting_a waiting_task $handover A
+    coroutine ::waiting_b waiting_task $handover B
+    ixora::spice::release $handover 1
+    ixora::spice::Lost $handover 1 "died (signal 9)"
+    ixora::spice::Parent_line $handover "@@forked 1 4242"
+    update
+    list $::holders [set ${handover}(free)] [set ${handover}(queue)]
+} -cleanup {
+    close [set ${handover}(channel)]
+    unset $handover
+    foreach name {::waiting_a ::waiting_b} {
+        catch {rename $name {}}
+    }
+} -result {{{A 1}} {} ::waiting_b}
+
+test workers-2.4 {a write of libngspice around the protocol stops the cell before a save} -body {
+    with_pool workers24 2 {
+        ixora::char::with_worker $::context shell {
+            ixora::char::send_lines $::context {{shell echo nokit stray line}}
+        }
+        ixora::spice::pool_check [dict get $::context session]
+    }
+} -returnCodes error -match glob -result {libngspice wrote outside the protocol, see *workers24/stray.log}
 
 # ----------------------------------------------------------------------
 # Failures of the program
@@ -131,9 +171,9 @@ test workers-3.2 {an unknown command to a worker fails with the command named} -
 
 test workers-3.3 {an unknown command to the loading process fails} -body {
     with_pool workers33 2 {
-        upvar #0 [dict get $::context session] pool
-        puts $pool(channel) "frobnicate all"
-        flush $pool(channel)
+        upvar #0 [dict get $::context session] running_pool
+        puts $running_pool(channel) "frobnicate all"
+        flush $running_pool(channel)
         after 5000 [list [info coroutine]]
         yield
     }

@@ -67,13 +67,14 @@ proc ixora::char::reference_time {context constraint data_edge data_slew related
 # point with that key: a row of a latch table, a column of a flip-flop's
 # or clock gate's. The side state is part of the key, so each side
 # state of a scan trial has its own reference; the output edge follows
-# from the data edge.
+# from the data edge. Each table group runs its own references, so its
+# runs do not depend on which group asked first.
 proc ixora::char::shared_reference {context constraint data_edge data_slew related_slew} {
     variable references
     set layout [constraint_stimulus [dict get $context header] [dict get $context recipe] \
         [dict replace $constraint kind reference] $data_edge $data_slew $related_slew 0.0]
     set slew [expr {[dict get $layout timed_from] eq "data" ? $data_slew : $related_slew}]
-    set key [list [dict get $context session] [dict get $constraint pin] \
+    set key [list [dict get $context session] [lindex [local_value group] 0] [dict get $constraint pin] \
         [dict get $constraint related] $data_edge [dict get $layout timed_from] [format %.6g $slew] \
         [dict get $layout side]]
     if {[info exists references($key)]} {

@@ -67,9 +67,10 @@ proc ixora::char::insert {index value} {
 #             (two constraint trials); such a point is not evaluated
 #   hooks:    dict of optional commands and data: stage (called with the
 #             stage name, round and count before the points of a stage
-#             start), round (called with the round and the memory at the
-#             end of each round) and memory (values and checks of an
-#             earlier run, which are not simulated again)
+#             start), round (called at the end of a round that grows the
+#             grid, with the next round and the memory to resume it
+#             from) and memory (the values, checks, grid and round saved
+#             by an earlier run, which resumes there)
 #
 # A round has two stages, its grid points and then its check points.
 # The points of a stage are independent and run as tasks of their own,
@@ -78,11 +79,17 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
     variable axis_cap
     set cache {}
     set confirmed {}
-    if {[dict exists $hooks memory]} {
-        set cache [dict get $hooks memory cache]
-        set confirmed [dict get $hooks memory confirmed]
-    }
     set rounds 0
+
+    # a resume starts at the round after the one saved, on its grid
+    if {[dict exists $hooks memory]} {
+        foreach part {cache confirmed index_1 index_2 rounds} {
+            if {![dict exists $hooks memory $part]} {
+                error "saved progress of the refinement has no $part"
+            }
+        }
+        dict with hooks memory {}
+    }
     while 1 {
         # grid points
         set missing {}
@@ -172,17 +179,14 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
                 }
             }
         }
-        Hook $hooks round $rounds [dict create cache $cache confirmed $confirmed]
         set misses [lsort -unique $misses]
         if {![llength $misses]} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] {}]
         }
         set grown 0
-        if {$rounds_cap ne "" && [incr rounds] > $rounds_cap} {
+        incr rounds
+        if {$rounds_cap ne "" && $rounds > $rounds_cap} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
-        }
-        if {$rounds_cap eq ""} {
-            incr rounds
         }
         if {[llength $score_1] && [llength $index_1] < $axis_cap} {
             set index_1 [insert $index_1 [Best $score_1]]
@@ -195,6 +199,8 @@ proc ixora::char::refine {evaluate aim index_1 index_2 {refine 1} {rounds_cap {}
         if {!$grown} {
             return [list $index_1 $index_2 [Table $cache $index_1 $index_2] $misses]
         }
+        Hook $hooks round $rounds [dict create cache $cache confirmed $confirmed \
+            index_1 $index_1 index_2 $index_2 rounds $rounds]
     }
 }
 

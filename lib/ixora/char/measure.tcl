@@ -190,8 +190,9 @@ proc ixora::char::simulate {context stimulus load command values names {max_step
     }
     lappend lines {*}[ixora::spice::commands $command $values]
     set output [with_worker $context "[file rootname $command] run" {
+        set reply [send_lines $context $lines]
         Count_run
-        send_lines $context $lines
+        set reply
     }]
     return [ixora::spice::values $output $names]
 }

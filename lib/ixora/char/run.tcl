@@ -347,6 +347,7 @@ proc ixora::char::Group_task {context plan mode grids name kind spec} {
     }
     set group_progress($name) [Load_progress [file join $folder $name.progress] $key $name]
     dict set group_progress($name) process [dict get $context process]
+    dict set group_progress($name) session [dict get $context session]
     set seconds [dict get $group_progress($name) seconds]
     if {[dict size [dict get $group_progress($name) edges]]} {
         say "$cell $name: resumed at the rounds saved in [file tail [dict get $group_progress($name) path]]"
@@ -393,10 +394,17 @@ proc ixora::char::Group_task {context plan mode grids name kind spec} {
     dict set result workers [dict get $context workers]
     dict set result run_started [dict get $context started]
     dict set result ended [clock milliseconds]
+    Check_session [dict get $context session]
     save_dict $path $result
     file delete [dict get $group_progress($name) path]
     unset group_progress($name)
     say [format "%s %s: %d runs, %.1f s" $cell $name $total [dict get $result seconds]]
+}
+
+proc ixora::char::Check_session {session} {
+    if {[ixora::spice::is_pool $session]} {
+        ixora::spice::pool_check $session
+    }
 }
 
 # Progress of a group saved at the end of rounds: its key, the wall
@@ -445,6 +453,7 @@ proc ixora::char::save_edge_progress {edge data} {
     set progress $group_progress($name)
     set seconds [expr {[dict get $progress seconds]
         + ([clock milliseconds] - [dict get $progress start]) / 1000.0}]
+    Check_session [dict get $progress session]
     set processes [dict get $progress processes]
     if {[dict get $progress process] ni $processes} {
         lappend processes [dict get $progress process]

@@ -668,7 +668,7 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
     set loads {}
     set carried {}
     if {$carry ne ""} {
-        set carried [carried_cells $carry $corner $header]
+        set carried [carried_cells $carry $corner $header $name]
     }
     foreach cell [profile_cells $corner $profile] {
         set folder [run_folder $profile $corner_name $cell]
@@ -749,9 +749,25 @@ proc ixora::char::Saved_groups {folder groups} {
 # this folder: cell -> model, loads, lines (the cell's report blocks)
 # and keys (its key, history and attribute lines). The keys are the
 # ones the cell was made with, so bin/ixora stale still judges it.
-proc ixora::char::carried_cells {library corner header} {
+proc ixora::char::carried_cells {library corner header name} {
     set path [file rootname $library].report
-    lassign [read_models $library] - - models
+    lassign [read_models $library] arguments header_nodes models
+
+    # a library of another corner or profile is refused
+    if {[lindex $arguments 0] ne $name} {
+        error "$library is the library [lindex $arguments 0], not $name"
+    }
+    foreach {attribute key} {nom_voltage vdd nom_temperature temperature} {
+        set value {}
+        foreach node $header_nodes {
+            if {[ixora::liberty::kind $node] eq "attr" && [ixora::liberty::name $node] eq $attribute} {
+                set value [ixora::liberty::unquote [lindex $node 2]]
+            }
+        }
+        if {![string is double -strict $value] || abs($value - [dict get $corner $key]) > 1e-9} {
+            error "$library has $attribute '$value', the corner [dict get $corner name] has [dict get $corner $key]"
+        }
+    }
     set lines [split [read_text $path] \n]
     set keys_at [lsearch -exact $lines "Keys of the saved table groups, histories of the constraint tables and attribute digests of the cells"]
     if {$keys_at < 0} {
@@ -983,7 +999,7 @@ proc ixora::char::Cell_report {cell folder groups loads} {
         }
         if {[dict size $runs] > 1 || [dict get $result kind] eq "constraint"} {
             set kinds {}
-            foreach kind {reference bracket bisection probe check delay capacitance other} {
+            foreach kind {reference bracket bisection probe check delay capacitance other lost} {
                 if {[dict exists $runs $kind]} {
                     lappend kinds "$kind [dict get $runs $kind]"
                 }

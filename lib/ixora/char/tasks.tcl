@@ -83,7 +83,7 @@ proc ixora::char::Task {batch index handed command} {
     }
     set task [info coroutine]
     set status [catch {uplevel #0 $command} result options]
-    array unset locals [list $task *]
+    array unset locals "$task,*"
     if {$status == 1} {
         stop_cell $result [dict get $options -errorinfo]
         return
@@ -177,6 +177,7 @@ proc ixora::char::with_worker {context what script} {
             dict incr options -level
             return -options $options $result
         }
+        add_run lost
         if {$attempt == 2} {
             error "[join [local_value group] { }]: the trial $what failed twice, the second time because $result"
         }

@@ -148,8 +148,26 @@ proc ixora::spice::pool_stop {pool} {
     catch {fconfigure $state(channel) -blocking 1}
     catch {puts $state(channel) quit; flush $state(channel)}
     catch {close $state(channel)}
-    set stray [file join $state(folder) stray.log]
+    set folder $state(folder)
     unset state
+    Check_stray $folder
+}
+
+# Whatever libngspice writes around the protocol escapes the complaint
+# scan, so it stops the cell before anything more is saved.
+proc ixora::spice::pool_check {pool} {
+    upvar #0 $pool state
+    if {![info exists state(channel)]} {
+        error "the worker pool is closed"
+    }
+    if {$state(failure) ne ""} {
+        error $state(failure)
+    }
+    Check_stray $state(folder)
+}
+
+proc ixora::spice::Check_stray {folder} {
+    set stray [file join $folder stray.log]
     if {[file exists $stray] && [file size $stray] > 0} {
         error "libngspice wrote outside the protocol, see $stray"
     }
@@ -184,10 +202,13 @@ proc ixora::spice::release {pool slot} {
     Hand_over $pool $slot
 }
 
+# A slot handed to a waiting task counts as held from here on, because
+# the task takes it only when the event loop resumes it.
 proc ixora::spice::Hand_over {pool slot} {
     upvar #0 $pool state
     if {[llength $state(queue)]} {
         set state(queue) [lassign $state(queue) waiting]
+        set state(held,$slot) 1
         after 0 [list $waiting $slot]
     } else {
         lappend state(free) $slot

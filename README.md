@@ -49,7 +49,7 @@ bin/ixora eval 'ixora::write_lib [ixora::merge -replace ixora_typ_1p20V_25C -nam
 
 This writes the kit's typical library with the eight written cells in place of the kit's. The commands, their rules and proofs are given in *ixora-latch Liberty toolkit*, and `bin/ixora bench` compares the CPU time of the Tcl reader with OpenSTA's `read_liberty`.
 
-`make lib` runs the cells one after another, the costliest first by the runs of the last report, each from one model load with `WORKERS` workers (every core of the machine where it is not set, for example `make lib WORKERS=2`). The groups of a cell run side by side, and the workers take their trials, so a table comes out the same with any number of workers. While a cell runs, one progress line names the cell, each group and edge with its stage, round and points done of the stage's total, the runs so far and the time since the start. On a terminal the line is rewritten in place every second, and `build/run/CORNER/CELL/progress.log` gains it every minute. At `typ_1p20V_25C`, sg13g2_dlhq_1 took 205 s on 8 workers in the run of the model-load change (8,102 runs, 1,521 s of analysis). From the runs of the last report and the analysis time of one trial run alone (0.19 s for a latch or clock-gate trial, 0.62 s for sg13g2_dfrbp_2 and 1.14 s for sg13g2_sdfbbp_1), the whole corner is about 24 core-hours, so `make lib` takes about 3.2 hours on 8 cores and 13 hours on 2, 80 % of it in sg13g2_sdfbbp_1.
+`make lib` runs the cells one after another, the costliest first by the runs of the last report, each from one model load with `WORKERS` workers (every core of the machine where it is not set, for example `make lib WORKERS=2`). The groups of a cell run side by side, and the workers take their trials, so a table comes out the same with any number of workers. While a cell runs, one progress line names the cell, each group and edge with its stage, round and points done of the stage's total, the runs so far and the time since the start. On a terminal the line is rewritten in place every second, and `build/run/CORNER/CELL/progress.log` gains it every minute. At `typ_1p20V_25C`, sg13g2_dlhq_1 took 192 s on 8 workers in the run of the model-load change (8,104 runs, 1,438 s of analysis). From the runs of the last report and the analysis time of one trial run alone (0.19 s for a latch or clock-gate trial, 0.62 s for sg13g2_dfrbp_2 and 1.14 s for sg13g2_sdfbbp_1), the whole corner is about 24 core-hours, so `make lib` takes about 3.2 hours on 8 cores and 13 hours on 2, 80 % of it in sg13g2_sdfbbp_1.
 
 A saved table group carries a key of what made it (its part of the recipe, the corner, the kit's netlist, models and `.spiceinit`, the ngspice and libngspice versions, the worker program's declared version, the templates and a method version), and it is run again when its key no longer matches, so a changed recipe never keeps a stale table. A group saves its progress at the end of every round, so a run that stops resumes at the last saved round of each group. `bin/ixora stale CORNER` recomputes the keys of a committed library without simulating and checks that every stale group stands in `signoff/pending`. Every model load is recorded in the cell's run folder, and a cell served by more than one load (a resume, or a group run apart) stands in `signoff/pending` with its count until one load serves it. `make sample` writes the small CI sample library into `build/liberty/`, each sample cell from one load with two workers; its committed copy is `liberty/ixora_sample_typ_1p20V_25C.lib`, and the sign-off compares the two. For development, `bin/ixora char CELL CORNER GROUP` runs one table group, which counts as a model load of the cell, and `bin/ixora groups CORNER` lists the groups. `bin/ixora write CORNER -carry FILE` takes every cell that has no saved group in `build/run/` from a library written before, with its report lines and keys, so a corner can be written again after some of its cells ran. `bin/ixora searchcheck CELL CORNER GROUP` searches a saved constraint table again at four fixed points with the secant step of the search and by bisection alone, for the characterisation report.
 

@@ -341,21 +341,21 @@ The same cell took 6,509.8 s of wall time in one pipe process before, while othe
 
 The measured costs replace the estimates of the plan. A delay table of a single side state costs 60 to 480 s of ngspice analysis time, and one with four screened states 37 minutes (RESET_B to Q ``clear`` of sg13g2_dfrbp_2). A refined constraint table of one edge holds 62 to 95 searches and 168 to 291 check points of two trials after its screen of 20 searches, and takes 8 to 12 minutes of analysis time, the larger where two histories run in full. The working set built so far took 206 minutes of one core at ``typ_1p20V_25C``, and its longest cell, sg13g2_lgcp_1, 57 minutes, so a corner of it fits a development run of about 110 minutes on two cores with one process a cell. A trial of sg13g2_sdfbbp_1 costs about four times a latch trial. Half of it or more goes into writing the old state: the SCE setup trial of 8.2 ns at the smallest slews took 3.56 s of analysis a run, and the same stimulus stopped at 5.76 ns, before the first edge of the trial, took 1.70 s (48 %). At the largest slews the write took 1.87 s of 2.68 s (70 %). Both were measured while the characterisation runs of this cell shared the machine, so only the ratios carry over. A shorter write pulse at ``typ_1p20V_25C`` is therefore the next lever, but it moves every flip-flop table and waits for a method version of its own.
 
-The CI steps and their wall times are listed in the table below, as measured by ``.ci/run`` on a clean clone of the commit that added sg13g2_sdfbbp_1 to the library, on this machine held to two cores (``taskset -c 0,1``) while a second clean-clone run used the other six. The whole run took 30.4 minutes, and the six-core run 28.0 minutes, because one SCE group of the sample takes about 15 minutes of one core. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with the CLK to GCLK delay, the GATE setup and the capacitance of sg13g2_lgcp_1 and the SCE setup and the capacitance of sg13g2_sdfbbp_1 on the same subset, and no refinement. Every point of its 2 x 2 constraint tables is screened under the four histories, and every point of the SCE tables under both side states as well, so the sample holds 96 constraint searches of the latch and the clock gate and 64 of the scan flip-flop. It runs one process a table group, so that both cores share the two SCE groups.
+The CI steps and their wall times are listed in the table below, as measured by ``.ci/run`` on a clean clone of the commit that made the worker pool safe after its review, with an empty HOME, on this machine held to two cores (``taskset -c 0,1``), so that ``nproc`` gives two workers. The whole run took 22.2 minutes. The sample is sg13g2_dlhq_1 on a fixed 2 x 2 subset of each table's start grid, with the CLK to GCLK delay, the GATE setup and the capacitance of sg13g2_lgcp_1 and the SCE setup and the capacitance of sg13g2_sdfbbp_1 on the same subset, and no refinement. Every point of its 2 x 2 constraint tables is screened under the four histories, and every point of the SCE tables under both side states as well, so the sample holds 96 constraint searches of the latch and the clock gate and 64 of the scan flip-flop. Each sample cell runs from one load with two workers, and the constraint proof runs the searches of a cell from one load with a worker a core. The rebuilt sample equalled the committed one, which was built with two workers and equals a build of sg13g2_dlhq_1 with seven to the last digit.
 
 ================  ====================================================  ==============
 step              content                                               wall time
 ================  ====================================================  ==============
-tests             tcltest suite                                         191 s
-sample            sg13g2_dlhq_1 and parts of sg13g2_lgcp_1 and          929 s
+tests             tcltest suite                                         254 s
+sample            sg13g2_dlhq_1 and parts of sg13g2_lgcp_1 and          627 s
                   sg13g2_sdfbbp_1, 160 constraint searches
-stale             keys of the committed library against the sources     3 s
-round trip        six kit libraries, the written library, the sample    20 s
+stale             keys of the committed library against the sources     2 s
+round trip        six kit libraries, the written library, the sample    11 s
                   and its rebuild, two OpenSTA runs each
-constraint proof  40 searches at unseen points, under the conditions    367 s
-                  of each table
-paths             synthesis, timing, two exported decks, one pipeline   36 s
+constraint proof  60 searches at unseen points of 30 tables, under      195 s
+                  the conditions of each table
+paths             synthesis, timing, two exported decks, one pipeline   22 s
                   deck
 gate              clock-gate mapping and its two checks in OpenSTA      0 s
-signoff           the corner library, the sample and three faults       277 s
+signoff           the corner library, the sample and three faults       217 s
 ================  ====================================================  ==============

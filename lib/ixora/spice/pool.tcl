@@ -45,14 +45,7 @@ proc ixora::spice::pool_start {folder} {
     if {[auto_execok [lindex $command 0]] eq ""} {
         error "cannot start [lindex $command 0]: no such program"
     }
-    set here [pwd]
-    cd $folder
-    set status [catch {open "|$command 2>@1" r+} channel]
-    cd $here
-    if {$status} {
-        error "cannot start [lindex $command 0]: $channel"
-    }
-    fconfigure $channel -buffering line -blocking 1 -translation lf
+    set channel [open_program $folder $command]
     set pool [namespace current]::pool[incr pools]
     upvar #0 $pool state
     array set state [list channel $channel folder $folder type pool count 0 free {} \

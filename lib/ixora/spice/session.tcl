@@ -29,20 +29,24 @@ namespace eval ixora::spice {
 proc ixora::spice::start {folder} {
     variable program
     variable sessions
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        set channel [open "|[list $program -p] 2>@1" r+]
-    } message]
-    cd $here
-    if {$status} {
-        error "cannot start $program: $message"
-    }
-    fconfigure $channel -buffering line -blocking 1 -translation lf
+    set channel [open_program $folder [list $program -p]]
     set session [namespace current]::session[incr sessions]
     upvar #0 $session state
     array set state [list channel $channel marker 0 folder $folder]
     return $session
+}
+
+# Starts COMMAND in FOLDER with its output and errors on one channel.
+proc ixora::spice::open_program {folder command} {
+    set here [pwd]
+    cd $folder
+    set status [catch {open "|$command 2>@1" r+} channel]
+    cd $here
+    if {$status} {
+        error "cannot start [lindex $command 0]: $channel"
+    }
+    fconfigure $channel -buffering line -blocking 1 -translation lf
+    return $channel
 }
 
 proc ixora::spice::process {session} {

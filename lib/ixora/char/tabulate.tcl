@@ -677,7 +677,7 @@ proc ixora::char::write_corner {corner_name profile name output comment {pending
             lappend models [dict get $carried $cell model]
             dict set loads $cell [dict get $carried $cell loads]
             lappend report [format "carried  %s from %s, whose saved groups are not in %s" \
-                $cell [file tail $carry] [file dirname $folder]]
+                $cell [file tail $carry] [file join build run [file tail [file dirname $folder]]]]
             lappend report {*}[dict get $carried $cell lines]
             continue
         }

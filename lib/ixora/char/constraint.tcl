@@ -530,14 +530,12 @@ proc ixora::char::constraint_group {context constraint slews_1 slews_2 mode {edg
 proc ixora::char::Constraint_edge {context constraint edge slews_1 slews_2 mode rounds} {
     variable history_margin
     variable tasks
-    set name [lindex [local_value group] 0]
-    set [local group] [list $name $edge]
+    set saved [enter_edge $edge]
     set conditions [trial_conditions [dict get $context recipe] $constraint $edge]
     set stateVar ::ixora::char::edge[incr tasks]
     upvar #0 $stateVar state
-    set saved [edge_progress $edge]
     set hooks [dict create \
-        stage [list ::ixora::char::Constraint_stage $stateVar $name $edge] \
+        stage [list ::ixora::char::Constraint_stage $stateVar] \
         round [list ::ixora::char::Constraint_round $stateVar $edge]]
     if {[dict size $saved]} {
         set state [dict get $saved state]
@@ -581,7 +579,7 @@ proc ixora::char::Constraint_edge {context constraint edge slews_1 slews_2 mode 
 
 # Before a stage: the values finished so far are frozen as the starts
 # of its searches, and the progress line names the stage.
-proc ixora::char::Constraint_stage {stateVar name edge stage round count} {
+proc ixora::char::Constraint_stage {stateVar stage round count} {
     upvar #0 $stateVar state
     set chosen [dict get $state chosen]
     if {![dict exists $state done $chosen]} {

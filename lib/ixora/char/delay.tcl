@@ -161,9 +161,7 @@ proc ixora::char::delay_group {context arc slews loads mode} {
 # One output edge of a delay group. Its values depend on nothing but
 # the point, so the points of a stage run as tasks in any order.
 proc ixora::char::Delay_edge {context arc edge edge_states slews loads mode} {
-    set name [lindex [local_value group] 0]
-    set [local group] [list $name $edge]
-    set saved [edge_progress $edge]
+    set saved [enter_edge $edge]
     set hooks [dict create stage ::ixora::char::progress_stage]
     if {[dict size $saved]} {
         lassign [dict get $saved screen] kept report

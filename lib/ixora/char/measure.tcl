@@ -5,12 +5,8 @@
 namespace eval ixora::char {
     variable step     1e-12
     variable max_step 50e-12
-    variable trials   0
     variable task_trials 0
-
-    # runs by kind, for the report
-    variable run_kind   other
-    variable run_counts {}
+    variable run_kind other
 }
 
 # Runs SCRIPT with every simulation in it counted as KIND. The kind is
@@ -199,11 +195,7 @@ proc ixora::char::simulate {context stimulus load command values names {max_step
 
 # A run counts once for the task that made it, by the task's kind.
 proc ixora::char::Count_run {} {
-    variable trials
-    variable run_counts
     set kind [local_value run_kind other]
-    incr trials
-    dict incr run_counts $kind
     set variable [local task_trials]
     if {![info exists $variable]} {
         set $variable 0

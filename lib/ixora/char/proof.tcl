@@ -80,15 +80,16 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
             }
         }
         set context [open_cell $header [recipe $cell] $corner [file join $folder $cell] $workers]
-        set ::ixora::char::proof_values {}
         set status [catch {
-            drive [list ::ixora::char::Proof_searches $context $jobs]
-        } message options]
+            drive [list ::ixora::char::run_tasks [lmap job $jobs {
+                list ::ixora::char::Proof_search $context {*}$job
+            }]]
+        } values options]
         close_cell $context
         if {$status} {
-            return -options $options $message
+            return -options $options $values
         }
-        foreach job $jobs direct $::ixora::char::proof_values {
+        foreach job $jobs direct $values {
             lassign $job constraint edge x y sta
             set error [expr {$sta - $direct}]
             set verdict [expr {abs($error) <= $bound ? "pass" : "MISS"}]
@@ -109,12 +110,6 @@ proc ixora::char::constraint_proof_points {corner_name library folder {cells {}}
 # Conditions in a line of text: a history, or a history with the levels
 # of its side state, as "0.5 D=0 SCD=1 RESET_B=1 SET_B=1".
 # Each search starts from OpenSTA's value, so none depends on another.
-proc ixora::char::Proof_searches {context jobs} {
-    set ::ixora::char::proof_values [run_tasks [lmap job $jobs {
-        list ::ixora::char::Proof_search $context {*}$job
-    }]]
-}
-
 proc ixora::char::Proof_search {context constraint edge x y sta} {
     set [local group] [list proof [dict get $constraint kind]_[dict get $constraint pin] $edge]
     return [dict get [constraint_point $context $constraint $edge $x $y $sta 0] value]

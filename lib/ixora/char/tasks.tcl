@@ -11,8 +11,9 @@ namespace eval ixora::char {
     variable inherited {run_kind group}
 
     variable tasks      0
-    variable cell_done  {}
-    variable cell_error {}
+    variable cell_done   {}
+    variable cell_error  {}
+    variable cell_result {}
     variable tally
     array set tally {}
 }
@@ -108,16 +109,18 @@ proc ixora::char::stop_cell {message {trace {}}} {
 }
 
 # Runs SCRIPT as the first task of a cell and waits in the event loop
-# until it ends or a task fails.
+# until it ends or a task fails. Returns the script's result.
 proc ixora::char::drive {script} {
     variable cell_done
     variable cell_error
+    variable cell_result
     variable tasks
     if {[info coroutine] ne ""} {
         error "a cell run cannot start inside a task"
     }
     set cell_done {}
     set cell_error {}
+    set cell_result {}
     coroutine ::ixora::char::job[incr tasks] ::ixora::char::Drive_task $script
     if {$cell_done eq ""} {
         vwait ::ixora::char::cell_done
@@ -138,17 +141,27 @@ proc ixora::char::drive {script} {
         lassign $cell_error message trace
         return -code error -errorinfo $trace $message
     }
+    return $cell_result
 }
 
 proc ixora::char::Drive_task {script} {
     variable cell_done
+    variable cell_result
     if {[catch {uplevel #0 $script} message options]} {
         stop_cell $message [dict get $options -errorinfo]
         return
     }
+    set cell_result $message
     if {$cell_done eq ""} {
         set cell_done ok
     }
+}
+
+# An edge task tags its runs with its group and edge, and returns what
+# an earlier run of the edge saved, or an empty dict.
+proc ixora::char::enter_edge {edge} {
+    set [local group] [list [lindex [local_value group] 0] $edge]
+    return [edge_progress $edge]
 }
 
 # ----------------------------------------------------------------------

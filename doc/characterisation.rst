@@ -143,6 +143,8 @@ history         constrained pin before the trial
                 write pulse (flip-flop)
 ==============  ===========================================================
 
+The written tables hold under these histories. On the flip-flops a captured value whose edge ends less than 0.5 ns before the trial can fail at the written hold, even where it meets the written setup.
+
 Each history is searched in full at the four corners and the centre of the start grid, 20 searches a table. A table with two side states (the SCE tables of sg13g2_sdfbbp_1) screens every history under every side state, 40 searches, and chooses among these eight conditions in the same way, so a side state runs on the whole grid only where it is the most cautious or exceeds the chosen ones by more than 0.5 ps. The history that is the most cautious (the largest value) at the most screened points runs on the whole grid, a larger sum over the screened points breaking a tie. Every other history that is more cautious than it by more than 0.5 ps at some screened point runs on the whole grid too. A trial under several histories passes only when each of them passes, so one bisection finds the largest of their least passing separations, and the check points and confirmation probes use the same combined trial. A screened point takes the largest of its screened values without a new search. The characterisation report gives, for each table, the screened values under every history, the histories of the whole grid, the largest spread between histories at a screened point and the cost of the screen, and it lists the histories of each table on a line of its own, which the constraint proof reads.
 
 4.3 Search

@@ -376,6 +376,11 @@ Independent decks at 36 unseen points of the latch and clock-gate tables agreed 
      - A key of the whole corner entry runs every group again when a cell joins the corner, a key of file names misses an update of a model file, and keys kept only in ``build/`` let CI accept a library made from an older recipe. ``make lib`` skipped every saved group after a recipe change.
      - A key holds content digests of what the group reads, without the cell list or Liberty attributes, and a method version a kind. The report commits every key, ``bin/ixora stale`` recomputes them in CI, and a stale group stands in ``signoff/pending`` by name. Model loads are counted over the processes that made the groups in use. The make targets of a cell always run, and the key decides.
      - ``tests/keys.test`` (key-1.1 to key-1.14, stale-1.1 to stale-1.3, report-1.1 to report-1.6); ``tests/run.test`` (resume-1.1, loads-1.1, loads-1.6 to loads-1.8); CI step ``stale``
+   * - H4
+     - medium
+     - On a flip-flop, data whose edge ends under 0.5 ns before the trial can fail the written hold.
+     - None; README section 1 and method document section 4.2 state it.
+     - direct hold runs at a 0.2 ns gap
 
 11. Review of the history and key plan
 ======================================

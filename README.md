@@ -30,7 +30,7 @@ The steps and their outputs are listed in the table below.
 
 Every input edge is a straight ramp. Delays are taken at 50 % and slews between 20 % and 80 % of the supply, as the kit header states. Delay tables start on the kit's 7 x 7 template index, and constraint tables on the kit's 4 x 4 index with 0.174 ns added. The centre and edge midpoints of every cell of a table are simulated, and an axis gains the midpoint of an interval where interpolation misses by more than 2.5 % or 1 ps (2.5 ps for constraints), up to 12 points an axis. A timing group whose table still misses the sign-off bound is left out of the library and listed in `signoff/pending` with its measured error.
 
-The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps, with secant steps on the margin of each trial where both ends of the bracket have one. It also depends on how long before the trial the constrained pin last moved, so every constraint table first screens four histories of that pin (its old-value edge ending 0.5, 2 or 5 ns before the trial, or the pin held from the start) and is written with the most cautious. The method and its figures are given in *ixora-latch characterisation method*.
+The clock gate sg13g2_lgcp_1 is written as the kit describes it, with `clock_gating_integrated_cell : "latch_posedge"`, a `statetable` on CLK and GATE, the internal pin `int_GATE` and the clock-gate pin flags. Setup and hold follow the pass/fail definition of Shoji, *Theory of CMOS Digital Circuits and Circuit Failures*, section 2.2. A transfer passes when the output reaches the band within 10 % of the correct rail within 1.10 times its reference time and stays there to the end of the window. The least passing separation is found by bisection to 0.5 ps, with secant steps on the margin of each trial where both ends of the bracket have one. It also depends on how long before the trial the constrained pin last moved, so every constraint table first screens four histories of that pin (its old-value edge ending 0.5, 2 or 5 ns before the trial, or the pin held from the start) and is written with the most cautious, and a flip-flop hold holds only where the captured value's edge ended 0.5 ns or more before the trial. The method and its figures are given in *ixora-latch characterisation method*.
 
 ## 2. Commands
 
